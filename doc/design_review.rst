@@ -1,0 +1,72 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading it against the specification with the kit's model files at hand. Each finding below names the case that fails, how severe it is, the fix that the design carries, and the bench or row that shows it. A second reading of the plan added the last two cases. Rows are the specification's unless they are marked as the project's own.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_cold (1.62 V, -40 C) VRING follows the PMOS threshold up to about 1.15 V, and the devices load each ring node by about 40 fF, so the first DAC could not reach 512 MHz.
+     - high
+     - The ring was run alone at a fixed current at tt, ss_cold and ff_hot before the DAC was sized (see the design notes). The DAC is 36 + code units, 2.75:1 in current, and each group cascode is also its switch.
+     - The ring runs recorded in the design notes. Rows cal_freq and dac_step_min at ss_cold.
+   * - 2
+     - An uncascoded NMOS sink on VBP moves the mirror input by 2 to 5 % over 1.62 to 1.98 V, so pushing reaches 3.5 to 9 %/V.
+     - high
+     - Every sink in the bias is a self-cascoded composite (a long bottom device under a wide top device on the same gate), which keeps its output impedance with 0.25 V across it.
+     - Row pushing at every corner.
+   * - 3
+     - At ss_cold the fine pair's output drain sat on the mirror input near 0.28 V, so the V_control device left saturation near 1.0 V and tune_up reached about 2 %.
+     - high
+     - The chosen pair's output drain is on x_in, the source node of the input cascode, near VDD - 0.3 V. Each tail carries 10 % of the mirror input.
+     - Rows tune_up at ss_cold and tune_down at every corner.
+   * - 4
+     - A transmission gate cannot pass 0.9 V at ss_cold with a 1.62 V gate drive, so the pair input would settle through leakage for microseconds.
+     - high
+     - A replica pair with both gates on VCAL takes the tails while hold is asserted. The steering switches sit at the tail nodes, about 0.2 V, where they get full gate drive.
+     - The calibrate bench prints hold_step_pct, the frequency step at hold release with V_control at 0.9 V, and row cal_freq at ss_cold.
+   * - 5
+     - After a 100 mV VDD step the plan's own parts summed to 1.3 to 2.3 % of frequency.
+     - high
+     - The step is budgeted in shares of one period: VBP 8 pF to VDD, VRING 8 pF to VSS, at most 3 ps of restorer delay change, and cascoded sinks.
+     - Row supply_step at every corner, with steps in both directions at four phases (case 11).
+   * - 6
+     - With f proportional to I to the power 0.7 to 0.8, the first DAC's mean step was 0.90 to 1.06 % of 512 MHz against the 1 % floor.
+     - medium
+     - The rescaled DAC of finding 1 gives a mean step of about 1.13 % at tt.
+     - Rows dac_lsb, dac_step_min, dac_step_max and the mismatch rows with 8 samples.
+   * - 7
+     - A code applied half a period into its window biased the count by one sixteenth of a window, so the search error reached 2.2 to 3.0 %.
+     - medium
+     - Each window starts when its code is applied, on alternating reference edges at an 8.5-cycle pitch, and done rises at 61.5 cycles.
+     - Rows cal_freq and cal_cycles. The logic bench (not built yet) keeps a case whose 512 MHz falls between codes 16 and 17.
+   * - 8
+     - The CPU budget counted only the calibrate and dac benches.
+     - medium
+     - The budget covers every bench, fault and check, and faults are aimed at short benches.
+     - The README's table of CPU time per bench, from the CI run.
+   * - 9
+     - Ring PMOS in the output stage's well see about 0.18 V/V of body effect from VDD, and an uneven stage order leaves two nodes with less wire.
+     - low
+     - The ring PMOS sit in their own well on VRING. Every stage connection is to be routed at the same length when the core is drawn.
+     - Rows pushing and supply_step. The spread of extracted node capacitance waits for the drawn core.
+   * - 10
+     - No bench moved V_control during calibration, so a broken hold (the V_control pair keeping the tails, or the replica's gate on VCTRL) passed every row, and a chip whose loop filter rests at 0.3 V at reset release would come up about 7 % high.
+     - high
+     - The calibrate bench holds V_control at 0.3 V from before reset release until done, and only then sets 0.9 V, so freq_mhz carries the error of any calibration that depends on the pin. It also prints hold_step_pct.
+     - Rows cal_freq_typ and cal_freq, and hold_step_pct.
+   * - 11
+     - One 100 mV step each way lands at an arbitrary ring phase, and an edge in mid-ramp splits the restorer's delay change over two periods, so the row could pass a circuit whose true peak misses 1 %.
+     - medium
+     - The calibrate bench steps VDD away and back four times, at a pitch of 31.125 nominal periods, so the away edges fall a quarter period apart at the nominal frequency. The largest single-period deviation over all eight edges is the figure.
+     - Row supply_step, and step_dev_away_pct and step_dev_back_pct.

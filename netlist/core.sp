@@ -1,0 +1,46 @@
+* diocal core: group cascodes onto vring, seven current-fed stages with mim loads
+
+.subckt core vdd vss vbc x0 x1 x2 x3 x4 x5 x6 g1 g2 g3 g4 g5 g6 pha phb
+
+* group cascodes, also the group switches
+* unit cascode one 4/0.15 finger: small gate charge, since switching a group on dumps it into vbc
+xc0 vring vbc x0 vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=36 ad=20.9 as=22 pd=154 ps=163
+xc1 vring g1 x1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2 vring g2 x2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xc3 vring g3 x3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xc4 vring g4 x4 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+xc5 vring g5 x5 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
+xc6 vring g6 x6 vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.6 as=19.7 pd=137 ps=146
+
+* vring decoupling, 8 pF, so that a vdd step reaches the ring only through the cascodes
+xcr1 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcr2 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcr3 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcr4 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcr5 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+
+* ring, seven stages; pha and phb feed the restorer
+xs1 n7 pha vring vss ring_stage
+xs2 pha phb vring vss ring_stage
+xs3 phb n3 vring vss ring_stage
+xs4 n3 n4 vring vss ring_stage
+xs5 n4 n5 vring vss ring_stage
+xs6 n5 n6 vring vss ring_stage
+xs7 n6 n7 vring vss ring_stage
+
+* wire estimate, cascode drains to vring strap
+cwr vring vss 30f
+
+.ends
+
+* current-fed stage; the pmos sits in its own well on vring, so vdd gives it no body effect
+.subckt ring_stage in out vring vss
+* pull-up 30/0.15: vring settles near 1.15 V at 512 MHz at tt
+xp out in vring vring sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
+* pull-down 8/0.15
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* load, 60 fF mim
+xc out vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+* wire estimate, equal stage spans
+cw out vss 10f
+.ends

@@ -1,0 +1,237 @@
+module diocal_cal (
+  input  logic       clk_ring,
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  output logic [5:0] code,
+  output logic       hold,
+  output logic       done
+);
+
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  logic       started;
+  logic       gate_even;
+  logic [2:0] timer_even;
+  logic       clear_even;
+  logic       odd_seen;
+  logic [1:0] step_rise;
+  logic [5:0] code_rise;
+  logic [5:0] last_odd_code;
+
+  logic       gate_odd;
+  logic [2:0] timer_odd;
+  logic       clear_odd;
+  logic       even_seen;
+  logic [1:0] step_fall;
+  logic [5:0] code_fall;
+
+  logic [8:0] count_even;
+  logic [8:0] count_odd;
+  logic [5:0] next_rise;
+  logic [5:0] next_fall;
+  logic       event_rise;
+  logic       event_fall;
+  logic       start_even;
+  logic       start_odd;
+  logic       last_window;
+
+  function automatic logic [7:0] distance(input logic [8:0] count);
+    if (count[8])
+      distance = 8'd128;
+    else if (count[7])
+      distance = {1'b0, count[6:0]};
+    else
+      distance = 8'd128 - {1'b0, count[6:0]};
+  endfunction
+
+  function automatic logic [5:0] search(input logic [5:0] current, input logic [2:0] window,
+                                        input logic low);
+    logic [5:0] mask;
+    logic [5:0] decided;
+    mask    = 6'b100000 >> window;
+    decided = (current & ~mask) | (low ? mask : 6'd0);
+    if (window < 3'd5)
+      search = decided | (mask >> 1);
+    else if (low && decided != 6'd63)
+      search = decided + 6'd1;
+    else
+      search = decided;
+  endfunction
+
+  function automatic logic [5:0] nearer(input logic [5:0] current, input logic [8:0] count_current,
+                                        input logic [5:0] other, input logic [8:0] count_other);
+    logic [7:0] distance_current;
+    logic [7:0] distance_other;
+    distance_current = distance(count_current);
+    distance_other   = distance(count_other);
+    if (distance_current < distance_other)
+      nearer = current;
+    else if (distance_other < distance_current)
+      nearer = other;
+    else
+      nearer = (current < other) ? current : other;
+  endfunction
+
+  // reset synchroniser
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // code register over both reference edges
+  // each edge owns one half and writes the new code xor the other half, so
+  // one flop per bit changes at an update and the output cannot glitch.
+  assign code = code_rise ^ code_fall;
+
+  assign event_rise  = odd_seen & ~gate_odd;
+  assign event_fall  = even_seen & ~gate_even;
+  assign start_even  = ~started | event_rise;
+  assign last_window = step_fall == 2'd3;
+  assign start_odd   = event_fall & ~last_window;
+
+  assign next_rise = search(code, {step_rise, 1'b1}, count_odd < 9'd128);
+  assign next_fall = last_window ? nearer(code, count_even, last_odd_code, count_odd)
+                                 : search(code, {step_fall, 1'b0}, count_even < 9'd128);
+
+  // even windows, rising edge
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      started       <= 1'b0;
+      gate_even     <= 1'b0;
+      timer_even    <= 3'd0;
+      clear_even    <= 1'b1;
+      odd_seen      <= 1'b0;
+      step_rise     <= 2'd0;
+      code_rise     <= 6'd32;
+      last_odd_code <= 6'd0;
+    end else begin
+      started  <= 1'b1;
+      odd_seen <= gate_odd;
+
+      if (start_even) begin
+        gate_even  <= 1'b1;
+        timer_even <= 3'd0;
+      end else if (gate_even) begin
+        timer_even <= timer_even + 3'd1;
+        if (timer_even == 3'd7)
+          gate_even <= 1'b0;
+      end
+
+      // clear from a cycle after the read to the next window
+      clear_even <= ~gate_even & ~start_even;
+
+      if (event_rise) begin
+        step_rise     <= step_rise + 2'd1;
+        code_rise     <= next_rise ^ code_fall;
+        last_odd_code <= code;
+      end
+    end
+
+  // odd windows, falling edge
+  always_ff @(negedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      gate_odd  <= 1'b0;
+      timer_odd <= 3'd0;
+      clear_odd <= 1'b1;
+      even_seen <= 1'b0;
+      step_fall <= 2'd0;
+      code_fall <= 6'd0;
+      hold      <= 1'b1;
+      done      <= 1'b0;
+    end else begin
+      even_seen <= gate_even;
+
+      if (start_odd) begin
+        gate_odd  <= 1'b1;
+        timer_odd <= 3'd0;
+      end else if (gate_odd) begin
+        timer_odd <= timer_odd + 3'd1;
+        if (timer_odd == 3'd7)
+          gate_odd <= 1'b0;
+      end
+
+      // the count of window 5 is kept for the bracket decision
+      clear_odd <= ~gate_odd & ~start_odd & ~last_window;
+
+      if (event_fall) begin
+        code_fall <= next_fall ^ code_rise;
+        if (last_window) begin
+          hold <= 1'b0;
+          done <= 1'b1;
+        end else begin
+          step_fall <= step_fall + 2'd1;
+        end
+      end
+    end
+
+  // ring counters
+  // the reference side reads a count half a reference period after its gate
+  // closes, so the paths from the ripple stages carry no timing. Two ring
+  // periods and the ripple must fit in that half period, which holds for a
+  // ring above about 160 MHz.
+  diocal_cal_counter counter_even (
+    .clk_ring (clk_ring),
+    .reset_n  (reset_n),
+    .gate     (gate_even),
+    .clear    (clear_even),
+    .count    (count_even)
+  );
+
+  diocal_cal_counter counter_odd (
+    .clk_ring (clk_ring),
+    .reset_n  (reset_n),
+    .gate     (gate_odd),
+    .clear    (clear_odd),
+    .count    (count_odd)
+  );
+
+endmodule
+
+module diocal_cal_counter (
+  input  logic       clk_ring,
+  input  logic       reset_n,
+  input  logic       gate,
+  input  logic       clear,
+  output logic [8:0] count
+);
+
+  logic [1:0] gate_sync;
+  logic       first;
+
+  // gate synchroniser
+  always_ff @(posedge clk_ring or negedge reset_n)
+    if (!reset_n)
+      gate_sync <= 2'b00;
+    else
+      gate_sync <= {gate_sync[0], gate};
+
+  // prescaler stage
+  // the gate enables the toggle instead of the clock, so the first stage never
+  // sees a runt pulse. Clear is released while the gate is low, when the stage
+  // holds its state whatever the ring does.
+  always_ff @(posedge clk_ring or posedge clear)
+    if (clear)
+      first <= 1'b0;
+    else
+      first <= first ^ gate_sync[1];
+
+  assign count[0] = first;
+
+  // ripple stages, top one sticky
+  for (genvar i = 1; i < 9; i++) begin : stage
+    logic q;
+
+    always_ff @(negedge count[i - 1] or posedge clear)
+      if (clear)
+        q <= 1'b0;
+      else
+        q <= (i == 8) ? 1'b1 : ~q;
+
+    assign count[i] = q;
+  end
+
+endmodule

@@ -1,0 +1,282 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import make_cases
+from diocal import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d+)$")
+NS = make_cases.NS
+
+
+def run(bench, folder=None, *extra):
+    environ = dict(os.environ)
+    environ.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environ["SIGNOFF_DIR"] = str(folder)
+    command = [sys.executable, "-m", "diocal.measure", bench, *extra]
+    return subprocess.run(command, cwd=ROOT, env=environ, capture_output=True, text=True, timeout=60)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    matches = [FIGURE.match(line) for line in result.stdout.splitlines()]
+    assert matches and all(matches), result.stdout
+    return {match[1]: float(match[2]) for match in matches}
+
+
+def check(got, want):
+    assert list(got) == list(want)
+    for name, value in want.items():
+        assert got[name] == pytest.approx(value, rel=2e-5, abs=1e-4), name
+
+
+def check_failure(result, word):
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error: "), result.stderr
+    assert word in lines[0], lines[0]
+
+
+def case_folder(tmp_path, case, **options):
+    return make_cases.write_case(tmp_path / case["bench"], case, **options)
+
+
+def copy_case(tmp_path, bench):
+    return Path(shutil.copytree(CASES / bench, tmp_path / bench))
+
+
+# committed cases
+
+def test_committed_cases_are_current(tmp_path):
+    make_cases.main(tmp_path)
+    written = sorted(path.relative_to(tmp_path) for path in tmp_path.glob("*/*"))
+    committed = [path.relative_to(CASES) for bench in make_cases.CASES for path in (CASES / bench).iterdir()]
+    assert written == sorted(committed)
+    for name in written:
+        data = (CASES / name).read_bytes()
+        assert data == (tmp_path / name).read_bytes(), name
+        assert len(data) < 200_000, name
+        assert make_cases.STAMP in data.split(b"\n", 1)[0].decode(), name
+
+
+@pytest.mark.parametrize("bench", make_cases.CASES)
+def test_committed_case(bench):
+    check(figures(run(bench, CASES / bench)), make_cases.CASES[bench]()["expected"])
+
+
+@pytest.mark.parametrize("bench", make_cases.CASES)
+def test_fine_uniform_grid(tmp_path, bench):
+    case = make_cases.CASES[bench]()
+    folder = case_folder(tmp_path, case, grid=7e-12, stamp=False)
+    check(figures(run(bench, folder)), case["expected"])
+
+
+def test_known_answers():
+    calibrate = make_cases.calibrate_case()["expected"]
+    assert calibrate["freq_mhz"] == 512
+    assert calibrate["done_cycles"] == pytest.approx(2.25)
+    assert calibrate["tune_up_pct"] == pytest.approx(9.375)
+    assert calibrate["tune_down_pct"] == pytest.approx(8.203125)
+    assert calibrate["push_pct_per_v"] == pytest.approx(10 / 512 / 0.36 * 100)
+    assert calibrate["hold_step_pct"] == pytest.approx(2.4)
+    assert calibrate["idd_ma"] == pytest.approx(1.0408277, abs=1e-6)
+    steps = [calibrate[name] for name in ("step_dev_pct", "step_dev_away_pct", "step_dev_back_pct")]
+    assert steps == [0.9, 0.9, 0.6]
+    dac = make_cases.dac_case()["expected"]
+    assert [dac["step_min"], dac["step_max"], dac["lsb_pct"]] == pytest.approx([0.6, 1.4, 1.953125])
+    assert make_cases.startup_case()["expected"]["start_ns"] == pytest.approx(21.04)
+
+
+def test_dir_option_replaces_variable(tmp_path):
+    by_variable = figures(run("dac", CASES / "dac"))
+    assert figures(run("dac", None, "--dir", str(CASES / "dac"))) == by_variable
+    assert figures(run("dac", tmp_path, f"--dir={CASES / 'dac'}")) == by_variable
+
+
+# worst-case picks in both orders
+
+@pytest.mark.parametrize("deviations, away, back", [
+    ([[0.0, 0.35, 0.0], [0.0, -0.7, 0.1]], 0.35, 0.7),
+    ([[0.0, 0.3, 0.0], [0.0, -0.2, 0.0], [0.0, 0.5, 0.0], [0.0, -0.25, 0.0]], 0.5, 0.25),
+])
+def test_step_deviation_order(tmp_path, deviations, away, back):
+    case = make_cases.calibrate_case(step_deviations=deviations)
+    got = figures(run("calibrate", case_folder(tmp_path, case)))
+    assert got["step_dev_away_pct"] == pytest.approx(away, abs=1e-4)
+    assert got["step_dev_back_pct"] == pytest.approx(back, abs=1e-4)
+    assert got["step_dev_pct"] == pytest.approx(max(away, back), abs=1e-4)
+
+
+@pytest.mark.parametrize("mhz, low, high", [
+    ([400, 414, 420, 430, 440], 0.6, 1.4),
+    ([400, 415, 412, 428, 440], -0.3, 1.6),
+])
+def test_dac_step_order(tmp_path, mhz, low, high):
+    case = make_cases.dac_case(mhz)
+    got = figures(run("dac", case_folder(tmp_path, case)))
+    assert [got["step_min"], got["step_max"]] == pytest.approx([low, high], abs=1e-4)
+    check(got, case["expected"])
+
+
+# edges and levels
+
+def test_crossings_interpolate_between_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    x = np.array([0.0, 1.0, 1.0, 0.0, 0.5])
+    assert measure.rising(t, x, 0.25).tolist() == [0.25, 3.5]
+    assert measure.falling(t, x, 0.25).tolist() == [2.75]
+
+
+def test_full_swing_edges_need_a_visit_below_ten_percent():
+    t = np.arange(9.0)
+    x = np.array([0.0, 1.0, 0.5, 1.0, 0.05, 1.0, 0.2, 0.95, 1.0])
+    assert measure.full_swing_edges(t, x, 0.1, 0.9).tolist() == pytest.approx([0.9, 4.0 + 0.85 / 0.95])
+
+
+# faults
+
+def edit_lines(path, change):
+    lines = path.read_text().splitlines(keepends=True)
+    change(lines)
+    path.write_text("".join(lines))
+
+
+def edit_fields(path, line, change):
+    def apply(lines):
+        fields = lines[line].split()
+        lines[line] = " " + " ".join(change(fields)) + "\n"
+    edit_lines(path, apply)
+
+
+def replace(fields, column, text):
+    fields[column] = text
+    return fields
+
+
+def repeat_time(lines):
+    fields = lines[300].split()
+    fields[0] = lines[299].split()[0]
+    lines[300] = " " + " ".join(fields) + "\n"
+
+
+def cut_mid_row(path):
+    data = path.read_bytes()
+    path.write_bytes(data[:data.index(b"\n", len(data) // 2) + 40])
+
+
+def rename_column(path):
+    lines = path.read_text().split("\n", 2)
+    path.write_text("\n".join([lines[0], lines[1].replace(" idd ", " ixx "), lines[2]]))
+
+
+def edit_log(folder, old, new):
+    log = folder / "run.log"
+    text = log.read_text()
+    assert old in text
+    log.write_text(text.replace(old, new))
+
+
+def keep_lines(count):
+    return lambda path: edit_lines(path, lambda lines: lines.__delitem__(slice(count, None)))
+
+
+def set_field(column, text):
+    return lambda path: edit_fields(path, 200, lambda fields: replace(fields, column, text))
+
+
+FILE_FAULTS = {
+    "missing file": (lambda path: path.unlink(), "not found"),
+    "empty file": (lambda path: path.write_bytes(b""), "empty"),
+    "header only": (keep_lines(2), "0 data rows"),
+    "cut mid-row": (cut_mid_row, "truncated"),
+    "cut at a row end": (keep_lines(500), "ends at"),
+    "non-numeric token": (set_field(3, "1.8O000000e+00"), "line 201"),
+    "missing field": (lambda path: edit_fields(path, 200, lambda fields: fields[:-1]), "13 fields"),
+    "nan field": (set_field(2, "nan"), "finite"),
+    "time repeats": (lambda path: edit_lines(path, repeat_time), "does not increase"),
+    "missing column": (rename_column, "no column idd"),
+}
+
+
+@pytest.mark.parametrize("fault", FILE_FAULTS)
+def test_bad_waveform_fails(tmp_path, fault):
+    damage, word = FILE_FAULTS[fault]
+    folder = copy_case(tmp_path, "calibrate")
+    damage(folder / "calibrate.txt")
+    check_failure(run("calibrate", folder), word)
+
+
+LOG_FAULTS = {
+    "missing name": ("t_high 1.26E-07 ", "", "t_high"),
+    "value not a number": ("periods 4", "periods four", "not a number"),
+    "odd pair": ("periods 4 ", "periods 4 t_extra ", "pairs"),
+    "too few periods": ("periods 4", "periods 40", "rising clk edges"),
+    "steps out of order": ("t_steps 1.81E-07", "t_steps 1.3E-07", "t_steps"),
+}
+
+
+@pytest.mark.parametrize("fault", LOG_FAULTS)
+def test_bad_schedule_fails(tmp_path, fault):
+    old, new, word = LOG_FAULTS[fault]
+    folder = copy_case(tmp_path, "calibrate")
+    edit_log(folder, old, new)
+    check_failure(run("calibrate", folder), word)
+
+
+def test_missing_log_fails(tmp_path):
+    folder = copy_case(tmp_path, "dac")
+    (folder / "run.log").unlink()
+    check_failure(run("dac", folder), "run.log")
+
+
+def late_hold():
+    steps = make_cases.CODE_STEPS[:-1] + [(51, 45, {0: 0.3}, 500)]
+    return make_cases.calibrate_case(code_steps=steps)
+
+
+def signal_changed(name, signal):
+    case = make_cases.calibrate_case()
+    case["signals"][name] = signal
+    return case
+
+
+def startup_short():
+    return make_cases.startup_case(make_cases.START_PULSES[:10])
+
+
+CASE_FAULTS = {
+    "done never switches": (lambda: signal_changed("done", make_cases.logic([])), "done never switches"),
+    "done only falls": (lambda: signal_changed("done", make_cases.logic([3 * NS], 1)), "done never rises"),
+    "clk_ref stopped": (lambda: signal_changed("clk_ref", make_cases.logic([5 * NS])), "clk_ref"),
+    "hold too short": (late_hold, "hold interval of code 45"),
+    "dac too few periods": (lambda: make_cases.dac_case([400, 410, 420, 60, 440]), "code 3"),
+    "startup too few edges": (startup_short, "full-swing"),
+}
+
+
+@pytest.mark.parametrize("fault", CASE_FAULTS)
+def test_bad_signal_fails(tmp_path, fault):
+    make, word = CASE_FAULTS[fault]
+    case = make()
+    check_failure(run(case["bench"], case_folder(tmp_path, case)), word)
+
+
+@pytest.mark.parametrize("args, word", [
+    (["dac"], "SIGNOFF_DIR"),
+    (["dac", "--dir", "/nonexistent/diocal"], "not a folder"),
+    (["noise", "--dir", str(CASES / "dac")], "unknown bench"),
+    (["dac", "--dir"], "usage"),
+])
+def test_bad_command_fails(args, word):
+    check_failure(run(*args[:1], None, *args[1:]), word)
