@@ -15,6 +15,8 @@ START_EDGES = 8
 NOMINAL_HZ = 512e6
 TIME_SLACK = 1e-6
 CODE_BITS = 6
+# the restorer times the falling edge of clk, its rising edge moves with vdd
+CLK_EDGE = "falling"
 
 CALIBRATE_COLUMNS = ["time", "clk", "clk_ref", "rst_n", "done", "vctrl", "vdd", "idd"] + [
     f"code{bit}" for bit in range(CODE_BITS)
@@ -207,10 +209,15 @@ def rising_edges(wave, name):
     return rising(wave["time"], wave[name], threshold(wave[name], name))
 
 
+def clk_edges(wave):
+    crossings = {"rising": rising, "falling": falling}[CLK_EDGE]
+    return crossings(wave["time"], wave["clk"], threshold(wave["clk"], "clk"))
+
+
 def last_periods(edges, start, end, periods, what):
     inside = edges[(edges >= start) & (edges < end)]
     if inside.size < periods + 1:
-        fail(f"{what} holds {inside.size} rising clk edges, {periods + 1} are needed")
+        fail(f"{what} holds {inside.size} {CLK_EDGE} clk edges, {periods + 1} are needed")
     return inside[-periods - 1:]
 
 
@@ -234,7 +241,7 @@ def calibrate(folder):
     wave = read_waveform(folder / "calibrate.txt", CALIBRATE_COLUMNS)
     t = wave["time"]
     require_time(t, schedule["t_end"], "t_end")
-    clk = rising_edges(wave, "clk")
+    clk = clk_edges(wave)
 
     t_rst, t_done, cycles = reset_to_done(wave)
     if t_done >= schedule["t_center"]:
@@ -304,7 +311,7 @@ def step_figures(clk, schedule):
 def step_deviation(clk, edge, end, k):
     before = np.searchsorted(clk, edge)
     if before < REFERENCE_PERIODS + 1:
-        fail(f"step edge {k} has {before} rising clk edges before it, {REFERENCE_PERIODS + 1} are needed")
+        fail(f"step edge {k} has {before} {CLK_EDGE} clk edges before it, {REFERENCE_PERIODS + 1} are needed")
     reference = (clk[before - 1] - clk[before - 1 - REFERENCE_PERIODS]) / REFERENCE_PERIODS
 
     period = np.diff(clk)
@@ -374,7 +381,7 @@ def dac(folder):
     wave = read_waveform(folder / "dac.txt", ["time", "clk"])
     bounds = schedule["t_first"] + schedule["t_pitch"] * np.arange(codes + 1)
     require_time(wave["time"], bounds[-1], "the end of the last code")
-    clk = rising_edges(wave, "clk")
+    clk = clk_edges(wave)
 
     f = np.array([
         frequency(last_periods(clk, start, end, periods, f"code {k}"))

@@ -48,3 +48,18 @@ VBC bias starved the cascodes
 
 Major-carry steps read low after a code change
    In the first mismatch run the step at code 31 to 32 was 0.14 nominal steps in one sample, and the next step was 1.68, at codes where the nominal run was smooth. Switching a 32-unit group on pulls its cascode gates from VDD down to VBC, and that charge (about 0.5 pC) landed on a 3.2 pF VBC node fed by a 10 uA diode. VBC rose by about 150 mV and took tens of nanoseconds to recover, so the sources lost their margin for most of the 20 ns that a code lasts. The unit cascode was halved to one 4/0.15 finger, VBC got 8 pF to VDD, and the VBC branch was doubled to 20 uA. With that, the eight mismatch samples at tt gave steps from 0.59 to 1.36 nominal steps (dac bench, schematic).
+
+Self-cascoded sinks pushed the mirror input
+   The first sinks were self-cascoded composites (a long bottom device under a wide top device, both gates on the iref node). Their bottom devices ran in triode, so the composite gained little output resistance. In a DC sweep of VDD from 1.62 to 1.98 V with VRING held, the mirror input sink alone moved by 2.1 %/V and the ring current by 3.6 %/V at tt, and the calibrate bench gave 2.6 %/V of pushing. The sinks became wide-swing cascodes whose cascode gates sit on the iref pin, lifted 0.24 V above the bottom gates by an 11 um res_high_po that carries the reference current. The sink then moves by 0.25 %/V, and the calibrate bench gave 1.35 %/V at tt.
+
+A longer group cascode cost the sources their margin
+   Group cascodes of 4/0.25 or 4/0.3 raised the output resistance of the DAC (ring current pushing fell from 1.9 to 0.9 %/V at tt in the DC sweep), but their higher gate-source voltage needed a lower VBC. That left the unit sources 0.22 V of drop at tt, and their current then followed the cascodes' own mismatch, so the 31 to 32 carry fell to 0.27 nominal steps in one mismatch sample. The cascodes went back to 4/0.15.
+
+The carry step was too wide in mismatch
+   A DC run of the group currents over 30 mismatch samples gave the 31 to 32 carry a spread of 0.24 units (sigma) with 6.7 um2 unit sources, so one of eight samples could fall below 0.5 nominal steps (one did, at 0.43). The unit became two 8.4/1.6 fingers (27 um2) at the same W/L, which brought the spread to 0.12 units and doubled the sources' output resistance. The sources' gates then put about 20 pF between VBP and VDD, so the VBP MIM was cut from 8 pF to 3.2 pF to keep the fine path's settling in hand.
+
+The clock's rising edge followed the supply
+   Every separate stage on VDD in the restorer's timed path moved its delay by 5 to 25 ps for a 100 mV step at ss_cold, where the PMOS has only 0.5 to 0.6 V of overdrive at 1.62 V and -40 C. The restorer therefore takes the falling edge of clk from one NMOS (3.5/0.15) gated by a ring phase, so the edge's timing is set by the ring swing and not by VDD. A pull-up armed by the other phase lifts clk and is cut off before the next fall. The falling edge moves by 1.5 to 3.0 ps per 100 mV at every corner from 290 MHz to 1 GHz, and the rising edge by up to 26 ps at ss_cold (restorer with a ring fixture fed by a bench current, schematic). The falling edge of clk is the timed edge, and every clock figure is measured on it.
+
+Restorer load on two ring nodes
+   The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal.

@@ -23,8 +23,8 @@ xnt1_c tail1 iref st1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 xnt2_b st2 nbot vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnt2_c tail2 iref st2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pmos mirror input, five dac units (8.4/0.8 each)
-xpin xin vbp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.8 nf=5 ad=7.31 as=7.31 pd=52.1 ps=52.1
+* pmos mirror input, five dac units
+xpin xin vbp vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=1.6 nf=10 ad=12.2 as=14.6 pd=86.9 ps=104
 * input cascode, five dac cascode units
 xpinc vbp vbc xin vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7
 

@@ -28,6 +28,14 @@ xs5 n4 n5 vring vss ring_stage
 xs6 n5 n6 vring vss ring_stage
 xs7 n6 n7 vring vss ring_stage
 
+* dummy loads on the five nodes that do not feed the restorer
+* 4.6/0.15 with its drain on vss matches the charge that the restorer's 3.5/0.15 input takes with its drain swinging
+xd3 vss n3 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78
+xd4 vss n4 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78
+xd5 vss n5 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78
+xd6 vss n6 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78
+xd7 vss n7 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78
+
 * wire estimate, cascode drains to vring strap
 cwr vring vss 30f
 

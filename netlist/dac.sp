@@ -2,15 +2,15 @@
 
 .subckt dac vdd vss vbp vbc c0 c1 c2 c3 c4 c5 x0 x1 x2 x3 x4 x5 x6 g1 g2 g3 g4 g5 g6
 
-* unit source: one 8.4/0.8 finger, 6.7 um2 of gate for matching, about 0.2 V of overdrive
-* each group is one device with one finger a unit, so that it draws its own mismatch
-xp0 x0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=302.4 l=0.8 nf=36 ad=43.8 as=46.3 pd=313 ps=330
-xp1 x1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.8 nf=1 ad=2.44 as=2.44 pd=17.4 ps=17.4
-xp2 x2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.8 nf=2 ad=2.44 as=4.87 pd=17.4 ps=34.8
-xp3 x3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=33.6 l=0.8 nf=4 ad=4.87 as=7.31 pd=34.8 ps=52.1
-xp4 x4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=67.2 l=0.8 nf=8 ad=9.74 as=12.2 pd=69.5 ps=86.9
-xp5 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=134.4 l=0.8 nf=16 ad=19.5 as=21.9 pd=139 ps=156
-xp6 x6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=268.8 l=0.8 nf=32 ad=39 as=41.4 pd=278 ps=295
+* unit source: two 8.4/1.6 fingers, 27 um2 of gate, so the 31 to 32 carry keeps 0.5 steps in mismatch
+* each group is one device with two fingers a unit, so that it draws its own mismatch
+xp0 x0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=604.8 l=1.6 nf=72 ad=87.7 as=90.1 pd=626 ps=643
+xp1 x1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=1.6 nf=2 ad=2.44 as=4.87 pd=17.4 ps=34.8
+xp2 x2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=33.6 l=1.6 nf=4 ad=4.87 as=7.31 pd=34.8 ps=52.1
+xp3 x3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=67.2 l=1.6 nf=8 ad=9.74 as=12.2 pd=69.5 ps=86.9
+xp4 x4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=134.4 l=1.6 nf=16 ad=19.5 as=21.9 pd=139 ps=156
+xp5 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=268.8 l=1.6 nf=32 ad=39 as=41.4 pd=278 ps=295
+xp6 x6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=537.6 l=1.6 nf=64 ad=78 as=80.4 pd=556 ps=574
 
 * code buffers: two inverters on vdd, then a driver that pulls the cascode gate to vdd (off) or vbc (on)
 xbi1 c0 c0b0 vdd vss codebuf_in

@@ -1,19 +1,22 @@
 .subckt restorer vdd vss pha phb clk
 
-* falling edge of clk, straight from the ring
-xdown clk phb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the clk fall slope, so the vdd step moves the edge by under 3 ps
-xarm pull_n pha vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal to xdown so pha and phb carry the same load
+* only the falling edge of clk is timed from the ring, through xdown alone.
+* the rising edge passes through pmos devices and moves up to 26 ps per 100 mV of vdd at ss_cold.
 
-* cross-coupled side that arms the pull-up
-xrelease pull_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ raises pull_n well inside the clk_late delay, and xarm still wins
-xhold pull_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds pull_n low while clk is high
+* clk fall from phb
+xdown clk phb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ fall slope keeps the 100 mV shift within 3 ps down to 330 MHz
+xarm pull_n pha vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ same as xdown for equal loads on pha and phb
 
-* pull-up, cut off before every falling edge
-xpull pull_mid pull_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts 24 fF in time for 40 % duty at ss_cold
-xcut clk clk_late pull_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with xpull, same width
-xkeep clk clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, under 5 % of the xdown current
+* arming side
+xrelease pull_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts pull_n 80 ps ahead of clk_late, weak against xarm
+xhold pull_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds pull_n low while clk is high
 
-* clk_late, four inverters behind clk
+* pull-up with cut-off
+xpull pull_mid pull_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges clk to vdd before xcut opens at ss_cold
+xcut clk clk_late pull_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpull
+xkeep clk clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and weak, only holds clk high after xcut opens
+
+* cut-off delay
 xdelay1n clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on clk
 xdelay1p clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos for a mid-rail threshold
 xdelay2n delay2 clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the chain only sets a delay

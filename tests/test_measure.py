@@ -90,7 +90,7 @@ def test_known_answers():
     assert calibrate["tune_down_pct"] == pytest.approx(8.203125)
     assert calibrate["push_pct_per_v"] == pytest.approx(10 / 512 / 0.36 * 100)
     assert calibrate["hold_step_pct"] == pytest.approx(2.4)
-    assert calibrate["idd_ma"] == pytest.approx(1.0408277, abs=1e-6)
+    assert calibrate["idd_ma"] == pytest.approx(1.0777628, abs=1e-6)
     steps = [calibrate[name] for name in ("step_dev_pct", "step_dev_away_pct", "step_dev_back_pct")]
     assert steps == [0.9, 0.9, 0.6]
     dac = make_cases.dac_case()["expected"]
@@ -136,6 +136,29 @@ def test_crossings_interpolate_between_samples():
     x = np.array([0.0, 1.0, 1.0, 0.0, 0.5])
     assert measure.rising(t, x, 0.25).tolist() == [0.25, 3.5]
     assert measure.falling(t, x, 0.25).tolist() == [2.75]
+
+
+def test_clk_is_timed_on_falling_crossings():
+    t = np.arange(8.0)
+    x = np.array([1.0, 0.0, 0.0, 0.0, 1.0, 0.0, 1.0, 1.0])
+    assert measure.clk_edges({"time": t, "clk": x}).tolist() == [0.5, 4.5]
+
+
+CLK_FIGURES = {
+    "calibrate": ["freq_mhz", "idd_ma", "tune_up_pct", "tune_down_pct", "push_pct_per_v",
+                  "step_dev_pct", "step_dev_away_pct", "step_dev_back_pct", "hold_step_pct"],
+    "dac": ["step_min", "step_max", "lsb_pct", "f_min_mhz", "f_max_mhz"],
+}
+
+
+@pytest.mark.parametrize("bench", CLK_FIGURES)
+def test_rising_clk_edges_miss_every_known_answer(monkeypatch, bench):
+    monkeypatch.setattr(measure, "CLK_EDGE", "rising")
+    got = measure.BENCHES[bench](CASES / bench)
+    want = make_cases.CASES[bench]()["expected"]
+    for name in CLK_FIGURES[bench]:
+        # by a hundred times the tolerance of check
+        assert got[name] != pytest.approx(want[name], rel=2e-3, abs=1e-2), name
 
 
 def test_full_swing_edges_need_a_visit_below_ten_percent():
@@ -221,7 +244,7 @@ LOG_FAULTS = {
     "missing name": ("t_high 1.26E-07 ", "", "t_high"),
     "value not a number": ("periods 4", "periods four", "not a number"),
     "odd pair": ("periods 4 ", "periods 4 t_extra ", "pairs"),
-    "too few periods": ("periods 4", "periods 40", "rising clk edges"),
+    "too few periods": ("periods 4", "periods 40", "falling clk edges"),
     "steps out of order": ("t_steps 1.81E-07", "t_steps 1.3E-07", "t_steps"),
 }
 

@@ -18,8 +18,10 @@ def snap(t):
 
 
 def duties(count, phase=0.0):
-    # a fixed low-discrepancy sequence keeps the files independent of the numpy random streams
-    return 0.3 + 0.4 * ((phase + GOLDEN * np.arange(count)) % 1)
+    # a fixed quadratic sequence keeps the files independent of the numpy random streams,
+    # and unlike a linear one it shifts the duty cycle by a different amount over each span
+    k = np.arange(count)
+    return 0.3 + 0.4 * ((phase + GOLDEN * k * k) % 1)
 
 
 # piecewise-linear signals
@@ -41,12 +43,13 @@ def logic(toggles, initial=0, ramp=RAMP):
     return transitions(toggles, values, ramp)
 
 
-def clock(rises, duty):
-    falls = rises[:-1] + duty * np.diff(rises)
-    toggles = np.empty(2 * rises.size - 1)
-    toggles[0::2] = rises
-    toggles[1::2] = falls
-    return logic(toggles), falls
+def clock(timed, share, initial=0):
+    # the timed edges leave the initial level, each other edge comes a share of its period later
+    between = snap(timed[:-1] + share * np.diff(timed))
+    toggles = np.empty(2 * timed.size - 1)
+    toggles[0::2] = timed
+    toggles[1::2] = between
+    return logic(toggles, initial), between
 
 
 def pwl(points):
@@ -168,12 +171,13 @@ def calibrate_case(step_deviations=STEP_DEVIATIONS, code_steps=CODE_STEPS, pitch
         (schedule["t_high"], 512 * MHZ), (130 * NS, mhz["high"] * MHZ),
         (schedule["t_nominal"], mhz["nominal"] * MHZ),
     ]
-    rises = plan_edges(1 * NS, stop, plan)
+    falls = plan_edges(1 * NS, stop, plan)
     for edge, deviations in zip(step_edges, step_deviations):
-        rises = stretch(rises, edge, deviations)
+        falls = stretch(falls, edge, deviations)
     # a large deviation just after t_end must stay out of every step window
-    rises = snap(stretch(rises, schedule["t_end"] + 0.5 * NS, [0.0, 3.0]))
-    clk, falls = clock(rises, duties(rises.size - 1))
+    falls = snap(stretch(falls, schedule["t_end"] + 0.5 * NS, [0.0, 3.0]))
+    # clk is timed on its falls, its rises wander through each period
+    clk, rises = clock(falls, duties(falls.size - 1), initial=1)
 
     reference = snap(5 * NS + t_ref * np.arange(int(stop / t_ref)))
     clk_ref, _ = clock(reference, duties(reference.size - 1, 0.4))
@@ -197,9 +201,9 @@ def calibrate_case(step_deviations=STEP_DEVIATIONS, code_steps=CODE_STEPS, pitch
     }
 
     # the mean of idd follows the duty cycle of the measured calibrated periods
-    inside = np.flatnonzero((rises >= schedule["t_center"]) & (rises < schedule["t_up"]))[-5:]
-    high_time = np.sum(falls[inside[:-1]] - rises[inside[:-1]])
-    duty = high_time / (rises[inside[-1]] - rises[inside[0]])
+    inside = np.flatnonzero((falls >= schedule["t_center"]) & (falls < schedule["t_up"]))[-5:]
+    high_time = np.sum(falls[inside[1:]] - rises[inside[:-1]])
+    duty = high_time / (falls[inside[-1]] - falls[inside[0]])
 
     deviation = np.abs(np.array(step_deviations)).max(axis=1)
     f_cal = mhz["cal"]
@@ -234,8 +238,8 @@ def dac_case(mhz=DAC_MHZ):
     for k, hz in enumerate(mhz):
         start = t_first + k * pitch
         plan += [(start, (hz + 40) * MHZ), (start + settle, hz * MHZ)]
-    rises = snap(plan_edges(1 * NS, stop, plan))
-    clk, _ = clock(rises, duties(rises.size - 1))
+    falls = snap(plan_edges(1 * NS, stop, plan))
+    clk, _ = clock(falls, duties(falls.size - 1), initial=1)
 
     steps = np.diff(mhz) / ((mhz[-1] - mhz[0]) / (len(mhz) - 1))
     expected = {

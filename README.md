@@ -26,6 +26,23 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 | top | netlist/diocal.sp | the five blocks and the kit buffers at the logic boundary; the benches include it |
 | logic | rtl/diocal_cal.sv | reset synchroniser, gate, ripple counters, binary search, hold |
 
+## Ports
+
+| Port | Direction | Range | Notes |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | analog supply; the ring draws from it only through the cascoded DAC |
+| vdig | supply | 1.62 to 1.98 V | supply of the kit buffers at the logic boundary |
+| vss | ground | | |
+| iref | in | 20 uA into the pin | reference current; the pin sits near 1.0 V |
+| vcal | in | 0.9 V | calibration reference for the fine path |
+| vctrl | in | 0.3 to 1.5 V | fine control, about +-6 % of frequency |
+| code0 to code5 | in | logic levels on vdig | DAC code from the start-up logic, code0 the least significant bit |
+| hold | in | logic level on vdig | high gives the fine-path tails to the replica pair on vcal |
+| clk | out | full swing on vdd | the falling edge is the timed edge |
+| clk_logic | out | logic levels on vdig | clk through a kit buffer, for the start-up logic |
+
+The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst_n (active low), and drives code0 to code5 and hold. Its done output rises 61.5 reference cycles after rst_n is released, together with the release of hold.
+
 ## Results
 
 RESULTS
