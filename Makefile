@@ -1,4 +1,4 @@
-.PHONY: all logic calibrate test signoff clean
+.PHONY: all logic calibrate calibrate-vctrl-high test signoff clean
 
 all: logic
 
@@ -16,7 +16,11 @@ build/cosim/diocal_cal_cosim.so: rtl/diocal_cal.sv rtl/diocal_cal_cosim.sv
 	mv build/cosim/.so $@
 
 calibrate: logic
-	signoff sim signoff/diocal.toml calibrate --corner tt
+	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0
+
+# calibration with vctrl at 1.5 V instead of 0.3 V until done, at typical
+calibrate-vctrl-high: logic
+	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0 --at vctrl_cal=1.5
 
 test:
 	python3 -m pytest -q tests

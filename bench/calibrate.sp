@@ -3,10 +3,10 @@ diocal calibration from reset, then tuning, pushing and supply steps
 .include ../netlist/diocal.sp
 
 * schedule
-* vctrl rests at 0.3 V through calibration, so that a code found with the fine path on the pin shows as an error
+* vctrl rests at vctrl_cal through calibration, so that a code found with the fine path on the pin shows as an error
 .param t_rst=100n t_center=2110n t_up=2360n t_down=2610n t_low=2860n t_high=3060n t_nominal=3260n
 .param t_steps=3410n step_pitch=60.79n t_end=3900n
-.param vdig=vdd v_low=1.62 v_high=1.98 dstep={vdd > 1.85 ? -0.1 : 0.1}
+.param vdig=vdd v_low=1.62 v_high=1.98 dstep={vdd > 1.85 ? -0.1 : 0.1} vctrl_cal=0.3
 .csparam t_center={t_center}
 .csparam t_up={t_up}
 .csparam t_down={t_down}
@@ -41,7 +41,7 @@ vcal vcals 0 0.9
 rcal vcals vcal 10k
 
 * vctrl through 10 kohm, 1 ns edges
-vctrl vctrls 0 pwl(0 0.3 {t_center} 0.3 {t_center+1n} 0.9 {t_up} 0.9 {t_up+1n} 1.5
+vctrl vctrls 0 pwl(0 {vctrl_cal} {t_center} {vctrl_cal} {t_center+1n} 0.9 {t_up} 0.9 {t_up+1n} 1.5
 + {t_down} 1.5 {t_down+1n} 0.3 {t_low} 0.3 {t_low+1n} 0.9)
 rctrl vctrls vctrl 10k
 

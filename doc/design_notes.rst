@@ -38,7 +38,7 @@ Before the DAC was sized, a seven-stage ring was fed from a bench current source
 
 Frequency goes as the current to the power 0.78 at every corner. The charge per period gives an effective node capacitance of 140 to 150 fF, against 130 fF in the plan, because the devices load each node by about 75 fF with their Miller charge. Narrower devices lower the load but raise VRING, and a smaller MIM (40 fF) lowered VRING at ss_cold only from 1.33 V to 1.28 V at 512 MHz. The 60 fF MIM was kept, so the MIM is still the largest single part of each node's load.
 
-The DAC was sized from these runs. The unit is 8.8 uA (44 uA of mirror input over five units), so code 0 is 317 uA and code 63 is 871 uA. 512 MHz then falls near code 33 at tt, code 48 at ss_cold and code 16 at ff_hot (dac bench at each corner).
+The DAC was sized from these runs. The unit is 8.8 uA (44 uA of mirror input over five units), so code 0 is 317 uA and code 63 is 871 uA. In the finished circuit the calibration selects code 35 at tt, 50 at ss_cold and 22 at ff_hot (calibrate bench, schematic).
 
 Failures and fixes
 ------------------
@@ -63,3 +63,6 @@ The clock's rising edge followed the supply
 
 Restorer load on two ring nodes
    The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal.
+
+Pushing at the corners (open)
+   With the sinks cascoded, DC sweeps of VDD from 1.62 to 1.98 V with VRING held put the ring current's pushing at 1.4 %/V at tt (code 35), 2.8 %/V at ss_cold (code 50) and 2.0 %/V at ff_hot (code 22). At ss_cold the unit source and its cascode share about 0.29 V between 1.62 V and VRING (1.33 V), so both sit at the edge of saturation. At ff_hot the same sweep with every group on gives 1.2 %/V, so the rest comes from the switched-off groups, whose 0.15 um cascodes leak at 125 C with a drain-induced barrier lowering that follows VDD. Longer switched cascodes (0.25 and 0.35 um) cut that leakage but raise the on-groups' gate-source voltage, which pushed their sources toward triode and made tt and ss_cold worse (2.6 and 5.1 %/V at 0.25 um). Both corners are left open in signoff/pending until the output stack is reworked.

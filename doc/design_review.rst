@@ -43,7 +43,7 @@ Findings
    * - 6
      - With f proportional to I to the power 0.7 to 0.8, the first DAC's mean step was 0.90 to 1.06 % of 512 MHz against the 1 % floor.
      - medium
-     - The rescaled DAC of finding 1 gives a mean step of about 1.13 % at tt.
+     - The rescaled DAC of finding 1 gives a mean step of 1.11 % at tt (dac bench, schematic).
      - Rows dac_lsb, dac_step_min, dac_step_max and the mismatch rows with 8 samples.
    * - 7
      - A code applied half a period into its window biased the count by one sixteenth of a window, so the search error reached 2.2 to 3.0 %.
@@ -64,7 +64,7 @@ Findings
      - No bench moved V_control during calibration, so a broken hold (the V_control pair keeping the tails, or the replica's gate on VCTRL) passed every row, and a chip whose loop filter rests at 0.3 V at reset release would come up about 7 % high.
      - high
      - The calibrate bench holds V_control at 0.3 V from before reset release until done, and only then sets 0.9 V, so freq_mhz carries the error of any calibration that depends on the pin. It also prints hold_step_pct.
-     - Rows cal_freq_typ and cal_freq, and hold_step_pct.
+     - Rows cal_freq_typ and cal_freq, and hold_step_pct (-0.04 to -0.01 % at the three corners, schematic). `make calibrate-vctrl-high` repeats the calibration at tt with V_control at 1.5 V and selects the same code (35).
    * - 11
      - One 100 mV step each way lands at an arbitrary ring phase, and an edge in mid-ramp splits the restorer's delay change over two periods, so the row could pass a circuit whose true peak misses 1 %.
      - medium

@@ -45,7 +45,26 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 ## Results
 
-RESULTS
+Figures from `signoff run signoff/diocal.toml` on the schematic (every block a transistor netlist with estimated wire loads, no layout), with the netlists of this revision. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model, the logic bench or the flow are not built yet and are not measured.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| cal_freq, cal_freq_typ (MHz) | 496.64 to 527.36 | 509.86 | 510.20 | 510.84 | met |
+| cal_cycles (reference cycles) | at most 64 | 61.63 | 61.63 | 61.63 | met |
+| tune_up (%) | at least 5 | 6.13 | 5.62 | 6.24 | met |
+| tune_down (%) | at least 5 | 6.06 | 5.59 | 6.22 | met |
+| pushing (%/V) | -2 to 2 | 1.31 | 2.48 | 2.08 | missed at ss_cold and ff_hot |
+| supply_step (%) | at most 1 | 0.59 | 1.56 | 0.58 | missed at ss_cold |
+| idd (mA) | at most 1.2 | 0.770 | | | met |
+| dac_step_min (nominal steps) | at least 0.5 | 0.83 | 0.80 | 0.82 | met |
+| dac_step_max (nominal steps) | at most 1.5 | 1.36 | 1.41 | 1.38 | met |
+| dac_step_min_mc, 8 samples at tt | at least 0.5 | 0.76 | | | met |
+| dac_step_max_mc, 8 samples at tt | at most 1.5 | 1.42 | | | met |
+| dac_lsb (%) | 1 to 2 | 1.11 | | | met |
+| startup (ns) | at most 100 | 28.0 | 31.6 | 20.8 | met |
+| model_agree, jitter, drift, logic_bench, logic_reset, flow rows | | | | | not built |
+
+The same run gives the selected code (35 at tt, 50 at ss_cold, 22 at ff_hot), the DAC's span (299 to 658 MHz at tt, 251 to 570 MHz at ss_cold, 359 to 752 MHz at ff_hot) and the frequency step at hold release with V_control at 0.9 V (-0.02 %, -0.01 % and -0.04 %). Calibrating at tt with V_control held at 1.5 V instead of 0.3 V until done (`make calibrate-vctrl-high`) selects the same code 35 and gives 510.08 MHz. The planted fault (a DAC group one unit short) is caught by dac_step_min.
 
 ## Use
 
@@ -61,7 +80,15 @@ The tests:
 
 `bash .ci/run` installs what it uses, builds the logic, runs the tests and then `signoff run` on each configuration in signoff/.
 
-CPU
+CPU time of one whole sign-off run on 8 cores (schematic, from the same run):
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| calibrate | 3 corners | 20.0 |
+| dac | 3 corners and 8 mismatch samples | 15.4 |
+| startup | 3 corners | 2.7 |
+| planted fault (dac) | 3 corners | 4.7 |
+| whole run | | 39, in 9 minutes of wall time |
 
 ## Documents
 
