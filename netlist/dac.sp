@@ -47,7 +47,7 @@ cw mid vss 1f
 .ends
 
 * gate driver: input high pulls the cascode gate down to vbc (group on)
-* the nmos drives into vbc, which the decap holds; its width keeps the 32-unit gate edge near 1 ns
+* the nmos drives into vbc, which the decap holds
 .subckt codebuf_out in out vdd vbc vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn out in vbc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

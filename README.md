@@ -90,6 +90,8 @@ CPU time of one whole sign-off run on 8 cores (schematic, from the same run):
 | planted fault (dac) | 3 corners | 4.7 |
 | whole run | | 39, in 9 minutes of wall time |
 
+The whole of `bash .ci/run` on a clean clone (install, build, tests and sign-off) took 474 s on 8 cores and ended SIGNOFF OPEN.
+
 ## Documents
 
 doc/design_review.rst holds the findings of the plan's review and the test or run that covers each one. doc/design_notes.rst holds the design failures met while sizing, with their causes and fixes.
