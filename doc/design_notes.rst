@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while the blocks were sized, with its cause and its fix. Figures are from schematic runs of ngspice 45 on the kit's combined models.
+These notes keep each design failure met while the blocks were sized, with its cause and its fix. Figures are from schematic runs of ngspice 45 on the kit's combined models. Where a note names the calibrate, dac or startup bench, the figure comes from that bench of the project. The ring-alone runs, the DC sweeps and the DC mismatch runs were scratch decks built around the project's netlists at the time, and they are not kept in the project.
 
 Ring alone at a fixed current
 -----------------------------
@@ -38,16 +38,16 @@ Before the DAC was sized, a seven-stage ring was fed from a bench current source
 
 Frequency goes as the current to the power 0.78 at every corner. The charge per period gives an effective node capacitance of 140 to 150 fF, against 130 fF in the plan, because the devices load each node by about 75 fF with their Miller charge. Narrower devices lower the load but raise VRING, and a smaller MIM (40 fF) lowered VRING at ss_cold only from 1.33 V to 1.28 V at 512 MHz. The 60 fF MIM was kept, so the MIM is still the largest single part of each node's load.
 
-The DAC was sized from these runs. The unit is 8.8 uA (44 uA of mirror input over five units), so code 0 is 317 uA and code 63 is 871 uA. In the finished circuit the calibration selects code 35 at tt, 50 at ss_cold and 22 at ff_hot (calibrate bench, schematic).
+The DAC was sized from these runs. The unit is nominally 8.8 uA (44 uA of mirror input over five units), so code 0 is 317 uA and code 63 is 871 uA. In the finished circuit the calibration selects code 35 at tt, 50 at ss_cold and 22 at ff_hot (calibrate bench, schematic).
 
 Failures and fixes
 ------------------
 
 VBC bias starved the cascodes
-   The first VBC diode (1/4 um) gave VBC of 0.1 V at tt, so every cascode source sat near 1.0 V and the unit sources' cascodes were in triode with VRING at 1.2 V. The diode was widened to 20/1 um, which puts the unit sources' drains about 0.3 V below VDD at tt and 0.25 V at ss_cold.
+   The first VBC diode (1/4 um) gave VBC of 0.1 V at tt, so every cascode source sat near 1.0 V and the unit sources' cascodes were in triode with VRING at 1.2 V. The diode was widened to 20/1 um at 20 uA, and later to 40/1 um at 40 uA (the next note). At the same current density it puts the unit sources' drains 0.29 V below VDD at tt, 0.19 V at ss_cold and 0.43 V at ff_hot (DC operating point, schematic).
 
 Major-carry steps read low after a code change
-   In the first mismatch run the step at code 31 to 32 was 0.14 nominal steps in one sample, and the next step was 1.68, at codes where the nominal run was smooth. Switching a 32-unit group on pulls its cascode gates from VDD down to VBC, and that charge (about 0.5 pC) landed on a 3.2 pF VBC node fed by a 10 uA diode. VBC rose by about 150 mV and took tens of nanoseconds to recover, so the sources lost their margin for most of the 20 ns that a code lasts. The unit cascode was halved to one 4/0.15 finger, VBC got 8 pF to VDD, and the VBC branch was doubled to 20 uA. With that, the eight mismatch samples at tt gave steps from 0.59 to 1.36 nominal steps (dac bench, schematic).
+   In the first mismatch run the step at code 31 to 32 was 0.14 nominal steps in one sample, and the next step was 1.68, at codes where the nominal run was smooth. Switching a 32-unit group on pulls its cascode gates from VDD down to VBC, and that charge (about 0.5 pC) landed on a 3.2 pF VBC node fed by a 10 uA diode. VBC rose by about 150 mV and took tens of nanoseconds to recover, so the sources lost their margin for most of the 20 ns that a code lasts. The unit cascode was halved to one 4/0.15 finger, VBC got 8 pF to VDD, and the VBC branch was doubled to 20 uA. With that, the eight mismatch samples of that revision at tt gave steps from 0.59 to 1.36 nominal steps (dac bench, schematic). When the longer cascodes of the next note were tried, the carry fell low again, and the VBC branch was doubled once more, to 40 uA with a 40/1 diode. That branch was kept.
 
 Self-cascoded sinks pushed the mirror input
    The first sinks were self-cascoded composites (a long bottom device under a wide top device, both gates on the iref node). Their bottom devices ran in triode, so the composite gained little output resistance. In a DC sweep of VDD from 1.62 to 1.98 V with VRING held, the mirror input sink alone moved by 2.1 %/V and the ring current by 3.6 %/V at tt, and the calibrate bench gave 2.6 %/V of pushing. The sinks became wide-swing cascodes whose cascode gates sit on the iref pin, lifted 0.24 V above the bottom gates by an 11 um res_high_po that carries the reference current. The sink then moves by 0.25 %/V, and the calibrate bench gave 1.35 %/V at tt.
@@ -56,7 +56,7 @@ A longer group cascode cost the sources their margin
    Group cascodes of 4/0.25 or 4/0.3 raised the output resistance of the DAC (ring current pushing fell from 1.9 to 0.9 %/V at tt in the DC sweep), but their higher gate-source voltage needed a lower VBC. That left the unit sources 0.22 V of drop at tt, and their current then followed the cascodes' own mismatch, so the 31 to 32 carry fell to 0.27 nominal steps in one mismatch sample. The cascodes went back to 4/0.15.
 
 The carry step was too wide in mismatch
-   A DC run of the group currents over 30 mismatch samples gave the 31 to 32 carry a spread of 0.24 units (sigma) with 6.7 um2 unit sources, so one of eight samples could fall below 0.5 nominal steps (one did, at 0.43). The unit became two 8.4/1.6 fingers (27 um2) at the same W/L, which brought the spread to 0.12 units and doubled the sources' output resistance. The sources' gates then put about 20 pF between VBP and VDD, so the VBP MIM was cut from 8 pF to 3.2 pF to keep the fine path's settling in hand.
+   A DC run of the group currents over 30 mismatch samples gave the 31 to 32 carry a spread of 0.24 units (sigma) with 6.7 um2 unit sources, so one of eight samples could fall below 0.5 nominal steps (one did, at 0.43). Note that ngspice draws mismatch in netlist order, so adding a device to the bias changes which values each DAC group draws, and an earlier pass with the small unit had been a matter of the draw. The unit became two 8.4/1.6 fingers (27 um2) at the same W/L, which brought the spread to 0.12 units and doubled the sources' output resistance. The sources' gates then put about 20 pF between VBP and VDD, so the VBP MIM was cut from 8 pF to 3.2 pF to keep the fine path's settling in hand.
 
 The clock's rising edge followed the supply
    Every separate stage on VDD in the restorer's timed path moved its delay by 5 to 25 ps for a 100 mV step at ss_cold, where the PMOS has only 0.5 to 0.6 V of overdrive at 1.62 V and -40 C. The restorer therefore takes the falling edge of clk from one NMOS (3.5/0.15) gated by a ring phase, so the edge's timing is set by the ring swing and not by VDD. A pull-up armed by the other phase lifts clk and is cut off before the next fall. The falling edge moves by 1.5 to 3.0 ps per 100 mV at every corner from 290 MHz to 1 GHz, and the rising edge by up to 26 ps at ss_cold (restorer with a ring fixture fed by a bench current, schematic). The falling edge of clk is the timed edge, and every clock figure is measured on it.
@@ -65,7 +65,13 @@ Restorer load on two ring nodes
    The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal.
 
 Pushing at the corners (open)
-   With the sinks cascoded, DC sweeps of VDD from 1.62 to 1.98 V with VRING held put the ring current's pushing at 1.4 %/V at tt (code 35), 2.8 %/V at ss_cold (code 50) and 2.0 %/V at ff_hot (code 22). At ss_cold the unit source and its cascode share about 0.29 V between 1.62 V and VRING (1.33 V), so both sit at the edge of saturation. At ff_hot the same sweep with every group on gives 1.2 %/V, so the rest comes from the switched-off groups, whose 0.15 um cascodes leak at 125 C with a drain-induced barrier lowering that follows VDD. Longer switched cascodes (0.25 and 0.35 um) cut that leakage but raise the on-groups' gate-source voltage, which pushed their sources toward triode and made tt and ss_cold worse (2.6 and 5.1 %/V at 0.25 um). Both corners are left open in signoff/pending until the output stack is reworked.
+   With the sinks cascoded, DC sweeps of VDD from 1.62 to 1.98 V with VRING held put the ring current's pushing at 1.4 %/V at tt (code 35), 2.8 %/V at ss_cold (code 50) and 2.0 %/V at ff_hot (code 22). At ss_cold the unit source and its cascode share about 0.29 V between 1.62 V and VRING (1.33 V), so both sit at the edge of saturation. At ff_hot the same sweep with every group on gives 1.2 %/V, so the rest comes from the switched-off groups, whose 0.15 um cascodes leak at 125 C with a drain-induced barrier lowering that follows VDD. Longer switched cascodes (0.25 and 0.35 um) cut that leakage but raise the on-groups' gate-source voltage, which pushed their sources toward triode and made tt and ss_cold worse (2.6 and 5.1 %/V at 0.25 um). At ss_cold the mirror input sink is also short of drop: VBP sits at 0.35 V and the sink's cascode has 86 mV across it (DC operating point, schematic), so its output resistance is lower there than at tt. Both corners are left open in signoff/pending until the output stack and the sinks are reworked.
 
 Search error from whole-edge counts
    Each window counts whole ring edges, so each of the two bracketing counts can be one count off. The logic then keeps the farther code when the two counts lie within about one count of 128, for example 127 and 129 with 512 MHz between codes 16 and 17, where the lower code wins the tie. A self-checking Icarus run of the logic against an event model (2,000 random ring laws, outside the project, since the logic bench is not built yet) found the farther code kept in 18 % of cases and a worst error of 1.52 % of 512 MHz. An ideal search with the same one-count resolution gives 18.9 % and 1.55 %, so the error belongs to the counting and not to the logic. The plan's estimate of half a step and one count (about 1.5 %) holds within that. A count is read half a reference period after its window closes, which leaves room for two ring periods and the ripple only above about 160 MHz. The DAC's lowest frequency is 251 MHz at ss_cold.
+
+Supply-step tail (open)
+   On the falling edge the supply step is 0.59 % at tt and 0.58 % at ff_hot, but 1.56 % at ss_cold (calibrate bench, schematic). A scratch step run at tt with a fixed code showed VBP and VBC lagging a 100 mV VDD step by 0.45 mV and 0.66 mV, and VRING rising by 1.6 mV, with a recovery of about 100 ns. After a step the period therefore stays about 0.5 % off for tens of nanoseconds, which is most of the figure at tt. The cause at ss_cold has not been isolated. More MIM from VBP and VBC to VDD would shrink the lag but slow the fine path, and was not tried.
+
+Tail cascodes at ss_cold (open)
+   At ss_cold the fine-path pair's sources sit at 0.20 V, and the tail sinks' cascodes have only 12 mV across them (DC operating point, schematic). The tails then lose part of their output resistance. tune_up and tune_down are still 5.6 % there (calibrate bench, schematic), against 6.1 to 6.2 % at tt and ff_hot, so the margin over the 5 % row is thinnest at that corner.

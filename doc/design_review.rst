@@ -23,7 +23,7 @@ Findings
    * - 2
      - An uncascoded NMOS sink on VBP moves the mirror input by 2 to 5 % over 1.62 to 1.98 V, so pushing reaches 3.5 to 9 %/V.
      - high
-     - Every sink in the bias is a self-cascoded composite (a long bottom device under a wide top device on the same gate), which keeps its output impedance with 0.25 V across it.
+     - Every sink in the bias is a wide-swing cascode whose cascode gates sit 0.24 V above the bottom gates, lifted by a res_high_po that carries the reference current. The mirror input sink moves by 0.25 %/V over 1.62 to 1.98 V (DC run, schematic).
      - Row pushing at every corner.
    * - 3
      - At ss_cold the fine pair's output drain sat on the mirror input near 0.28 V, so the V_control device left saturation near 1.0 V and tune_up reached about 2 %.
@@ -38,7 +38,7 @@ Findings
    * - 5
      - After a 100 mV VDD step the plan's own parts summed to 1.3 to 2.3 % of frequency.
      - high
-     - The step is budgeted in shares of one period: VBP 8 pF to VDD, VRING 8 pF to VSS, at most 3 ps of restorer delay change, and cascoded sinks.
+     - The step is budgeted in shares of one period. VBP is held to VDD by 3.2 pF of MIM and about 20 pF of source gates, VRING has 8 pF to VSS, the restorer times clk's falling edge from one NMOS (1.5 to 3.0 ps per 100 mV), and the sinks are cascoded.
      - Row supply_step at every corner, with steps in both directions at four phases (case 11).
    * - 6
      - With f proportional to I to the power 0.7 to 0.8, the first DAC's mean step was 0.90 to 1.06 % of 512 MHz against the 1 % floor.

@@ -32,13 +32,14 @@ xpinc vbp vbc xin vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 p
 * sized so that the unit sources keep about 0.3 V across them at tt
 xpvbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 
-* hold buffers on vdd
+* hold buffers on vdd, minimum inverters, since they drive only the four switch gates
 xphb holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnhb holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xphv holdv holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnhv holdv holdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* tail steering at the tail nodes, about 0.2 V, so the gates get full drive
+* tail steering at the tail nodes, 0.2 to 0.32 V, so the gates get full drive
+* 2/0.15 switches: their on-resistance is small against the 80 kohm degeneration
 * hold high gives the tails to the replica pair
 xns1 tail1 holdb sv1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xns2 tail2 holdb sv2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -46,7 +47,7 @@ xns3 tail1 holdv sr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xns4 tail2 holdv sr2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vctrl pair, degenerated
-* wide and short for weak inversion, so the sources sit near 0.25 V at ss_cold
+* wide and short for weak inversion, so the sources sit at 0.26 V at tt and 0.20 V at ss_cold
 xnv1 xin vctrl sv1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xnv2 vdd vcal sv2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * 80 kohm: full steering about 0.45 V from vcal

@@ -45,7 +45,7 @@ cwr vring vss 30f
 .subckt ring_stage in out vring vss
 * pull-up 30/0.15: vring settles near 1.15 V at 512 MHz at tt
 xp out in vring vring sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
-* pull-down 8/0.15
+* pull-down 8/0.15: the node load that the ring-alone runs sized the dac on
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 * load, 60 fF mim
 xc out vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5

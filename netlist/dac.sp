@@ -38,6 +38,7 @@ cw6 x6 vss 16f
 .ends
 
 * two inverters: the code bit in true polarity, restored to vdd
+* minimum-size, since each drives only one gate driver
 .subckt codebuf_in in out vdd vss
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -48,6 +49,7 @@ cw mid vss 1f
 
 * gate driver: input high pulls the cascode gate down to vbc (group on)
 * the nmos drives into vbc, which the decap holds
+* pmos 2/0.15 lifts the gate to vdd, nmos 1/0.15 pulls it to vbc; the largest load is the 32-unit group's 128/0.15 cascode gate
 .subckt codebuf_out in out vdd vbc vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn out in vbc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -22,7 +22,7 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 | dac | netlist/dac.sp | PMOS unit sources on VBP (a base of 36 units and groups of 1 to 32), code buffers that drive each group's cascode gate to VBC or VDD |
 | core | netlist/core.sp | group cascodes into VRING, 8 pF VRING decoupling, seven current-fed stages with 60 fF MIM loads |
 | restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, and its buffer |
-| decap | netlist/decap.sp | 8 pF MIM from VBP and from VBC to VDD |
+| decap | netlist/decap.sp | MIM to VDD: 3.2 pF from VBP (beside about 20 pF of source gates) and 8 pF from VBC |
 | top | netlist/diocal.sp | the five blocks and the kit buffers at the logic boundary; the benches include it |
 | logic | rtl/diocal_cal.sv | reset synchroniser, gate, ripple counters, binary search, hold |
 
