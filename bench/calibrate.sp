@@ -1,29 +1,39 @@
-diocal calibration from reset, then tuning, pushing and supply steps
+diocal calibration from reset, then tuning, supply steps and pushing
 
 .include ../netlist/diocal.sp
 
 * schedule
-* vctrl rests at vctrl_cal through calibration, so that a code found with the fine path on the pin shows as an error
-.param t_rst=100n t_center=2110n t_up=2360n t_down=2610n t_low=2860n t_high=3060n t_nominal=3260n
-.param t_steps=3410n step_pitch=60.79n t_end=3900n
-.param vdig=vdd v_low=1.62 v_high=1.98 dstep={vdd > 1.85 ? -0.1 : 0.1} vctrl_cal=0.3
-.csparam t_center={t_center}
+* vctrl rests at vctrl_cal through the search and moves to 0.9 V in the last window, while hold still
+* gives the tails to the replica, so that a code found with the fine path on the pin shows as an error
+.param t_rst=100n t_ref=31.25n cal_cycles=64 t_vcal={t_rst+54*t_ref}
+.param t_up=2110n t_down=2410n t_nominal=2710n t_read=100n
+.param t_steps=3110n step_pitch=60.79n step_chirp=0.39n
+.param t_level1=3610n t_level2=4010n t_end=4410n
+.param vdig=vdd dstep={vdd > 1.85 ? -0.1 : 0.1} vctrl_cal=0.3
+.param v_level1={vdd < 1.71 ? 1.8 : 1.62} v_level2={vdd > 1.89 ? 1.8 : 1.98}
+.csparam cal_cycles={cal_cycles}
 .csparam t_up={t_up}
 .csparam t_down={t_down}
-.csparam t_low={t_low}
-.csparam t_high={t_high}
 .csparam t_nominal={t_nominal}
+.csparam t_read={t_read}
 .csparam t_steps={t_steps}
 .csparam step_pitch={step_pitch}
+.csparam step_chirp={step_chirp}
+.csparam t_level1={t_level1}
+.csparam t_level2={t_level2}
 .csparam t_end={t_end}
 
-* analog supply: low and high levels for pushing, then four steps away from and back to the corner supply
-vdd vdd 0 pwl(0 {vdd} {t_low} {vdd} {t_low+1n} {v_low} {t_high} {v_low} {t_high+1n} {v_high}
-+ {t_nominal} {v_high} {t_nominal+1n} {vdd}
-+ {t_steps} {vdd} {t_steps+1n} {vdd+dstep} {t_steps+step_pitch} {vdd+dstep} {t_steps+step_pitch+1n} {vdd}
-+ {t_steps+2*step_pitch} {vdd} {t_steps+2*step_pitch+1n} {vdd+dstep} {t_steps+3*step_pitch} {vdd+dstep} {t_steps+3*step_pitch+1n} {vdd}
-+ {t_steps+4*step_pitch} {vdd} {t_steps+4*step_pitch+1n} {vdd+dstep} {t_steps+5*step_pitch} {vdd+dstep} {t_steps+5*step_pitch+1n} {vdd}
-+ {t_steps+6*step_pitch} {vdd} {t_steps+6*step_pitch+1n} {vdd+dstep} {t_steps+7*step_pitch} {vdd+dstep} {t_steps+7*step_pitch+1n} {vdd})
+* analog supply: four steps away from and back to the corner supply, at a pitch that grows by step_chirp
+* so that the edges land at spread ring phases for any frequency within 4 % of 512 MHz, then two more
+* settled levels for pushing
+.param e1={t_steps+step_pitch} e2={t_steps+2*step_pitch+step_chirp} e3={t_steps+3*step_pitch+3*step_chirp}
+.param e4={t_steps+4*step_pitch+6*step_chirp} e5={t_steps+5*step_pitch+10*step_chirp}
+.param e6={t_steps+6*step_pitch+15*step_chirp} e7={t_steps+7*step_pitch+21*step_chirp}
+vdd vdd 0 pwl(0 {vdd} {t_steps} {vdd} {t_steps+1n} {vdd+dstep} {e1} {vdd+dstep} {e1+1n} {vdd}
++ {e2} {vdd} {e2+1n} {vdd+dstep} {e3} {vdd+dstep} {e3+1n} {vdd}
++ {e4} {vdd} {e4+1n} {vdd+dstep} {e5} {vdd+dstep} {e5+1n} {vdd}
++ {e6} {vdd} {e6+1n} {vdd+dstep} {e7} {vdd+dstep} {e7+1n} {vdd}
++ {t_level1} {vdd} {t_level1+1n} {v_level1} {t_level2} {v_level1} {t_level2+1n} {v_level2})
 
 * logic supply, never stepped
 vdig vdig 0 {vdig}
@@ -41,12 +51,12 @@ vcal vcals 0 0.9
 rcal vcals vcal 10k
 
 * vctrl through 10 kohm, 1 ns edges
-vctrl vctrls 0 pwl(0 {vctrl_cal} {t_center} {vctrl_cal} {t_center+1n} 0.9 {t_up} 0.9 {t_up+1n} 1.5
-+ {t_down} 1.5 {t_down+1n} 0.3 {t_low} 0.3 {t_low+1n} 0.9)
+vctrl vctrls 0 pwl(0 {vctrl_cal} {t_vcal} {vctrl_cal} {t_vcal+1n} 0.9 {t_up} 0.9 {t_up+1n} 1.5
++ {t_down} 1.5 {t_down+1n} 0.3 {t_nominal} 0.3 {t_nominal+1n} 0.9)
 rctrl vctrls vctrl 10k
 
 * reference clock and reset through kit buffers on vdig
-vref clk_refs 0 pulse(0 {vdig} 10n 1n 1n 14.625n 31.25n)
+vref clk_refs 0 pulse(0 {vdig} 10n 1n 1n {t_ref/2-1n} {t_ref})
 vrst rst_ns 0 pwl(0 0 {t_rst} 0 {t_rst+1n} {vdig})
 rref clk_refs clk_refa 1k
 rrst rst_ns rst_na 1k
@@ -75,9 +85,10 @@ xdoneload done 0 0 vdig vdig done_out sky130_fd_sc_hd__buf_2
 .save v(clk) v(clk_ref) v(rst_n) v(done) v(vctrl) v(vdd) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 .control
-echo "schedule t_center $&t_center t_up $&t_up t_down $&t_down t_low $&t_low t_high $&t_high t_nominal $&t_nominal"
-echo "schedule t_steps $&t_steps step_count 8 step_pitch $&step_pitch t_end $&t_end periods 32"
-tran 10p 3900n 0 25p
+echo "schedule cal_cycles $&cal_cycles t_up $&t_up t_down $&t_down t_nominal $&t_nominal t_read $&t_read"
+echo "schedule t_steps $&t_steps step_count 8 step_pitch $&step_pitch step_chirp $&step_chirp"
+echo "schedule t_level1 $&t_level1 t_level2 $&t_level2 t_end $&t_end periods 32"
+tran 10p 4410n 0 25p
 set wr_singlescale
 set wr_vecnames
 let clk = v(clk)

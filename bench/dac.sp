@@ -1,11 +1,9 @@
-diocal dac sweep, codes 0 to 63 at 20 ns each
+diocal dac sweep, codes 0 to 63, longer where a large group switches
 
 .include ../netlist/diocal.sp
 
-* schedule
-.param t_first=60n t_pitch=20n
-.csparam t_first={t_first}
-.csparam t_pitch={t_pitch}
+* schedule and code bits
+.include dac_codes.inc
 .param vdig=vdd
 
 * supplies
@@ -22,20 +20,6 @@ vcal vcals 0 0.9
 rcal vcals vcal 10k
 vctrl vctrls 0 0.9
 rctrl vctrls vctrl 10k
-
-* code counter from bench sources, 1 ns edges; bit k toggles every 2^k codes
-vc0 code0s 0 pulse(0 {vdig} {t_first+t_pitch-0.5n} 1n 1n {t_pitch-1n} {2*t_pitch})
-vc1 code1s 0 pulse(0 {vdig} {t_first+2*t_pitch-0.5n} 1n 1n {2*t_pitch-1n} {4*t_pitch})
-vc2 code2s 0 pulse(0 {vdig} {t_first+4*t_pitch-0.5n} 1n 1n {4*t_pitch-1n} {8*t_pitch})
-vc3 code3s 0 pulse(0 {vdig} {t_first+8*t_pitch-0.5n} 1n 1n {8*t_pitch-1n} {16*t_pitch})
-vc4 code4s 0 pulse(0 {vdig} {t_first+16*t_pitch-0.5n} 1n 1n {16*t_pitch-1n} {32*t_pitch})
-vc5 code5s 0 pulse(0 {vdig} {t_first+32*t_pitch-0.5n} 1n 1n {32*t_pitch-1n} {64*t_pitch})
-rc0 code0s code0 1k
-rc1 code1s code1 1k
-rc2 code2s code2 1k
-rc3 code3s code3 1k
-rc4 code4s code4 1k
-rc5 code5s code5 1k
 
 * hold high, as during calibration
 vhold holds 0 {vdig}
@@ -55,8 +39,8 @@ xlogicload clk_logic 0 0 vdig vdig clk_logic_out sky130_fd_sc_hd__buf_2
 .save v(clk)
 
 .control
-echo "schedule t_first $&t_first t_pitch $&t_pitch codes 64 periods 4"
-tran 10p 1340n 0 25p
+echo "schedule t_first $&t_first t_pitch $&t_pitch t_carry $&t_carry t_read $&t_read codes $&codes"
+tran 10p $&t_stop 0 25p
 set wr_singlescale
 set wr_vecnames
 let clk = v(clk)

@@ -15,6 +15,8 @@ START_EDGES = 8
 NOMINAL_HZ = 512e6
 TIME_SLACK = 1e-6
 CODE_BITS = 6
+CARRY_CODES = 8
+DAC_PERIODS = 3
 # the restorer times the falling edge of clk, its rising edge moves with vdd
 CLK_EDGE = "falling"
 
@@ -22,10 +24,15 @@ CALIBRATE_COLUMNS = ["time", "clk", "clk_ref", "rst_n", "done", "vctrl", "vdd", 
     f"code{bit}" for bit in range(CODE_BITS)
 ]
 CALIBRATE_SCHEDULE = [
-    "t_center", "t_up", "t_down", "t_low", "t_high", "t_nominal",
-    "t_steps", "step_count", "step_pitch", "t_end", "periods",
+    "cal_cycles", "t_up", "t_down", "t_nominal", "t_read", "t_steps", "step_count", "step_pitch",
+    "step_chirp", "t_level1", "t_level2", "t_end", "periods",
 ]
-SEGMENTS = {"cal": "t_center", "up": "t_up", "down": "t_down", "low": "t_low", "high": "t_high"}
+CAL_PERIODS = 16
+# a period this much longer than its window's median means the clock stalled
+LONG_PERIOD = 1.5
+# the largest gap between the ring phases at which the supply steps land, in periods
+PHASE_GAP = 0.5
+LEVEL_SPAN = 0.2
 
 
 class MeasureError(Exception):
@@ -214,11 +221,32 @@ def clk_edges(wave):
     return crossings(wave["time"], wave["clk"], threshold(wave["clk"], "clk"))
 
 
+def alive(inside, end, what):
+    period = np.diff(inside)
+    median = np.median(period)
+    long = np.flatnonzero(period > LONG_PERIOD * median)
+    if long.size:
+        k = long[0]
+        fail(f"{what} holds a period of {period[k] * 1e9:.4g} ns from {inside[k]:.6g} s, "
+             f"more than {LONG_PERIOD:g} times its median of {median * 1e9:.4g} ns")
+    if end - inside[-1] > LONG_PERIOD * median:
+        fail(f"{what} has no {CLK_EDGE} clk edge after {inside[-1]:.6g} s, "
+             f"{(end - inside[-1]) * 1e9:.4g} ns before its end")
+    return inside
+
+
 def last_periods(edges, start, end, periods, what):
-    inside = edges[(edges >= start) & (edges < end)]
+    inside = edges[(edges >= start) & (edges <= end)]
     if inside.size < periods + 1:
         fail(f"{what} holds {inside.size} {CLK_EDGE} clk edges, {periods + 1} are needed")
-    return inside[-periods - 1:]
+    return alive(inside[-periods - 1:], end, what)
+
+
+def all_periods(edges, start, end, periods, what):
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < periods + 1:
+        fail(f"{what} holds {inside.size} {CLK_EDGE} clk edges, at least {periods + 1} are needed")
+    return alive(inside, end, what)
 
 
 def frequency(edges):
@@ -237,38 +265,64 @@ def time_mean(t, x, start, end):
 def calibrate(folder):
     schedule = read_schedule(folder, CALIBRATE_SCHEDULE)
     periods = whole(schedule, "periods")
-    require_order(schedule, list(SEGMENTS.values()) + ["t_nominal", "t_steps"])
+    cycles = whole(schedule, "cal_cycles")
+    require_order(schedule, ["t_up", "t_down", "t_nominal", "t_steps", "t_level1", "t_level2", "t_end"])
     wave = read_waveform(folder / "calibrate.txt", CALIBRATE_COLUMNS)
     t = wave["time"]
     require_time(t, schedule["t_end"], "t_end")
     clk = clk_edges(wave)
 
-    t_rst, t_done, cycles = reset_to_done(wave)
-    if t_done >= schedule["t_center"]:
-        fail(f"done rises at {t_done:.6g} s, not before t_center at {schedule['t_center']:.6g} s")
+    t_rst, t_done, t_ref = reset_to_done(wave)
+    t_cal = t_rst + cycles * t_ref
+    if not t_done < t_cal <= schedule["t_up"]:
+        fail(f"the calibrated window from done at {t_done:.6g} s to {cycles} reference cycles after "
+             f"reset release at {t_cal:.6g} s must close by t_up at {schedule['t_up']:.6g} s")
 
-    starts = list(SEGMENTS.values()) + ["t_nominal"]
-    spans = {
-        segment: last_periods(clk, schedule[start], schedule[end], periods, f"segment {start}")
-        for segment, start, end in zip(SEGMENTS, starts, starts[1:])
-    }
-    f = {segment: frequency(edges) for segment, edges in spans.items()}
-    v_low = time_mean(t, wave["vdd"], spans["low"][0], spans["low"][-1])
-    v_high = time_mean(t, wave["vdd"], spans["high"][0], spans["high"][-1])
-    if v_high <= v_low:
-        fail(f"vdd is {v_high:.4g} V in segment t_high, not above {v_low:.4g} V in segment t_low")
+    cal = all_periods(clk, t_done, t_cal, CAL_PERIODS, "the calibrated window")
+    up = last_periods(clk, schedule["t_up"], schedule["t_down"], periods, "segment t_up")
+    down = last_periods(clk, schedule["t_down"], schedule["t_nominal"], periods, "segment t_down")
+    f_cal = frequency(cal)
 
     figures = {
-        "freq_mhz": f["cal"] / 1e6,
-        "idd_ma": time_mean(t, wave["idd"], spans["cal"][0], spans["cal"][-1]) * 1e3,
-        "done_cycles": cycles,
-        "tune_up_pct": (f["up"] / f["cal"] - 1) * 100,
-        "tune_down_pct": (1 - f["down"] / f["cal"]) * 100,
-        "push_pct_per_v": (f["high"] - f["low"]) / f["cal"] / (v_high - v_low) * 100,
+        "freq_mhz": f_cal / 1e6,
+        "idd_ma": time_mean(t, wave["idd"], cal[0], cal[-1]) * 1e3,
+        "done_cycles": (t_done - t_rst) / t_ref,
+        "duty_pct": duty(wave, cal) * 100,
+        "tune_up_pct": (frequency(up) / f_cal - 1) * 100,
+        "tune_down_pct": (1 - frequency(down) / f_cal) * 100,
+        "push_pct_per_v": pushing(wave, clk, schedule) / f_cal * 100,
     }
     figures.update(step_figures(clk, schedule))
-    figures.update(hold_figures(wave, clk, schedule, t_done, f["cal"], periods))
+    figures.update(hold_figures(wave, clk, schedule, t_done, f_cal, periods))
     return figures
+
+
+def duty(wave, timed):
+    # the share of each period that clk spends above its threshold
+    crossings = {"rising": falling, "falling": rising}[CLK_EDGE]
+    other = crossings(wave["time"], wave["clk"], threshold(wave["clk"], "clk"))
+    other = other[(other > timed[0]) & (other < timed[-1])]
+    if other.size != timed.size - 1 or np.any(other >= timed[1:]) or np.any(other <= timed[:-1]):
+        fail("clk does not cross back exactly once in each period of the calibrated window")
+    high = timed[1:] - other if CLK_EDGE == "falling" else other - timed[:-1]
+    return np.sum(high) / (timed[-1] - timed[0])
+
+
+def pushing(wave, clk, schedule):
+    ends = [schedule[name] for name in ("t_steps", "t_level2", "t_end")]
+    span = schedule["t_read"]
+    if span <= 0 or span > min(schedule["t_level2"] - schedule["t_level1"], schedule["t_end"] - schedule["t_level2"]):
+        fail("schedule t_read must be positive and shorter than each supply level")
+    f, v = [], []
+    for end, name in zip(ends, ("t_steps", "t_level2", "t_end")):
+        edges = all_periods(clk, end - span, end, 2, f"the supply level read before {name}")
+        f.append(frequency(edges))
+        v.append(time_mean(wave["time"], wave["vdd"], edges[0], edges[-1]))
+    v = np.array(v)
+    if v.max() - v.min() < LEVEL_SPAN or np.min(np.abs(v[:, None] - v[None, :]) + np.eye(3)) < LEVEL_SPAN / 4:
+        fail(f"the supply levels {', '.join(f'{x:.4g}' for x in v)} V are not three levels spread "
+             f"over at least {LEVEL_SPAN:g} V")
+    return np.polyfit(v, f, 1)[0]
 
 
 def reset_to_done(wave):
@@ -286,25 +340,34 @@ def reset_to_done(wave):
     done = done[done > t_rst]
     if not done.size:
         fail("done never rises after rst_n is released")
-    return t_rst, done[0], (done[0] - t_rst) / t_ref
+    return t_rst, done[0], t_ref
 
 
 # supply steps
 
-def step_figures(clk, schedule):
+def step_edges(schedule):
     count = whole(schedule, "step_count", minimum=2)
-    edges = schedule["t_steps"] + schedule["step_pitch"] * np.arange(count)
-    ends = np.append(edges[1:], schedule["t_end"])
-    if np.any(ends <= edges):
-        fail("step edges must rise in time and come before t_end")
+    k = np.arange(count)
+    return schedule["t_steps"] + schedule["step_pitch"] * k + schedule["step_chirp"] * k * (k - 1) / 2
 
-    deviation = np.array([
-        step_deviation(clk, edge, end, k) for k, (edge, end) in enumerate(zip(edges, ends))
-    ])
+
+def step_figures(clk, schedule):
+    edges = step_edges(schedule)
+    ends = np.append(edges[1:], schedule["t_level1"])
+    if np.any(ends <= edges):
+        fail("step edges must rise in time and come before t_level1")
+
+    results = [step_deviation(clk, edge, end, k) for k, (edge, end) in enumerate(zip(edges, ends))]
+    deviation = np.array([value for value, _ in results])
+    gap = phase_gap(np.array([phase for _, phase in results]))
+    if gap > PHASE_GAP:
+        fail(f"the supply steps land within {1 - gap:.3g} of a period of one another, "
+             f"their phases leave a gap of {gap:.3g} periods")
     return {
         "step_dev_pct": deviation.max(),
         "step_dev_away_pct": deviation[0::2].max(),
         "step_dev_back_pct": deviation[1::2].max(),
+        "step_phase_gap": gap,
     }
 
 
@@ -313,12 +376,27 @@ def step_deviation(clk, edge, end, k):
     if before < REFERENCE_PERIODS + 1:
         fail(f"step edge {k} has {before} {CLK_EDGE} clk edges before it, {REFERENCE_PERIODS + 1} are needed")
     reference = (clk[before - 1] - clk[before - 1 - REFERENCE_PERIODS]) / REFERENCE_PERIODS
+    phase = (edge - clk[before - 1]) / reference
+
+    inside = clk[before - 1:np.searchsorted(clk, end, side="right")]
+    if inside.size < 2:
+        fail(f"no full clk period follows step edge {k}")
+    long = np.flatnonzero(np.diff(inside) > LONG_PERIOD * reference)
+    if long.size:
+        fail(f"the window of step edge {k} holds a period of {np.diff(inside)[long[0]] * 1e9:.4g} ns "
+             f"from {inside[long[0]]:.6g} s, more than {LONG_PERIOD:g} times the period before it")
+    if end - inside[-1] > LONG_PERIOD * reference:
+        fail(f"the window of step edge {k} has no {CLK_EDGE} clk edge after {inside[-1]:.6g} s, "
+             f"{(end - inside[-1]) * 1e9:.4g} ns before its end")
 
     period = np.diff(clk)
     after = (clk[1:] > edge) & (clk[:-1] < end)
-    if not after.any():
-        fail(f"no full clk period follows step edge {k}")
-    return np.max(np.abs(period[after] / reference - 1)) * 100
+    return np.max(np.abs(period[after] / reference - 1)) * 100, phase
+
+
+def phase_gap(phases):
+    ordered = np.sort(phases % 1)
+    return np.max(np.diff(np.append(ordered, ordered[0] + 1)))
 
 
 # hold release
@@ -330,7 +408,7 @@ def hold_figures(wave, clk, schedule, t_done, f_cal, periods):
     # threshold of done, which is driven from the same logic supply
     fallback = threshold(wave["done"], "done")
     limits = [bit_threshold(x, fallback) for x in bits]
-    final = int(read_code(t, bits, limits, schedule["t_center"]))
+    final = int(read_code(t, bits, limits, schedule["t_up"]))
 
     starts, ends, codes = merge_glitches(*code_intervals(t, bits, limits))
     held = np.flatnonzero((codes == final) & (starts < t_done))
@@ -372,21 +450,29 @@ def merge_glitches(starts, ends, codes):
 
 # dac
 
+def code_bounds(schedule, codes):
+    # a code that switches the 8-unit group or a larger one gets t_carry, every other code t_pitch
+    k = np.arange(codes)
+    durations = np.where((k > 0) & (k % CARRY_CODES == 0), schedule["t_carry"], schedule["t_pitch"])
+    return schedule["t_first"] + np.concatenate(([0.0], np.cumsum(durations)))
+
+
 def dac(folder):
-    schedule = read_schedule(folder, ["t_first", "t_pitch", "codes", "periods"])
+    schedule = read_schedule(folder, ["t_first", "t_pitch", "t_carry", "t_read", "codes"])
     codes = whole(schedule, "codes", minimum=2)
-    periods = whole(schedule, "periods")
-    if schedule["t_pitch"] <= 0:
-        fail("schedule t_pitch must be positive")
+    if not 0 < schedule["t_read"] < min(schedule["t_pitch"], schedule["t_carry"]):
+        fail("schedule t_read must be positive and shorter than t_pitch and t_carry")
     wave = read_waveform(folder / "dac.txt", ["time", "clk"])
-    bounds = schedule["t_first"] + schedule["t_pitch"] * np.arange(codes + 1)
+    bounds = code_bounds(schedule, codes)
     require_time(wave["time"], bounds[-1], "the end of the last code")
     clk = clk_edges(wave)
 
-    f = np.array([
-        frequency(last_periods(clk, start, end, periods, f"code {k}"))
-        for k, (start, end) in enumerate(zip(bounds, bounds[1:]))
-    ])
+    halves = []
+    for k, end in enumerate(bounds[1:]):
+        edges = all_periods(clk, end - schedule["t_read"], end, DAC_PERIODS, f"code {k}")
+        middle = edges[edges.size // 2]
+        halves.append((frequency(edges[edges <= middle]), frequency(edges[edges >= middle]), frequency(edges)))
+    first, second, f = np.array(halves).T
     nominal = (f[-1] - f[0]) / (codes - 1)
     if nominal == 0:
         fail("the first and last codes give the same frequency")
@@ -397,6 +483,8 @@ def dac(folder):
         "lsb_pct": nominal / NOMINAL_HZ * 100,
         "f_min_mhz": f[0] / 1e6,
         "f_max_mhz": f[-1] / 1e6,
+        "code_512": int(np.argmin(np.abs(f - NOMINAL_HZ))),
+        "settle_steps": np.max(np.abs(second - first)) / abs(nominal),
     }
 
 

@@ -90,12 +90,20 @@ def test_known_answers():
     assert calibrate["tune_down_pct"] == pytest.approx(8.203125)
     assert calibrate["push_pct_per_v"] == pytest.approx(10 / 512 / 0.36 * 100)
     assert calibrate["hold_step_pct"] == pytest.approx(2.4)
-    assert calibrate["idd_ma"] == pytest.approx(1.0777628, abs=1e-6)
+    assert calibrate["idd_ma"] == pytest.approx(0.8 + 0.5 * calibrate["duty_pct"] / 100)
+    assert 0.25 <= calibrate["step_phase_gap"] < measure.PHASE_GAP
     steps = [calibrate[name] for name in ("step_dev_pct", "step_dev_away_pct", "step_dev_back_pct")]
     assert steps == [0.9, 0.9, 0.6]
     dac = make_cases.dac_case()["expected"]
-    assert [dac["step_min"], dac["step_max"], dac["lsb_pct"]] == pytest.approx([0.6, 1.4, 1.953125])
+    assert [dac["step_min"], dac["step_max"], dac["lsb_pct"]] == pytest.approx([0.6, 1.6, 1.953125])
     assert make_cases.startup_case()["expected"]["start_ns"] == pytest.approx(21.04)
+
+
+def test_duty_known_answer(tmp_path):
+    case = make_cases.calibrate_case(share=0.3)
+    got = figures(run("calibrate", case_folder(tmp_path, case)))
+    assert got["duty_pct"] == pytest.approx(70, abs=1e-4)
+    assert got["idd_ma"] == pytest.approx(1.15, abs=1e-4)
 
 
 def test_dir_option_replaces_variable(tmp_path):
@@ -107,7 +115,7 @@ def test_dir_option_replaces_variable(tmp_path):
 # worst-case picks in both orders
 
 @pytest.mark.parametrize("deviations, away, back", [
-    ([[0.0, 0.35, 0.0], [0.0, -0.7, 0.1]], 0.35, 0.7),
+    ([[0.0, 0.35, 0.0], [0.0, -0.7, 0.1], [0.2, 0.0, 0.0], [0.0, -0.1, 0.0]], 0.35, 0.7),
     ([[0.0, 0.3, 0.0], [0.0, -0.2, 0.0], [0.0, 0.5, 0.0], [0.0, -0.25, 0.0]], 0.5, 0.25),
 ])
 def test_step_deviation_order(tmp_path, deviations, away, back):
@@ -145,7 +153,7 @@ def test_clk_is_timed_on_falling_crossings():
 
 
 CLK_FIGURES = {
-    "calibrate": ["freq_mhz", "idd_ma", "tune_up_pct", "tune_down_pct", "push_pct_per_v",
+    "calibrate": ["freq_mhz", "tune_up_pct", "tune_down_pct", "push_pct_per_v",
                   "step_dev_pct", "step_dev_away_pct", "step_dev_back_pct", "hold_step_pct"],
     "dac": ["step_min", "step_max", "lsb_pct", "f_min_mhz", "f_max_mhz"],
 }
@@ -241,11 +249,11 @@ def test_bad_waveform_fails(tmp_path, fault):
 
 
 LOG_FAULTS = {
-    "missing name": ("t_high 1.26E-07 ", "", "t_high"),
+    "missing name": ("t_level2 3.517E-07 ", "", "t_level2"),
     "value not a number": ("periods 4", "periods four", "not a number"),
-    "odd pair": ("periods 4 ", "periods 4 t_extra ", "pairs"),
+    "odd pair": ("periods 4\n", "periods 4 t_extra\n", "pairs"),
     "too few periods": ("periods 4", "periods 40", "falling clk edges"),
-    "steps out of order": ("t_steps 1.81E-07", "t_steps 1.3E-07", "t_steps"),
+    "steps out of order": ("t_steps 1.95E-07", "t_steps 1.3E-07", "t_steps"),
 }
 
 
@@ -278,9 +286,41 @@ def startup_short():
     return make_cases.startup_case(make_cases.START_PULSES[:10])
 
 
+def drop_falls(start, stop):
+    def edit(falls, schedule):
+        begin, end = (when(schedule) for when in (start, stop))
+        return falls[(falls < begin) | (falls > end)]
+    return edit
+
+
+def last_step(schedule):
+    k = schedule["step_count"] - 1
+    return schedule["t_steps"] + k * schedule["step_pitch"] + k * (k - 1) / 2 * schedule["step_chirp"]
+
+
+def one_long_period(falls, schedule):
+    return make_cases.snap(make_cases.stretch(falls, 80 * NS, [80.0]))
+
+
+def unspread_steps():
+    # every step edge a whole number of 511 MHz periods after the first
+    return make_cases.calibrate_case(step_deviations=[[0.0, 0.0, 0.0]] * 4, pitch=40e3 / 511, chirp=0)
+
+
 CASE_FAULTS = {
+    "clk dies before the calibrated window ends": (
+        lambda: make_cases.calibrate_case(edit=drop_falls(lambda s: 102 * NS, lambda s: s["t_up"])),
+        "calibrated window"),
+    "clk dies after the last supply step": (
+        lambda: make_cases.calibrate_case(edit=drop_falls(lambda s: last_step(s) + 3 * NS, lambda s: s["t_level1"])),
+        "step edge 3"),
+    "a long period in the calibrated window": (
+        lambda: make_cases.calibrate_case(edit=one_long_period), "median"),
+    "supply steps at one phase": (unspread_steps, "phases"),
+    "supply levels not spread": (lambda: make_cases.calibrate_case(vdd_levels=(1.8, 1.98)), "supply levels"),
+
     "done never switches": (lambda: signal_changed("done", make_cases.logic([])), "done never switches"),
-    "done only falls": (lambda: signal_changed("done", make_cases.logic([3 * NS], 1)), "done never rises"),
+    "done only falls": (lambda: signal_changed("done", make_cases.logic([8 * NS], 1)), "done never rises"),
     "clk_ref stopped": (lambda: signal_changed("clk_ref", make_cases.logic([5 * NS])), "clk_ref"),
     "hold too short": (late_hold, "hold interval of code 45"),
     "dac too few periods": (lambda: make_cases.dac_case([400, 410, 420, 60, 440]), "code 3"),
@@ -303,3 +343,11 @@ def test_bad_signal_fails(tmp_path, fault):
 ])
 def test_bad_command_fails(args, word):
     check_failure(run(*args[:1], None, *args[1:]), word)
+
+
+# generated bench files
+
+def test_dac_code_sources_are_current(tmp_path):
+    written = tmp_path / "dac_codes.inc"
+    subprocess.run([sys.executable, str(ROOT / "bench" / "dac_codes.py"), str(written)], check=True, timeout=60)
+    assert written.read_bytes() == (ROOT / "bench" / "dac_codes.inc").read_bytes()

@@ -135,7 +135,7 @@ CODE_STEPS = [
 ]
 RESET_CODE, RESET_MHZ = 32, 470
 HOLD_GLITCH = (2, 48.5, 49.1)
-STEP_DEVIATIONS = [[0.9, -0.4, 0.1], [0.0, -0.6, 0.2]]
+STEP_DEVIATIONS = [[0.9, -0.4, 0.1], [0.0, -0.6, 0.2], [0.3, 0.0, 0.1], [0.0, 0.2, -0.1]]
 
 
 def code_bits(steps, glitch):
@@ -151,103 +151,128 @@ def code_bits(steps, glitch):
     return {f"code{bit}": logic(toggles[bit], RESET_CODE >> bit & 1) for bit in range(6)}
 
 
-def calibrate_case(step_deviations=STEP_DEVIATIONS, code_steps=CODE_STEPS, pitch=42):
-    t_rst, t_done, t_ref = 10 * NS, 55 * NS, 20 * NS
+def calibrate_case(step_deviations=STEP_DEVIATIONS, code_steps=CODE_STEPS, pitch=42, chirp=0.9,
+                   vdd_levels=(1.62, 1.98), share=None, edit=None):
+    t_rst, t_done, t_ref, cycles = 10 * NS, 55 * NS, 20 * NS, 5
+    t_cal = t_rst + cycles * t_ref
     schedule = {
-        "t_center": 60 * NS, "t_up": 75 * NS, "t_down": 92 * NS, "t_low": 109 * NS,
-        "t_high": 126 * NS, "t_nominal": 143 * NS, "t_steps": 181 * NS,
-        "step_count": len(step_deviations), "step_pitch": pitch * NS, "periods": 4,
+        "cal_cycles": cycles, "t_up": 115 * NS, "t_down": 135 * NS, "t_nominal": 155 * NS,
+        "t_read": 10 * NS, "t_steps": 195 * NS, "step_count": len(step_deviations),
+        "step_pitch": pitch * NS, "step_chirp": chirp * NS,
     }
-    step_edges = schedule["t_steps"] + schedule["step_pitch"] * np.arange(len(step_deviations))
-    schedule["t_end"] = step_edges[-1] + 12 * NS
+    k = np.arange(len(step_deviations))
+    step_edges = schedule["t_steps"] + schedule["step_pitch"] * k + schedule["step_chirp"] * k * (k - 1) / 2
+    schedule["t_level1"] = step_edges[-1] + 12 * NS
+    schedule["t_level2"] = schedule["t_level1"] + 16 * NS
+    schedule["t_end"] = schedule["t_level2"] + 16 * NS
+    schedule["periods"] = 4
     stop = schedule["t_end"] + 7 * NS
 
-    mhz = {"cal": 512, "up": 560, "down": 470, "low": 505, "high": 515, "hold": 500, "nominal": 511}
+    mhz = {"cal": 512, "up": 560, "down": 470, "nominal": 511, "level1": 505, "level2": 515, "hold": 500}
     plan = [(0.0, RESET_MHZ * MHZ)] + [(when * NS, hz * MHZ) for when, _, _, hz in code_steps] + [
-        (t_done, 506 * MHZ), (schedule["t_center"], mhz["cal"] * MHZ),
-        (schedule["t_up"], 540 * MHZ), (79 * NS, mhz["up"] * MHZ),
-        (schedule["t_down"], 500 * MHZ), (96 * NS, mhz["down"] * MHZ),
-        (schedule["t_low"], 508 * MHZ), (113 * NS, mhz["low"] * MHZ),
-        (schedule["t_high"], 512 * MHZ), (130 * NS, mhz["high"] * MHZ),
-        (schedule["t_nominal"], mhz["nominal"] * MHZ),
+        (t_done, mhz["cal"] * MHZ), (t_cal, 530 * MHZ),
+        (schedule["t_up"], 540 * MHZ), (119 * NS, mhz["up"] * MHZ),
+        (schedule["t_down"], 500 * MHZ), (139 * NS, mhz["down"] * MHZ),
+        (schedule["t_nominal"], 505 * MHZ), (159 * NS, mhz["nominal"] * MHZ),
+        (schedule["t_level1"], 508 * MHZ), (schedule["t_level1"] + 4 * NS, mhz["level1"] * MHZ),
+        (schedule["t_level2"], 512 * MHZ), (schedule["t_level2"] + 4 * NS, mhz["level2"] * MHZ),
     ]
     falls = plan_edges(1 * NS, stop, plan)
     for edge, deviations in zip(step_edges, step_deviations):
         falls = stretch(falls, edge, deviations)
-    # a large deviation just after t_end must stay out of every step window
-    falls = snap(stretch(falls, schedule["t_end"] + 0.5 * NS, [0.0, 3.0]))
+    # a large deviation just after t_level1 must stay out of every step window
+    falls = snap(stretch(falls, schedule["t_level1"] + 0.5 * NS, [0.0, 3.0]))
+    if edit:
+        falls = edit(falls, schedule)
     # clk is timed on its falls, its rises wander through each period
-    clk, rises = clock(falls, duties(falls.size - 1), initial=1)
+    shares = duties(falls.size - 1) if share is None else np.full(falls.size - 1, share)
+    clk, rises = clock(falls, shares, initial=1)
 
     reference = snap(5 * NS + t_ref * np.arange(int(stop / t_ref)))
     clk_ref, _ = clock(reference, duties(reference.size - 1, 0.4))
 
-    vdd_points = [(0, 1.8), (109 * NS, 1.8), (111 * NS, 1.62), (126 * NS, 1.62), (128 * NS, 1.98),
-                  (143 * NS, 1.98), (145 * NS, 1.8)]
+    vdd_points = [(0, 1.8)]
     for k, edge in enumerate(step_edges):
         level = 1.9 if k % 2 == 0 else 1.8
         vdd_points += [(edge, vdd_points[-1][1]), (edge + 1 * NS, level)]
+    for when, level in zip((schedule["t_level1"], schedule["t_level2"]), vdd_levels):
+        vdd_points += [(when, vdd_points[-1][1]), (when + 1 * NS, level)]
 
     signals = {
         "clk": clk,
         "clk_ref": clk_ref,
         "rst_n": transitions([2 * NS, t_rst], [HIGH, 0, HIGH], [RAMP, 1 * NS]),
         "done": logic([3 * NS, t_done, t_done + 40 * NS], initial=1),
-        "vctrl": pwl([(0, 0.9), (75 * NS, 0.9), (76 * NS, 1.5), (92 * NS, 1.5), (93 * NS, 0.3),
-                      (109 * NS, 0.3), (110 * NS, 0.9)]),
+        "vctrl": pwl([(0, 0.3), (90 * NS, 0.3), (91 * NS, 0.9), (115 * NS, 0.9), (116 * NS, 1.5),
+                      (135 * NS, 1.5), (136 * NS, 0.3), (155 * NS, 0.3), (156 * NS, 0.9)]),
         "vdd": pwl(vdd_points),
         "idd": scaled(clk, 0.8e-3, 0.5e-3 / HIGH),
         **code_bits(code_steps + [(schedule["t_end"] / NS + 3, RESET_CODE, {}, 0)], HOLD_GLITCH),
     }
 
-    # the mean of idd follows the duty cycle of the measured calibrated periods
-    inside = np.flatnonzero((falls >= schedule["t_center"]) & (falls < schedule["t_up"]))[-5:]
-    high_time = np.sum(falls[inside[1:]] - rises[inside[:-1]])
-    duty = high_time / (falls[inside[-1]] - falls[inside[0]])
+    # the mean of idd follows the duty cycle of the calibrated periods
+    inside = np.flatnonzero((falls >= t_done) & (falls <= t_cal))
+    duty = np.sum(falls[inside[1:]] - rises[inside[:-1]]) / (falls[inside[-1]] - falls[inside[0]])
 
     deviation = np.abs(np.array(step_deviations)).max(axis=1)
     f_cal = mhz["cal"]
+    slope = np.polyfit([1.8, *vdd_levels], [mhz["nominal"], mhz["level1"], mhz["level2"]], 1)[0]
     expected = {
         "freq_mhz": f_cal,
         "idd_ma": 0.8 + 0.5 * duty,
         "done_cycles": (t_done - t_rst) / t_ref,
+        "duty_pct": duty * 100,
         "tune_up_pct": (mhz["up"] / f_cal - 1) * 100,
         "tune_down_pct": (1 - mhz["down"] / f_cal) * 100,
-        "push_pct_per_v": (mhz["high"] - mhz["low"]) / f_cal / (1.98 - 1.62) * 100,
+        "push_pct_per_v": slope / f_cal * 100,
         "step_dev_pct": deviation.max(),
         "step_dev_away_pct": deviation[0::2].max(),
         "step_dev_back_pct": deviation[1::2].max(),
+        "step_phase_gap": step_phase_gap(falls, step_edges),
         "hold_step_pct": (f_cal / mhz["hold"] - 1) * 100,
         "final_code": 45,
     }
     return {"bench": "calibrate", "stop": stop, "signals": signals, "schedule": schedule, "expected": expected}
 
 
+def step_phase_gap(falls, step_edges):
+    # the phase of each step edge after the last clk fall, in periods of the 16 before it
+    before = np.searchsorted(falls, step_edges)
+    periods = (falls[before - 1] - falls[before - 17]) / 16
+    phases = np.sort((step_edges - falls[before - 1]) / periods % 1)
+    return np.max(np.diff(np.append(phases, phases[0] + 1)))
+
+
 # dac
 
-DAC_MHZ = [400, 410, 416, 430, 440]
+DAC_MHZ = [400, 410, 416, 430, 440, 447, 460, 468, 484, 490]
 
 
-def dac_case(mhz=DAC_MHZ):
-    t_first, pitch, settle = 5 * NS, 36 * NS, 6 * NS
-    schedule = {"t_first": t_first, "t_pitch": pitch, "codes": len(mhz), "periods": 8}
-    stop = t_first + pitch * len(mhz) + 2 * NS
+def dac_case(mhz=DAC_MHZ, settle=6):
+    t_first, pitch, carry, read = 5 * NS, 36 * NS, 50 * NS, 16 * NS
+    schedule = {"t_first": t_first, "t_pitch": pitch, "t_carry": carry, "t_read": read, "codes": len(mhz)}
+    # codes 8, 16, ... switch a group of eight units or more and get t_carry
+    k = np.arange(len(mhz))
+    starts = t_first + np.concatenate(([0.0], np.cumsum(np.where((k > 0) & (k % 8 == 0), carry, pitch))))
+    stop = starts[-1] + 2 * NS
 
     # each code opens with a settling stretch far from its final frequency
     plan = [(0.0, 380 * MHZ)]
-    for k, hz in enumerate(mhz):
-        start = t_first + k * pitch
-        plan += [(start, (hz + 40) * MHZ), (start + settle, hz * MHZ)]
+    for start, hz in zip(starts, mhz):
+        plan += [(start, (hz + 40) * MHZ), (start + settle * NS, hz * MHZ)]
     falls = snap(plan_edges(1 * NS, stop, plan))
-    clk, _ = clock(falls, duties(falls.size - 1), initial=1)
+    clk, _ = clock(falls, duties(falls.size - 1, 0.5), initial=1)
 
-    steps = np.diff(mhz) / ((mhz[-1] - mhz[0]) / (len(mhz) - 1))
+    nominal = (mhz[-1] - mhz[0]) / (len(mhz) - 1)
+    steps = np.diff(mhz) / nominal
     expected = {
         "step_min": steps.min(),
         "step_max": steps.max(),
-        "lsb_pct": (mhz[-1] - mhz[0]) / (len(mhz) - 1) / 512 * 100,
+        "lsb_pct": nominal / 512 * 100,
         "f_min_mhz": mhz[0],
         "f_max_mhz": mhz[-1],
+        "code_512": int(np.argmin(np.abs(np.array(mhz) - 512))),
+        "settle_steps": 0.0,
     }
     return {"bench": "dac", "stop": stop, "signals": {"clk": clk}, "schedule": schedule, "expected": expected}
 
