@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-USAGE = "usage: python3 -m diocal.measure {calibrate,dac,startup} [--dir DIR]"
+USAGE = "usage: python3 -m diocal.measure {calibrate,dac,fine,startup} [--dir DIR]"
 
 MIN_SWING = 0.1
 GLITCH = 2e-9
@@ -488,6 +488,38 @@ def dac(folder):
     }
 
 
+# fine path
+
+FINE_SCHEDULE = ["t_release", "t_down", "t_up", "t_end", "t_read"]
+
+
+def fine(folder):
+    schedule = read_schedule(folder, FINE_SCHEDULE)
+    order = ["t_release", "t_down", "t_up", "t_end"]
+    require_order(schedule, order)
+    span = schedule["t_read"]
+    if not 0 < span <= min(np.diff([schedule[name] for name in order])):
+        fail("schedule t_read must be positive and no longer than each segment")
+    wave = read_waveform(folder / "fine.txt", ["time", "clk"])
+    require_time(wave["time"], schedule["t_end"], "t_end")
+    clk = clk_edges(wave)
+
+    f, drift = {}, []
+    for name in order:
+        edges = all_periods(clk, schedule[name] - span, schedule[name], DAC_PERIODS, f"the read before {name}")
+        f[name] = frequency(edges)
+        middle = edges[edges.size // 2]
+        drift.append(abs(frequency(edges[edges >= middle]) / frequency(edges[edges <= middle]) - 1))
+    released = f["t_down"]
+    return {
+        "hold_step_pct": (released / f["t_release"] - 1) * 100,
+        "tune_down_pct": (1 - f["t_up"] / released) * 100,
+        "tune_up_pct": (f["t_end"] / released - 1) * 100,
+        "freq_mhz": released / 1e6,
+        "settle_pct": max(drift) * 100,
+    }
+
+
 # startup
 
 def startup(folder):
@@ -517,7 +549,7 @@ def full_swing_edges(t, x, low, high):
 
 # command line
 
-BENCHES = {"calibrate": calibrate, "dac": dac, "startup": startup}
+BENCHES = {"calibrate": calibrate, "dac": dac, "fine": fine, "startup": startup}
 
 
 def parse_args(argv, environ):

@@ -96,6 +96,9 @@ def test_known_answers():
     assert steps == [0.9, 0.9, 0.6]
     dac = make_cases.dac_case()["expected"]
     assert [dac["step_min"], dac["step_max"], dac["lsb_pct"]] == pytest.approx([0.6, 1.6, 1.953125])
+    fine = make_cases.fine_case()["expected"]
+    assert [fine["hold_step_pct"], fine["tune_up_pct"]] == pytest.approx([0.2, 2900 / 501])
+    assert fine["tune_down_pct"] == pytest.approx(3100 / 501)
     assert make_cases.startup_case()["expected"]["start_ns"] == pytest.approx(21.04)
 
 
@@ -137,6 +140,13 @@ def test_dac_step_order(tmp_path, mhz, low, high):
     check(got, case["expected"])
 
 
+def test_unsettled_reads_show(tmp_path):
+    fine = figures(run("fine", case_folder(tmp_path, make_cases.fine_case(settle=40))))
+    assert fine["settle_pct"] > 1
+    dac = figures(run("dac", case_folder(tmp_path, make_cases.dac_case(settle=25))))
+    assert dac["settle_steps"] > 1
+
+
 # edges and levels
 
 def test_crossings_interpolate_between_samples():
@@ -156,6 +166,7 @@ CLK_FIGURES = {
     "calibrate": ["freq_mhz", "tune_up_pct", "tune_down_pct", "push_pct_per_v",
                   "step_dev_pct", "step_dev_away_pct", "step_dev_back_pct", "hold_step_pct"],
     "dac": ["step_min", "step_max", "lsb_pct", "f_min_mhz", "f_max_mhz"],
+    "fine": ["hold_step_pct", "tune_up_pct", "tune_down_pct", "freq_mhz"],
 }
 
 
@@ -325,6 +336,8 @@ CASE_FAULTS = {
     "hold too short": (late_hold, "hold interval of code 45"),
     "dac too few periods": (lambda: make_cases.dac_case([400, 410, 420, 60, 440]), "code 3"),
     "startup too few edges": (startup_short, "full-swing"),
+    "fine clock stops early": (lambda: make_cases.fine_case(
+        {**make_cases.FINE_MHZ, "high": 20}), "t_end"),
 }
 
 

@@ -277,6 +277,32 @@ def dac_case(mhz=DAC_MHZ, settle=6):
     return {"bench": "dac", "stop": stop, "signals": {"clk": clk}, "schedule": schedule, "expected": expected}
 
 
+# fine path
+
+FINE_MHZ = {"held": 500, "released": 501, "low": 470, "high": 530}
+
+
+def fine_case(mhz=FINE_MHZ, settle=8):
+    schedule = {"t_release": 100 * NS, "t_down": 150 * NS, "t_up": 200 * NS, "t_end": 250 * NS, "t_read": 20 * NS}
+    stop = schedule["t_end"] + 1 * NS
+
+    # each segment opens with a settling stretch away from its final frequency
+    plan = [(0.0, 300 * MHZ), (20 * NS, mhz["held"] * MHZ)]
+    for name, key in zip(("t_release", "t_down", "t_up"), ("released", "low", "high")):
+        plan += [(schedule[name], (mhz[key] + 20) * MHZ), (schedule[name] + settle * NS, mhz[key] * MHZ)]
+    falls = snap(plan_edges(1 * NS, stop, plan))
+    clk, _ = clock(falls, duties(falls.size - 1, 0.2), initial=1)
+
+    expected = {
+        "hold_step_pct": (mhz["released"] / mhz["held"] - 1) * 100,
+        "tune_down_pct": (1 - mhz["low"] / mhz["released"]) * 100,
+        "tune_up_pct": (mhz["high"] / mhz["released"] - 1) * 100,
+        "freq_mhz": mhz["released"],
+        "settle_pct": 0.0,
+    }
+    return {"bench": "fine", "stop": stop, "signals": {"clk": clk}, "schedule": schedule, "expected": expected}
+
+
 # startup
 
 START_PULSES = [
@@ -317,7 +343,7 @@ def startup_case(pulses=START_PULSES, eighth=START_EIGHTH):
     }
 
 
-CASES = {"calibrate": calibrate_case, "dac": dac_case, "startup": startup_case}
+CASES = {"calibrate": calibrate_case, "dac": dac_case, "fine": fine_case, "startup": startup_case}
 
 
 def main(folder=HERE):
