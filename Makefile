@@ -1,4 +1,4 @@
-.PHONY: all logic calibrate calibrate-vctrl-high test signoff clean
+.PHONY: all logic calibrate calibrate-vctrl-high crossings test signoff clean
 
 all: logic
 
@@ -21,6 +21,22 @@ calibrate: logic
 # calibration with vctrl at 1.5 V instead of 0.3 V until done, at typical
 calibrate-vctrl-high: logic
 	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0 --at vctrl_cal=1.5
+
+# each block's short benches and the whole calibration at the crossings of the ranges, outside ci;
+# run with -j, one ngspice thread per run. a row missed at a crossing makes signoff sim exit 1,
+# so the figures are kept and read, not the exit status.
+CROSSING_CORNERS = ff_hot_low ss_hot_low ff_cold_high ss_cold_lowrc ff_hot_highrc sf_cold_high fs_cold_low tt_vdig_low
+CROSSING_BENCHES = startup fine dac calibrate
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)-$(corner).out))
+
+crossings: logic $(CROSSING_RUNS)
+	@for run in $(CROSSING_RUNS); do head -n 1 $$run; done
+
+build/crossings/%.out:
+	mkdir -p build/crossings
+	signoff sim crossings/diocal_crossings.toml $(firstword $(subst -, ,$*)) \
+		--corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossings/$* > $@.part 2>&1 || true
+	grep -q "^$(firstword $(subst -, ,$*)) " $@.part && mv $@.part $@
 
 test:
 	python3 -m pytest -q tests

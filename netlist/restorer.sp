@@ -1,7 +1,10 @@
 .subckt restorer vdd vss pha phb clk
 
+* xrelease and xpull are the cross-coupled pmos pair: clk gates xrelease onto pull_n, and pull_n gates
+* xpull onto clk through xcut. xarm (pha) and xdown (phb) are the input nmos on the two sides.
 * only the falling edge of clk is timed from the ring, through xdown alone.
 * the rising edge passes through pmos devices and moves up to 26 ps per 100 mV of vdd at ss_cold.
+* xcut opens the pull-up side of the pair before the timed fall, so xdown meets no contention.
 
 * clk fall from phb
 xdown clk phb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ fall slope keeps the 100 mV shift within 3 ps down to 330 MHz
