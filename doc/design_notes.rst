@@ -75,3 +75,38 @@ Supply-step tail (open)
 
 Tail cascodes at ss_cold (open)
    At ss_cold the fine-path pair's sources sit at 0.20 V, and the tail sinks' cascodes have only 12 mV across them (DC operating point, schematic). The tails then lose part of their output resistance. tune_up and tune_down are still 5.6 % there (calibrate bench, schematic), against 6.1 to 6.2 % at tt and ff_hot, so the margin over the 5 % row is thinnest at that corner.
+
+Settled reads
+-------------
+
+The first calibrate and dac benches read several figures before the bias nodes had settled. The dac bench read each code over its first 20 ns, while the 31 to 32 carry decays for about 50 ns, and the calibrate bench read pushing from levels that it entered together with a V_control step. Both benches were rebuilt (design review cases 18 to 21). Each dac code now lasts 36 ns, or 80 ns where the 8-unit group or a larger one switches, and is read over its last 16 ns. The calibrate bench reads the calibrated frequency within 64 reference cycles of reset release, holds V_control settled before the supply moves, and fits pushing over three supply levels of 400 ns, each read over its last 100 ns. The table compares the landed netlists under the old and the mended benches (calibrate bench, schematic).
+
+.. list-table:: Landed netlists, old and mended calibrate bench, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - freq_mhz, old bench (read at 70 to 72 cycles)
+     - 509.86
+     - 510.20
+     - 510.84
+   * - freq_mhz, mended bench (within 64 cycles)
+     - 509.02
+     - 510.02
+     - 510.74
+   * - push_pct_per_v, old bench
+     - 1.31
+     - 2.48
+     - 2.08
+   * - push_pct_per_v, mended bench
+     - 0.88
+     - 2.17
+     - 1.38
+   * - step_dev_pct, mended bench (phases spread, largest gap 0.32 to 0.37 of a period)
+     - 0.61
+     - 1.59
+     - 0.57
+
+The miss of pushing at ff_hot was therefore a reading error. The misses of pushing and supply_step at ss_cold remain with settled reads. At tt the dac bench now gives settle_steps of 0.09 nominal steps, the largest difference between the two halves of a read window.

@@ -70,3 +70,38 @@ Findings
      - medium
      - The calibrate bench steps VDD away and back four times, at a pitch of 31.125 nominal periods, so the away edges fall a quarter period apart at the nominal frequency. The largest single-period deviation over all eight edges is the figure.
      - Row supply_step, and step_dev_away_pct and step_dev_back_pct.
+   * - 15
+     - The V_control pair and its replica must match, or the release of hold steps the frequency and the tuning range shifts, and no bench looked at the fine path in mismatch.
+     - medium
+     - The fine bench runs the whole circuit at code 32 with hold asserted and V_control at 0.9 V, releases hold, and then sets V_control to 0.3 V and 1.5 V, each level read over its last 100 ns after 300 ns. The tuning range does not depend on the code, because the fine current moves VBP and so every DAC unit. The schematic gives a hold-release step of 0.004 % and tuning of 5.88 to 6.25 % at the three corners, and -0.103 to 0.005 % and 5.92 to 6.32 % over eight fixed-seed samples at tt.
+     - The project's own rows fine_hold_step (-0.3 to 0.3 %), fine_tune_up and fine_tune_down (at least 5 %) at every corner, and the same three with 8 samples at tt.
+   * - 17
+     - The restorer was described as cross-coupled, but the netlist did not say which pair is, and its duty cycle (45 % at ss_cold, 54 % at ff_hot) was not reported.
+     - medium
+     - The pair is named in the netlist: xrelease (gate on clk, drain on pull_n) and xpull (gate on pull_n, drain onto clk through xcut) are the cross-coupled PMOS, with xarm on pha and xdown on phb as their input NMOS. xcut opens the pull-up side before the timed fall. The calibrate bench prints duty_pct (45.1 % at ss_cold, 51.0 % at tt, 53.7 % at ff_hot, schematic), a figure without a row.
+     - duty_pct of the calibrate bench at every corner and at the sf and fs crossings (`make crossings`).
+   * - 18
+     - The dac bench read each code over its first 20 ns, but after the 31 to 32 carry the frequency decays for about 50 ns, so the carry read 1.33 nominal steps against 0.97 settled. A DAC group short by half a unit could then pass dac_step_min, and a sound DAC could fail dac_step_max.
+     - high
+     - Each code now lasts 36 ns and each code that switches the 8-unit group or a larger one lasts 80 ns, and the frequency is read from every period of the last 16 ns. The bench prints settle_steps, the largest difference between the two halves of a read window in nominal steps (0.09 at tt, schematic). The code sources are typed out by a generator beside the bench.
+     - Rows dac_step_min, dac_step_max and their mismatch rows, with settle_steps printed.
+   * - 19
+     - done rises at 61.6 reference cycles while V_control still sits at 0.3 V, and the calibrated frequency was read at 70 to 72 cycles, not within 64, so the row reported 510 MHz while the ring ran at 486 to 488 MHz at 64 cycles.
+     - high
+     - V_control stays at 0.3 V through the search and moves to 0.9 V in the last window while hold still gives the tails to the replica. freq_mhz comes from every period between done and reset release plus 64 reference cycles, and the measurement fails if that window has not closed before the tuning steps.
+     - Rows cal_freq_typ and cal_freq (509.0 MHz at tt, 510.0 MHz at ss_cold, 510.7 MHz at ff_hot, schematic).
+   * - 20
+     - V_control and VDD stepped together, and each supply level was read while the frequency was still settling, so pushing read high (1.41 %/V at tt where 0.96 %/V is settled).
+     - medium
+     - V_control returns to 0.9 V 400 ns before the supply moves. Pushing is the slope of a straight-line fit of frequency over three supply levels (the corner supply, then two more from 1.62, 1.8 and 1.98 V), each read over the last 100 ns of a 400 ns level. The mended bench gives 0.88 %/V at tt, 2.17 %/V at ss_cold and 1.38 %/V at ff_hot on the landed netlists (schematic), so the miss at ff_hot was a reading error and the miss at ss_cold is real.
+     - Row pushing at every corner.
+   * - 21
+     - The supply steps came at a pitch of exactly 31.125 periods of 512 MHz, so at the calibrated frequency the eight edges fell within 0.04 of a period of one ring phase (0.378 at ff_hot), and case 11 was not covered.
+     - medium
+     - The pitch grows by 0.39 ns from one step to the next, which spreads the eight edges over the ring period for any frequency within 4 % of 512 MHz (the largest gap between phases is then at most 0.41 of a period). The measurement prints step_phase_gap and fails when the measured phases leave a gap wider than half a period (0.37 at tt, 0.34 at ss_cold, 0.32 at ff_hot, schematic).
+     - Row supply_step, and a test on a synthetic waveform whose steps all land at one phase.
+   * - 22
+     - A segment's last edges were taken without checking that they reach its end, so a clock that died 60 ns before the end of the calibration window still gave 510 MHz, and one that died after the last supply step gave 0.000 %.
+     - medium
+     - Every read window must hold edges up to its end, within 1.5 of its median period, and no period longer than 1.5 times the median (for a step window, 1.5 times the period before the step).
+     - Tests on synthetic waveforms: a clock that dies before the end of the calibrated window, one that dies after the last supply step, and one long period in the calibrated window, each of which must fail.
