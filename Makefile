@@ -1,4 +1,4 @@
-.PHONY: all logic calibrate calibrate-vctrl-high test signoff clean
+.PHONY: all logic layout calibrate calibrate-vctrl-high test signoff clean
 
 all: logic
 
@@ -14,6 +14,18 @@ build/cosim/diocal_cal_cosim.so: rtl/diocal_cal.sv rtl/diocal_cal_cosim.sv
 	cd build/cosim && ngspice vlnggen -- --top-module diocal_cal_cosim --x-initial-edge \
 		../../rtl/diocal_cal.sv ../../rtl/diocal_cal_cosim.sv
 	mv build/cosim/.so $@
+
+# drawn core, written as gds and .mag
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s $@
 
 calibrate: logic
 	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0

@@ -36,9 +36,6 @@ xd5 vss n5 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 
 xd6 vss n6 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78
 xd7 vss n7 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78
 
-* wire estimate, cascode drains to vring strap
-cwr vring vss 30f
-
 .ends
 
 * current-fed stage; the pmos sits in its own well on vring, so vdd gives it no body effect
@@ -49,6 +46,4 @@ xp out in vring vring sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 * load, 60 fF mim
 xc out vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-* wire estimate, equal stage spans
-cw out vss 10f
 .ends
