@@ -432,6 +432,28 @@ def full_swing_edges(t, x, low, high):
 BENCHES = {"calibrate": calibrate, "dac": dac, "startup": startup}
 
 
+# core alone
+
+def core(folder):
+    schedule = read_schedule(folder, ["t_final"])
+    wave = read_waveform(folder / "core.txt", ["time", "clk", "vdd"])
+    t = wave["time"]
+    t_final = schedule["t_final"]
+    require_time(t, t_final, "t_final")
+    final = wave["vdd"][-1]
+    if final < MIN_SWING:
+        fail(f"vdd ends at {final:.3g} V")
+
+    edges = full_swing_edges(t, wave["clk"], 0.1 * final, 0.9 * final)
+    edges = edges[edges > t_final]
+    if edges.size < START_EDGES:
+        fail(f"clk has {edges.size} full-swing rising edges after t_final, {START_EDGES} are needed")
+    return {"start_ns": (edges[START_EDGES - 1] - t_final) * 1e9}
+
+
+BENCHES["core"] = core
+
+
 def parse_args(argv, environ):
     bench, folder = None, None
     args = list(argv)

@@ -303,3 +303,39 @@ def test_bad_signal_fails(tmp_path, fault):
 ])
 def test_bad_command_fails(args, word):
     check_failure(run(*args[:1], None, *args[1:]), word)
+
+
+# core alone
+
+def test_core_known_answer():
+    want = make_cases.core_case()["expected"]
+    assert want["start_ns"] == pytest.approx(21.04)
+    check(figures(run("core", CASES / "core")), want)
+
+
+@pytest.mark.parametrize("pulses, word", [
+    ([], "0 full-swing"),
+    ([(21.0 + 2 * k, 1.55, 22.0 + 2 * k, 0.0) for k in range(12)], "0 full-swing"),
+    (make_cases.START_PULSES[:-3], "7 full-swing"),
+])
+def test_core_clock_that_never_starts_fails(tmp_path, pulses, word):
+    case = make_cases.core_case(pulses)
+    check_failure(run("core", case_folder(tmp_path, case)), word)
+
+
+@pytest.mark.parametrize("damage, word", [
+    (lambda path: edit_fields(path, 20, lambda fields: replace(fields, 1, "1.2e-0x9")), "line 21"),
+    (cut_mid_row, "truncated"),
+    (keep_lines(2), "0 data rows"),
+    (lambda path: path.write_bytes(b"\x00\xff garbage\n" * 40), "header must start with time"),
+])
+def test_core_garbled_file_fails(tmp_path, damage, word):
+    folder = copy_case(tmp_path, "core")
+    damage(folder / "core.txt")
+    check_failure(run("core", folder), word)
+
+
+def test_core_log_without_schedule_fails(tmp_path):
+    folder = copy_case(tmp_path, "core")
+    edit_log(folder, "schedule t_final", "t_final")
+    check_failure(run("core", folder), "t_final")

@@ -295,6 +295,15 @@ def startup_case(pulses=START_PULSES, eighth=START_EIGHTH):
 CASES = {"calibrate": calibrate_case, "dac": dac_case, "startup": startup_case}
 
 
+# core alone, the start-up waveforms under the core bench's names
+
+def core_case(pulses=START_PULSES):
+    return dict(startup_case(pulses), bench="core")
+
+
+CASES["core"] = core_case
+
+
 def main(folder=HERE):
     for bench, make in CASES.items():
         write_case(Path(folder) / bench, make())
