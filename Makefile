@@ -1,4 +1,4 @@
-.PHONY: all logic layout calibrate calibrate-vctrl-high test signoff clean
+.PHONY: all logic layout plot calibrate calibrate-vctrl-high test signoff clean
 
 all: logic
 
@@ -17,6 +17,7 @@ build/cosim/diocal_cal_cosim.so: rtl/diocal_cal.sv rtl/diocal_cal_cosim.sv
 
 # drawn core, written as gds and .mag
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 layout: build/layout/core.gds
 
@@ -26,6 +27,11 @@ build/layout/core.gds: layout/core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	test -s $@
+
+plot: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds $@
 
 calibrate: logic
 	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0
