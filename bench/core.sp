@@ -6,10 +6,11 @@ diocal core alone at the code-0 current, started from a supply ramp
 .param t_ramp=100n
 .csparam t_ramp={t_ramp}
 
-* code-0 operating point, from the whole schematic at tt with code 0, hold high and vctrl at 0.9 V
-* (a 400 ns transient, means over 200 to 400 ns, signoff sim --corner tt --schematic):
-* 309.1 uA into x0 with x0 at 1.498 V, 26.2 uS and 76 fF at the base source's drain, vbc 0.633 V,
-* 108 uS at the one-unit group source, whose cascode is off
+* code-0 operating point, from a scratch transient of the five analog blocks (schematics) at tt:
+* code 0 and hold high from bench sources, vctrl at 0.9 V, iref 20 uA, a 0 V probe between the dac's
+* x0 and the core's, means over 200 to 400 ns of a 400 ns run (signoff sim --corner tt --schematic).
+* it gave 309.1 uA into x0 at 1.498 V, 26.2 uS and 76 fF at the base source's drain (20 fF of wire
+* estimate added), vbc at 0.633 V, and 108 uS at the one-unit group source with its cascode off.
 .param i_code0=309.1u v_x0=1.498 v_run=1.8 r_base=38.1k c_base=96f
 .param vbc_drop=1.167 r_group=9.28k
 

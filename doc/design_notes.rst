@@ -75,3 +75,108 @@ Supply-step tail (open)
 
 Tail cascodes at ss_cold (open)
    At ss_cold the fine-path pair's sources sit at 0.20 V, and the tail sinks' cascodes have only 12 mV across them (DC operating point, schematic). The tails then lose part of their output resistance. tune_up and tune_down are still 5.6 % there (calibrate bench, schematic), against 6.1 to 6.2 % at tt and ff_hot, so the margin over the 5 % row is thinnest at that corner.
+
+Drawn core
+----------
+
+The core is drawn by layout/core.tcl in Magic from the kit's device generators (pfet_01v8, nfet_01v8 and cap_mim_m3_1), and ``make layout`` writes it to build/layout. Every size sits in one table at the top of the script, and every position is derived from it. The seven stages stand in one row at a 10.4 um pitch in the order 1 7 2 6 3 5 4. Stages 5 to 7 are mirrored, so the signal runs from left to right on a metal2 track above the row and returns on a track below it. In each stage the PMOS (six 5 um fingers, with its guard ring and well on VRING) is placed over the NMOS (two 4 um fingers), and the 5.5 um MIM lies over both. A stage's input and output are metal3 spines at its two sides, 4.7 um from its centre, and the MIM is shifted 0.37 um toward the output. Both keep the 1.34 um that the kit's rules ask between a MIM and unrelated metal3. Every stage connection is 11.4 um long between its spines. The two connections between neighbouring stages (4 to 5 and 7 to 1) dip 0.5 um below their track to reach that length. The dummy gate loads are placed below stages 3 to 7 on their output spines.
+
+The group cascodes stand in a row below the dummies, one generated device for each group with 4 um fingers in a shared well on VDD, and the VRING strap runs along their drains. The five 28.3 um VRING MIMs lie in a row below the cascodes with their top plates on a metal4 bus. One metal3 strap at the left joins that bus, the cascode strap and the VRING bus of the stage row. The core measures 158.8 by 63.0 um (9998 um2), and doc/core_layout.png shows it. It is clean in Magic's DRC and in signoff's, and matches netlist/core.sp in LVS.
+
+.. list-table:: Wiring capacitance per node, extracted (``signoff extract signoff/diocal_core.toml core``, capacitance only)
+   :header-rows: 1
+
+   * - Node
+     - Wiring (fF)
+     - To VSS (fF)
+     - To VRING (fF)
+     - To other ring nodes (fF)
+     - Schematic estimate (fF)
+   * - pha
+     - 24.3
+     - 11.6
+     - 7.8
+     - 4.8
+     - 10
+   * - phb
+     - 24.3
+     - 11.6
+     - 7.8
+     - 4.8
+     - 10
+   * - n3
+     - 25.4
+     - 12.4
+     - 7.8
+     - 5.1
+     - 10
+   * - n4
+     - 24.8
+     - 13.8
+     - 7.6
+     - 3.4
+     - 10
+   * - n5
+     - 25.3
+     - 12.6
+     - 7.6
+     - 5.0
+     - 10
+   * - n6
+     - 25.2
+     - 12.7
+     - 7.6
+     - 4.8
+     - 10
+   * - n7
+     - 24.0
+     - 12.7
+     - 8.1
+     - 3.2
+     - 10
+   * - vring
+     - 556
+     - 413
+     -
+     - 54.5
+     - 30
+
+The MIM and device models are the same in the schematic and in the extracted netlist, so the schematic's estimate for a ring node is the 60 fF MIM, 10 fF of wire and the devices, and the drawn node carries 14 to 15.4 fF more. About 3.8 fF of it belongs to the MIM itself, because Magic gives its top plate that much wiring capacitance to VSS beside the device (an extraction of the layout with the top plate left unconnected shows it on the floating plate). The rest comes from the two full-height spines, the track and the gate and drain straps of each node. The nodes differ by at most 1.4 fF. The two connections with dips (n4 and n7) couple less to the other ring nodes and more to VSS.
+
+.. list-table:: Frequency shift from the drawn core
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Drawn core, extracted
+   * - DAC span at tt (MHz, code 0 to 63)
+     - 299 to 658
+     - 266.1 to 587.9
+   * - dac_lsb at tt (%)
+     - 1.11
+     - 1.00 (0.998)
+   * - Calibrated code at tt
+     - 35
+     - 47
+   * - Calibrated frequency at tt (MHz)
+     - 509.86
+     - 511.95
+   * - tune_up and tune_down at tt (%)
+     - 6.13 and 6.06
+     - 6.03 and 5.98
+   * - Pushing at tt (%/V)
+     - 1.31
+     - 1.38
+   * - Supply step at tt (%)
+     - 0.59
+     - 0.63
+   * - Supply current at tt (mA)
+     - 0.770
+     - 0.873
+   * - Calibrated code and frequency at ss_cold (MHz)
+     - 50, 510.20
+     - 63, 507.75
+
+The schematic column is the whole-circuit sign-off run of the previous revision (README, Results). The extracted column comes from ``signoff sim signoff/diocal.toml`` on the dac bench at tt and the calibrate bench at tt and ss_cold, with the core's layout key set. At a fixed code the drawn core runs 11.0 % slower at code 0 and 10.7 % slower at code 63. The calibration makes up for it at tt with code 47, but the DAC's mean step falls to 0.998 % of 512 MHz against the 1 % minimum of dac_lsb. At ss_cold the calibration reaches code 63, the top of the DAC, and pushing (3.49 %/V) and the supply step (2.33 %) grow because the output stack has less headroom at the larger current. At ss_cold code 0 also runs so slowly that a 20 ns code window of the dac bench holds four falling edges, one too few, so that bench gives no figure there. A stage MIM of about 4.8 um square instead of 5.5 um (some 15 fF less) would give back the extra load. It is one edit in the size table of layout/core.tcl and one in netlist/core.sp.
+
+The core bench (bench/core.sp) feeds the drawn core alone at the code-0 current of the whole schematic at tt (309 uA), with the restorer as its load, and ramps the supply in 100 ns. The eighth full-swing edge of clk comes 29.8 ns after the supply settles at tt, 26.5 ns at ss_cold and 23.5 ns at ff_hot (``signoff run signoff/diocal_core.toml``, extracted).

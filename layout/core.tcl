@@ -1,7 +1,6 @@
-# diocal core in magic, from the sky130 device generators
-# run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl
+# run from build/layout (make layout)
 
-# sizes, as in netlist/core.sp (w in um for the whole device)
+# sizes, as in netlist/core.sp (w in um for the whole device, cascode_w for one finger)
 set ring_p      {w 30 nf 6}
 set ring_n      {w 8 nf 2}
 set ring_mim    5.5
@@ -12,6 +11,7 @@ set vring_mim   28.3
 set vring_count 5
 
 # floorplan
+# the spines and the mim offset keep unrelated metal3 1.34 um from every capm edge (capm.11)
 set order {1 7 2 6 3 5 4}
 set pitch 10.4
 set spine 4.7
@@ -212,9 +212,8 @@ foreach k $order {
     stage $k $x $s
     if {$k >= 3} { dummy $k $x $s }
 }
-hwire metal2 $row_left $row_right $dummy_y 0.5
 
-# stage connections: 1 to 3 above the row, 4 to 7 and back to 1 below it
+# stage connections: from stages 1 to 3 above the row, from 4 to 7 below it
 set nets {pha phb n3 n4 n5 n6 n7}
 set spans {}
 for {set k 1} {$k <= 7} {incr k} {
@@ -284,19 +283,19 @@ set link_x [expr {$row_left - 1.7}]
 hwire metal2 $link_x $cascode_right [expr {$cascode_y + $cascode_top}] 0.5
 hwire metal2 [expr {$row_left + 1.2}] $cascode_right [expr {$cascode_y - $cascode_top}] 0.5
 label_on vdd metal2 [expr {$row_left + 2}] [expr {$cascode_y - $cascode_top}]
-label_on vss metal2 $row_left $vss_y
-label_on vring metal2 $row_left $vring_y
+label_on vss metal2 [expr {$row_left + 0.3}] $vss_y
+label_on vring metal2 [expr {$row_left + 0.3}] $vring_y
 
 # vring mim array below the cascodes, top plates on a metal4 bus
 set plate_half [expr {$vring_mim / 2 + 0.2}]
 set mim_pitch [expr {$vring_mim + 1.86 + 1.5}]
 set bus_y [expr {$cascode_y - $nwell_half - 1.5}]
-set mim_y [expr {$bus_y - 0.8 - $plate_half}]
+set array_y [expr {$bus_y - 0.8 - $plate_half}]
 for {set k 0} {$k < $vring_count} {incr k} {
     set mx [expr {$row_left + $vring_mim / 2 + 0.93 + $k * $mim_pitch}]
-    device xcr[expr {$k + 1}] cap_mim_m3_1 $mx $mim_y [list w $vring_mim l $vring_mim]
-    vwire metal4 [expr {$mx - 0.73}] [expr {$mim_y + $vring_mim / 2 - 1}] $bus_y 1.0
-    if {$k > 0} { hwire metal3 [expr {$mx - $mim_pitch + $vring_mim / 2 + 0.93}] [expr {$mx - $vring_mim / 2 - 0.93}] $mim_y 2.0 }
+    device xcr[expr {$k + 1}] cap_mim_m3_1 $mx $array_y [list w $vring_mim l $vring_mim]
+    vwire metal4 [expr {$mx - 0.73}] [expr {$array_y + $vring_mim / 2 - 1}] $bus_y 1.0
+    if {$k > 0} { hwire metal3 [expr {$mx - $mim_pitch + $vring_mim / 2 + 0.93}] [expr {$mx - $vring_mim / 2 - 0.93}] $array_y 2.0 }
 }
 hwire metal4 $link_x [expr {$mx - 0.23}] $bus_y 1.0
 
@@ -310,7 +309,7 @@ via $link_x $bus_y 3 4
 # vss: dummy bus down to the mim bottom plates at the right
 set vss_x [expr {max($row_right, $cascode_right) + 1.5}]
 hwire metal2 $row_left $vss_x $dummy_y 0.5
-vwire metal3 $vss_x [expr {$mim_y + $plate_half - 0.5}] $dummy_y 0.6
+vwire metal3 $vss_x [expr {$array_y + $plate_half - 0.5}] $dummy_y 0.6
 via $vss_x $dummy_y 2 3
 
 save core

@@ -1,6 +1,6 @@
 # Diocal
 
-Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The circuit is a first cut at the schematic level. The core is not drawn yet, and the model, the logic bench, the reset test and the logic's flow are not built yet. signoff/pending lists every open item.
+Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The circuit is a first cut. The core is drawn in Magic and simulated from its extracted netlist, every other block is a schematic, and the model, the logic bench, the reset test and the logic's flow are not built yet. signoff/pending lists every open item.
 
 ```
  VCTRL ---[Gm pair]--+      +--[replica pair, both on VCAL]   (hold selects which pair gets the tails)
@@ -20,7 +20,7 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 |---|---|---|
 | bias | netlist/bias.sp | wide-swing cascoded NMOS sinks from the iref pin, PMOS mirror input (five DAC units and their cascode), VBC diode, the V_control pair and its replica on VCAL with the tails steered by hold |
 | dac | netlist/dac.sp | PMOS unit sources on VBP (a base of 36 units and groups of 1 to 32), code buffers that drive each group's cascode gate to VBC or VDD |
-| core | netlist/core.sp | group cascodes into VRING, 8 pF VRING decoupling, seven current-fed stages with 60 fF MIM loads |
+| core | netlist/core.sp, layout/core.tcl | group cascodes into VRING, 8 pF VRING decoupling, seven current-fed stages with 60 fF MIM loads; drawn from the kit's device generators |
 | restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, and its buffer |
 | decap | netlist/decap.sp | MIM to VDD: 3.2 pF from VBP (beside about 20 pF of source gates) and 8 pF from VBC |
 | top | netlist/diocal.sp | the five blocks and the kit buffers at the logic boundary; the benches include it |
@@ -66,6 +66,17 @@ Figures from `signoff run signoff/diocal.toml` on the schematic (every block a t
 
 The same run gives the selected code (35 at tt, 50 at ss_cold, 22 at ff_hot), the DAC's span (299 to 658 MHz at tt, 251 to 570 MHz at ss_cold, 359 to 752 MHz at ff_hot) and the frequency step at hold release with V_control at 0.9 V (-0.02 %, -0.01 % and -0.04 %). Calibrating at tt with V_control held at 1.5 V instead of 0.3 V until done (`make calibrate-vctrl-high`) selects the same code 35 and gives 510.08 MHz. The planted fault (a DAC group one unit short) is caught by dac_step_min.
 
+The whole-circuit benches now simulate the drawn core from its extracted netlist (capacitance only). Its ring nodes carry 24 to 25.4 fF of wiring against the schematic's 10 fF estimate, so at a fixed code the ring runs about 11 % slower. Single runs with the drawn core (`signoff sim signoff/diocal.toml BENCH --corner CORNER --samples 0`) gave the figures below. They are not yet a whole sign-off run, and the design notes (section Drawn core) hold the comparison with the schematic.
+
+| Bench, corner | Figures with the drawn core |
+|---|---|
+| calibrate, tt | 511.95 MHz at code 47, tune_up 6.03 %, tune_down 5.98 %, pushing 1.38 %/V, supply step 0.63 %, idd 0.873 mA |
+| calibrate, ss_cold | 507.75 MHz at code 63, tune_up 5.22 %, tune_down 5.34 %, pushing 3.49 %/V, supply step 2.33 % |
+| dac, tt | 266.1 to 587.9 MHz, dac_lsb 0.998 % (missed), steps 0.75 to 1.40 |
+| dac, ss_cold | no figure: code 0 gives four falling edges in its 20 ns window, five are needed |
+
+The core's own configuration (signoff/diocal_core.toml, kind analog) passes DRC, LVS and the core bench at tt, ss_cold and ff_hot (start 29.8, 26.5 and 23.5 ns against 100 ns), and its planted fault (one stage load MIM drawn 5 um square) is caught by LVS.
+
 ## Use
 
 The project needs `signoff` (the sign-off command installed on the machine), ngspice 45, Verilator, and Python 3 with numpy, scipy and pytest. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
@@ -73,6 +84,15 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 The whole circuit calibrating at typical, with its frequency printed:
 
     make calibrate
+
+The drawn core (GDS and .mag under build/layout) and its plot (doc/core_layout.png):
+
+    make layout
+    make plot
+
+The core's own sign-off (DRC, LVS, extraction and the core bench at three corners):
+
+    signoff run signoff/diocal_core.toml
 
 The tests:
 
