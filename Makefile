@@ -33,17 +33,17 @@ plot: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds $@
 
-calibrate: logic
+calibrate: logic layout
 	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0
 
 # calibration with vctrl at 1.5 V instead of 0.3 V until done, at typical
-calibrate-vctrl-high: logic
+calibrate-vctrl-high: logic layout
 	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0 --at vctrl_cal=1.5
 
 test:
 	python3 -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	signoff run signoff/diocal.toml
 
 clean:

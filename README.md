@@ -98,7 +98,7 @@ The tests:
 
     make test
 
-`bash .ci/run` installs what it uses, builds the logic, runs the tests and then `signoff run` on each configuration in signoff/.
+`bash .ci/run` installs what it uses, builds the logic and the drawn core, runs the tests and then `signoff run` on each configuration in signoff/.
 
 CPU time of one whole sign-off run on 8 cores (schematic, from the same run):
 
