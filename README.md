@@ -79,7 +79,7 @@ The core's own configuration (signoff/diocal_core.toml, kind analog) passes DRC,
 
 ## Use
 
-The project needs `signoff` (the sign-off command installed on the machine), ngspice 45, Verilator, and Python 3 with numpy, scipy and pytest. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs `signoff` (the sign-off command installed on the machine), ngspice 45, Verilator, Magic with the sky130A PDK, and Python 3 with numpy, scipy and pytest. The layout plot needs the klayout Python module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 The whole circuit calibrating at typical, with its frequency printed:
 
