@@ -74,6 +74,8 @@ The whole-circuit benches now simulate the drawn core from its extracted netlist
 | calibrate, ss_cold | 507.75 MHz at code 63, tune_up 5.22 %, tune_down 5.34 %, pushing 3.49 %/V, supply step 2.33 % |
 | dac, tt | 266.1 to 587.9 MHz, dac_lsb 0.998 % (missed), steps 0.75 to 1.40 |
 | dac, ss_cold | no figure: code 0 gives four falling edges in its 20 ns window, five are needed |
+| dac, ff_hot | 319.4 to 671.7 MHz, dac_lsb 1.09 %, steps 0.77 to 1.41 |
+| startup, ss_cold | 33.7 ns |
 
 The core's own configuration (signoff/diocal_core.toml, kind analog) passes DRC, LVS and the core bench at tt, ss_cold and ff_hot (start 29.8, 26.5 and 23.5 ns against 100 ns), and its planted fault (one stage load MIM drawn 5 um square) is caught by LVS.
 
