@@ -1,4 +1,4 @@
-.PHONY: all logic calibrate calibrate-vctrl-high crossings test signoff clean
+.PHONY: all logic layout plot calibrate calibrate-vctrl-high crossings test signoff clean
 
 all: logic
 
@@ -15,11 +15,29 @@ build/cosim/diocal_cal_cosim.so: rtl/diocal_cal.sv rtl/diocal_cal_cosim.sv
 		../../rtl/diocal_cal.sv ../../rtl/diocal_cal_cosim.sv
 	mv build/cosim/.so $@
 
-calibrate: logic
+# drawn core, written as gds and .mag
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s $@
+
+plot: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds $@
+
+calibrate: logic layout
 	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0
 
 # calibration with vctrl at 1.5 V instead of 0.3 V until done, at typical
-calibrate-vctrl-high: logic
+calibrate-vctrl-high: logic layout
 	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0 --at vctrl_cal=1.5
 
 # each block's short benches and the whole calibration at the crossings of the ranges, outside ci;
@@ -29,7 +47,7 @@ CROSSING_CORNERS = ff_hot_low ss_hot_low ff_cold_high ss_cold_lowrc ff_hot_highr
 CROSSING_BENCHES = startup fine dac calibrate
 CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)-$(corner).out))
 
-crossings: logic $(CROSSING_RUNS)
+crossings: logic layout $(CROSSING_RUNS)
 	@for run in $(CROSSING_RUNS); do head -n 1 $$run; done
 
 build/crossings/%.out:
@@ -41,7 +59,7 @@ build/crossings/%.out:
 test:
 	python3 -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	signoff run signoff/diocal.toml
 
 clean:

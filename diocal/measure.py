@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-USAGE = "usage: python3 -m diocal.measure {calibrate,dac,fine,startup} [--dir DIR]"
+USAGE = "usage: python3 -m diocal.measure {calibrate,core,dac,fine,startup} [--dir DIR]"
 
 MIN_SWING = 0.1
 GLITCH = 2e-9
@@ -523,8 +523,16 @@ def fine(folder):
 # startup
 
 def startup(folder):
-    schedule = read_schedule(folder, ["t_final"])
-    wave = read_waveform(folder / "startup.txt", ["time", "clk", "vdd"])
+    return start_time(folder / "startup.txt")
+
+
+def core(folder):
+    return start_time(folder / "core.txt")
+
+
+def start_time(path):
+    schedule = read_schedule(path.parent, ["t_final"])
+    wave = read_waveform(path, ["time", "clk", "vdd"])
     t = wave["time"]
     t_final = schedule["t_final"]
     require_time(t, t_final, "t_final")
@@ -549,7 +557,8 @@ def full_swing_edges(t, x, low, high):
 
 # command line
 
-BENCHES = {"calibrate": calibrate, "dac": dac, "fine": fine, "startup": startup}
+BENCHES = {"calibrate": calibrate, "core": core, "dac": dac, "fine": fine, "startup": startup}
+
 
 
 def parse_args(argv, environ):

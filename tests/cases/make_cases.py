@@ -343,7 +343,13 @@ def startup_case(pulses=START_PULSES, eighth=START_EIGHTH):
     }
 
 
-CASES = {"calibrate": calibrate_case, "dac": dac_case, "fine": fine_case, "startup": startup_case}
+# core alone, the start-up waveforms under the core bench's names
+
+def core_case(pulses=START_PULSES):
+    return dict(startup_case(pulses), bench="core")
+
+
+CASES = {"calibrate": calibrate_case, "core": core_case, "dac": dac_case, "fine": fine_case, "startup": startup_case}
 
 
 def main(folder=HERE):
