@@ -175,7 +175,6 @@ proc stage {k x s} {
             lappend in_ys $gy
         }
     }
-    if {$k == 4} { lappend in_ys $bottom_track }
     spine_wire $in_x $in_ys
 
     # drains to the output spine
@@ -243,11 +242,17 @@ for {set k 4} {$k <= 7} {incr k} {
     dummy $k [expr {$out_x - $s}] $s $out_x $bottom_track
 }
 
-# the dummy of n3 hangs on the input spine of stage 4, because on the output spine of stage 3
-# it would stretch that spine over the full height beside the output spine of stage 5
+# the dummy of n3 feeds the lower nmos gate bar of stage 4 on metal1. on the output spine of stage 3
+# it would stretch that spine over the full height beside the output spine of stage 5.
 lassign [dict get $place 4] x s
-set in_x [expr {$x - $s * $spine}]
-dummy 3 [expr {$in_x + $s}] [expr {-$s}] $in_x $bottom_track
+set dx [expr {$x - $s * ($spine - 0.8)}]
+mos xd3 nfet $dx $dummy_y $d_w $d_l $d_nf
+set gy [gate_bar $dx $dummy_y nfet $d_w $d_l $d_nf 1 $dx]
+gate_bar $dx $dummy_y nfet $d_w $d_l $d_nf 0 [expr {$dx - $s * 0.6}]
+vwire metal1 $dx $gy [expr {$n_y - [gate_y nfet $n_w $n_nf]}] 0.23
+hwire metal1 [expr {$dx - 0.38}] [expr {$dx + 0.38}] $dummy_y 0.32
+via $dx $dummy_y 1 2
+guard_ties $dx $dummy_y $d_l $d_nf
 
 # stage connections: from stages 1 to 3 above the row, from 4 to 7 below it
 set nets {pha phb n3 n4 n5 n6 n7}
