@@ -114,9 +114,13 @@ The miss of pushing at ff_hot was therefore a reading error. The misses of pushi
 Drawn core
 ----------
 
-The core is drawn by layout/core.tcl in Magic from the kit's device generators (pfet_01v8, nfet_01v8 and cap_mim_m3_1), and ``make layout`` writes it to build/layout. Every size sits in one table at the top of the script, and every position is derived from it. The seven stages stand in one row at a 10.4 um pitch in the order 1 7 2 6 3 5 4. Stages 5 to 7 are mirrored, so the signal runs from left to right on a metal2 track above the row and returns on a track below it. In each stage the PMOS (six 5 um fingers, with its guard ring and well on VRING) is placed over the NMOS (two 4 um fingers), and the 5.5 um MIM lies over both. A stage's input and output are metal3 spines at its two sides, 4.7 um from its centre, and the MIM is shifted 0.37 um toward the output. Both keep the 1.34 um that the kit's rules ask between a MIM and unrelated metal3. Every stage connection is 11.4 um long between its spines. The two connections between neighbouring stages (4 to 5 and 7 to 1) dip 0.5 um below their track to reach that length. The dummy gate loads are placed below stages 3 to 7 on their output spines.
+The core is drawn by layout/core.tcl in Magic from the kit's device generators (pfet_01v8, nfet_01v8 and cap_mim_m3_1), and ``make layout`` writes it to build/layout. Every size sits in one table at the top of the script, channel lengths included, and every position is derived from it. The finger pitch of a generated device is the larger of 0.48 um and l + 0.29 um, and its strips, gate pads and guard ring follow from that pitch and the finger count.
 
-The group cascodes stand in a row below the dummies, one generated device for each group with 4 um fingers in a shared well on VDD, and the VRING strap runs along their drains. The five 28.3 um VRING MIMs lie in a row below the cascodes with their top plates on a metal4 bus. One metal3 strap at the left joins that bus, the cascode strap and the VRING bus of the stage row. The core measures 158.8 by 63.0 um (9998 um2), and doc/core_layout.png shows it. It is clean in Magic's DRC and in signoff's, and matches netlist/core.sp in LVS.
+The seven stages stand in one row at a 10.4 um pitch in the order 1 7 2 6 3 5 4. Stages 5 to 7 are mirrored, so the signal runs from left to right on a metal2 track above the row and returns on a track below it. In each stage the PMOS (six 5 um fingers, with its guard ring and well on VRING) is placed over the NMOS (two 4 um fingers), and the 4.75 um MIM lies over both, centred on the stage. A stage's input and output are metal3 spines at its two sides, 4.7 um from its centre. They keep the 1.34 um that the kit's rules ask between a MIM and unrelated metal3, and the 1.2 um between a MIM's bottom plate and other metal3. Each spine runs only between its outermost contacts, so it never crosses a track that it does not use. Every stage connection is 11.4 um long between its spines. The two connections between neighbouring stages (4 to 5 and 7 to 1) dip 0.5 um below their track to reach that length, with their legs halfway between two spines.
+
+The dummy gate loads are placed below the output spines of stages 4 to 7. The dummy of n3 is placed below the input spine of stage 4 and feeds the lower NMOS gate bar of that stage on metal1. Hung on stage 3, it would stretch that stage's output spine over the full height of the row, beside the output spine of stage 5.
+
+The group cascodes (l = 0.25 um, 4 um fingers) stand in a row below the dummies, one generated device for each group in a shared well on VDD, and the VRING strap runs along their drains. The ten 28.3 um VRING MIMs lie below the cascodes in two rows of five. Their top plates meet on a metal4 bus between the rows, and their bottom plates are joined on metal3 along each row and across the bus. One metal3 strap at the left joins that bus, the cascode strap and the VRING bus of the stage row. A metal3 strap at the right takes VSS from the dummy bus down to the upper row of bottom plates. The core measures 158.8 by 92.5 um (14683 um2), of which the MIM array takes 59.0 um of the height, and doc/core_layout.png (``make plot``, drawn layout) shows it. It is clean in Magic's DRC and in signoff's, and matches netlist/core.sp in LVS.
 
 .. list-table:: Wiring capacitance per node, extracted (``signoff extract signoff/diocal_core.toml core``, capacitance only)
    :header-rows: 1
@@ -128,55 +132,57 @@ The group cascodes stand in a row below the dummies, one generated device for ea
      - To other ring nodes (fF)
      - Schematic estimate (fF)
    * - pha
-     - 24.3
-     - 11.6
-     - 7.8
-     - 4.8
+     - 21.6
+     - 10.2
+     - 7.9
+     - 3.5
      - 10
    * - phb
-     - 24.3
-     - 11.6
-     - 7.8
-     - 4.8
+     - 21.6
+     - 10.2
+     - 7.9
+     - 3.6
      - 10
    * - n3
-     - 25.4
-     - 12.4
-     - 7.8
-     - 5.1
+     - 22.6
+     - 11.0
+     - 7.9
+     - 3.6
      - 10
    * - n4
-     - 24.8
-     - 13.8
-     - 7.6
-     - 3.4
+     - 22.3
+     - 11.7
+     - 7.5
+     - 3.0
      - 10
    * - n5
-     - 25.3
-     - 12.6
-     - 7.6
-     - 5.0
+     - 22.3
+     - 11.4
+     - 7.4
+     - 3.4
      - 10
    * - n6
-     - 25.2
-     - 12.7
-     - 7.6
-     - 4.8
+     - 22.3
+     - 11.4
+     - 7.4
+     - 3.4
      - 10
    * - n7
-     - 24.0
-     - 12.7
-     - 8.1
-     - 3.2
+     - 21.8
+     - 11.5
+     - 7.9
+     - 2.3
      - 10
    * - vring
-     - 556
-     - 413
+     - 1000.6
+     - 781.3
      -
-     - 54.5
+     - 54.0
      - 30
 
-The MIM and device models are the same in the schematic and in the extracted netlist, so the schematic's estimate for a ring node is the 60 fF MIM, 10 fF of wire and the devices, and the drawn node carries 14 to 15.4 fF more. About 3.8 fF of it belongs to the MIM itself, because Magic gives its top plate that much wiring capacitance to VSS beside the device (an extraction of the layout with the top plate left unconnected shows it on the floating plate). The rest comes from the two full-height spines, the track and the gate and drain straps of each node. The nodes differ by at most 1.4 fF. The two connections with dips (n4 and n7) couple less to the other ring nodes and more to VSS.
+The MIM and device models are the same in the schematic and in the extracted netlist, so the schematic's estimate for a ring node is the 45 fF MIM, 10 fF of wire and the devices, and the drawn node carries 11.6 to 12.6 fF more. Part of it belongs to the MIM itself, because Magic gives its top plate wiring capacitance to VSS beside the device (3.8 fF with the earlier 5.5 um MIM, shown by an extraction with the top plate left unconnected). The rest comes from the spines, the track and the gate and drain straps of each node.
+
+An extraction of the earlier wiring (full-height spines, the MIM 0.37 um off centre and the n3 dummy on stage 3) with the 4.75 um MIM gives 23.0 to 24.1 fF per node. Trimming the spines, centring the MIM and moving the n3 dummy take a further 1.1 to 1.7 fF off each node, most of it coupling between the spines of different nodes (4.8 fF to 3.5 fF on pha). The nodes differ by at most 0.95 fF. pha and phb carry no dummy and are the lowest. The restorer's wiring will add to them in the whole circuit. n4, n5 and n6, the inputs of the mirrored stages, couple about 0.45 fF less to VRING than the others.
 
 .. list-table:: Frequency shift from the drawn core
    :header-rows: 1
@@ -212,6 +218,6 @@ The MIM and device models are the same in the schematic and in the extracted net
      - 50, 510.20
      - 63, 507.75
 
-The schematic column is the whole-circuit sign-off run of the previous revision (README, Results). The extracted column comes from ``signoff sim signoff/diocal.toml`` on the dac bench at tt and the calibrate bench at tt and ss_cold, with the core's layout key set. At a fixed code the drawn core runs 11.0 % slower at code 0 and 10.7 % slower at code 63. The calibration makes up for it at tt with code 47, but the DAC's mean step falls to 0.998 % of 512 MHz against the 1 % minimum of dac_lsb. At ss_cold the calibration reaches code 63, the top of the DAC, and pushing (3.49 %/V) and the supply step (2.33 %) grow because the output stack has less headroom at the larger current. At ss_cold code 0 also runs so slowly that a 20 ns code window of the dac bench holds four falling edges, one too few, so that bench gives no figure there. A stage MIM of about 4.8 um square instead of 5.5 um (some 15 fF less) would give back the extra load. It is one edit in the size table of layout/core.tcl and one in netlist/core.sp.
+These figures were taken with the earlier drawing (0.15 um cascodes, five VRING MIMs and 5.5 um stage MIMs, 24.0 to 25.4 fF of wiring on each ring node) and the earlier schematic of the rest of the circuit. The current drawing has not been run in the whole circuit yet. The schematic column is the whole-circuit sign-off run of the previous revision (README, Results). The extracted column comes from ``signoff sim signoff/diocal.toml`` on the dac bench at tt and the calibrate bench at tt and ss_cold, with the core's layout key set. At a fixed code the drawn core runs 11.0 % slower at code 0 and 10.7 % slower at code 63. The calibration makes up for it at tt with code 47, but the DAC's mean step falls to 0.998 % of 512 MHz against the 1 % minimum of dac_lsb. At ss_cold the calibration reaches code 63, the top of the DAC, and pushing (3.49 %/V) and the supply step (2.33 %) grow because the output stack has less headroom at the larger current. At ss_cold code 0 also runs so slowly that a 20 ns code window of the dac bench holds four falling edges, one too few, so that bench gives no figure there. The stage MIM is now 4.75 um square, 15 fF less than before.
 
-The core bench (bench/core.sp) feeds the drawn core alone at the code-0 current of the whole schematic at tt (309 uA), with the restorer as its load, and ramps the supply in 100 ns. The eighth full-swing edge of clk comes 29.8 ns after the supply settles at tt, 26.5 ns at ss_cold and 23.5 ns at ff_hot (``signoff run signoff/diocal_core.toml``, extracted).
+The core bench (bench/core.sp) feeds the drawn core alone at the code-0 current of the whole schematic at tt (309 uA), with the restorer as its load, and ramps the supply in 100 ns. The eighth full-swing edge of clk comes 38.2 ns after the supply settles at tt, 63.2 ns at ss_cold and 24.8 ns at ff_hot (``signoff run signoff/diocal_core.toml``, extracted). The earlier drawing, with half the VRING decoupling and 0.15 um cascodes, started in 29.8, 26.5 and 23.5 ns.

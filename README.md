@@ -20,7 +20,7 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 |---|---|---|
 | bias | netlist/bias.sp | wide-swing cascoded NMOS sinks from the iref pin, PMOS mirror input (five DAC units and their cascode), VBC diode, the V_control pair and its replica on VCAL with the tails steered by hold |
 | dac | netlist/dac.sp | PMOS unit sources on VBP (a base of 36 units and groups of 1 to 32), code buffers that drive each group's cascode gate to VBC or VDD |
-| core | netlist/core.sp, layout/core.tcl | group cascodes into VRING, 8 pF VRING decoupling, seven current-fed stages with 60 fF MIM loads; drawn from the kit's device generators |
+| core | netlist/core.sp, layout/core.tcl | group cascodes into VRING, 16 pF VRING decoupling, seven current-fed stages with 45 fF MIM loads; drawn from the kit's device generators |
 | restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, and its buffer |
 | decap | netlist/decap.sp | MIM to VDD: 3.2 pF from VBP (beside about 20 pF of source gates) and 8 pF from VBC |
 | top | netlist/diocal.sp | the five blocks and the kit buffers at the logic boundary; the benches include it |
@@ -66,7 +66,7 @@ Figures from `signoff run signoff/diocal.toml` on the schematic (every block a t
 
 The same run gives the selected code (35 at tt, 50 at ss_cold, 22 at ff_hot), the DAC's span (299 to 658 MHz at tt, 251 to 570 MHz at ss_cold, 359 to 752 MHz at ff_hot) and the frequency step at hold release with V_control at 0.9 V (-0.02 %, -0.01 % and -0.04 %). Calibrating at tt with V_control held at 1.5 V instead of 0.3 V until done (`make calibrate-vctrl-high`) selects the same code 35 and gives 510.08 MHz. The planted fault (a DAC group one unit short) is caught by dac_step_min.
 
-The whole-circuit benches now simulate the drawn core from its extracted netlist (capacitance only). Its ring nodes carry 24 to 25.4 fF of wiring against the schematic's 10 fF estimate, so at a fixed code the ring runs about 11 % slower. Single runs with the drawn core (`signoff sim signoff/diocal.toml BENCH --corner CORNER --samples 0`) gave the figures below. They are not yet a whole sign-off run, and the design notes (section Drawn core) hold the comparison with the schematic.
+The whole-circuit benches now simulate the drawn core from its extracted netlist (capacitance only). In the earlier drawing its ring nodes carried 24 to 25.4 fF of wiring against the schematic's 10 fF estimate, so at a fixed code the ring ran about 11 % slower. The current drawing (0.25 um cascodes, ten VRING MIMs, 4.75 um stage MIMs) carries 21.6 to 22.6 fF and has not been run in the whole circuit yet. Single runs with the earlier drawing (`signoff sim signoff/diocal.toml BENCH --corner CORNER --samples 0`) gave the figures below. They are not yet a whole sign-off run, and the design notes (section Drawn core) hold the comparison with the schematic.
 
 | Bench, corner | Figures with the drawn core |
 |---|---|
@@ -77,7 +77,7 @@ The whole-circuit benches now simulate the drawn core from its extracted netlist
 | dac, ff_hot | 319.4 to 671.7 MHz, dac_lsb 1.09 %, steps 0.77 to 1.41 |
 | startup, ss_cold | 33.7 ns |
 
-The core's own configuration (signoff/diocal_core.toml, kind analog) passes DRC, LVS and the core bench at tt, ss_cold and ff_hot (start 29.8, 26.5 and 23.5 ns against 100 ns), and its planted fault (one stage load MIM drawn 5 um square) is caught by LVS.
+The core's own configuration (signoff/diocal_core.toml, kind analog) passes DRC, LVS and the core bench at tt, ss_cold and ff_hot (start 38.2, 63.2 and 24.8 ns against 100 ns), and its planted fault (one stage load MIM drawn 4.5 um square) is caught by LVS.
 
 ## Use
 
