@@ -16,7 +16,6 @@ set vring_grid  {5 2}
 set order {1 7 2 6 3 5 4}
 set pitch 10.4
 set spine 4.7
-set mim_shift 0.0
 
 # drawing primitives, in um
 proc grid {v} { return [expr {round($v * 200) / 200.0}] }
@@ -158,7 +157,7 @@ proc spine_wire {x ys} {
 }
 
 proc stage {k x s} {
-    global ring_mim mim_shift spine p_w p_l p_nf n_w n_l n_nf p_y n_y mim_y vring_y p_drain_y n_drain_y vss_y
+    global ring_mim spine p_w p_l p_nf n_w n_l n_nf p_y n_y mim_y vring_y p_drain_y n_drain_y vss_y
     global bottom_track dummy_y pitch
     set in_x [expr {$x - $s * $spine}]
     set out_x [expr {$x + $s * $spine}]
@@ -167,7 +166,8 @@ proc stage {k x s} {
     mos xs${k}n nfet $x $n_y $n_w $n_l $n_nf
 
     # gates to the input spine
-    set in_ys [list [track [expr {($k + 5) % 7 + 1}]]]
+    set previous [expr {($k + 5) % 7 + 1}]
+    set in_ys [list [track $previous]]
     foreach {type y w l nf} [list pfet $p_y $p_w $p_l $p_nf nfet $n_y $n_w $n_l $n_nf] {
         foreach top {1 0} {
             set gy [gate_bar $x $y $type $w $l $nf $top $in_x]
@@ -197,9 +197,9 @@ proc stage {k x s} {
     vwire metal1 $link_x $dummy_y $vss_y 0.23
     via $link_x $dummy_y 1 2
 
-    # load mim, top plate to the output spine; the kit cell keeps its bottom plate strap on the right
-    # centred on the stage, so that both spines keep the same distance from the bottom plate
-    set mx [expr {$x + $mim_shift}]
+    # load mim on the stage centre, top plate to the output spine
+    # the kit cell's bottom plate, strap included, is symmetric about its origin, so both spines keep the same distance from it
+    set mx $x
     device xs${k}c cap_mim_m3_1 $mx $mim_y [list w $ring_mim l $ring_mim]
     set plate_x [expr {$mx - 0.73}]
     set bar_y [expr {$mim_y + $ring_mim / 2 + 1.7}]
@@ -213,17 +213,16 @@ proc stage {k x s} {
     spine_wire $out_x $out_ys
 }
 
-# dummy gate load at dx below the row, fed up metal3 at feed_x to feed_y; s points from dx toward feed_x
-proc dummy {k dx s feed_x feed_y} {
+# dummy gate load at dx below the row, upper gate bar run out to feed_x; returns the bar's y
+proc dummy {k dx s feed_x} {
     global d_w d_l d_nf dummy_y
     mos xd$k nfet $dx $dummy_y $d_w $d_l $d_nf
     set gy [gate_bar $dx $dummy_y nfet $d_w $d_l $d_nf 1 $feed_x]
     gate_bar $dx $dummy_y nfet $d_w $d_l $d_nf 0 [expr {$dx + $s * 0.6}]
-    via $feed_x $gy 1 3
-    vwire metal3 $feed_x $gy $feed_y 0.4
     hwire metal1 [expr {$dx - 0.38}] [expr {$dx + 0.38}] $dummy_y 0.32
     via $dx $dummy_y 1 2
     guard_ties $dx $dummy_y $d_l $d_nf
+    return $gy
 }
 
 # stage row; stages 5 to 7 run right to left, so they are mirrored
@@ -239,20 +238,17 @@ foreach k $order {
 for {set k 4} {$k <= 7} {incr k} {
     lassign [dict get $place $k] x s
     set out_x [expr {$x + $s * $spine}]
-    dummy $k [expr {$out_x - $s}] $s $out_x $bottom_track
+    set gy [dummy $k [expr {$out_x - $s}] $s $out_x]
+    via $out_x $gy 1 3
+    vwire metal3 $out_x $gy $bottom_track 0.4
 }
 
 # the dummy of n3 feeds the lower nmos gate bar of stage 4 on metal1. on the output spine of stage 3
 # it would stretch that spine over the full height beside the output spine of stage 5.
 lassign [dict get $place 4] x s
 set dx [expr {$x - $s * ($spine - 0.8)}]
-mos xd3 nfet $dx $dummy_y $d_w $d_l $d_nf
-set gy [gate_bar $dx $dummy_y nfet $d_w $d_l $d_nf 1 $dx]
-gate_bar $dx $dummy_y nfet $d_w $d_l $d_nf 0 [expr {$dx - $s * 0.6}]
+set gy [dummy 3 $dx [expr {-$s}] $dx]
 vwire metal1 $dx $gy [expr {$n_y - [gate_y nfet $n_w $n_nf]}] 0.23
-hwire metal1 [expr {$dx - 0.38}] [expr {$dx + 0.38}] $dummy_y 0.32
-via $dx $dummy_y 1 2
-guard_ties $dx $dummy_y $d_l $d_nf
 
 # stage connections: from stages 1 to 3 above the row, from 4 to 7 below it
 set nets {pha phb n3 n4 n5 n6 n7}
