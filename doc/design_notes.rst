@@ -116,7 +116,7 @@ Drawn core
 
 The core is drawn by layout/core.tcl in Magic from the kit's device generators (pfet_01v8, nfet_01v8 and cap_mim_m3_1), and ``make layout`` writes it to build/layout. Every size sits in one table at the top of the script, channel lengths included, and every position is derived from it. The finger pitch of a generated device is the larger of 0.48 um and l + 0.29 um, and its strips, gate pads and guard ring follow from that pitch and the finger count.
 
-The seven stages stand in one row at a 10.4 um pitch in the order 1 7 2 6 3 5 4. Stages 5 to 7 are mirrored, so the signal runs from left to right on a metal2 track above the row and returns on a track below it. In each stage the PMOS (six 5 um fingers, with its guard ring and well on VRING) is placed over the NMOS (two 4 um fingers), and the 4.75 um MIM lies over both, centred on the stage. A stage's input and output are metal3 spines at its two sides, 4.7 um from its centre. They keep the 1.34 um that the kit's rules ask between a MIM and unrelated metal3, and the 1.2 um between a MIM's bottom plate and other metal3. Each spine runs only between its outermost contacts, so it never crosses a track that it does not use. Every stage connection is 11.4 um long between its spines. The two connections between neighbouring stages (4 to 5 and 7 to 1) dip 0.5 um below their track to reach that length, with their legs halfway between two spines.
+The seven stages stand in one row at a 10.4 um pitch in the order 1 7 2 6 3 5 4. Stages 5 to 7 are mirrored, so the signal runs from left to right on a metal2 track above the row and returns on a track below it. In each stage the PMOS (six 5 um fingers, with its guard ring and well on VRING) is placed over the NMOS (two 4 um fingers), and the 4.75 um MIM lies over both, centred on the stage. A stage's input and output are metal3 spines at its two sides, 4.7 um from its centre. They keep the 1.34 um that the kit's rules ask between a MIM and unrelated metal3, and both stand about 1.2 um clear of the MIM's bottom plate. Each spine runs only between its outermost contacts, so it never crosses a track that it does not use. Every stage connection is 11.4 um long between its spines. The two connections between neighbouring stages (4 to 5 and 7 to 1) dip 0.5 um below their track to reach that length, with their legs halfway between two spines.
 
 The dummy gate loads are placed below the output spines of stages 4 to 7. The dummy of n3 is placed below the input spine of stage 4 and feeds the lower NMOS gate bar of that stage on metal1. Hung on stage 3, it would stretch that stage's output spine over the full height of the row, beside the output spine of stage 5.
 
