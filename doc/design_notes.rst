@@ -120,7 +120,7 @@ The seven stages stand in one row at a 10.4 um pitch in the order 1 7 2 6 3 5 4.
 
 The dummy gate loads are placed below the output spines of stages 4 to 7. The dummy of n3 is placed below the input spine of stage 4 and feeds the lower NMOS gate bar of that stage on metal1. Hung on stage 3, it would stretch that stage's output spine over the full height of the row, beside the output spine of stage 5.
 
-The group cascodes (l = 0.25 um, 4 um fingers) stand in a row below the dummies, one generated device for each group in a shared well on VDD, and the VRING strap runs along their drains. The ten 28.3 um VRING MIMs lie below the cascodes in two rows of five. Their top plates meet on a metal4 bus between the rows, and their bottom plates are joined on metal3 along each row and across the bus. One metal3 strap at the left joins that bus, the cascode strap and the VRING bus of the stage row. A metal3 strap at the right takes VSS from the dummy bus down to the upper row of bottom plates. The core measures 158.8 by 92.5 um (14683 um2), of which the MIM array takes 59.0 um of the height, and doc/core_layout.png (``make plot``, drawn layout) shows it. It is clean in Magic's DRC and in signoff's, and matches netlist/core.sp in LVS.
+The group cascodes (l = 0.25 um, 4 um fingers) stand in a row below the dummies, one generated device for each group in a shared well on VDD, and the VRING strap runs along their drains. The ten 28.3 um VRING MIMs lie in two rows of five, the upper row over the cascodes, which use nothing above metal2 under it. Their top plates meet on a metal4 bus between the rows, and their bottom plates are joined on metal3 along each row and across the bus. One metal3 strap at the left joins that bus, the cascode strap and the VRING bus of the stage row. A metal3 strap at the right takes VSS from the dummy bus down to the upper row of bottom plates. The core measures 158.8 by 84.8 um (13461 um2), of which the MIM array takes 59.0 um of the height, and doc/core_layout.png (``make plot``, drawn layout) shows it. It is clean in Magic's DRC and in signoff's, and matches netlist/core.sp in LVS. Against an extraction with the whole array below the cascodes, which made the core 7.7 um taller, the VSS plates over them add 4.9 fF on x0, 4.4 fF on x6, 3.1 fF on VBC, 2.8 fF on g6 and less on the other groups (``signoff extract signoff/diocal_core.toml core``).
 
 .. list-table:: Wiring capacitance per node, extracted (``signoff extract signoff/diocal_core.toml core``, capacitance only)
    :header-rows: 1
@@ -174,15 +174,15 @@ The group cascodes (l = 0.25 um, 4 um fingers) stand in a row below the dummies,
      - 2.3
      - 10
    * - vring
-     - 1000.6
-     - 781.3
+     - 1019.7
+     - 801.0
      -
      - 54.0
      - 30
 
 The MIM and device models are the same in the schematic and in the extracted netlist, so the schematic's estimate for a ring node is the 45 fF MIM, 10 fF of wire and the devices, and the drawn node carries 11.6 to 12.6 fF more. Part of it belongs to the MIM itself, because Magic gives its top plate wiring capacitance to VSS beside the device (3.8 fF with the earlier 5.5 um MIM, shown by an extraction with the top plate left unconnected). The rest comes from the spines, the track and the gate and drain straps of each node.
 
-An extraction of the earlier wiring (full-height spines, the MIM 0.37 um off centre and the n3 dummy on stage 3) with the 4.75 um MIM gives 23.0 to 24.1 fF per node. Trimming the spines, centring the MIM and moving the n3 dummy take a further 1.1 to 1.7 fF off each node, most of it coupling between the spines of different nodes (4.8 fF to 3.5 fF on pha). The nodes differ by at most 0.95 fF. pha and phb carry no dummy and are the lowest. The restorer's wiring will add to them in the whole circuit. n4, n5 and n6, the inputs of the mirrored stages, couple about 0.45 fF less to VRING than the others.
+An extraction of the earlier wiring (full-height spines, the MIM 0.37 um off centre and the n3 dummy on stage 3) with the 4.75 um MIM gives 23.0 to 24.1 fF per node. Trimming the spines, centring the MIM and moving the n3 dummy take a further 1.1 to 1.7 fF off each node, most of it coupling between the spines of different nodes (4.8 fF to 3.5 fF on pha). The nodes differ by at most 0.96 fF. pha and phb carry no dummy and are the lowest. The restorer's wiring will add to them in the whole circuit. n4, n5 and n6, the inputs of the mirrored stages, couple about 0.45 fF less to VRING than the others.
 
 .. list-table:: Frequency shift from the drawn core
    :header-rows: 1
@@ -220,4 +220,4 @@ An extraction of the earlier wiring (full-height spines, the MIM 0.37 um off cen
 
 These figures were taken with the earlier drawing (0.15 um cascodes, five VRING MIMs and 5.5 um stage MIMs, 24.0 to 25.4 fF of wiring on each ring node) and the earlier schematic of the rest of the circuit. The current drawing has not been run in the whole circuit yet. The schematic column is the whole-circuit sign-off run of the previous revision (README, Results). The extracted column comes from ``signoff sim signoff/diocal.toml`` on the dac bench at tt and the calibrate bench at tt and ss_cold, with the core's layout key set. At a fixed code the drawn core runs 11.0 % slower at code 0 and 10.7 % slower at code 63. The calibration makes up for it at tt with code 47, but the DAC's mean step falls to 0.998 % of 512 MHz against the 1 % minimum of dac_lsb. At ss_cold the calibration reaches code 63, the top of the DAC, and pushing (3.49 %/V) and the supply step (2.33 %) grow because the output stack has less headroom at the larger current. At ss_cold code 0 also runs so slowly that a 20 ns code window of the dac bench holds four falling edges, one too few, so that bench gives no figure there. The stage MIM is now 4.75 um square, 15 fF less than before.
 
-The core bench (bench/core.sp) feeds the drawn core alone at the code-0 current of the whole schematic at tt (309 uA), with the restorer as its load, and ramps the supply in 100 ns. The eighth full-swing edge of clk comes 38.2 ns after the supply settles at tt, 63.2 ns at ss_cold and 24.8 ns at ff_hot (``signoff run signoff/diocal_core.toml``, extracted). The earlier drawing, with half the VRING decoupling and 0.15 um cascodes, started in 29.8, 26.5 and 23.5 ns.
+The core bench (bench/core.sp) feeds the drawn core alone at the code-0 current of the whole schematic at tt (309 uA), with the restorer as its load, and ramps the supply in 100 ns. The eighth full-swing edge of clk comes 38.3 ns after the supply settles at tt, 63.3 ns at ss_cold and 22.0 ns at ff_hot (``signoff run signoff/diocal_core.toml``, extracted). The earlier drawing, with half the VRING decoupling and 0.15 um cascodes, started in 29.8, 26.5 and 23.5 ns.

@@ -325,11 +325,12 @@ label_on vdd metal2 [expr {$row_left + 2}] [expr {$cascode_y - $cascode_top}]
 label_on vss metal2 [expr {$row_left + 0.3}] $vss_y
 label_on vring metal2 [expr {$row_left + 0.3}] $vring_y
 
-# vring mim array below the cascodes in two rows, top plates on a metal4 bus between the rows
+# vring mim array in two rows, top plates on a metal4 bus between the rows
+# the upper row lies over the cascodes, which use nothing above metal2 there
 lassign $vring_grid columns rows
 set plate_half [expr {$vring_mim / 2 + 0.2}]
 set mim_pitch [expr {$vring_mim + 1.86 + 1.5}]
-set array_top [expr {$cascode_y - $nwell_half - 1.5 - $plate_half}]
+set array_top [expr {$cascode_y + $nwell_half - $plate_half}]
 set bus_y [expr {$array_top - $plate_half - 0.8}]
 set array_bottom [expr {$bus_y - 0.8 - $plate_half}]
 set count 0

@@ -77,7 +77,7 @@ The whole-circuit benches now simulate the drawn core from its extracted netlist
 | dac, ff_hot | 319.4 to 671.7 MHz, dac_lsb 1.09 %, steps 0.77 to 1.41 |
 | startup, ss_cold | 33.7 ns |
 
-The core's own configuration (signoff/diocal_core.toml, kind analog) passes DRC, LVS and the core bench at tt, ss_cold and ff_hot (start 38.2, 63.2 and 24.8 ns against 100 ns), and its planted fault (one stage load MIM drawn 4.5 um square) is caught by LVS.
+The core's own configuration (signoff/diocal_core.toml, kind analog) passes DRC, LVS and the core bench at tt, ss_cold and ff_hot (start 38.3, 63.3 and 22.0 ns against 100 ns), and its planted fault (one stage load MIM drawn 4.5 um square) is caught by LVS.
 
 ## Use
 
