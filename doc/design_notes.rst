@@ -158,18 +158,18 @@ The group cascodes (l = 0.25 um, 4 um fingers) stand in a row below the dummies,
    * - n5
      - 22.3
      - 11.4
-     - 7.4
+     - 7.5
      - 3.4
      - 10
    * - n6
      - 22.3
      - 11.4
-     - 7.4
+     - 7.5
      - 3.4
      - 10
    * - n7
      - 21.8
-     - 11.5
+     - 11.6
      - 7.9
      - 2.3
      - 10
