@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from diocal.measure import CODE_BITS, code_bounds  # noqa: E402
 
-SCHEDULE = {"t_first": 60e-9, "t_pitch": 36e-9, "t_carry": 80e-9, "t_read": 16e-9, "codes": 64}
+SCHEDULE = {"t_first": 60e-9, "t_pitch": 40e-9, "t_carry": 80e-9, "t_read": 20e-9, "codes": 64}
 EDGE = 1e-9
 
 
