@@ -19,7 +19,13 @@ build/cosim/diocal_cal_cosim.so: rtl/diocal_cal.sv rtl/diocal_cal_cosim.sv
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/core.gds
+# the whole circuit simulates magic's extraction with each device's fingers merged, so that
+# the 0.25 um group cascodes count as seven devices and not as 198
+layout: build/layout/core.gds build/layout/core_merged.spice
+
+build/layout/core_merged.spice: build/layout/core.gds layout/merge_fingers.py
+	signoff extract signoff/diocal_core.toml core
+	python3 layout/merge_fingers.py build/extracted/core.spice $@
 
 build/layout/core.gds: layout/core.tcl
 	rm -rf build/layout
