@@ -1,4 +1,4 @@
-.PHONY: all logic calibrate calibrate-vctrl-high test signoff clean
+.PHONY: all logic calibrate calibrate-vctrl-high headroom test signoff clean
 
 all: logic
 
@@ -21,6 +21,18 @@ calibrate: logic
 # calibration with vctrl at 1.5 V instead of 0.3 V until done, at typical
 calibrate-vctrl-high: logic
 	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0 --at vctrl_cal=1.5
+
+# margin over saturation of every stacked current device at the code nearest
+# 512 MHz, at the sign-off corners and the crossings, two runs at a time
+HEADROOM_CORNERS = tt ss_cold ff_hot ff_hot_low ss_hot_low ff_cold_high ss_cold_lowrc \
+	ff_hot_highrc sf_cold_high fs_cold_low tt_vdig_low
+
+headroom: $(HEADROOM_CORNERS:%=build/runs/headroom_%)
+	python3 -m diocal.headroom table $^
+
+build/runs/headroom_%: bench/headroom.sp $(wildcard netlist/*.sp)
+	rm -rf $@
+	signoff sim crossings/diocal_headroom.toml headroom --corner $* --schematic --samples 0 --out $@
 
 test:
 	python3 -m pytest -q tests

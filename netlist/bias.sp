@@ -1,36 +1,42 @@
-* diocal bias: reference sinks, pmos mirror input, vbc, fine path on vctrl
+* diocal bias: reference sinks, pmos mirror input, vbc and vbd, fine path on vctrl
 
-.subckt bias vdd vss iref vcal vctrl hold vbp vbc
+.subckt bias vdd vss iref vcal vctrl hold vbp vbc vbd
 
 * reference, 20 uA into the iref pin
 * the resistor lifts the cascode gates above the bottom gates, so every bottom device keeps about 0.25 V
 xrref iref nbot vss sky130_fd_pr__res_high_po w=0.35 l=11
-xnref_b sref nbot vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xnref_b sref nbot vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ l=1 for low vdsat
 xnref_c nbot iref sref vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
 
 * mirror input sink, 2x: 40 uA
-* wide-swing cascode, so vbp down to 0.35 V at ss_cold still sees a high impedance
-xnin_b sin nbot vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+xnin_b sin nbot vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ l=1 leaves the cascode 0.16 v at ss_cold
 xnin_c vbp iref sin vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 
-* vbc branch sink, 2x: 40 uA, for a low vbc impedance against code-driver charge
-xnvbc_b svbc nbot vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
-xnvbc_c vbc iref svbc vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+* vbc branch sink, about 2x: 40 uA, for a low vbc impedance against code-driver charge
+* vbc sits at 0.33 V at ss_cold, which leaves no room for a cascode
+xnvbc vbc nbot vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ long for output resistance
+
+* vbd branch sink, 0.5x: 10 uA
+xnvbd_b svbd nbot vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ half of xnref_b
+xnvbd_c vbd iref svbd vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half of xnref_c
 
 * tail sinks, 0.2x each: 4 uA
-xnt1_b st1 nbot vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnt1_c tail1 iref st1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnt2_b st2 nbot vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnt2_c tail2 iref st2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* single devices, because the pair's sources sit at 0.2 V at ss_cold and leave no room for a cascode
+* the tails follow vcal and vctrl, not vdd, so their output resistance sets only the fine-path gain
+xnt1 tail1 nbot vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 of xnref_b
+xnt2 tail2 nbot vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 of xnref_b
 
-* pmos mirror input, five dac units
-xpin xin vbp vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=1.6 nf=10 ad=12.2 as=14.6 pd=86.9 ps=104
-* input cascode, five dac cascode units
-xpinc vbp vbc xin vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7
+* pmos mirror input, 5.5 dac units: 8 uA a unit
+xpin xin vbp vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=1.1 nf=11 ad=20.9 as=20.9 pd=147 ps=147 $ 11 unit fingers
+* input cascode, 5.5 dac cascode units
+xpinc vbp vbc xin vdd sky130_fd_pr__pfet_01v8 w=44 l=0.25 nf=11 ad=6.96 as=6.96 pd=51.5 ps=51.5 $ 11 group cascode fingers
 
 * vbc diode
-* sized so that the unit sources keep about 0.3 V across them at tt
-xpvbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+xpvbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=4 ad=7.25 as=10.9 pd=51.2 ps=76.7 $ 60 and 70 mV margins at ss_cold
+
+* vbd diode, for the dump gates
+* a dump has about 1.4 V across it and a lower threshold from dibl, so vbd sits above vbc to hold x_k where the group cascode holds it
+xpvbd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ x_k within 15 mV of the on value
 
 * hold buffers on vdd, minimum inverters, since they drive only the four switch gates
 xphb holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,6 +67,7 @@ xrr sr1 sr2 vss sky130_fd_pr__res_high_po w=0.35 l=85
 * wire estimates
 cw1 vbp vss 10f
 cw2 vbc vss 5f
+cw6 vbd vss 5f
 cw3 xin vss 8f
 cw4 iref vss 5f
 cw5 nbot vss 5f

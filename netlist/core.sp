@@ -3,21 +3,28 @@
 .subckt core vdd vss vbc x0 x1 x2 x3 x4 x5 x6 g1 g2 g3 g4 g5 g6 pha phb
 
 * group cascodes, also the group switches
-* unit cascode one 4/0.15 finger: small gate charge, since switching a group on dumps it into vbc
-xc0 vring vbc x0 vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=36 ad=20.9 as=22 pd=154 ps=163
-xc1 vring g1 x1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc2 vring g2 x2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xc3 vring g3 x3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xc4 vring g4 x4 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
-xc5 vring g5 x5 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
-xc6 vring g6 x6 vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.6 as=19.7 pd=137 ps=146
+* unit cascode two 4/0.25 fingers, vdsat 75 mV at ss_cold
+* at 0.15 um, dibl let x_k follow a vdd step by only 90 %, and the sources' output conductance and gate-drain charge turned the rest into ring current
+xc0 vring vbc x0 vdd sky130_fd_pr__pfet_01v8 w=288 l=0.25 nf=72 ad=41.8 as=42.9 pd=309 ps=317
+xc1 vring g1 x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xc2 vring g2 x2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xc3 vring g3 x3 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+xc4 vring g4 x4 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
+xc5 vring g5 x5 vdd sky130_fd_pr__pfet_01v8 w=128 l=0.25 nf=32 ad=18.6 as=19.7 pd=137 ps=146
+xc6 vring g6 x6 vdd sky130_fd_pr__pfet_01v8 w=256 l=0.25 nf=64 ad=37.1 as=38.3 pd=275 ps=283
 
-* vring decoupling, 8 pF, so that a vdd step reaches the ring only through the cascodes
+* vring decoupling, 16 pF
+* the cascodes' drain junctions put about 250 fF from vring to their wells on vdd, so a vdd step lands on vring in proportion
 xcr1 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcr2 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcr3 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcr4 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcr5 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcr6 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcr7 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcr8 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcr9 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcr10 vring vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 
 * ring, seven stages; pha and phb feed the restorer
 xs1 n7 pha vring vss ring_stage
@@ -47,8 +54,8 @@ cwr vring vss 30f
 xp out in vring vring sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
 * pull-down 8/0.15: the node load that the ring-alone runs sized the dac on
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-* load, 60 fF mim
-xc out vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+* load, 45 fF mim
+xc out vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ less current for 512 MHz, so vring sits 40 mV lower at ss_cold
 * wire estimate, equal stage spans
 cw out vss 10f
 .ends

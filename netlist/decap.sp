@@ -1,11 +1,15 @@
 * diocal mirror-gate decoupling to vdd
 
-.subckt decap vdd vbp vbc
+.subckt decap vdd vbp vbc vbd
 
-* vbp, 3.2 pF beside about 20 pF of source gates: holds the sources' gate-source voltage through a vdd step
-* more would slow the fine path, whose current moves vbp through the input diode
+* vbp, 9.6 pF beside about 14 pF of source gates
+* vbp lags a vdd step by the charge that its vss side takes (sink drain, input cascode, wires), about 9 fC per 100 mV, and the sources turn that into ring current at 16 %/mV
 xcp1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcp3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcp4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcp5 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcp6 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 
 * vbc, 8 pF: takes the charge that the code drivers pull off the cascode gates
 xcc1 vbc vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
@@ -14,4 +18,8 @@ xcc3 vbc vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcc4 vbc vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcc5 vbc vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 
+* vbd, 4.8 pF: takes the charge of the dump gates
+xcd1 vbd vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcd2 vbd vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcd3 vbd vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 .ends

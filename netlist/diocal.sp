@@ -17,11 +17,11 @@ xbc5 code5 vss vss vdig vdig c5 sky130_fd_sc_hd__buf_2
 xbh hold vss vss vdig vdig holdd sky130_fd_sc_hd__buf_2
 xbk clk vss vss vdig vdig clk_logic sky130_fd_sc_hd__buf_2
 
-xbias vdd vss iref vcal vctrl holdd vbp vbc bias
-xdac vdd vss vbp vbc c0 c1 c2 c3 c4 c5 x0 x1 x2 x3 x4 x5 x6 g1 g2 g3 g4 g5 g6 dac
+xbias vdd vss iref vcal vctrl holdd vbp vbc vbd bias
+xdac vdd vss vbp vbc vbd c0 c1 c2 c3 c4 c5 x0 x1 x2 x3 x4 x5 x6 g1 g2 g3 g4 g5 g6 dac
 xcore vdd vss vbc x0 x1 x2 x3 x4 x5 x6 g1 g2 g3 g4 g5 g6 pha phb core
 xrest vdd vss pha phb clk restorer
-xdecap vdd vbp vbc decap
+xdecap vdd vbp vbc vbd decap
 
 * wire estimates, block to block
 cw1 clk vss 5f
