@@ -12,26 +12,13 @@ xp4 x4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1.1 nf=16 ad=27.8 as=31.3 pd=
 xp5 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=1.1 nf=32 ad=55.7 as=59.2 pd=393 ps=418
 xp6 x6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=768 l=1.1 nf=64 ad=111 as=115 pd=787 ps=811
 
-* code buffers: two inverters on vdd, then two drivers
-* group on: cascode gate at vbc, dump gate at vdd. group off: cascode gate at vdd, dump gate at vbd
-xbi1 c0 c0b0 c0b1 vdd vss codebuf_in
-xbo1 c0b0 g1 vdd vbc vss codebuf_out
-xbd1 c0b1 d1 vdd vbd vss codebuf_out
-xbi2 c1 c1b0 c1b1 vdd vss codebuf_in
-xbo2 c1b0 g2 vdd vbc vss codebuf_out
-xbd2 c1b1 d2 vdd vbd vss codebuf_out
-xbi3 c2 c2b0 c2b1 vdd vss codebuf_in
-xbo3 c2b0 g3 vdd vbc vss codebuf_out
-xbd3 c2b1 d3 vdd vbd vss codebuf_out
-xbi4 c3 c3b0 c3b1 vdd vss codebuf_in
-xbo4 c3b0 g4 vdd vbc vss codebuf_out
-xbd4 c3b1 d4 vdd vbd vss codebuf_out
-xbi5 c4 c4b0 c4b1 vdd vss codebuf_in
-xbo5 c4b0 g5 vdd vbc vss codebuf_out
-xbd5 c4b1 d5 vdd vbd vss codebuf_out
-xbi6 c5 c5b0 c5b1 vdd vss codebuf_in
-xbo6 c5b0 g6 vdd vbc vss codebuf_out
-xbd6 c5b1 d6 vdd vbd vss codebuf_out
+* code buffers, one per group: the group cascode gate goes to vbc and the dump gate to vdd (group on), or the reverse (group off)
+xb1 c0 g1 d1 vdd vbc vbd vss codebuf
+xb2 c1 g2 d2 vdd vbc vbd vss codebuf
+xb3 c2 g3 d3 vdd vbc vbd vss codebuf
+xb4 c3 g4 d4 vdd vbc vbd vss codebuf
+xb5 c4 g5 d5 vdd vbc vbd vss codebuf
+xb6 c5 g6 d6 vdd vbc vbd vss codebuf
 
 * dump cascodes into vss, each the size of its group cascode
 * every unit conducts at every code, so an off group's source node stays put and its cascode is cut off hard
@@ -53,20 +40,58 @@ cw6 x6 vss 16f
 
 .ends
 
-* two inverters: the code bit restored to vdd, in true polarity (out) and inverted (mid)
-* minimum-size, since each output drives only one gate driver
-.subckt codebuf_in in out mid vdd vss
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cw mid vss 1f
+* the cascode is on while either the bit or its delayed copy is high, and the dump while either is low
+* so every transition turns one device on before the other turns off. a gap lets x_k rise to vdd, the source drops into triode, and its gate charge kicks vbp (a 2.5 % dip for 10 ns at ff_hot)
+.subckt codebuf in g d vdd vbc vbd vss
+
+* restore to vdd
+xp1 bitn in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 bitn in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp2 bit bitn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 bit bitn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* overlap delay, four slow inverters, about as long as a gate driver edge
+xpd1 del1 bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, slow stage
+xnd1 del1 bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long
+xpd2 del2 del1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long
+xnd2 del2 del1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long
+xpd3 del3 del2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long
+xnd3 del3 del2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long
+xpd4 late del3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long
+xnd4 late del3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long
+
+* cascode request, bit or late
+xpo1 oro bit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpo2 orn late oro vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno1 orn bit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xno2 orn late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpo3 cascode_on orn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno3 cascode_on orn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* dump request, not (bit and late)
+xpa1 dump_on bit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa2 dump_on late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna1 dump_on bit anda vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna2 anda late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate drivers
+xgo cascode_on g vdd vbc vss codebuf_out
+xdo dump_on d vdd vbd vss codebuf_out
+
+* wire estimates
+cw1 bitn vss 1f
+cw2 del1 vss 1f
+cw3 del2 vss 1f
+cw4 del3 vss 1f
+cw5 late vss 1f
+cw6 orn vss 1f
+cw7 oro vss 0.5f
+cw8 anda vss 0.5f
 .ends
 
 * gate driver: input high pulls the gate down to the bias rail (vbc or vbd), input low lifts it to vdd
-* turn-on is fast and turn-off slow, so that a group's source node always has a path. a gap lets x_k rise to vdd, the source drops into triode, and its gate charge kicks vbp (2.5 % dip for 10 ns at ff_hot)
 .subckt codebuf_out in out vdd vbc vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, slow turn-off
-xn out in vbc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast turn-on of 256 um of gate
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 256 um of gate in about 1 ns
+xn out in vbc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice the pmos, its source rides on vbc
 cw out vdd 2f
 .ends

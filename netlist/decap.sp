@@ -11,12 +11,15 @@ xcp4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcp5 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcp6 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 
-* vbc, 8 pF: takes the charge that the code drivers pull off the cascode gates
+* vbc, 12.8 pF: takes the charge that the code drivers pull off the cascode gates
 xcc1 vbc vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcc2 vbc vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcc3 vbc vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcc4 vbc vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcc5 vbc vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcc6 vbc vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcc7 vbc vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcc8 vbc vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 
 * vbd, 4.8 pF: takes the charge of the dump gates
 xcd1 vbd vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
