@@ -9,31 +9,23 @@ from diocal.measure import MeasureError, complain, fail, parse_rows, report, spl
 
 USAGE = "usage: python3 -m diocal.headroom [--dir DIR] | table RUN..."
 
-OFF_CURRENT = 0.1e-6
-
 PROBE = re.compile(r"@m\.xdut\.(.+)\.msky130_fd_pr__[np]fet_01v8\[(vds|vdsat|id)\]")
 
-# table order and labels
-DEVICES = [
-    ("xdac.xp0", "unit sources, base"),
-    ("xdac.xp1", "unit sources, group 1"),
-    ("xdac.xp6", "unit sources, group 6"),
-    ("xcore.xc0", "cascode, base"),
-    ("xcore.xc1", "cascode, group 1"),
-    ("xcore.xc6", "cascode, group 6"),
-    ("xdac.xd1", "dump, group 1"),
-    ("xdac.xd6", "dump, group 6"),
-    ("xbias.xpin", "mirror input"),
-    ("xbias.xpinc", "mirror input cascode"),
-    ("xbias.xnin_b", "input sink"),
-    ("xbias.xnin_c", "input sink cascode"),
-    ("xbias.xnt1", "tail sink 1"),
-    ("xbias.xnt2", "tail sink 2"),
-    ("xbias.xnvbc_b", "vbc sink"),
-    ("xbias.xnvbc_c", "vbc sink cascode"),
-    ("xbias.xnvbd_b", "vbd sink"),
-    ("xbias.xnvbd_c", "vbd sink cascode"),
+# table rows: a label and the devices whose smallest margin it shows
+ROWS = [
+    ("unit sources", [f"xp{k}" for k in range(7)]),
+    ("on-group cascodes", [f"xc{k}" for k in range(7)]),
+    ("dumps of off groups", [f"xd{k}" for k in range(1, 7)]),
+    ("mirror input", ["xpin"]),
+    ("mirror input cascode", ["xpinc"]),
+    ("input sink", ["xnin_b"]),
+    ("input sink cascode", ["xnin_c"]),
+    ("tail sinks", ["xnt1", "xnt2"]),
+    ("vbc sink", ["xnvbc"]),
+    ("vbd sink", ["xnvbd_b"]),
+    ("vbd sink cascode", ["xnvbd_c"]),
 ]
+OFF_CASCODES = [f"xc{k}" for k in range(1, 7)]
 
 
 def read_table(path):
@@ -64,52 +56,64 @@ def read_code(folder):
     return int(codes[0])
 
 
+def switched_off(device, code):
+    # group k is on when bit k-1 of the code is set: its cascode conducts, its dump is off
+    match = re.fullmatch(r"x([cd])([1-6])", device)
+    if not match:
+        return False
+    on = bool(code >> (int(match.group(2)) - 1) & 1)
+    return on if match.group(1) == "d" else not on
+
+
 def margins(folder):
     devices = read_table(folder / "headroom.txt")
-    figures = {"code": read_code(folder)}
+    code = read_code(folder)
+    figures = {"code": code}
     for device, probes in sorted(devices.items()):
         if set(probes) != {"vds", "vdsat", "id"}:
             fail(f"{device} lacks a probe, it has {sorted(probes)}")
         margin = np.abs(probes["vds"]) - np.abs(probes["vdsat"])
-        current = np.abs(probes["id"]).mean()
         name = device.split(".")[-1]
-        # a switched-off cascode or dump has no saturation to keep
-        if current >= OFF_CURRENT:
+        if not switched_off(name, code):
             figures[f"margin_{name}_mv"] = 1e3 * margin.mean()
-        figures[f"id_{name}_ua"] = 1e6 * current
+        figures[f"id_{name}_ua"] = 1e6 * np.abs(probes["id"]).mean()
     return figures
 
 
 def read_figures(folder):
-    logs = sorted(Path(folder).glob("spec/headroom/*/post.log"))
-    if len(logs) != 1:
-        fail(f"{folder} holds {len(logs)} headroom runs, expected one")
-    figures = {}
-    for line in logs[0].read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(margin_\w+_mv|id_\w+_ua|code)\s*=\s*(\S+)\s*", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if "code" not in figures:
-        fail(f"{logs[0]} holds no headroom figures")
-    return figures
+    runs = sorted(path.parent for path in Path(folder).glob("spec/headroom/*/headroom.txt"))
+    if len(runs) != 1:
+        fail(f"{folder} holds {len(runs)} headroom runs, expected one")
+    return margins(runs[0])
+
+
+def smallest(figures, devices):
+    margins = [figures[f"margin_{device}_mv"] for device in devices if f"margin_{device}_mv" in figures]
+    if not margins:
+        fail(f"no device of {', '.join(devices)} conducts")
+    return f"{min(margins):.0f}"
+
+
+def off_leak(figures):
+    # a cascode without a margin is switched off, and its current leaks into vring
+    currents = [
+        figures[f"id_{device}_ua"] for device in OFF_CASCODES
+        if f"margin_{device}_mv" not in figures and f"id_{device}_ua" in figures
+    ]
+    return f"{1e3 * sum(currents):.2g}" if currents else "none off"
 
 
 def table(folders):
     runs = [(Path(folder).name.removeprefix("headroom_"), read_figures(folder)) for folder in folders]
-    rows = [("code", "code")] + [(f"margin_{device.split('.')[-1]}_mv", label) for device, label in DEVICES]
-    rows += sorted(
-        {(name, name.removeprefix("margin_").removesuffix("_mv")) for _, figures in runs for name in figures
-         if name.startswith("margin_")}
-        - set(rows)
-    )
-    lines = [".. list-table:: Margin over saturation, mV", "   :header-rows: 1", "", "   * - Device"]
+    lines = [".. list-table:: Margin over saturation (mV), schematic", "   :header-rows: 1", "", "   * - Device"]
     lines += [f"     - {corner}" for corner, _ in runs]
-    for name, label in rows:
+    lines.append("   * - code")
+    lines += [f"     - {figures['code']:.0f}" for _, figures in runs]
+    for label, devices in ROWS:
         lines.append(f"   * - {label}")
-        for _, figures in runs:
-            value = figures.get(name)
-            off = name.replace("margin_", "id_").replace("_mv", "_ua") in figures
-            lines.append("     - " + (f"{value:.0f}" if value is not None else "off" if off else ""))
+        lines += [f"     - {smallest(figures, devices)}" for _, figures in runs]
+    lines.append("   * - off-group cascodes, leak into vring (nA)")
+    lines += [f"     - {off_leak(figures)}" for _, figures in runs]
     return "\n".join(lines)
 
 

@@ -38,7 +38,7 @@ Before the DAC was sized, a seven-stage ring was fed from a bench current source
 
 Frequency goes as the current to the power 0.78 at every corner. The charge per period gives an effective node capacitance of 140 to 150 fF, against 130 fF in the plan, because the devices load each node by about 75 fF with their Miller charge. Narrower devices lower the load but raise VRING, and a smaller MIM (40 fF) lowered VRING at ss_cold only from 1.33 V to 1.28 V at 512 MHz. The 60 fF MIM was kept, so the MIM is still the largest single part of each node's load.
 
-The DAC was sized from these runs. The unit is nominally 8.8 uA (44 uA of mirror input over five units), so code 0 is 317 uA and code 63 is 871 uA. In the finished circuit the calibration selects code 35 at tt, 50 at ss_cold and 22 at ff_hot (calibrate bench, schematic).
+The DAC was first sized from these runs, with a unit of 8.8 uA. The output stack rework below cut the stage MIM to 45 fF and the unit to 8 uA (88 uA of mirror input over 11 units), so code 0 is 288 uA and code 63 is 792 uA, and every unit conducts at every code. The calibration now selects code 31 at tt, 43 at ss_cold and 20 at ff_hot (calibrate bench, schematic).
 
 Failures and fixes
 ------------------
@@ -64,14 +64,56 @@ The clock's rising edge followed the supply
 Restorer load on two ring nodes
    The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal.
 
-Pushing at the corners (open)
-   With the sinks cascoded, DC sweeps of VDD from 1.62 to 1.98 V with VRING held put the ring current's pushing at 1.4 %/V at tt (code 35), 2.8 %/V at ss_cold (code 50) and 2.0 %/V at ff_hot (code 22). At ss_cold the unit source and its cascode share about 0.29 V between 1.62 V and VRING (1.33 V), so both sit at the edge of saturation. At ff_hot the same sweep with every group on gives 1.2 %/V, so the rest comes from the switched-off groups, whose 0.15 um cascodes leak at 125 C with a drain-induced barrier lowering that follows VDD. Longer switched cascodes (0.25 and 0.35 um) cut that leakage but raise the on-groups' gate-source voltage, which pushed their sources toward triode and made tt and ss_cold worse (2.6 and 5.1 %/V at 0.25 um). At ss_cold the mirror input sink is also short of drop: VBP sits at 0.35 V and the sink's cascode has 86 mV across it (DC operating point, schematic), so its output resistance is lower there than at tt. Both corners are left open in signoff/pending until the output stack and the sinks are reworked.
+Pushing at the corners
+   With the sinks cascoded, DC sweeps of VDD from 1.62 to 1.98 V with VRING held put the ring current's pushing at 1.4 %/V at tt (code 35), 2.8 %/V at ss_cold (code 50) and 2.0 %/V at ff_hot (code 22). At ss_cold the unit source and its cascode share about 0.29 V between 1.62 V and VRING (1.33 V), so both sit at the edge of saturation. At ff_hot the same sweep with every group on gives 1.2 %/V, so the rest comes from the switched-off groups, whose 0.15 um cascodes leak at 125 C with a drain-induced barrier lowering that follows VDD. Longer switched cascodes (0.25 and 0.35 um) cut that leakage but raise the on-groups' gate-source voltage, which pushed their sources toward triode and made tt and ss_cold worse (2.6 and 5.1 %/V at 0.25 um). At ss_cold the mirror input sink is also short of drop: VBP sits at 0.35 V and the sink's cascode has 86 mV across it (DC operating point, schematic). The three notes that follow close these faults.
 
 Search error from whole-edge counts
-   Each window counts whole ring edges, so each of the two bracketing counts can be one count off. The logic then keeps the farther code when the two counts lie within about one count of 128, for example 127 and 129 with 512 MHz between codes 16 and 17, where the lower code wins the tie. A self-checking Icarus run of the logic against an event model (2,000 random ring laws, outside the project, since the logic bench is not built yet) found the farther code kept in 18 % of cases and a worst error of 1.52 % of 512 MHz. An ideal search with the same one-count resolution gives 18.9 % and 1.55 %, so the error belongs to the counting and not to the logic. The plan's estimate of half a step and one count (about 1.5 %) holds within that. A count is read half a reference period after its window closes, which leaves room for two ring periods and the ripple only above about 160 MHz. The DAC's lowest frequency is 251 MHz at ss_cold.
+   Each window counts whole ring edges, so each of the two bracketing counts can be one count off. The logic then keeps the farther code when the two counts lie within about one count of 128, for example 127 and 129 with 512 MHz between codes 16 and 17, where the lower code wins the tie. A self-checking Icarus run of the logic against an event model (2,000 random ring laws, outside the project, since the logic bench is not built yet) found the farther code kept in 18 % of cases and a worst error of 1.52 % of 512 MHz. An ideal search with the same one-count resolution gives 18.9 % and 1.55 %, so the error belongs to the counting and not to the logic. The plan's estimate of half a step and one count (about 1.5 %) holds within that. A count is read half a reference period after its window closes, which leaves room for two ring periods and the ripple only above about 160 MHz. The DAC's lowest frequency is 266 MHz at ss_cold.
 
-Supply-step tail (open)
-   On the falling edge the supply step is 0.59 % at tt and 0.58 % at ff_hot, but 1.56 % at ss_cold (calibrate bench, schematic). A scratch step run at tt with a fixed code showed VBP and VBC lagging a 100 mV VDD step by 0.45 mV and 0.66 mV, and VRING rising by 1.6 mV, with a recovery of about 100 ns. After a step the period therefore stays about 0.5 % off for tens of nanoseconds, which is most of the figure at tt. The cause at ss_cold has not been isolated. More MIM from VBP and VBC to VDD would shrink the lag but slow the fine path, and was not tried.
+The output stack did not fit at ss_cold
+   At the calibrated code (50) at ss_cold, VRING sat at 1.34 V and left 0.28 V for the unit source (vdsat 128 mV) and its cascode (vdsat 110 mV). The cascodes had -11 mV over saturation and the sources 55 mV, and code 63 reached only 567 MHz because VRING rises with the current (headroom bench and a fixed-code run, schematic). Both devices were moved toward weak inversion. The unit source became two 12/1.1 fingers (the same gate area at twice the W/L, vdsat 92 mV), the unit cascode two 4/0.25 fingers (vdsat 75 mV), and the stage MIM went from 60 to 45 fF. A ring node then needs less current for 512 MHz, so VRING sits 40 mV lower (1.30 V at ss_cold). The mirror input became 5.5 units wide (later 11 units on twice the current), which brings the unit to 8 uA and holds the supply current. VBC comes from a 50/1 diode, and at ss_cold the source keeps 61 mV and the cascode 72 mV over saturation (headroom table above).
 
-Tail cascodes at ss_cold (open)
-   At ss_cold the fine-path pair's sources sit at 0.20 V, and the tail sinks' cascodes have only 12 mV across them (DC operating point, schematic). The tails then lose part of their output resistance. tune_up and tune_down are still 5.6 % there (calibrate bench, schematic), against 6.1 to 6.2 % at tt and ff_hot, so the margin over the 5 % row is thinnest at that corner.
+Switched-off groups leaked into VRING at 125 C
+   An off group's cascode had its gate at VDD and its source pulled up to VDD by its idle unit source. At ff_hot the group 6 cascode still passed 8.5 uA into VRING at code 20 (fixed-code run, schematic), and that leak follows VDD. Each group now has a dump cascode of its own size from its source node to VSS, driven in antiphase to the group cascode, so that every unit conducts at every code. An off group's source node stays at its on level, about 0.3 V below the off cascode's gate, which cuts that cascode off hard. The supply current no longer depends on the code, and it is 0.97 mA at tt with every unit conducting (calibrate bench, schematic).
+
+Dump gates on VBC
+   With the dump gates pulled to VBC, a dump with about 1.4 V across it held its group's source node 62 mV (ss_cold) to 73 mV (tt) below the on level, because drain-induced barrier lowering lowers its threshold. The dump gates also added their charge to VBC at every carry. They now have their own bias, VBD, from a 20/1 diode on a 20 uA sink (at first 10/1 on 10 uA, see the start-up note) with 4.8 pF to VDD. VBD puts an off group's source node within 15 mV of the on level at tt, ss_cold and ff_hot (fixed-code runs, schematic).
+
+A group's source floated as the group turned on
+   With one driver per gate, the dump of a group that turned on was cut off before its group cascode conducted. At ff_hot the 31 to 32 carry let x6 rise to 1.94 V, the 32-unit source fell into triode, and its gate charge lifted VBP by 21 mV. The ring fell from 594 to 459 MHz for about 10 ns, and the dac bench read steps of -2.0 and 6.1 nominal steps there. The code buffer now asks for the cascode while either the bit or a copy delayed by four slow inverters is high, and for the dump while either is low, so each device turns on before the other turns off. At the same carry the frequency now moves monotonically from code 31 to code 32 at ff_hot, and VBP moves by less than 1 mV (carry run, schematic). What remains is a VBC rise of 17 to 18 mV from the group 6 cascode gate, which recovers with a time constant of about 20 ns. At ss_cold it leaves code 32 about 1 % low for the first 20 ns.
+
+The tail sinks had no room for a cascode
+   At ss_cold the fine-path pair's sources sit at 0.20 V, and the tail sinks' cascodes had 12 mV across them against a vdsat of 102 mV. The two saturation voltages alone added up to 0.23 V, so the cascodes were removed. A single 2/1 device keeps 100 mV over saturation at ss_cold. The tail node follows VCAL and V_control, not VDD, so its output resistance sets only the fine-path gain. tune_up and tune_down at ss_cold rose from 5.6 % to 6.8 % and 6.2 % (calibrate bench, schematic).
+
+The mirror input sink was short of drop
+   VBP at 0.35 V left the mirror input sink's cascode 86 mV against a vdsat of 61 mV. The bottom devices of every mirrored sink went from 2 um to 1 um long at the same width, which lowers their vdsat from 135 to 98 mV, and the wider unit sources lift VBP to 0.41 V. The input sink's cascode now keeps 105 mV over saturation at ss_cold.
+
+The VBC sink lost its room
+   The 0.25 um cascodes have a higher threshold than the 0.15 um ones, so VBC must sit lower for the same split of the stack (0.33 V at ss_cold). The VBC sink's cascode then had 19 mV across it. The VBC sink became a single 40/2 device, which keeps 209 mV over saturation at ss_cold. Its output resistance lets VBC fall behind a 100 mV supply step by 1 mV, and the source nodes move by the same amount.
+
+Supply-step tail
+   The landed circuit gave 0.59 % at tt and 1.56 % at ss_cold, and after the stack was resized (still with 0.15 um cascodes) 1.06 % and 1.42 % (calibrate bench, schematic). Fixed-code scratch runs with a settled 100 mV step of 1 ns, each with one share removed by an ideal element of the scratch deck only, split the error at ss_cold (code 44) as below.
+
+   .. list-table:: Shares of the supply step at ss_cold, code 44, before the fix
+      :header-rows: 1
+
+      * - Share
+        - Seen as
+        - Test
+      * - VBP against its VSS side
+        - VBP falls behind VDD by 0.6 mV at once and recovers with a time constant of about 40 ns, set by the input diode and about 18 pF on VBP. The sources turn that into 1.1 % of ring current (gm/I about 19 /V).
+        - 1 nF from VBP to VDD removed the slow part. The peak fell from 1.3 % to 0.9 %, and 0.14 % was left after 20 ns.
+      * - VBC against its VSS side
+        - VBC falls behind by 1.0 to 1.2 mV.
+        - 1 nF from VBC to VDD changed neither VBP nor the frequency.
+      * - VRING
+        - VRING jumps by 3.9 to 4.3 mV through the cascodes' drain junctions to their wells on VDD (about 250 fF against 8 pF), worth about 0.9 % for 5 ns.
+        - 8 pF more on VRING cut the jump to 1.8 mV.
+      * - Stack output resistance
+        - With 0.15 um cascodes, drain-induced barrier lowering let the source nodes follow only 90 % of the step. The 10 mV left on a source raised its current by 0.35 % through its output conductance, and its gate-drain charge made up part of the VBP lag.
+        - Holding the base group's source node at its level took 14 % off the VBP lag and a third off that group's current change.
+
+   The charge that VBP lacks after a step (about 9 fC per 100 mV at tt) comes from the sink drain and wires (18 %), the mirror input's drain node (13 %) and the sources' drains (about 40 %). The rest was not traced. The cascodes went to 0.25 um, which keeps the source nodes within 1.5 mV of the step, VBP got 9.6 pF of MIM instead of 3.2 pF, and VRING 16 pF instead of 8 pF. The step is now 0.55 % at tt and 0.83 % at ss_cold (calibrate bench, schematic). The VBP lag is still the largest share (0.44 mV at ss_cold), so more MIM on VBP or a faster input diode is the next lever.
+
+The ring started late from a supply ramp
+   With 9.6 pF of MIM on VBP, a 40 uA mirror input sink and a 10 uA VBD sink, the startup bench gave 96 ns at tt and no clock at all within 200 ns at ss_cold. While VDD ramps at 1.62 V/us, VBP and VBD follow it through their decaps, and a sink must carry the displacement current (about 37 uA for VBP) before it can pull its node down. The reference current ramps with the supply, so the 40 uA sink won only at the end of the ramp, and VBP then took about 200 ns to reach its level with the unit sources still off. The mirror input sink was doubled to 80 uA, the tails and the V_control pair with it (40 kohm degeneration), and the mirror input went to 11 units wide to keep the 8 uA unit. The VBD sink went to 20 uA. At ss_cold VBP now reaches its level during the ramp and the ring runs before the ramp ends (startup scratch run, schematic).

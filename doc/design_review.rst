@@ -70,3 +70,38 @@ Findings
      - medium
      - The calibrate bench steps VDD away and back four times, at a pitch of 31.125 nominal periods, so the away edges fall a quarter period apart at the nominal frequency. The largest single-period deviation over all eight edges is the figure.
      - Row supply_step, and step_dev_away_pct and step_dev_back_pct.
+
+Current-steering DAC
+--------------------
+
+The change to a current-steering DAC (a dump cascode per group, so that every unit conducts at every code) was reviewed in the same way before it was built. Its findings and what the design carries for each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With the landed sizes the output stack needs 0.35 V at ss_cold (1.62 V, -40 C) and gets 0.25 V at code 50, so both devices sit in triode, and steering changes nothing in the on path.
+     - high
+     - The stack was re-sized against the measured room. The unit source became two 12/1.1 fingers and the cascode two 4/0.25 fingers, and a 45 fF stage MIM lowers VRING at 512 MHz. Each device keeps at least 50 mV over saturation at ss_cold (see the design notes).
+     - `make headroom`, and rows pushing and supply_step at ss_cold.
+   * - 13
+     - Lowering VRING with a wider ring and more current breaks the supply current, since every unit now conducts at every code.
+     - high
+     - VRING was lowered at fixed ring devices by a smaller MIM load, and the unit current was cut to 8 uA. Supply current at tt is 0.97 mA.
+     - Row idd at tt.
+   * - 14
+     - The tail sinks cannot keep a cascode at ss_cold, where the tail node sits at 0.2 V.
+     - medium
+     - The tail cascodes were removed. The tails follow VCAL and V_control, not VDD, so only the fine-path gain sees their output resistance.
+     - Rows tune_up and tune_down at ss_cold, and the tail sinks in `make headroom`.
+   * - 15
+     - Dump gates that fall to VBC double the charge that VBC takes at the 31 to 32 carry, and a dump with 1.4 V across it holds its group source about 0.1 V lower than the group cascode does.
+     - low
+     - The dump gates have their own diode-set bias (VBD, 20 uA) with 4.8 pF to VDD, set so that a dump holds its group source within 15 mV of the on value.
+     - Rows dac_step_min and dac_step_max at every corner.

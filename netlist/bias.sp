@@ -8,35 +8,36 @@ xrref iref nbot vss sky130_fd_pr__res_high_po w=0.35 l=11
 xnref_b sref nbot vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ l=1 for low vdsat
 xnref_c nbot iref sref vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
 
-* mirror input sink, 2x: 40 uA
-xnin_b sin nbot vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ l=1 leaves the cascode 0.16 v at ss_cold
-xnin_c vbp iref sin vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+* mirror input sink, 4x: 80 uA
+* it must pull vbp down against the vbp decap while vdd ramps, or the ring starts late
+xnin_b sin nbot vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9 $ l=1 leaves the cascode 0.16 V at ss_cold
+xnin_c vbp iref sin vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ half the sink's width, since its drain charge slows vbp through a vdd step
 
 * vbc branch sink, about 2x: 40 uA, for a low vbc impedance against code-driver charge
 * vbc sits at 0.33 V at ss_cold, which leaves no room for a cascode
 xnvbc vbc nbot vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ long for output resistance
 
-* vbd branch sink, 0.5x: 10 uA
-xnvbd_b svbd nbot vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ half of xnref_b
-xnvbd_c vbd iref svbd vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half of xnref_c
+* vbd branch sink, 1x: 20 uA, so that vbd settles within a 1 us supply ramp
+xnvbd_b svbd nbot vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ matches xnref_b
+xnvbd_c vbd iref svbd vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2 $ matches xnref_c
 
-* tail sinks, 0.2x each: 4 uA
+* tail sinks, 0.4x each: 8 uA, about a tenth of the mirror input
 * single devices, because the pair's sources sit at 0.2 V at ss_cold and leave no room for a cascode
 * the tails follow vcal and vctrl, not vdd, so their output resistance sets only the fine-path gain
-xnt1 tail1 nbot vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 of xnref_b
-xnt2 tail2 nbot vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 of xnref_b
+xnt1 tail1 nbot vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 of xnref_b
+xnt2 tail2 nbot vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 of xnref_b
 
-* pmos mirror input, 5.5 dac units: 8 uA a unit
-xpin xin vbp vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=1.1 nf=11 ad=20.9 as=20.9 pd=147 ps=147 $ 11 unit fingers
-* input cascode, 5.5 dac cascode units
-xpinc vbp vbc xin vdd sky130_fd_pr__pfet_01v8 w=44 l=0.25 nf=11 ad=6.96 as=6.96 pd=51.5 ps=51.5 $ 11 group cascode fingers
+* pmos mirror input, 11 dac units: 88 uA with one tail at balance, 8 uA a unit
+xpin xin vbp vdd vdd sky130_fd_pr__pfet_01v8 w=264 l=1.1 nf=22 ad=38.3 as=41.8 pd=270 ps=295 $ 22 unit fingers
+* input cascode, 11 dac cascode units
+xpinc vbp vbc xin vdd sky130_fd_pr__pfet_01v8 w=88 l=0.25 nf=22 ad=12.8 as=13.9 pd=94.4 ps=103 $ 22 group cascode fingers
 
 * vbc diode
 xpvbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=4 ad=7.25 as=10.9 pd=51.2 ps=76.7 $ 60 and 70 mV margins at ss_cold
 
 * vbd diode, for the dump gates
 * a dump has about 1.4 V across it and a lower threshold from dibl, so vbd sits above vbc to hold x_k where the group cascode holds it
-xpvbd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ x_k within 15 mV of the on value
+xpvbd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ x_k within 15 mV of the on value
 
 * hold buffers on vdd, minimum inverters, since they drive only the four switch gates
 xphb holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,24 +46,24 @@ xphv holdv holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xnhv holdv holdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tail steering at the tail nodes, 0.2 to 0.32 V, so the gates get full drive
-* 2/0.15 switches: their on-resistance is small against the 80 kohm degeneration
+* 4/0.15 switches: their on-resistance is small against the 40 kohm degeneration
 * hold high gives the tails to the replica pair
-xns1 tail1 holdb sv1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns2 tail2 holdb sv2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns3 tail1 holdv sr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns4 tail2 holdv sr2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns1 tail1 holdb sv1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns2 tail2 holdb sv2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns3 tail1 holdv sr1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns4 tail2 holdv sr2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vctrl pair, degenerated
-* wide and short for weak inversion, so the sources sit at 0.26 V at tt and 0.20 V at ss_cold
-xnv1 xin vctrl sv1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xnv2 vdd vcal sv2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* 80 kohm: full steering about 0.45 V from vcal
-xrv sv1 sv2 vss sky130_fd_pr__res_high_po w=0.35 l=85
+* short for weak inversion, and only 10 um wide, since their drains load x_in
+xnv1 xin vctrl sv1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnv2 vdd vcal sv2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* 40 kohm at twice the tail current of the first cut, so the steering voltages stay the same
+xrv sv1 sv2 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
 
 * replica pair, both gates on vcal
-xnr1 xin vcal sr1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xnr2 vdd vcal sr2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xrr sr1 sr2 vss sky130_fd_pr__res_high_po w=0.35 l=85
+xnr1 xin vcal sr1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnr2 vdd vcal sr2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xrr sr1 sr2 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
 
 * wire estimates
 cw1 vbp vss 10f

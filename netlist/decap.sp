@@ -3,7 +3,7 @@
 .subckt decap vdd vbp vbc vbd
 
 * vbp, 9.6 pF beside about 14 pF of source gates
-* vbp lags a vdd step by the charge that its vss side takes (sink drain, input cascode, wires), about 9 fC per 100 mV, and the sources turn that into ring current at 16 %/mV
+* vbp still lags a 100 mV vdd step by about 0.4 mV, the largest share of the supply step. more mim would slow the fine path
 xcp1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcp3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3

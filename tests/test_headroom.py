@@ -56,12 +56,20 @@ def test_triode_is_negative(tmp_path):
     assert got["margin_xnt1_mv"] == pytest.approx(-80, abs=1e-3)
 
 
-def test_off_device_has_no_margin(tmp_path):
-    rows = [[1e-9, -0.30, -0.10, -8e-6, 1.2, 0.03, 1e-12], [2e-9, -0.30, -0.10, -8e-6, 1.2, 0.03, 1e-12]]
-    write_run(tmp_path, rows)
+def test_off_group_has_no_margin(tmp_path):
+    cascode = "@m.xdut.xcore.xc1.msky130_fd_pr__pfet_01v8"
+    dump = "@m.xdut.xdac.xd1.msky130_fd_pr__pfet_01v8"
+    header = ["time"] + [f"{device}[{probe}]" for device in (cascode, dump) for probe in ("vds", "vdsat", "id")]
+    rows = [[1e-9, -1.0, -0.03, -2e-9, -1.4, -0.07, -8e-6], [2e-9, -1.0, -0.03, -2e-9, -1.4, -0.07, -8e-6]]
+    lines = [" ".join(header)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+    (tmp_path / "headroom.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "run.log").write_text("schedule code 42 t_start 2.6E-07 t_end 3E-07\n")
     got = figures(run(folder=tmp_path))
-    assert "margin_xnt1_mv" not in got and got["id_xnt1_ua"] == pytest.approx(0, abs=1e-4)
-    assert got["margin_xp0_mv"] == pytest.approx(200, abs=1e-3)
+    assert "margin_xc1_mv" not in got and got["id_xc1_ua"] == pytest.approx(0.002, abs=1e-5)
+    assert got["margin_xd1_mv"] == pytest.approx(1330, abs=1e-3)
+    (tmp_path / "run.log").write_text("schedule code 43 t_start 2.6E-07 t_end 3E-07\n")
+    got = figures(run(folder=tmp_path))
+    assert "margin_xd1_mv" not in got and got["margin_xc1_mv"] == pytest.approx(970, abs=1e-3)
 
 
 def test_missing_file_fails(tmp_path):
@@ -89,17 +97,27 @@ def test_lacking_probe_fails(tmp_path):
     assert result.returncode != 0 and "xnt1" in result.stderr
 
 
-def test_table(tmp_path):
-    for corner, margin in (("tt", "120.5"), ("ss_cold", "61.2")):
+def test_table_lacking_devices_fails(tmp_path):
+    for corner, pmos in (("tt", -0.32), ("ss_cold", -0.16)):
         folder = tmp_path / f"headroom_{corner}" / "spec" / "headroom" / corner
         folder.mkdir(parents=True)
-        (folder / "post.log").write_text(f"code = 31\nmargin_xp0_mv = {margin}\n")
+        write_run(folder, [[1e-9, pmos, -0.10, -8e-6, 0.15, 0.10, 4e-6], [2e-9, pmos, -0.10, -8e-6, 0.15, 0.10, 4e-6]])
     result = run("table", str(tmp_path / "headroom_tt"), str(tmp_path / "headroom_ss_cold"))
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert "     - tt" in lines and "     - ss_cold" in lines
-    row = lines.index("   * - unit sources, base")
-    assert lines[row + 1:row + 3] == ["     - 120", "     - 61"]
+    assert result.returncode != 0 and "conducts" in result.stderr
+
+
+def test_table_rows(tmp_path, monkeypatch):
+    from diocal import headroom
+    figures = {"code": 42, "margin_xp0_mv": 61.2, "margin_xp6_mv": 90, "id_xc1_ua": 0.002, "margin_xc0_mv": 70}
+    figures.update({f"margin_{name}_mv": 200 for name in
+                    ("xd1", "xpin", "xpinc", "xnin_b", "xnin_c", "xnt1", "xnt2", "xnvbc", "xnvbd_b", "xnvbd_c")})
+    monkeypatch.setattr(headroom, "read_figures", lambda folder: figures)
+    lines = headroom.table(["build/runs/headroom_tt"]).splitlines()
+    assert lines[3:5] == ["   * - Device", "     - tt"]
+    row = lines.index("   * - unit sources")
+    assert lines[row + 1] == "     - 61"
+    row = lines.index("   * - off-group cascodes, leak into vring (nA)")
+    assert lines[row + 1] == "     - 2"
 
 
 def test_table_missing_run_fails(tmp_path):

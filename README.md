@@ -6,9 +6,9 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
  VCTRL ---[Gm pair]--+      +--[replica pair, both on VCAL]   (hold selects which pair gets the tails)
  VCAL  --------------+------+
                      | I_fine into x_in
- IREF --[wide-swing cascoded sinks]--[PMOS input: source, cascode]--VBP,VBC--[decap to VDD]
-                                                   |VBP          |VBC
- code[5:0] --[buffers]--> [dac: base + 6 groups of sources] --x0..x6--> [core: group cascodes, 7 stages, MIM, VRING decap]
+ IREF --[NMOS sinks]--[PMOS input: source, cascode]--VBP,VBC,VBD--[decap to VDD]
+                                                   |VBP          |VBC,VBD
+ code[5:0] --[buffers]--> [dac: base + 6 groups of sources, dumps] --x0..x6--> [core: group cascodes, 7 stages, MIM, VRING decap]
                                                                                | two adjacent phases
  CLK_REF, RST_N --> [start-up logic] <-- clk --[restorer]<---------------------'
                        |--> code[5:0], hold, done
@@ -18,11 +18,11 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 
 | Block | File | Contents |
 |---|---|---|
-| bias | netlist/bias.sp | wide-swing cascoded NMOS sinks from the iref pin, PMOS mirror input (five DAC units and their cascode), VBC diode, the V_control pair and its replica on VCAL with the tails steered by hold |
-| dac | netlist/dac.sp | PMOS unit sources on VBP (a base of 36 units and groups of 1 to 32), code buffers that drive each group's cascode gate to VBC or VDD |
-| core | netlist/core.sp | group cascodes into VRING, 8 pF VRING decoupling, seven current-fed stages with 60 fF MIM loads |
+| bias | netlist/bias.sp | NMOS sinks from the iref pin (wide-swing cascoded where there is room), PMOS mirror input (11 DAC units and their cascode), VBC and VBD diodes, the V_control pair and its replica on VCAL with the tails steered by hold |
+| dac | netlist/dac.sp | PMOS unit sources on VBP (a base of 36 units and groups of 1 to 32), a dump cascode per group into VSS, and code buffers that turn either the group cascode (gate to VBC) or the dump (gate to VBD) on, the new one before the old one turns off |
+| core | netlist/core.sp | group cascodes into VRING, 16 pF VRING decoupling, seven current-fed stages with 45 fF MIM loads |
 | restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, and its buffer |
-| decap | netlist/decap.sp | MIM to VDD: 3.2 pF from VBP (beside about 20 pF of source gates) and 8 pF from VBC |
+| decap | netlist/decap.sp | MIM to VDD: 9.6 pF from VBP (beside about 14 pF of source gates), 12.8 pF from VBC and 4.8 pF from VBD |
 | top | netlist/diocal.sp | the five blocks and the kit buffers at the logic boundary; the benches include it |
 | logic | rtl/diocal_cal.sv | reset synchroniser, gate, ripple counters, binary search, hold |
 
@@ -45,26 +45,26 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 ## Results
 
-Figures from `signoff run signoff/diocal.toml` on the schematic (every block a transistor netlist with estimated wire loads, no layout), with the netlists of this revision. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model, the logic bench or the flow are not built yet and are not measured.
+Figures from `signoff sim signoff/diocal.toml BENCH --corner CORNER --samples 0`, one bench and one corner a run, on the schematic (every block a transistor netlist with estimated wire loads, no layout), with the netlists of this revision. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model, the logic bench or the flow are not built yet and are not measured.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| cal_freq, cal_freq_typ (MHz) | 496.64 to 527.36 | 509.86 | 510.20 | 510.84 | met |
+| cal_freq, cal_freq_typ (MHz) | 496.64 to 527.36 | 513.02 | 509.16 | 513.12 | met |
 | cal_cycles (reference cycles) | at most 64 | 61.63 | 61.63 | 61.63 | met |
-| tune_up (%) | at least 5 | 6.13 | 5.62 | 6.24 | met |
-| tune_down (%) | at least 5 | 6.06 | 5.59 | 6.22 | met |
-| pushing (%/V) | -2 to 2 | 1.31 | 2.48 | 2.08 | missed at ss_cold and ff_hot |
-| supply_step (%) | at most 1 | 0.59 | 1.56 | 0.58 | missed at ss_cold |
-| idd (mA) | at most 1.2 | 0.770 | | | met |
-| dac_step_min (nominal steps) | at least 0.5 | 0.83 | 0.80 | 0.82 | met |
-| dac_step_max (nominal steps) | at most 1.5 | 1.36 | 1.41 | 1.38 | met |
-| dac_step_min_mc, 8 samples at tt | at least 0.5 | 0.76 | | | met |
-| dac_step_max_mc, 8 samples at tt | at most 1.5 | 1.42 | | | met |
-| dac_lsb (%) | 1 to 2 | 1.11 | | | met |
-| startup (ns) | at most 100 | 28.0 | 31.6 | 20.8 | met |
+| tune_up (%) | at least 5 | 7.12 | 6.84 | 7.10 | met |
+| tune_down (%) | at least 5 | 6.54 | 6.18 | 6.66 | met |
+| pushing (%/V) | -2 to 2 | 0.90 | 1.10 | 1.04 | met |
+| supply_step (%) | at most 1 | 0.55 | 0.83 | 0.51 | met |
+| idd (mA) | at most 1.2 | 0.973 | | | met |
+| dac_step_min (nominal steps) | at least 0.5 | 0.67 | 0.54 | 0.81 | met |
+| dac_step_max (nominal steps) | at most 1.5 | 1.26 | 1.27 | 1.25 | met |
+| dac_step_min_mc, 8 samples at tt | at least 0.5 | MC_MIN | | | MC_STATUS |
+| dac_step_max_mc, 8 samples at tt | at most 1.5 | MC_MAX | | | MC_STATUS |
+| dac_lsb (%) | 1 to 2 | 1.16 | | | met |
+| startup (ns) | at most 100 | SU_TT | SU_SS | SU_FF | SU_STATUS |
 | model_agree, jitter, drift, logic_bench, logic_reset, flow rows | | | | | not built |
 
-The same run gives the selected code (35 at tt, 50 at ss_cold, 22 at ff_hot), the DAC's span (299 to 658 MHz at tt, 251 to 570 MHz at ss_cold, 359 to 752 MHz at ff_hot) and the frequency step at hold release with V_control at 0.9 V (-0.02 %, -0.01 % and -0.04 %). Calibrating at tt with V_control held at 1.5 V instead of 0.3 V until done (`make calibrate-vctrl-high`) selects the same code 35 and gives 510.08 MHz. The planted fault (a DAC group one unit short) is caught by dac_step_min.
+The same runs give the selected code (31 at tt, 43 at ss_cold, 20 at ff_hot), the DAC's span (313 to 688 MHz at tt, 266 to 606 MHz at ss_cold, 365 to 776 MHz at ff_hot) and the frequency step at hold release with V_control at 0.9 V (-0.03 %, -0.02 % and -0.05 %). Every unit source conducts at every code, so idd does not depend on the code. The pushing and supply_step rows of these runs read each supply level and each step within tens of nanoseconds of the change, and settled fixed-code runs are in the design notes. The extracted core is expected to run a few percent slower, so the schematic keeps at least 585 MHz at code 63 at ss_cold and at most 450 MHz at code 0 at ff_hot.
 
 ## Use
 
@@ -74,13 +74,17 @@ The whole circuit calibrating at typical, with its frequency printed:
 
     make calibrate
 
+The margin over saturation of every stacked current device, at the code nearest 512 MHz, at the three sign-off corners and the eight crossings (about 1 CPU minute each, two at a time), printed as the table in the design notes:
+
+    make -j2 headroom
+
 The tests:
 
     make test
 
 `bash .ci/run` installs what it uses, builds the logic, runs the tests and then `signoff run` on each configuration in signoff/.
 
-CPU time of one whole sign-off run on 8 cores (schematic, from the same run):
+CPU time of one whole sign-off run on 8 cores (schematic, measured on the revision before the current-steering DAC, which adds no bench):
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
@@ -90,7 +94,7 @@ CPU time of one whole sign-off run on 8 cores (schematic, from the same run):
 | planted fault (dac) | 3 corners | 4.7 |
 | whole run | | 39, in 9 minutes of wall time |
 
-The whole of `bash .ci/run` on a clean clone (install, build, tests and sign-off) took 474 s on 8 cores and ended SIGNOFF OPEN.
+The whole of `bash .ci/run` on a clean clone (install, build, tests and sign-off) took 474 s on 8 cores on that revision and ended SIGNOFF OPEN.
 
 ## Documents
 
