@@ -100,7 +100,10 @@ def off_leak(figures):
         figures[f"id_{device}_ua"] for device in OFF_CASCODES
         if f"margin_{device}_mv" not in figures and f"id_{device}_ua" in figures
     ]
-    return f"{1e3 * sum(currents):.2g}" if currents else "none off"
+    if not currents:
+        return "none off"
+    leak = 1e3 * sum(currents)
+    return f"{leak:.2g}" if leak >= 0.001 else "< 0.001"
 
 
 def table(folders):

@@ -40,6 +40,78 @@ Frequency goes as the current to the power 0.78 at every corner. The charge per 
 
 The DAC was first sized from these runs, with a unit of 8.8 uA. The output stack rework below cut the stage MIM to 45 fF and the unit to 8 uA (88 uA of mirror input over 11 units), so code 0 is 288 uA and code 63 is 792 uA, and every unit conducts at every code. The calibration now selects code 31 at tt, 43 at ss_cold and 20 at ff_hot (calibrate bench, schematic).
 
+Output stack headroom
+---------------------
+
+Each unit source and its group cascode share the voltage between VDD and VRING, and every sink in the bias stands between its node and VSS. The figures below come from the headroom bench on the schematic. `make headroom` runs bench/headroom.sp at the three sign-off corners and the eight crossings. The deck searches the code nearest 512 MHz as the logic does, holds it, and reads each stacked current device's |Vds| - |Vdsat| averaged over the last 40 ns of a 400 ns transient. A transient is used because a failed operating point would silently become a transient with metastable latches. A switched-off group's cascode and a switched-on group's dump have no saturation to keep, so the table shows the leak of the off cascodes into VRING instead. Each row is the smallest margin of its devices.
+
+.. list-table:: Margin over saturation (mV), schematic
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_cold
+     - ff_hot
+   * - code
+     - 31
+     - 43
+     - 21
+   * - unit sources
+     - 88
+     - 58
+     - 126
+   * - on-group cascodes
+     - 352
+     - 75
+     - 622
+   * - dumps of off groups
+     - 1508
+     - 1384
+     - 1612
+   * - mirror input
+     - 108
+     - 81
+     - 143
+   * - mirror input cascode
+     - 779
+     - 952
+     - 537
+   * - input sink
+     - 91
+     - 120
+     - 56
+   * - input sink cascode
+     - 403
+     - 117
+     - 729
+   * - tail sinks
+     - 101
+     - 74
+     - 132
+   * - vbc sink
+     - 462
+     - 209
+     - 751
+   * - vbd sink
+     - 122
+     - 146
+     - 92
+   * - vbd sink cascode
+     - 327
+     - 54
+     - 637
+   * - off-group cascodes, leak into vring (nA)
+     - < 0.001
+     - < 0.001
+     - < 0.001
+
+Every device keeps at least 50 mV over saturation at the corners and crossings in the table. The crossings ff_hot_low, ss_hot_low, ff_cold_high, ss_cold_lowrc, ff_hot_highrc, sf_cold_high, fs_cold_low, tt_vdig_low were not run on this revision. The tightest are the unit sources and the VBD sink's cascode at ss_cold, at 1.62 V and -40 C.
+
+Fine path
+---------
+
+A 100 mV step of V_control (0.9 to 1.0 V through the bench's 10 kohm, 1 ns edge) at a fixed code moves the frequency mostly through one pole, set by the mirror input's diode and about 24 pF on VBP. At tt and code 31 the step moves the frequency by 1.49 % (about 15 %/V near 0.9 V), and the frequency reaches 39 % of its change 20 ns after the step, 70 % at 40 ns and 97 % at 80 ns. An exponential fit from 2 ns on gives a time constant of 27 ns (fixed-code scratch run, schematic). A PLL around V_control must allow for this pole.
+
 Failures and fixes
 ------------------
 
@@ -74,7 +146,7 @@ The output stack did not fit at ss_cold
    At the calibrated code (50) at ss_cold, VRING sat at 1.34 V and left 0.28 V for the unit source (vdsat 128 mV) and its cascode (vdsat 110 mV). The cascodes had -11 mV over saturation and the sources 55 mV, and code 63 reached only 567 MHz because VRING rises with the current (headroom bench and a fixed-code run, schematic). Both devices were moved toward weak inversion. The unit source became two 12/1.1 fingers (the same gate area at twice the W/L, vdsat 92 mV), the unit cascode two 4/0.25 fingers (vdsat 75 mV), and the stage MIM went from 60 to 45 fF. A ring node then needs less current for 512 MHz, so VRING sits 40 mV lower (1.30 V at ss_cold). The mirror input became 5.5 units wide (later 11 units on twice the current), which brings the unit to 8 uA and holds the supply current. VBC comes from a 50/1 diode, and at ss_cold the source keeps 61 mV and the cascode 72 mV over saturation (headroom table above).
 
 Switched-off groups leaked into VRING at 125 C
-   An off group's cascode had its gate at VDD and its source pulled up to VDD by its idle unit source. At ff_hot the group 6 cascode still passed 8.5 uA into VRING at code 20 (fixed-code run, schematic), and that leak follows VDD. Each group now has a dump cascode of its own size from its source node to VSS, driven in antiphase to the group cascode, so that every unit conducts at every code. An off group's source node stays at its on level, about 0.3 V below the off cascode's gate, which cuts that cascode off hard. The supply current no longer depends on the code, and it is 0.97 mA at tt with every unit conducting (calibrate bench, schematic).
+   An off group's cascode had its gate at VDD and its source pulled up to VDD by its idle unit source. At ff_hot the group 6 cascode still passed 8.5 uA into VRING at code 20 (fixed-code run, schematic), and that leak follows VDD. Each group now has a dump cascode of its own size from its source node to VSS, driven in antiphase to the group cascode, so that every unit conducts at every code. An off group's source node stays at its on level, about 0.3 V below the off cascode's gate, which cuts that cascode off hard. The supply current no longer depends on the code, and it is 1.03 mA at tt with every unit conducting and the bias branches of the start-up note below (calibrate bench, schematic).
 
 Dump gates on VBC
    With the dump gates pulled to VBC, a dump with about 1.4 V across it held its group's source node 62 mV (ss_cold) to 73 mV (tt) below the on level, because drain-induced barrier lowering lowers its threshold. The dump gates also added their charge to VBC at every carry. They now have their own bias, VBD, from a 20/1 diode on a 20 uA sink (at first 10/1 on 10 uA, see the start-up note) with 4.8 pF to VDD. VBD puts an off group's source node within 15 mV of the on level at tt, ss_cold and ff_hot (fixed-code runs, schematic).
@@ -83,7 +155,7 @@ A group's source floated as the group turned on
    With one driver per gate, the dump of a group that turned on was cut off before its group cascode conducted. At ff_hot the 31 to 32 carry let x6 rise to 1.94 V, the 32-unit source fell into triode, and its gate charge lifted VBP by 21 mV. The ring fell from 594 to 459 MHz for about 10 ns, and the dac bench read steps of -2.0 and 6.1 nominal steps there. The code buffer now asks for the cascode while either the bit or a copy delayed by four slow inverters is high, and for the dump while either is low, so each device turns on before the other turns off. At the same carry the frequency now moves monotonically from code 31 to code 32 at ff_hot, and VBP moves by less than 1 mV (carry run, schematic). What remains is a VBC rise of 17 to 18 mV from the group 6 cascode gate, which recovers with a time constant of about 20 ns. At ss_cold it leaves code 32 about 1 % low for the first 20 ns.
 
 The tail sinks had no room for a cascode
-   At ss_cold the fine-path pair's sources sit at 0.20 V, and the tail sinks' cascodes had 12 mV across them against a vdsat of 102 mV. The two saturation voltages alone added up to 0.23 V, so the cascodes were removed. A single 2/1 device keeps 100 mV over saturation at ss_cold. The tail node follows VCAL and V_control, not VDD, so its output resistance sets only the fine-path gain. tune_up and tune_down at ss_cold rose from 5.6 % to 6.8 % and 6.2 % (calibrate bench, schematic).
+   At ss_cold the fine-path pair's sources sit at 0.20 V, and the tail sinks' cascodes had 12 mV across them against a vdsat of 102 mV. The two saturation voltages alone added up to 0.23 V, so the cascodes were removed. A single 2/1 device keeps 100 mV over saturation at ss_cold. The tail node follows VCAL and V_control, not VDD, so its output resistance sets only the fine-path gain. tune_up and tune_down at ss_cold rose from 5.6 % to 7.3 % and 6.9 % (calibrate bench, schematic).
 
 The mirror input sink was short of drop
    VBP at 0.35 V left the mirror input sink's cascode 86 mV against a vdsat of 61 mV. The bottom devices of every mirrored sink went from 2 um to 1 um long at the same width, which lowers their vdsat from 135 to 98 mV, and the wider unit sources lift VBP to 0.41 V. The input sink's cascode now keeps 105 mV over saturation at ss_cold.
@@ -113,7 +185,9 @@ Supply-step tail
         - With 0.15 um cascodes, drain-induced barrier lowering let the source nodes follow only 90 % of the step. The 10 mV left on a source raised its current by 0.35 % through its output conductance, and its gate-drain charge made up part of the VBP lag.
         - Holding the base group's source node at its level took 14 % off the VBP lag and a third off that group's current change.
 
-   The charge that VBP lacks after a step (about 9 fC per 100 mV at tt) comes from the sink drain and wires (18 %), the mirror input's drain node (13 %) and the sources' drains (about 40 %). The rest was not traced. The cascodes went to 0.25 um, which keeps the source nodes within 1.5 mV of the step, VBP got 9.6 pF of MIM instead of 3.2 pF, and VRING 16 pF instead of 8 pF. The step is now 0.55 % at tt and 0.83 % at ss_cold (calibrate bench, schematic). The VBP lag is still the largest share (0.44 mV at ss_cold), so more MIM on VBP or a faster input diode is the next lever.
+   The charge that VBP lacks after a step (about 9 fC per 100 mV at tt) comes from the sink drain and wires (18 %), the mirror input's drain node (13 %) and the sources' drains (about 40 %). The rest was not traced. The cascodes went to 0.25 um, which keeps the source nodes within 1.5 mV of the step, VBP got 9.6 pF of MIM instead of 3.2 pF, and VRING 16 pF instead of 8 pF. With these the step was 0.55 % at tt and 0.83 % at ss_cold (calibrate bench, schematic), before the start-up note below doubled the mirror input branch. The VBP lag is still the largest share (0.44 to 0.48 mV at ss_cold), so more MIM on VBP is the next lever, at the cost of start-up and fine-path speed.
 
 The ring started late from a supply ramp
    With 9.6 pF of MIM on VBP, a 40 uA mirror input sink and a 10 uA VBD sink, the startup bench gave 96 ns at tt and no clock at all within 200 ns at ss_cold. While VDD ramps at 1.62 V/us, VBP and VBD follow it through their decaps, and a sink must carry the displacement current (about 37 uA for VBP) before it can pull its node down. The reference current ramps with the supply, so the 40 uA sink won only at the end of the ramp, and VBP then took about 200 ns to reach its level with the unit sources still off. The mirror input sink was doubled to 80 uA, the tails and the V_control pair with it (40 kohm degeneration), and the mirror input went to 11 units wide to keep the 8 uA unit. The VBD sink went to 20 uA. At ss_cold VBP now reaches its level during the ramp and the ring runs before the ramp ends (startup scratch run, schematic).
+
+   Doubling the branch also doubled the sink's drain and the V_control pair's drains, which sit on VBP and on the mirror input's drain node, and the supply step at ss_cold rose from 0.83 % to 1.16 % (calibrate bench, schematic). The sink's cascode went back to 40 um and the pair to 10 um, which brought the step to 0.62 % at tt and 0.92 % at ss_cold with start-up still inside the ramp (calibrate and startup benches, schematic).

@@ -93,7 +93,7 @@ The change to a current-steering DAC (a dump cascode per group, so that every un
    * - 13
      - Lowering VRING with a wider ring and more current breaks the supply current, since every unit now conducts at every code.
      - high
-     - VRING was lowered at fixed ring devices by a smaller MIM load, and the unit current was cut to 8 uA. Supply current at tt is 0.97 mA.
+     - VRING was lowered at fixed ring devices by a smaller MIM load, and the unit current was cut to 8 uA. Supply current at tt is 1.03 mA (calibrate bench, schematic).
      - Row idd at tt.
    * - 14
      - The tail sinks cannot keep a cascode at ss_cold, where the tail node sits at 0.2 V.

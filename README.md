@@ -49,22 +49,22 @@ Figures from `signoff sim signoff/diocal.toml BENCH --corner CORNER --samples 0`
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| cal_freq, cal_freq_typ (MHz) | 496.64 to 527.36 | 513.02 | 509.16 | 513.12 | met |
+| cal_freq, cal_freq_typ (MHz) | 496.64 to 527.36 | 511.30 | 510.66 | 507.80 | met |
 | cal_cycles (reference cycles) | at most 64 | 61.63 | 61.63 | 61.63 | met |
-| tune_up (%) | at least 5 | 7.12 | 6.84 | 7.10 | met |
-| tune_down (%) | at least 5 | 6.54 | 6.18 | 6.66 | met |
-| pushing (%/V) | -2 to 2 | 0.90 | 1.10 | 1.04 | met |
-| supply_step (%) | at most 1 | 0.55 | 0.83 | 0.51 | met |
-| idd (mA) | at most 1.2 | 0.973 | | | met |
+| tune_up (%) | at least 5 | 7.29 | 7.35 | 7.12 | met |
+| tune_down (%) | at least 5 | 6.98 | 6.90 | 6.99 | met |
+| pushing (%/V) | -2 to 2 | 0.46 | 0.80 | 0.44 | met |
+| supply_step (%) | at most 1 | 0.62 | 0.92 | 0.56 | met |
+| idd (mA) | at most 1.2 | 1.027 | | | met |
 | dac_step_min (nominal steps) | at least 0.5 | 0.67 | 0.54 | 0.81 | met |
 | dac_step_max (nominal steps) | at most 1.5 | 1.26 | 1.27 | 1.25 | met |
-| dac_step_min_mc, 8 samples at tt | at least 0.5 | MC_MIN | | | MC_STATUS |
-| dac_step_max_mc, 8 samples at tt | at most 1.5 | MC_MAX | | | MC_STATUS |
+| dac_step_min_mc, 8 samples at tt | at least 0.5 | | | | not run on this revision |
+| dac_step_max_mc, 8 samples at tt | at most 1.5 | | | | not run on this revision |
 | dac_lsb (%) | 1 to 2 | 1.16 | | | met |
-| startup (ns) | at most 100 | SU_TT | SU_SS | SU_FF | SU_STATUS |
+| startup (ns) | at most 100 | 26.0 | 29.5 | 21.5 | met |
 | model_agree, jitter, drift, logic_bench, logic_reset, flow rows | | | | | not built |
 
-The same runs give the selected code (31 at tt, 43 at ss_cold, 20 at ff_hot), the DAC's span (313 to 688 MHz at tt, 266 to 606 MHz at ss_cold, 365 to 776 MHz at ff_hot) and the frequency step at hold release with V_control at 0.9 V (-0.03 %, -0.02 % and -0.05 %). Every unit source conducts at every code, so idd does not depend on the code. The pushing and supply_step rows of these runs read each supply level and each step within tens of nanoseconds of the change, and settled fixed-code runs are in the design notes. The extracted core is expected to run a few percent slower, so the schematic keeps at least 585 MHz at code 63 at ss_cold and at most 450 MHz at code 0 at ff_hot.
+The same runs give the selected code (31 at tt, 43 at ss_cold, 20 at ff_hot), the DAC's span (313 to 688 MHz at tt, 266 to 606 MHz at ss_cold, 365 to 776 MHz at ff_hot) and the frequency step at hold release with V_control at 0.9 V (0.00 % at every corner). Every unit source conducts at every code, so idd does not depend on the code. The pushing and supply_step rows of these runs read each supply level and each step within tens of nanoseconds of the change, and settled fixed-code runs are in the design notes. The extracted core is expected to run a few percent slower, so the schematic keeps at least 585 MHz at code 63 at ss_cold and at most 450 MHz at code 0 at ff_hot.
 
 ## Use
 
