@@ -112,6 +112,25 @@ Fine path
 
 A 100 mV step of V_control (0.9 to 1.0 V through the bench's 10 kohm, 1 ns edge) at a fixed code moves the frequency mostly through one pole, set by the mirror input's diode and about 24 pF on VBP. At tt and code 31 the step moves the frequency by 1.49 % (about 15 %/V near 0.9 V), and the frequency reaches 39 % of its change 20 ns after the step, 70 % at 40 ns and 97 % at 80 ns. An exponential fit from 2 ns on gives a time constant of 27 ns (fixed-code scratch run, schematic). A PLL around V_control must allow for this pole.
 
+Settled pushing and supply step
+-------------------------------
+
+The calibrate bench reads its supply levels and steps within tens of nanoseconds of each change, while VBP and VBC recover with time constants of 20 to 40 ns. Fixed-code scratch runs at the calibrated code therefore read each level settled: VDD held at 1.62, 1.98 and 1.8 V for 350 ns each, the last 40 ns of each level read and a line fitted over the three, and a single 100 mV step of 1 ns after 400 ns at the corner supply, with the largest single-period deviation in the next 95 ns.
+
+.. list-table:: Settled figures, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Pushing (%/V)
+     - Peak single-period deviation after a 100 mV step (%)
+   * - ss_cold
+     - 43
+     - 0.80
+     - 0.70
+
+The two halves of each 80 ns read window agree within 0.001 %. The same runs at tt and ff_hot were not made on this revision, where the calibrate bench gives 0.46 and 0.44 %/V and 0.62 and 0.56 %.
+
 Failures and fixes
 ------------------
 

@@ -56,15 +56,15 @@ Figures from `signoff sim signoff/diocal.toml BENCH --corner CORNER --samples 0`
 | pushing (%/V) | -2 to 2 | 0.46 | 0.80 | 0.44 | met |
 | supply_step (%) | at most 1 | 0.62 | 0.92 | 0.56 | met |
 | idd (mA) | at most 1.2 | 1.027 | | | met |
-| dac_step_min (nominal steps) | at least 0.5 | 0.67 | 0.54 | 0.81 | met |
-| dac_step_max (nominal steps) | at most 1.5 | 1.26 | 1.27 | 1.25 | met |
+| dac_step_min (nominal steps) | at least 0.5 | 0.75 | 0.76 | 0.84 | met |
+| dac_step_max (nominal steps) | at most 1.5 | 1.24 | 1.33 | 1.25 | met |
 | dac_step_min_mc, 8 samples at tt | at least 0.5 | | | | not run on this revision |
 | dac_step_max_mc, 8 samples at tt | at most 1.5 | | | | not run on this revision |
 | dac_lsb (%) | 1 to 2 | 1.16 | | | met |
 | startup (ns) | at most 100 | 26.0 | 29.5 | 21.5 | met |
 | model_agree, jitter, drift, logic_bench, logic_reset, flow rows | | | | | not built |
 
-The same runs give the selected code (31 at tt, 43 at ss_cold, 20 at ff_hot), the DAC's span (313 to 688 MHz at tt, 266 to 606 MHz at ss_cold, 365 to 776 MHz at ff_hot) and the frequency step at hold release with V_control at 0.9 V (0.00 % at every corner). Every unit source conducts at every code, so idd does not depend on the code. The pushing and supply_step rows of these runs read each supply level and each step within tens of nanoseconds of the change, and settled fixed-code runs are in the design notes. The extracted core is expected to run a few percent slower, so the schematic keeps at least 585 MHz at code 63 at ss_cold and at most 450 MHz at code 0 at ff_hot.
+The same runs give the selected code (31 at tt, 43 at ss_cold, 20 at ff_hot), the DAC's span (312 to 685 MHz at tt, 267 to 608 MHz at ss_cold, 361 to 769 MHz at ff_hot) and the frequency step at hold release with V_control at 0.9 V (0.00 % at every corner). Every unit source conducts at every code, so idd does not depend on the code. The pushing and supply_step rows of these runs read each supply level and each step within tens of nanoseconds of the change, and settled fixed-code runs are in the design notes. The extracted core is expected to run a few percent slower, so the schematic keeps at least 585 MHz at code 63 at ss_cold and at most 450 MHz at code 0 at ff_hot.
 
 ## Use
 
