@@ -52,65 +52,177 @@ Each unit source and its group cascode share the voltage between VDD and VRING, 
      - tt
      - ss_cold
      - ff_hot
+     - ff_hot_low
+     - ss_hot_low
+     - ff_cold_high
+     - ss_cold_lowrc
+     - ff_hot_highrc
+     - sf_cold_high
+     - fs_cold_low
+     - tt_vdig_low
    * - code
      - 31
      - 43
      - 21
+     - 25
+     - 33
+     - 29
+     - 33
+     - 29
+     - 36
+     - 32
+     - 31
    * - unit sources
      - 88
      - 58
      - 126
+     - 119
+     - 90
+     - 91
+     - 58
+     - 126
+     - 61
+     - 86
+     - 90
    * - on-group cascodes
      - 352
      - 75
      - 622
+     - 254
+     - 128
+     - 577
+     - 104
+     - 592
+     - 474
+     - 165
+     - 529
    * - dumps of off groups
      - 1508
      - 1384
      - 1612
+     - 1256
+     - 1281
+     - 1718
+     - 1384
+     - 1612
+     - 1746
+     - 1357
+     - 1686
    * - mirror input
      - 108
      - 81
      - 143
+     - 139
+     - 113
+     - 108
+     - 82
+     - 141
+     - 80
+     - 108
+     - 109
    * - mirror input cascode
      - 779
      - 952
      - 537
+     - 540
+     - 589
+     - 904
+     - 951
+     - 539
+     - 985
+     - 871
+     - 778
    * - input sink
      - 91
      - 120
      - 56
+     - 84
+     - 66
+     - 114
+     - 68
+     - 116
+     - 107
+     - 101
+     - 93
    * - input sink cascode
      - 403
      - 117
      - 729
+     - 340
+     - 325
+     - 514
+     - 169
+     - 669
+     - 465
+     - 192
+     - 582
    * - tail sinks
      - 101
      - 74
      - 132
+     - 130
+     - 100
+     - 104
+     - 73
+     - 133
+     - 113
+     - 65
+     - 103
    * - vbc sink
      - 462
      - 209
      - 751
+     - 395
+     - 361
+     - 597
+     - 207
+     - 754
+     - 541
+     - 264
+     - 641
    * - vbd sink
      - 122
      - 146
      - 92
+     - 120
+     - 103
+     - 140
+     - 95
+     - 153
+     - 133
+     - 128
+     - 123
    * - vbd sink cascode
      - 327
      - 54
      - 637
+     - 248
+     - 231
+     - 451
+     - 105
+     - 576
+     - 400
+     - 130
+     - 506
    * - off-group cascodes, leak into vring (nA)
      - < 0.001
      - < 0.001
      - < 0.001
+     - < 0.001
+     - < 0.001
+     - < 0.001
+     - < 0.001
+     - < 0.001
+     - < 0.001
+     - < 0.001
+     - < 0.001
 
-Every device keeps at least 50 mV over saturation at the corners and crossings in the table. The crossings ff_hot_low, ss_hot_low, ff_cold_high, ss_cold_lowrc, ff_hot_highrc, sf_cold_high, fs_cold_low, tt_vdig_low were not run on this revision. The tightest are the unit sources and the VBD sink's cascode at ss_cold, at 1.62 V and -40 C.
+Every device keeps at least 50 mV over saturation at every corner and crossing. The tightest are the unit sources and the VBD sink's cascode at ss_cold, at 1.62 V and -40 C.
 
 Fine path
 ---------
 
-A 100 mV step of V_control (0.9 to 1.0 V through the bench's 10 kohm, 1 ns edge) at a fixed code moves the frequency mostly through one pole, set by the mirror input's diode and about 24 pF on VBP. At tt and code 31 the step moves the frequency by 1.49 % (about 15 %/V near 0.9 V), and the frequency reaches 39 % of its change 20 ns after the step, 70 % at 40 ns and 97 % at 80 ns. An exponential fit from 2 ns on gives a time constant of 27 ns (fixed-code scratch run, schematic). A PLL around V_control must allow for this pole.
+A 100 mV step of V_control (0.9 to 1.0 V through the bench's 10 kohm, 1 ns edge) at a fixed code moves the frequency mostly through one pole, set by the mirror input's diode and about 24 pF on VBP. At tt and code 31 the step moves the frequency by 1.49 % (about 15 %/V near 0.9 V), and the frequency reaches 39 % of its change 20 ns after the step, 70 % at 40 ns and 97 % at 80 ns. An exponential fit from 2 ns on gives a time constant of 27 ns at tt and 24 ns at ss_cold (code 43, 1.51 % per 100 mV) (fixed-code scratch runs, schematic). A PLL around V_control must allow for this pole.
 
 Settled pushing and supply step
 -------------------------------
