@@ -1,4 +1,4 @@
-.PHONY: all logic layout plot calibrate calibrate-vctrl-high crossings test signoff clean
+.PHONY: all logic layout plot calibrate calibrate-vctrl-high crossings headroom test signoff clean
 
 all: logic
 
@@ -61,6 +61,18 @@ build/crossings/%.out:
 	signoff sim crossings/diocal_crossings.toml $(firstword $(subst -, ,$*)) \
 		--corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossings/$* > $@.part 2>&1 || true
 	grep -q "^$(firstword $(subst -, ,$*)) " $@.part && mv $@.part $@
+
+# margin over saturation of every stacked current device at the code nearest
+# 512 MHz, at the sign-off corners and the crossings, two runs at a time
+HEADROOM_CORNERS = tt ss_cold ff_hot ff_hot_low ss_hot_low ff_cold_high ss_cold_lowrc \
+	ff_hot_highrc sf_cold_high fs_cold_low tt_vdig_low
+
+headroom: $(HEADROOM_CORNERS:%=build/runs/headroom_%)
+	python3 -m diocal.headroom table $^
+
+build/runs/headroom_%: bench/headroom.sp $(wildcard netlist/*.sp)
+	rm -rf $@
+	signoff sim crossings/diocal_headroom.toml headroom --corner $* --schematic --samples 0 --out $@
 
 test:
 	python3 -m pytest -q tests

@@ -3,7 +3,7 @@
 # sizes, as in netlist/core.sp (w in um for the whole device, cascode_w for one finger)
 set ring_p      {w 30 l 0.15 nf 6}
 set ring_n      {w 8 l 0.15 nf 2}
-set ring_mim    4.75
+set ring_mim    4.2
 set dummy_n     {w 4.6 l 0.15 nf 1}
 set cascode_w   4.0
 set cascode_l   0.25

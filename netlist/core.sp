@@ -51,6 +51,6 @@ xd7 vss n7 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 
 xp out in vring vring sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
 * pull-down 8/0.15: the node load that the ring-alone runs sized the dac on
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-* load, 45 fF mim
-xc out vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ less current for 512 MHz, so vring sits 40 mV lower at ss_cold
+* load, 35 fF mim
+xc out vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ sized on the extracted core, whose ring nodes carry 22 fF of wiring; also keeps vring low at ss_cold
 .ends

@@ -6,9 +6,9 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
  VCTRL ---[Gm pair]--+      +--[replica pair, both on VCAL]   (hold selects which pair gets the tails)
  VCAL  --------------+------+
                      | I_fine into x_in
- IREF --[wide-swing cascoded sinks]--[PMOS input: source, cascode]--VBP,VBC--[decap to VDD]
-                                                   |VBP          |VBC
- code[5:0] --[buffers]--> [dac: base + 6 groups of sources] --x0..x6--> [core: group cascodes, 7 stages, MIM, VRING decap]
+ IREF --[NMOS sinks]--[PMOS input: source, cascode]--VBP,VBC,VBD--[decap to VDD]
+                                                   |VBP          |VBC,VBD
+ code[5:0] --[buffers]--> [dac: base + 6 groups of sources, dumps] --x0..x6--> [core: group cascodes, 7 stages, MIM, VRING decap]
                                                                                | two adjacent phases
  CLK_REF, RST_N --> [start-up logic] <-- clk --[restorer]<---------------------'
                        |--> code[5:0], hold, done
@@ -18,11 +18,11 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 
 | Block | File | Contents |
 |---|---|---|
-| bias | netlist/bias.sp | wide-swing cascoded NMOS sinks from the iref pin, PMOS mirror input (five DAC units and their cascode), VBC diode, the V_control pair and its replica on VCAL with the tails steered by hold |
-| dac | netlist/dac.sp | PMOS unit sources on VBP (a base of 36 units and groups of 1 to 32), code buffers that drive each group's cascode gate to VBC or VDD |
-| core | netlist/core.sp, layout/core.tcl | group cascodes into VRING, 16 pF VRING decoupling, seven current-fed stages with 45 fF MIM loads; drawn from the kit's device generators |
+| bias | netlist/bias.sp | NMOS sinks from the iref pin (wide-swing cascoded where there is room), PMOS mirror input (11 DAC units and their cascode), VBC and VBD diodes, the V_control pair and its replica on VCAL with the tails steered by hold |
+| dac | netlist/dac.sp | PMOS unit sources on VBP (a base of 36 units and groups of 1 to 32), a dump cascode per group into VSS, and code buffers that turn either the group cascode (gate to VBC) or the dump (gate to VBD) on, the new one before the old one turns off |
+| core | netlist/core.sp, layout/core.tcl | group cascodes into VRING, 16 pF VRING decoupling, seven current-fed stages with 35 fF MIM loads, drawn from the kit's device generators |
 | restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, and its buffer |
-| decap | netlist/decap.sp | MIM to VDD: 3.2 pF from VBP (beside about 20 pF of source gates) and 8 pF from VBC |
+| decap | netlist/decap.sp | MIM to VDD: 9.6 pF from VBP (beside about 14 pF of source gates), 12.8 pF from VBC and 4.8 pF from VBD |
 | top | netlist/diocal.sp | the five blocks and the kit buffers at the logic boundary; the benches include it |
 | logic | rtl/diocal_cal.sv | reset synchroniser, gate, ripple counters, binary search, hold |
 
@@ -45,26 +45,26 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 ## Results
 
-Figures from `signoff run signoff/diocal.toml` on the schematic (every block a transistor netlist with estimated wire loads, no layout), with the netlists of this revision. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model, the logic bench or the flow are not built yet and are not measured.
+Figures from `signoff sim signoff/diocal.toml BENCH --corner CORNER --samples 0`, one bench and one corner a run, on the schematic (every block a transistor netlist with estimated wire loads, no layout), with the netlists of this revision. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model, the logic bench or the flow are not built yet and are not measured.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| cal_freq, cal_freq_typ (MHz) | 496.64 to 527.36 | 509.86 | 510.20 | 510.84 | met |
+| cal_freq, cal_freq_typ (MHz) | 496.64 to 527.36 | 511.30 | 510.66 | 507.80 | met |
 | cal_cycles (reference cycles) | at most 64 | 61.63 | 61.63 | 61.63 | met |
-| tune_up (%) | at least 5 | 6.13 | 5.62 | 6.24 | met |
-| tune_down (%) | at least 5 | 6.06 | 5.59 | 6.22 | met |
-| pushing (%/V) | -2 to 2 | 1.31 | 2.48 | 2.08 | missed at ss_cold and ff_hot |
-| supply_step (%) | at most 1 | 0.59 | 1.56 | 0.58 | missed at ss_cold |
-| idd (mA) | at most 1.2 | 0.770 | | | met |
-| dac_step_min (nominal steps) | at least 0.5 | 0.83 | 0.80 | 0.82 | met |
-| dac_step_max (nominal steps) | at most 1.5 | 1.36 | 1.41 | 1.38 | met |
-| dac_step_min_mc, 8 samples at tt | at least 0.5 | 0.76 | | | met |
-| dac_step_max_mc, 8 samples at tt | at most 1.5 | 1.42 | | | met |
-| dac_lsb (%) | 1 to 2 | 1.11 | | | met |
-| startup (ns) | at most 100 | 28.0 | 31.6 | 20.8 | met |
+| tune_up (%) | at least 5 | 7.29 | 7.35 | 7.12 | met |
+| tune_down (%) | at least 5 | 6.98 | 6.90 | 6.99 | met |
+| pushing (%/V) | -2 to 2 | 0.46 | 0.80 | 0.44 | met |
+| supply_step (%) | at most 1 | 0.62 | 0.92 | 0.56 | met |
+| idd (mA) | at most 1.2 | 1.027 | | | met |
+| dac_step_min (nominal steps) | at least 0.5 | 0.75 | 0.76 | 0.84 | met |
+| dac_step_max (nominal steps) | at most 1.5 | 1.24 | 1.33 | 1.25 | met |
+| dac_step_min_mc, 8 samples at tt | at least 0.5 | | | | not run on this revision |
+| dac_step_max_mc, 8 samples at tt | at most 1.5 | | | | not run on this revision |
+| dac_lsb (%) | 1 to 2 | 1.16 | | | met |
+| startup (ns) | at most 100 | 26.0 | 29.5 | 21.5 | met |
 | model_agree, jitter, drift, logic_bench, logic_reset, flow rows | | | | | not built |
 
-The same run gives the selected code (35 at tt, 50 at ss_cold, 22 at ff_hot), the DAC's span (299 to 658 MHz at tt, 251 to 570 MHz at ss_cold, 359 to 752 MHz at ff_hot) and the frequency step at hold release with V_control at 0.9 V (-0.02 %, -0.01 % and -0.04 %). Calibrating at tt with V_control held at 1.5 V instead of 0.3 V until done (`make calibrate-vctrl-high`) selects the same code 35 and gives 510.08 MHz. The planted fault (a DAC group one unit short) is caught by dac_step_min.
+The same runs give the selected code (31 at tt, 43 at ss_cold, 20 at ff_hot), the DAC's span (312 to 685 MHz at tt, 267 to 608 MHz at ss_cold, 361 to 769 MHz at ff_hot) and the frequency step at hold release with V_control at 0.9 V (0.00 % at every corner). Every unit source conducts at every code, so idd does not depend on the code. The pushing and supply_step rows of these runs read each supply level and each step within tens of nanoseconds of the change, and settled fixed-code runs are in the design notes. The extracted core is expected to run a few percent slower, so the schematic keeps at least 585 MHz at code 63 at ss_cold and at most 450 MHz at code 0 at ff_hot.
 
 The whole-circuit benches now simulate the drawn core from its extracted netlist (capacitance only). In the earlier drawing its ring nodes carried 24 to 25.4 fF of wiring against the schematic's 10 fF estimate, so at a fixed code the ring ran about 11 % slower. The current drawing (0.25 um cascodes, ten VRING MIMs, 4.75 um stage MIMs) carries 21.6 to 22.6 fF and has not been run in the whole circuit yet. Single runs with the earlier drawing (`signoff sim signoff/diocal.toml BENCH --corner CORNER --samples 0`) gave the figures below. They are not yet a whole sign-off run, and the design notes (section Drawn core) hold the comparison with the schematic.
 
@@ -96,13 +96,17 @@ The core's own sign-off (DRC, LVS, extraction and the core bench at three corner
 
     signoff run signoff/diocal_core.toml
 
+The margin over saturation of every stacked current device, at the code nearest 512 MHz, at the three sign-off corners and the eight crossings (about 1 CPU minute each, two at a time), printed as the table in the design notes:
+
+    make -j2 headroom
+
 The tests:
 
     make test
 
 `bash .ci/run` installs what it uses, builds the logic and the drawn core, runs the tests and then `signoff run` on each configuration in signoff/.
 
-CPU time of one whole sign-off run on 8 cores (schematic, from the same run):
+CPU time of one whole sign-off run on 8 cores (schematic, measured on the revision before the current-steering DAC, which adds no bench):
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
@@ -112,7 +116,7 @@ CPU time of one whole sign-off run on 8 cores (schematic, from the same run):
 | planted fault (dac) | 3 corners | 4.7 |
 | whole run | | 39, in 9 minutes of wall time |
 
-The whole of `bash .ci/run` on a clean clone (install, build, tests and sign-off) took 474 s on 8 cores and ended SIGNOFF OPEN.
+The whole of `bash .ci/run` on a clean clone (install, build, tests and sign-off) took 474 s on 8 cores on that revision and ended SIGNOFF OPEN.
 
 ## Documents
 
