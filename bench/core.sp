@@ -6,13 +6,12 @@ diocal core alone at the code-0 current, started from a supply ramp
 .param t_ramp=100n
 .csparam t_ramp={t_ramp}
 
-* code-0 operating point, from a scratch transient of the five analog blocks (schematics) at tt:
-* code 0 and hold high from bench sources, vctrl at 0.9 V, iref 20 uA, a 0 V probe between the dac's
-* x0 and the core's, means over 200 to 400 ns of a 400 ns run (signoff sim --corner tt --schematic).
-* it gave 309.1 uA into x0 at 1.498 V, 26.2 uS and 76 fF at the base source's drain (20 fF of wire
-* estimate added), vbc at 0.633 V, and 108 uS at the one-unit group source with its cascode off.
-.param i_code0=309.1u v_x0=1.498 v_run=1.8 r_base=38.1k c_base=96f
-.param vbc_drop=1.167 r_group=9.28k
+* code-0 operating point, from a scratch transient of the whole circuit (schematic) at tt:
+* code 0 and hold high, vctrl at 0.9 V, iref 20 uA, means over 200 to 400 ns of a 400 ns run.
+* it gave 282.0 uA into x0 at 1.594 V, vbc at 0.609 V, and the dumps holding x1 to x6 at 1.604 V.
+* the base source's output resistance and drain capacitance, and the 108 uS of a one-unit group, are the earlier dac's.
+.param i_code0=282.0u v_x0=1.594 v_run=1.8 r_base=38.1k c_base=96f
+.param vbc_drop=1.191 x_off_drop=0.196 r_group=9.28k
 
 * supply ramp
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -22,13 +21,14 @@ ibase vdd x0 pwl(0 0 {t_ramp} {i_code0 - (v_run - v_x0) / r_base})
 rbase vdd x0 {r_base}
 cbase x0 0 {c_base}
 
-* groups off: sources in triode hold x1 to x6 at vdd, the code drivers hold g1 to g6 at vdd
-rx1 vdd x1 {r_group}
-rx2 vdd x2 {r_group / 2}
-rx3 vdd x3 {r_group / 4}
-rx4 vdd x4 {r_group / 8}
-rx5 vdd x5 {r_group / 16}
-rx6 vdd x6 {r_group / 32}
+* groups off: the dumps hold x1 to x6 below vdd, the code drivers hold g1 to g6 at vdd
+vxoff xoff 0 pwl(0 0 {t_ramp} {vdd - x_off_drop})
+rx1 xoff x1 {r_group}
+rx2 xoff x2 {r_group / 2}
+rx3 xoff x3 {r_group / 4}
+rx4 xoff x4 {r_group / 8}
+rx5 xoff x5 {r_group / 16}
+rx6 xoff x6 {r_group / 32}
 rg1 vdd g1 1k
 rg2 vdd g2 1k
 rg3 vdd g3 1k
