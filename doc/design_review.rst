@@ -70,26 +70,46 @@ Findings
      - medium
      - The calibrate bench steps VDD away and back four times, at a pitch of 31.125 nominal periods, so the away edges fall a quarter period apart at the nominal frequency. The largest single-period deviation over all eight edges is the figure.
      - Row supply_step, and step_dev_away_pct and step_dev_back_pct.
+   * - 12
+     - Pushing was 2.48 %/V at ss_cold and 2.08 %/V at ff_hot, and 2.74 %/V at sf, -40 C, 1.98 V. The unit source and its cascode shared 0.29 V between 1.62 V and VRING, and switched-off cascodes, with their gates and sources at VDD, leaked into VRING at 125 C.
+     - high
+     - The DAC steers each group into VRING or into a dump cascode to VSS, on its own bias (cases 23 to 26), so an off cascode has its source below its gate and leaks less than 1 pA. The unit source is two 12/1.1 fingers and the cascode two 4/0.25 fingers, both toward weak inversion, VBC comes from a 50/1 diode, and the 35 fF stage MIM keeps VRING low. Every stacked current device keeps at least 50 mV over saturation at the three corners and the eight crossings. Pushing is 0.45, 0.82 and 0.40 %/V at tt, ss_cold and ff_hot (calibrate bench, extracted core) and at most 0.91 %/V at the crossings (``make crossings``).
+     - Row pushing at every corner, ``make headroom`` (table in the design notes) and ``make crossings``.
+   * - 13
+     - After a 100 mV VDD step at ss_cold the period stayed about 1 % short for the whole 60 ns until the step back, a slow bias error, and supply_step was 1.56 % there.
+     - high
+     - Scratch runs that removed one share at a time found VBP lagging the step by 0.6 mV and recovering in about 40 ns (1.1 % of ring current), a VRING kick through the cascodes' drain junctions (0.9 % for 5 ns), and source nodes that followed only 90 % of the step through the 0.15 um cascodes. The cascodes are 0.25 um long, VBP has 9.6 pF and VRING 16 pF of MIM. supply_step is 0.65, 0.91 and 0.62 % at tt, ss_cold and ff_hot (calibrate bench, extracted core). The fine path settles with a time constant of 27 ns at tt and 24 ns at ss_cold (design notes).
+     - Row supply_step at every corner, with the steps spread over the ring phases (case 21).
+   * - 14
+     - At ss_cold the tail sinks' cascodes had 12 mV across them and the mirror input sink's 86 mV, and tune_up was 5.38 % at ss, 125 C, 1.62 V.
+     - medium
+     - The tails are single 4/1 devices (their node follows VCAL and V_control, not VDD), every mirrored sink's bottom device is 1 um long, the VBC sink is a single 40/2 device, and the mirror input runs on 80 uA. Every sink keeps at least 50 mV over saturation at every corner and crossing. tune_up and tune_down are at least 6.76 % at the three corners (calibrate bench, extracted core) and at the crossings (``make crossings``), and at least 6.68 % over eight fixed-seed samples of the fine bench at tt.
+     - Rows tune_up and tune_down, the fine bench's rows, ``make headroom`` and ``make crossings``.
    * - 15
      - The V_control pair and its replica must match, or the release of hold steps the frequency and the tuning range shifts, and no bench looked at the fine path in mismatch.
      - medium
-     - The fine bench runs the whole circuit at code 32 with hold asserted and V_control at 0.9 V, releases hold, and then sets V_control to 0.3 V and 1.5 V, each level read over its last 100 ns after 300 ns. The tuning range does not depend on the code, because the fine current moves VBP and so every DAC unit. The schematic gives a hold-release step of 0.004 % and tuning of 5.88 to 6.25 % at the three corners, and -0.103 to 0.005 % and 5.92 to 6.32 % over eight fixed-seed samples at tt.
+     - The fine bench runs the whole circuit at code 32 with hold asserted and V_control at 0.9 V, releases hold, and then sets V_control to 0.3 V and 1.5 V, each level read over its last 100 ns after 300 ns. The tuning range does not depend on the code, because the fine current moves VBP and so every DAC unit. The landed circuit gave a hold-release step of 0.004 % and tuning of 5.88 to 6.25 % at the three corners (fine bench, schematic). The circuit of this revision gives 0.002 % and 6.99 to 7.30 % at tt, and -0.109 to 0.003 % and 6.68 to 7.38 % over eight fixed-seed samples at tt (fine bench, extracted core).
      - The project's own rows fine_hold_step (-0.3 to 0.3 %), fine_tune_up and fine_tune_down (at least 5 %) at every corner, and the same three with 8 samples at tt.
+   * - 16
+     - At ss_cold the DAC reached only 570 MHz, 11 % above 512 MHz, and a drawn ring runs slower than its schematic. With 45 fF stage MIMs the extracted core ran 17 % slower than the schematic at tt (dac bench, one intermediate revision), so code 63 reached only 547 MHz at ss_cold.
+     - medium
+     - The stage MIM is 35 fF, sized on the extracted core. The DAC spans 262 to 598 MHz at ss_cold, 303 to 667 MHz at tt and 347 to 742 MHz at ff_hot (dac bench, extracted core), so a reference current 10 % off still calibrates.
+     - The project's own rows dac_reach_top (f_max_mhz at least 563.2) and dac_reach_bottom (f_min_mhz at most 460.8) at every corner, and ``make crossings``.
    * - 17
      - The restorer was described as cross-coupled, but the netlist did not say which pair is, and its duty cycle (45 % at ss_cold, 54 % at ff_hot) was not reported.
      - medium
-     - The pair is named in the netlist: xrelease (gate on clk, drain on pull_n) and xpull (gate on pull_n, drain onto clk through xcut) are the cross-coupled PMOS, with xarm on pha and xdown on phb as their input NMOS. xcut opens the pull-up side before the timed fall. The calibrate bench prints duty_pct (45.1 % at ss_cold, 51.0 % at tt, 53.7 % at ff_hot, schematic), a figure without a row.
+     - The pair is named in the netlist: xrelease (gate on clk, drain on pull_n) and xpull (gate on pull_n, drain onto clk through xcut) are the cross-coupled PMOS, with xarm on pha and xdown on phb as their input NMOS. xcut opens the pull-up side before the timed fall. The calibrate bench prints duty_pct (45.0 % at ss_cold, 51.0 % at tt, 53.6 % at ff_hot, extracted core), a figure without a row.
      - duty_pct of the calibrate bench at every corner and at the sf and fs crossings (`make crossings`).
    * - 18
      - The dac bench read each code over its first 20 ns, but after the 31 to 32 carry the frequency decays for about 50 ns, so the carry read 1.33 nominal steps against 0.97 settled. A DAC group short by half a unit could then pass dac_step_min, and a sound DAC could fail dac_step_max.
      - high
-     - Each code now lasts 36 ns and each code that switches the 8-unit group or a larger one lasts 80 ns, and the frequency is read from every period of the last 16 ns. The bench prints settle_steps, the largest difference between the two halves of a read window in nominal steps (0.09 at tt, schematic). The code sources are typed out by a generator beside the bench.
+     - Each code now lasts 36 ns and each code that switches the 8-unit group or a larger one lasts 80 ns, and the frequency is read from every period of the last 16 ns. The bench prints settle_steps, the largest difference between the two halves of a read window in nominal steps (0.06 at tt, extracted core). The code sources are typed out by a generator beside the bench.
      - Rows dac_step_min, dac_step_max and their mismatch rows, with settle_steps printed.
    * - 19
      - done rises at 61.6 reference cycles while V_control still sits at 0.3 V, and the calibrated frequency was read at 70 to 72 cycles, not within 64, so the row reported 510 MHz while the ring ran at 486 to 488 MHz at 64 cycles.
      - high
      - V_control stays at 0.3 V through the search and moves to 0.9 V in the last window while hold still gives the tails to the replica. freq_mhz comes from every period between done and reset release plus 64 reference cycles, and the measurement fails if that window has not closed before the tuning steps.
-     - Rows cal_freq_typ and cal_freq (509.0 MHz at tt, 510.0 MHz at ss_cold, 510.7 MHz at ff_hot, schematic).
+     - Rows cal_freq_typ and cal_freq (509.04 MHz at tt, 511.42 MHz at ss_cold, 509.26 MHz at ff_hot, calibrate bench, extracted core).
    * - 20
      - V_control and VDD stepped together, and each supply level was read while the frequency was still settling, so pushing read high (1.41 %/V at tt where 0.96 %/V is settled).
      - medium
@@ -98,7 +118,7 @@ Findings
    * - 21
      - The supply steps came at a pitch of exactly 31.125 periods of 512 MHz, so at the calibrated frequency the eight edges fell within 0.04 of a period of one ring phase (0.378 at ff_hot), and case 11 was not covered.
      - medium
-     - The pitch grows by 0.39 ns from one step to the next, which spreads the eight edges over the ring period for any frequency within 4 % of 512 MHz (the largest gap between phases is then at most 0.41 of a period). The measurement prints step_phase_gap and fails when the measured phases leave a gap wider than half a period (0.37 at tt, 0.34 at ss_cold, 0.32 at ff_hot, schematic).
+     - The pitch grows by 0.39 ns from one step to the next, which spreads the eight edges over the ring period for any frequency within 4 % of 512 MHz (the largest gap between phases is then at most 0.41 of a period). The measurement prints step_phase_gap and fails when the measured phases leave a gap wider than half a period (0.41 at tt, 0.30 at ss_cold, 0.30 at ff_hot, calibrate bench, extracted core).
      - Row supply_step, and a test on a synthetic waveform whose steps all land at one phase.
    * - 22
      - A segment's last edges were taken without checking that they reach its end, so a clock that died 60 ns before the end of the calibration window still gave 510 MHz, and one that died after the last supply step gave 0.000 %.
