@@ -363,7 +363,7 @@ Drawn core
 
 The core is drawn by layout/core.tcl in Magic from the kit's device generators (pfet_01v8, nfet_01v8 and cap_mim_m3_1), and ``make layout`` writes it to build/layout. Every size sits in one table at the top of the script, channel lengths included, and every position is derived from it. The finger pitch of a generated device is the larger of 0.48 um and l + 0.29 um, and its strips, gate pads and guard ring follow from that pitch and the finger count.
 
-The seven stages stand in one row at a 10.4 um pitch in the order 1 7 2 6 3 5 4. Stages 5 to 7 are mirrored, so the signal runs from left to right on a metal2 track above the row and returns on a track below it. In each stage the PMOS (six 5 um fingers, with its guard ring and well on VRING) is placed over the NMOS (two 4 um fingers), and the 4.75 um MIM lies over both, centred on the stage. A stage's input and output are metal3 spines at its two sides, 4.7 um from its centre. They keep the 1.34 um that the kit's rules ask between a MIM and unrelated metal3, and both stand about 1.2 um clear of the MIM's bottom plate. Each spine runs only between its outermost contacts, so it never crosses a track that it does not use. Every stage connection is 11.4 um long between its spines. The two connections between neighbouring stages (4 to 5 and 7 to 1) dip 0.5 um below their track to reach that length, with their legs halfway between two spines.
+The seven stages stand in one row at a 10.4 um pitch in the order 1 7 2 6 3 5 4. Stages 5 to 7 are mirrored, so the signal runs from left to right on a metal2 track above the row and returns on a track below it. In each stage the PMOS (six 5 um fingers, with its guard ring and well on VRING) is placed over the NMOS (two 4 um fingers), and the 4.2 um MIM lies over both, centred on the stage. A stage's input and output are metal3 spines at its two sides, 4.7 um from its centre. They keep the 1.34 um that the kit's rules ask between a MIM and unrelated metal3, and both stand about 1.2 um clear of the MIM's bottom plate. Each spine runs only between its outermost contacts, so it never crosses a track that it does not use. Every stage connection is 11.4 um long between its spines. The two connections between neighbouring stages (4 to 5 and 7 to 1) dip 0.5 um below their track to reach that length, with their legs halfway between two spines.
 
 The dummy gate loads are placed below the output spines of stages 4 to 7. The dummy of n3 is placed below the input spine of stage 4 and feeds the lower NMOS gate bar of that stage on metal1. Hung on stage 3, it would stretch that stage's output spine over the full height of the row, beside the output spine of stage 5.
 
@@ -427,44 +427,32 @@ The group cascodes (l = 0.25 um, 4 um fingers) stand in a row below the dummies,
      - 54.0
      - 30
 
+The table was extracted with the 4.75 um stage MIM of one intermediate revision. With the final 4.2 um MIM the same extraction gives 20.9 fF on pha and phb, 21.9 fF on n3, 21.6 fF on n4 to n6 and 21.1 fF on n7.
+
 The MIM and device models are the same in the schematic and in the extracted netlist, so the schematic's estimate for a ring node is the 45 fF MIM, 10 fF of wire and the devices, and the drawn node carries 11.6 to 12.6 fF more. Part of it belongs to the MIM itself, because Magic gives its top plate wiring capacitance to VSS beside the device (3.8 fF with the earlier 5.5 um MIM, shown by an extraction with the top plate left unconnected). The rest comes from the spines, the track and the gate and drain straps of each node.
 
 An extraction of the earlier wiring (full-height spines, the MIM 0.37 um off centre and the n3 dummy on stage 3) with the 4.75 um MIM gives 23.0 to 24.1 fF per node. Trimming the spines, centring the MIM and moving the n3 dummy take a further 1.1 to 1.7 fF off each node, most of it coupling between the spines of different nodes (4.8 fF to 3.5 fF on pha). The nodes differ by at most 0.96 fF. pha and phb carry no dummy and are the lowest. The restorer's wiring will add to them in the whole circuit. n4, n5 and n6, the inputs of the mirrored stages, couple about 0.45 fF less to VRING than the others.
 
-.. list-table:: Frequency shift from the drawn core
+The frequency shift that the drawing causes was measured on one intermediate revision of the circuit (the steering DAC with 45 fF stage MIMs), with the dac bench at tt on the schematic and with the extracted core. The ring nodes are no longer dominated by their MIM: each carries the 45 fF MIM, about 22 fF of extracted wiring and the devices' own charge, against 10 fF of wiring in the schematic's estimate.
+
+.. list-table:: Frequency shift from the drawn core, one revision, dac bench at tt
    :header-rows: 1
 
    * - Figure
-     - Schematic
-     - Drawn core, extracted
-   * - DAC span at tt (MHz, code 0 to 63)
-     - 299 to 658
-     - 266.1 to 587.9
-   * - dac_lsb at tt (%)
-     - 1.11
-     - 1.00 (0.998)
-   * - Calibrated code at tt
-     - 35
-     - 47
-   * - Calibrated frequency at tt (MHz)
-     - 509.86
-     - 511.95
-   * - tune_up and tune_down at tt (%)
-     - 6.13 and 6.06
-     - 6.03 and 5.98
-   * - Pushing at tt (%/V)
-     - 1.31
-     - 1.38
-   * - Supply step at tt (%)
-     - 0.59
-     - 0.63
-   * - Supply current at tt (mA)
-     - 0.770
-     - 0.873
-   * - Calibrated code and frequency at ss_cold (MHz)
-     - 50, 510.20
-     - 63, 507.75
+     - Schematic (10 fF wiring estimate)
+     - Extracted core
+     - Shift
+   * - Code 0 (MHz)
+     - 340.4
+     - 280.8
+     - -17.5 %
+   * - Code 63 (MHz)
+     - 745.5
+     - 618.8
+     - -17.0 %
 
-These figures were taken with the earlier drawing (0.15 um cascodes, five VRING MIMs and 5.5 um stage MIMs, 24.0 to 25.4 fF of wiring on each ring node) and the earlier schematic of the rest of the circuit. The current drawing has not been run in the whole circuit yet. The schematic column is the whole-circuit sign-off run of the previous revision (README, Results). The extracted column comes from ``signoff sim signoff/diocal.toml`` on the dac bench at tt and the calibrate bench at tt and ss_cold, with the core's layout key set. At a fixed code the drawn core runs 11.0 % slower at code 0 and 10.7 % slower at code 63. The calibration makes up for it at tt with code 47, but the DAC's mean step falls to 0.998 % of 512 MHz against the 1 % minimum of dac_lsb. At ss_cold the calibration reaches code 63, the top of the DAC, and pushing (3.49 %/V) and the supply step (2.33 %) grow because the output stack has less headroom at the larger current. At ss_cold code 0 also runs so slowly that a 20 ns code window of the dac bench holds four falling edges, one too few, so that bench gives no figure there. The stage MIM is now 4.75 um square, 15 fF less than before.
+At that revision code 63 reached 547 MHz at ss_cold on the extracted core, short of the 563.2 MHz that the reach row asks. The stage MIM was therefore sized on the extracted core and cut from 45 to 35 fF (4.2 um square), which gives 262 to 598 MHz at ss_cold, 303 to 667 MHz at tt and 347 to 742 MHz at ff_hot (dac bench, extracted core). The plan expected a shift of a few percent from a MIM-dominated node. At the current density that 512 MHz needs, the MIM is about a third of the node, so the drawing's wiring moves the frequency by about a sixth.
 
-The core bench (bench/core.sp) feeds the drawn core alone at the code-0 current of the whole schematic at tt (309 uA), with the restorer as its load, and ramps the supply in 100 ns. The eighth full-swing edge of clk comes 38.3 ns after the supply settles at tt, 63.3 ns at ss_cold and 22.0 ns at ff_hot (``signoff run signoff/diocal_core.toml``, extracted). The earlier drawing, with half the VRING decoupling and 0.15 um cascodes, started in 29.8, 26.5 and 23.5 ns.
+Magic extracts every finger of a drawn device as a device of its own, so the extracted core held 259 transistors where the schematic has 26, and a dac run at tt took about 14 minutes against under 4 on the schematic. ``make layout`` therefore merges the fingers of each device in Magic's netlist (layout/merge_fingers.py), summing widths and junctions and keeping every extracted capacitor, and the whole-circuit configuration simulates that netlist. The dac bench at tt gave the same span from both netlists (280.78 to 618.85 MHz merged, 280.78 to 618.82 MHz unmerged, one intermediate revision) in about a quarter of the time.
+
+The core bench (bench/core.sp) feeds the drawn core alone at the code-0 operating point of the whole circuit at tt (282 uA into x0), with the restorer as its load, and ramps the supply in 100 ns. The eighth full-swing edge of clk comes 42.5 ns after the supply settles at tt, 69.9 ns at ss_cold and 24.7 ns at ff_hot (``signoff run signoff/diocal_core.toml``, extracted).
