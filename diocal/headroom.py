@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from diocal.measure import MeasureError, complain, fail, parse_rows, report, split_header
+from diocal.measure import fail, guarded, parse_rows, report, split_header
 
 USAGE = "usage: python3 -m diocal.headroom [--dir DIR] | table RUN..."
 
@@ -122,26 +122,21 @@ def table(folders):
 
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
-    try:
+
+    def work():
         if args[:1] == ["table"]:
             if len(args) < 2:
                 fail(USAGE)
-            print(table(args[1:]))
-            return 0
+            return table(args[1:])
         if args[:1] == ["--dir"] and len(args) == 2:
             folder = args[1]
         elif not args:
             folder = os.environ.get("SIGNOFF_DIR") or fail("SIGNOFF_DIR is not set and no --dir was given")
         else:
             fail(USAGE)
-        with np.errstate(all="raise", under="ignore"):
-            text = report(margins(Path(folder)))
-    except MeasureError as error:
-        return complain(str(error))
-    except Exception as error:
-        return complain(f"{type(error).__name__}: {error}")
-    print(text)
-    return 0
+        return report(margins(Path(folder)))
+
+    return guarded(work)
 
 
 if __name__ == "__main__":

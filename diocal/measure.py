@@ -597,10 +597,19 @@ def report(figures):
 def main(argv=None, environ=None):
     argv = sys.argv[1:] if argv is None else argv
     environ = os.environ if environ is None else environ
-    try:
+
+    def measure():
         bench, folder = parse_args(argv, environ)
+        return report(BENCHES[bench](folder))
+
+    return guarded(measure)
+
+
+def guarded(work):
+    # prints what work returns, or one error line and exit status 1
+    try:
         with np.errstate(all="raise", under="ignore"):
-            text = report(BENCHES[bench](folder))
+            text = work()
     except MeasureError as error:
         return complain(str(error))
     except Exception as error:
