@@ -323,6 +323,105 @@ The ring started late from a supply ramp
 
    Doubling the branch also doubled the sink's drain and the V_control pair's drains, which sit on VBP and on the mirror input's drain node, and the supply step at ss_cold rose from 0.83 % to 1.16 % (calibrate bench, schematic). The sink's cascode went back to 40 um and the pair to 10 um, which brought the step to 0.62 % at tt and 0.92 % at ss_cold with start-up still inside the ramp (calibrate and startup benches, schematic).
 
+Crossings
+---------
+
+Each block's short benches (startup, fine, dac) and the whole calibration were run once at the eight crossings of the specification's ranges, with ``make -j6 crossings`` (``signoff sim crossings/diocal_crossings.toml BENCH --corner NAME``, extracted core, other blocks schematic). Every row holds at every crossing. The thinnest margin is supply_step at ss, -40 C with low R and C (0.97 % against 1 %). Its shares were not separated at that crossing. The restorer's duty cycle stays between 45 and 54 % at the sf and fs crossings as at the corners.
+
+.. list-table:: Crossings, extracted core
+   :header-rows: 1
+
+   * - Crossing
+     - startup (ns)
+     - DAC span (MHz)
+     - DAC steps
+     - fine tune up / down (%)
+     - cal_freq (MHz, code)
+     - tune up / down (%)
+     - pushing (%/V)
+     - supply_step (%)
+     - duty (%)
+   * - ff, 125 C, 1.62 V
+     - 24.0
+     - 333 to 712
+     - 0.83 to 1.23
+     - 6.58 / 6.77
+     - 512.08 (27)
+     - 6.84 / 6.66
+     - 0.31
+     - 0.59
+     - 50.0
+   * - ss, 125 C, 1.62 V
+     - 25.8
+     - 304 to 644
+     - 0.82 to 1.28
+     - 6.53 / 6.50
+     - 509.04 (35)
+     - 6.39 / 6.56
+     - 0.45
+     - 0.59
+     - 47.7
+   * - ff, -40 C, 1.98 V
+     - 25.5
+     - 304 to 699
+     - 0.88 to 1.15
+     - 8.01 / 7.49
+     - 511.42 (31)
+     - 8.14 / 7.39
+     - 0.49
+     - 0.75
+     - 53.2
+   * - ss, -40 C, 1.62 V, R and C low
+     - 26.2
+     - 287 to 654
+     - 0.85 to 1.18
+     - 7.89 / 7.14
+     - 509.83 (36)
+     - 7.86 / 7.06
+     - 0.87
+     - 0.97
+     - 45.1
+   * - ff, 125 C, 1.98 V, R and C high
+     - 24.9
+     - 319 to 682
+     - 0.83 to 1.24
+     - 6.19 / 6.73
+     - 508.81 (30)
+     - 6.26 / 6.72
+     - 0.27
+     - 0.49
+     - 53.7
+   * - sf, -40 C, 1.98 V
+     - 27.8
+     - 275 to 640
+     - 0.80 to 1.18
+     - 8.17 / 7.69
+     - 511.35 (39)
+     - 8.22 / 7.49
+     - 0.96
+     - 0.84
+     - 51.9
+   * - fs, -40 C, 1.62 V
+     - 26.5
+     - 296 to 666
+     - 0.87 to 1.17
+     - 7.61 / 6.89
+     - 509.26 (34)
+     - 7.62 / 6.83
+     - 0.48
+     - 0.80
+     - 48.3
+   * - tt, 27 C, VDD 1.98 V, VDIG 1.62 V
+     - 26.1
+     - 303 to 668
+     - 0.85 to 1.20
+     - 7.31 / 7.00
+     - 514.44 (34)
+     - 7.32 / 6.94
+     - 0.45
+     - 0.63
+     - 52.8
+
 Settled reads
 -------------
 

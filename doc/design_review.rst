@@ -73,7 +73,7 @@ Findings
    * - 12
      - Pushing was 2.48 %/V at ss_cold and 2.08 %/V at ff_hot, and 2.74 %/V at sf, -40 C, 1.98 V. The unit source and its cascode shared 0.29 V between 1.62 V and VRING, and switched-off cascodes, with their gates and sources at VDD, leaked into VRING at 125 C.
      - high
-     - The DAC steers each group into VRING or into a dump cascode to VSS, on its own bias (cases 23 to 26), so an off cascode has its source below its gate and leaks less than 1 pA. The unit source is two 12/1.1 fingers and the cascode two 4/0.25 fingers, both toward weak inversion, VBC comes from a 50/1 diode, and the 35 fF stage MIM keeps VRING low. Every stacked current device keeps at least 50 mV over saturation at the three corners and the eight crossings. Pushing is 0.45, 0.82 and 0.40 %/V at tt, ss_cold and ff_hot (calibrate bench, extracted core) and at most 0.91 %/V at the crossings (``make crossings``).
+     - The DAC steers each group into VRING or into a dump cascode to VSS, on its own bias (cases 23 to 26), so an off cascode has its source below its gate and leaks less than 1 pA. The unit source is two 12/1.1 fingers and the cascode two 4/0.25 fingers, both toward weak inversion, VBC comes from a 50/1 diode, and the 35 fF stage MIM keeps VRING low. Every stacked current device keeps at least 50 mV over saturation at the three corners and the eight crossings. Pushing is 0.45, 0.82 and 0.40 %/V at tt, ss_cold and ff_hot (calibrate bench, extracted core) and at most 0.96 %/V at the crossings (``make crossings``, extracted core).
      - Row pushing at every corner, ``make headroom`` (table in the design notes) and ``make crossings``.
    * - 13
      - After a 100 mV VDD step at ss_cold the period stayed about 1 % short for the whole 60 ns until the step back, a slow bias error, and supply_step was 1.56 % there.
@@ -83,7 +83,7 @@ Findings
    * - 14
      - At ss_cold the tail sinks' cascodes had 12 mV across them and the mirror input sink's 86 mV, and tune_up was 5.38 % at ss, 125 C, 1.62 V.
      - medium
-     - The tails are single 4/1 devices (their node follows VCAL and V_control, not VDD), every mirrored sink's bottom device is 1 um long, the VBC sink is a single 40/2 device, and the mirror input runs on 80 uA. Every sink keeps at least 50 mV over saturation at every corner and crossing. tune_up and tune_down are at least 6.76 % at the three corners (calibrate bench, extracted core) and at the crossings (``make crossings``), and at least 6.68 % over eight fixed-seed samples of the fine bench at tt.
+     - The tails are single 4/1 devices (their node follows VCAL and V_control, not VDD), every mirrored sink's bottom device is 1 um long, the VBC sink is a single 40/2 device, and the mirror input runs on 80 uA. Every sink keeps at least 50 mV over saturation at every corner and crossing. tune_up and tune_down are at least 6.76 % at the three corners (calibrate bench, extracted core) and 6.26 % at the crossings (``make crossings``), and at least 6.68 % over eight fixed-seed samples of the fine bench at tt.
      - Rows tune_up and tune_down, the fine bench's rows, ``make headroom`` and ``make crossings``.
    * - 15
      - The V_control pair and its replica must match, or the release of hold steps the frequency and the tuning range shifts, and no bench looked at the fine path in mismatch.
