@@ -38,7 +38,7 @@ Findings
    * - 5
      - After a 100 mV VDD step the plan's own parts summed to 1.3 to 2.3 % of frequency.
      - high
-     - The step is budgeted in shares of one period. VBP is held to VDD by 3.2 pF of MIM and about 20 pF of source gates, VRING has 8 pF to VSS, the restorer times clk's falling edge from one NMOS (1.5 to 3.0 ps per 100 mV), and the sinks are cascoded.
+     - The step is budgeted in shares of one period. VBP is held to VDD by MIM and the source gates, VRING has its own MIM to VSS (9.6 pF and 16 pF since case 13), the restorer times clk's falling edge from one NMOS (1.5 to 3.0 ps per 100 mV), and the sinks are cascoded.
      - Row supply_step at every corner, with steps in both directions at four phases (case 11).
    * - 6
      - With f proportional to I to the power 0.7 to 0.8, the first DAC's mean step was 0.90 to 1.06 % of 512 MHz against the 1 % floor.
@@ -58,8 +58,8 @@ Findings
    * - 9
      - Ring PMOS in the output stage's well see about 0.18 V/V of body effect from VDD, and an uneven stage order leaves two nodes with less wire.
      - low
-     - The ring PMOS sit in their own well on VRING. Every stage connection is to be routed at the same length when the core is drawn.
-     - Rows pushing and supply_step. The spread of extracted node capacitance waits for the drawn core.
+     - The ring PMOS sit in their own well on VRING. In the drawn core every stage connection is 11.4 um long, and the seven ring nodes carry 20.9 to 21.9 fF of extracted wiring.
+     - Rows pushing and supply_step on the extracted core, and the wiring table in the design notes.
    * - 10
      - No bench moved V_control during calibration, so a broken hold (the V_control pair keeping the tails, or the replica's gate on VCTRL) passed every row, and a chip whose loop filter rests at 0.3 V at reset release would come up about 7 % high.
      - high

@@ -1,6 +1,6 @@
 # Diocal
 
-Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The circuit is a first cut. The core is drawn in Magic and simulated from its extracted netlist, every other block is a schematic, and the model, the logic bench, the reset test and the logic's flow are not built yet. signoff/pending lists every open item.
+Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The core is drawn in Magic and simulated from its extracted netlist, every other block is a schematic, and the model, the logic bench, the reset test and the logic's flow are not built yet. signoff/pending lists every open item.
 
 ```
  VCTRL ---[Gm pair]--+      +--[replica pair, both on VCAL]   (hold selects which pair gets the tails)
@@ -35,7 +35,7 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 | vss | ground | | |
 | iref | in | 20 uA into the pin | reference current; the pin sits near 1.0 V |
 | vcal | in | 0.9 V | calibration reference for the fine path |
-| vctrl | in | 0.3 to 1.5 V | fine control, about +-6 % of frequency |
+| vctrl | in | 0.3 to 1.5 V | fine control, about +-7 % of frequency |
 | code0 to code5 | in | logic levels on vdig | DAC code from the start-up logic, code0 the least significant bit |
 | hold | in | logic level on vdig | high gives the fine-path tails to the replica pair on vcal |
 | clk | out | full swing on vdd | the falling edge is the timed edge |
@@ -45,39 +45,41 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 ## Results
 
-Figures from `signoff sim signoff/diocal.toml BENCH --corner CORNER --samples 0`, one bench and one corner a run, on the schematic (every block a transistor netlist with estimated wire loads, no layout), with the netlists of this revision. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model, the logic bench or the flow are not built yet and are not measured.
+Figures from single runs of `signoff sim signoff/diocal.toml BENCH --corner CORNER --samples 0` with the netlists of this revision. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model, the logic bench or the flow are not built yet and are not measured.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| cal_freq, cal_freq_typ (MHz) | 496.64 to 527.36 | 511.30 | 510.66 | 507.80 | met |
+| cal_freq, cal_freq_typ (MHz) | 496.64 to 527.36 | 509.04 | 511.42 | 509.26 | met |
 | cal_cycles (reference cycles) | at most 64 | 61.63 | 61.63 | 61.63 | met |
-| tune_up (%) | at least 5 | 7.29 | 7.35 | 7.12 | met |
-| tune_down (%) | at least 5 | 6.98 | 6.90 | 6.99 | met |
-| pushing (%/V) | -2 to 2 | 0.46 | 0.80 | 0.44 | met |
-| supply_step (%) | at most 1 | 0.62 | 0.92 | 0.56 | met |
+| tune_up (%) | at least 5 | 7.21 | 7.51 | 7.00 | met |
+| tune_down (%) | at least 5 | 7.06 | 6.76 | 7.05 | met |
+| pushing (%/V) | -2 to 2 | 0.45 | 0.82 | 0.40 | met |
+| supply_step (%) | at most 1 | 0.65 | 0.91 | 0.62 | met |
 | idd (mA) | at most 1.2 | 1.027 | | | met |
-| dac_step_min (nominal steps) | at least 0.5 | 0.75 | 0.76 | 0.84 | met |
-| dac_step_max (nominal steps) | at most 1.5 | 1.24 | 1.33 | 1.25 | met |
-| dac_step_min_mc, 8 samples at tt | at least 0.5 | | | | not run on this revision |
-| dac_step_max_mc, 8 samples at tt | at most 1.5 | | | | not run on this revision |
-| dac_lsb (%) | 1 to 2 | 1.16 | | | met |
-| startup (ns) | at most 100 | 26.0 | 29.5 | 21.5 | met |
+| dac_step_min (nominal steps) | at least 0.5 | 0.84 | 0.84 | 0.84 | met |
+| dac_step_max (nominal steps) | at most 1.5 | 1.21 | 1.20 | 1.21 | met |
+| dac_lsb (%) | 1 to 2 | 1.13 | | | met |
+| dac_reach_top, own (MHz at code 63) | at least 563.2 | 667.2 | 598.5 | 741.5 | met |
+| dac_reach_bottom, own (MHz at code 0) | at most 460.8 | 303.1 | 262.0 | 347.2 | met |
+| fine_tune_up, fine_tune_down, own (%) | at least 5 | 7.30, 6.99 | | | met at tt |
+| fine_hold_step, own (%) | -0.3 to 0.3 | 0.002 | | | met at tt |
 | model_agree, jitter, drift, logic_bench, logic_reset, flow rows | | | | | not built |
 
-The same runs give the selected code (31 at tt, 43 at ss_cold, 20 at ff_hot), the DAC's span (312 to 685 MHz at tt, 267 to 608 MHz at ss_cold, 361 to 769 MHz at ff_hot) and the frequency step at hold release with V_control at 0.9 V (0.00 % at every corner). Every unit source conducts at every code, so idd does not depend on the code. The pushing and supply_step rows of these runs read each supply level and each step within tens of nanoseconds of the change, and settled fixed-code runs are in the design notes. The extracted core is expected to run a few percent slower, so the schematic keeps at least 585 MHz at code 63 at ss_cold and at most 450 MHz at code 0 at ff_hot.
+Over eight fixed-seed mismatch samples at tt the fine bench gives a hold-release step of -0.109 to 0.003 % and tuning of 6.68 to 7.38 %. The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot, and the restorer's duty cycle is 51.0, 45.0 and 53.6 %. Every unit source conducts at every code, so idd does not depend on the code. `make -j6 crossings` runs the startup, fine, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges. Every row holds there, and the thinnest margin is supply_step at ss, -40 C with low R and C (0.97 %). The design notes hold the table.
 
-The whole-circuit benches now simulate the drawn core from its extracted netlist (capacitance only). In the earlier drawing its ring nodes carried 24 to 25.4 fF of wiring against the schematic's 10 fF estimate, so at a fixed code the ring ran about 11 % slower. The current drawing (0.25 um cascodes, ten VRING MIMs, 4.75 um stage MIMs) carries 21.6 to 22.6 fF and has not been run in the whole circuit yet. Single runs with the earlier drawing (`signoff sim signoff/diocal.toml BENCH --corner CORNER --samples 0`) gave the figures below. They are not yet a whole sign-off run, and the design notes (section Drawn core) hold the comparison with the schematic.
+### Drawn core
 
-| Bench, corner | Figures with the drawn core |
-|---|---|
-| calibrate, tt | 511.95 MHz at code 47, tune_up 6.03 %, tune_down 5.98 %, pushing 1.38 %/V, supply step 0.63 %, idd 0.873 mA |
-| calibrate, ss_cold | 507.75 MHz at code 63, tune_up 5.22 %, tune_down 5.34 %, pushing 3.49 %/V, supply step 2.33 % |
-| dac, tt | 266.1 to 587.9 MHz, dac_lsb 0.998 % (missed), steps 0.75 to 1.40 |
-| dac, ss_cold | no figure: code 0 gives four falling edges in its 20 ns window, five are needed |
-| dac, ff_hot | 319.4 to 671.7 MHz, dac_lsb 1.09 %, steps 0.77 to 1.41 |
-| startup, ss_cold | 33.7 ns |
+The core (group cascodes, VRING MIM array, seven stages with their MIM loads) is drawn by layout/core.tcl from the kit's device generators and measures 158.8 by 84.8 um (doc/core_layout.png). Its own configuration, signoff/diocal_core.toml, passes DRC, LVS and core_start (42.5, 69.9 and 24.7 ns at tt, ss_cold and ff_hot against 100 ns, extracted), and its planted fault (one stage MIM drawn 3.95 um square instead of 4.2 um) is caught by LVS.
 
-The core's own configuration (signoff/diocal_core.toml, kind analog) passes DRC, LVS and the core bench at tt, ss_cold and ff_hot (start 38.3, 63.3 and 22.0 ns against 100 ns), and its planted fault (one stage load MIM drawn 4.5 um square) is caught by LVS.
+| Node | Extracted wiring (fF) | Schematic estimate (fF) |
+|---|---|---|
+| pha, phb | 20.9 | 10 |
+| n3 | 21.9 | 10 |
+| n4, n5, n6 | 21.6 | 10 |
+| n7 | 21.1 | 10 |
+| vring | 1020 | 30 |
+
+With 45 fF stage MIMs, an intermediate revision ran 17 % slower from the extracted core than from the schematic (dac bench at tt: 281 to 619 MHz against 340 to 746 MHz), because the MIM is only about a third of a ring node. The stage MIM was therefore sized on the extracted core, at 35 fF.
 
 ## Use
 
