@@ -45,7 +45,7 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 ## Results
 
-Figures from single runs of `signoff sim signoff/diocal.toml BENCH --corner CORNER --samples 0` with the netlists of this revision. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model, the logic bench or the flow are not built yet and are not measured.
+Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a clean clone). The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model, the logic bench or the flow are not built yet and are not measured.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -59,13 +59,17 @@ Figures from single runs of `signoff sim signoff/diocal.toml BENCH --corner CORN
 | dac_step_min (nominal steps) | at least 0.5 | 0.84 | 0.84 | 0.84 | met |
 | dac_step_max (nominal steps) | at most 1.5 | 1.21 | 1.20 | 1.21 | met |
 | dac_lsb (%) | 1 to 2 | 1.13 | | | met |
+| startup (ns) | at most 100 | 24.2 | 28.4 | 21.4 | met |
 | dac_reach_top, own (MHz at code 63) | at least 563.2 | 667.2 | 598.5 | 741.5 | met |
 | dac_reach_bottom, own (MHz at code 0) | at most 460.8 | 303.1 | 262.0 | 347.2 | met |
-| fine_tune_up, fine_tune_down, own (%) | at least 5 | 7.30, 6.99 | | | met at tt |
-| fine_hold_step, own (%) | -0.3 to 0.3 | 0.002 | | | met at tt |
+| fine_tune_up, own (%) | at least 5 | 7.30 | 7.54 | 6.97 | met |
+| fine_tune_down, own (%) | at least 5 | 6.99 | 7.04 | 6.86 | met |
+| fine_hold_step, own (%) | -0.3 to 0.3 | 0.002 | 0.002 | 0.002 | met |
+| dac_step_min_mc, dac_step_max_mc, 8 samples at tt | 0.5 to 1.5 | 0.79 to 1.36 | | | met |
+| fine rows, 8 samples at tt (%) | as above | hold -0.109 to 0.003, tuning 6.68 to 7.38 | | | met |
 | model_agree, jitter, drift, logic_bench, logic_reset, flow rows | | | | | not built |
 
-Over eight fixed-seed mismatch samples at tt the fine bench gives a hold-release step of -0.109 to 0.003 % and tuning of 6.68 to 7.38 %. The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot, and the restorer's duty cycle is 51.0, 45.0 and 53.6 %. Every unit source conducts at every code, so idd does not depend on the code. `make -j6 crossings` runs the startup, fine, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges. Every row holds there, and the thinnest margin is supply_step at ss, -40 C with low R and C (0.97 %). The design notes hold the table.
+The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot, and the restorer's duty cycle is 51.0, 45.0 and 53.6 %. Every unit source conducts at every code, so idd does not depend on the code. `make -j6 crossings` runs the startup, fine, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges. Every row holds there, and the thinnest margin is supply_step at ss, -40 C with low R and C (0.97 %). The design notes hold the table.
 
 ### Drawn core
 
@@ -108,17 +112,9 @@ The tests:
 
 `bash .ci/run` installs what it uses, builds the logic and the drawn core, runs the tests and then `signoff run` on each configuration in signoff/.
 
-CPU time of one whole sign-off run on 8 cores (schematic, measured on the revision before the current-steering DAC, which adds no bench):
+The whole of `bash .ci/run` on a clean clone of this revision (install, build, tests, and `signoff run` on both configurations) took 1075 s of wall time and 110 CPU minutes on 8 cores. It ended SIGNOFF OPEN for signoff/diocal.toml, with every failed row on signoff/pending, and SIGNOFF PASS for signoff/diocal_core.toml. The sign-off rows took 795 s and the planted DAC fault at three corners 237 s.
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| calibrate | 3 corners | 20.0 |
-| dac | 3 corners and 8 mismatch samples | 15.4 |
-| startup | 3 corners | 2.7 |
-| planted fault (dac) | 3 corners | 4.7 |
-| whole run | | 39, in 9 minutes of wall time |
-
-The whole of `bash .ci/run` on a clean clone (install, build, tests and sign-off) took 474 s on 8 cores on that revision and ended SIGNOFF OPEN.
+`make -j6 crossings` (about 32 runs, about 30 minutes on 8 cores) and `make -j2 headroom` are outside CI.
 
 ## Documents
 
