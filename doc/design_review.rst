@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading it against the specification with the kit's model files at hand. Each finding below names the case that fails, how severe it is, the fix that the design carries, and the bench or row that shows it. A second reading of the plan added the last two cases. Rows are the specification's unless they are marked as the project's own.
+The plan was reviewed before any design work, by reading it against the specification with the kit's model files at hand. Each finding below names the case that fails, how severe it is, the fix that the design carries, and the bench or row that shows it. A second reading of the plan added cases 10 and 11. Cases 12 to 22 come from a review of the first complete circuit, which read its netlists, its pending list and its waveforms and ran each block's benches at the corners and the crossings. Rows are the specification's unless they are marked as the project's own.
 
 Findings
 --------
