@@ -4,6 +4,9 @@ diocal output stack and sink headroom at the code nearest 512 MHz
 
 * schedule
 .param t_search=130n t_settle=400n t_average=40n
+* code_fixed from 0 to 63 replaces the searched code, for the code that the extracted core calibrates to
+.param code_fixed=-1
+.csparam code_fixed={code_fixed}
 .param vdig=vdd
 .csparam vdig={vdig}
 .csparam vhalf={vdd/2}
@@ -95,6 +98,10 @@ else
   if (f_high - 512e6) < (512e6 - f_low)
     let code = trial
   end
+end
+
+if code_fixed >= 0
+  let code = code_fixed
 end
 
 let k = 0

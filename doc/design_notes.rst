@@ -38,14 +38,14 @@ Before the DAC was sized, a seven-stage ring was fed from a bench current source
 
 Frequency goes as the current to the power 0.78 at every corner. The charge per period gives an effective node capacitance of 140 to 150 fF, against 130 fF in the plan, because the devices load each node by about 75 fF with their Miller charge. Narrower devices lower the load but raise VRING, and a smaller MIM (40 fF) lowered VRING at ss_cold only from 1.33 V to 1.28 V at 512 MHz. The 60 fF MIM was kept, so the MIM is still the largest single part of each node's load.
 
-The DAC was first sized from these runs, with a unit of 8.8 uA. The output stack rework below cut the stage MIM to 45 fF and the unit to 8 uA (88 uA of mirror input over 11 units), so code 0 is 288 uA and code 63 is 792 uA, and every unit conducts at every code. The calibration now selects code 31 at tt, 43 at ss_cold and 20 at ff_hot (calibrate bench, schematic).
+The DAC was first sized from these runs, with a unit of 8.8 uA. The output stack rework below cut the stage MIM to 45 fF and the unit to 8 uA (88 uA of mirror input over 11 units), so code 0 is 288 uA and code 63 is 792 uA, and every unit conducts at every code. The drawn core then ran slower than its schematic, and the stage MIM went to 35 fF (section Drawn core). The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot (calibrate bench, extracted core, CI run).
 
 Output stack headroom
 ---------------------
 
-Each unit source and its group cascode share the voltage between VDD and VRING, and every sink in the bias stands between its node and VSS. The figures below come from the headroom bench on the schematic. `make headroom` runs bench/headroom.sp at the three sign-off corners and the eight crossings. The deck searches the code nearest 512 MHz as the logic does, holds it, and reads each stacked current device's |Vds| - |Vdsat| averaged over the last 40 ns of a 400 ns transient. A transient is used because a failed operating point would silently become a transient with metastable latches. A switched-off group's cascode and a switched-on group's dump have no saturation to keep, so the table shows the leak of the off cascodes into VRING instead. Each row is the smallest margin of its devices.
+Each unit source and its group cascode share the voltage between VDD and VRING, and every sink in the bias stands between its node and VSS. The figures below come from the headroom bench on the schematic. `make headroom` runs bench/headroom.sp at the three sign-off corners and the eight crossings. The deck searches the code nearest 512 MHz as the logic does (or takes code_fixed), holds it, and reads each stacked current device's |Vds| - |Vdsat| averaged over the last 40 ns of a 400 ns transient. A transient is used because a failed operating point would silently become a transient with metastable latches. A switched-off group's cascode and a switched-on group's dump have no saturation to keep, so the table shows the leak of the off cascodes into VRING instead. Each row is the smallest margin of its devices.
 
-.. list-table:: Margin over saturation (mV), schematic
+.. list-table:: Margin over saturation (mV), schematic, at the code that the extracted core calibrates to
    :header-rows: 1
 
    * - Device
@@ -61,48 +61,48 @@ Each unit source and its group cascode share the voltage between VDD and VRING, 
      - fs_cold_low
      - tt_vdig_low
    * - code
+     - 33
+     - 45
+     - 23
+     - 27
+     - 35
      - 31
-     - 43
-     - 21
-     - 25
-     - 33
-     - 29
-     - 33
-     - 29
      - 36
-     - 32
-     - 31
+     - 30
+     - 39
+     - 34
+     - 34
    * - unit sources
      - 88
      - 58
      - 126
-     - 119
+     - 120
      - 90
      - 91
      - 58
      - 126
-     - 61
+     - 62
      - 86
      - 90
    * - on-group cascodes
-     - 352
-     - 75
-     - 622
-     - 254
-     - 128
-     - 577
-     - 104
-     - 592
-     - 474
-     - 165
-     - 529
+     - 346
+     - 70
+     - 615
+     - 247
+     - 120
+     - 573
+     - 97
+     - 589
+     - 468
+     - 159
+     - 520
    * - dumps of off groups
      - 1508
      - 1384
      - 1612
      - 1256
      - 1281
-     - 1718
+     - 1719
      - 1384
      - 1612
      - 1746
@@ -111,7 +111,7 @@ Each unit source and its group cascode share the voltage between VDD and VRING, 
    * - mirror input
      - 108
      - 81
-     - 143
+     - 142
      - 139
      - 113
      - 108
@@ -172,7 +172,7 @@ Each unit source and its group cascode share the voltage between VDD and VRING, 
      - 462
      - 209
      - 751
-     - 395
+     - 396
      - 361
      - 597
      - 207
@@ -195,8 +195,8 @@ Each unit source and its group cascode share the voltage between VDD and VRING, 
    * - vbd sink cascode
      - 327
      - 54
-     - 637
-     - 248
+     - 636
+     - 247
      - 231
      - 451
      - 105
@@ -217,17 +217,19 @@ Each unit source and its group cascode share the voltage between VDD and VRING, 
      - < 0.001
      - < 0.001
 
-Every device keeps at least 50 mV over saturation at every corner and crossing. The tightest are the unit sources and the VBD sink's cascode at ss_cold, at 1.62 V and -40 C.
+Every device keeps at least 50 mV over saturation at every corner and crossing. The tightest are the VBD sink's cascode (54 mV), the unit sources (58 mV) and the on-group cascodes (70 mV) at ss_cold, at 1.62 V and -40 C.
+
+The headroom bench simulates the core's schematic, because the extracted core's devices have no names to probe, and that schematic carries no wiring. Its own search therefore runs a faster ring and picks codes 10 to 18 lower than the calibration with the extracted core (18, 27 and 10 at tt, ss_cold and ff_hot against 33, 45 and 23), which would understate the current in the stack. The table is taken at the extracted core's calibrated codes instead (CI run for the three corners, ``make crossings`` for the rest), set with the deck parameter code_fixed: ``signoff sim crossings/diocal_headroom.toml headroom --corner CORNER --schematic --at code_fixed=CODE``. The ring's devices and current are the same at a given code in both netlists, but VRING was read from the schematic, not from the extracted core.
 
 Fine path
 ---------
 
-A 100 mV step of V_control (0.9 to 1.0 V through the bench's 10 kohm, 1 ns edge) at a fixed code moves the frequency mostly through one pole, set by the mirror input's diode and about 24 pF on VBP. At tt and code 31 the step moves the frequency by 1.49 % (about 15 %/V near 0.9 V), and the frequency reaches 39 % of its change 20 ns after the step, 70 % at 40 ns and 97 % at 80 ns. An exponential fit from 2 ns on gives a time constant of 27 ns at tt and 24 ns at ss_cold (code 43, 1.51 % per 100 mV) (fixed-code scratch runs, schematic). A PLL around V_control must allow for this pole.
+These runs were made on the revision with 45 fF stage MIMs, before the core was drawn. A 100 mV step of V_control (0.9 to 1.0 V through the bench's 10 kohm, 1 ns edge) at a fixed code moves the frequency mostly through one pole, set by the mirror input's diode and about 24 pF on VBP. At tt and code 31 the step moves the frequency by 1.49 % (about 15 %/V near 0.9 V), and the frequency reaches 39 % of its change 20 ns after the step, 70 % at 40 ns and 97 % at 80 ns. An exponential fit from 2 ns on gives a time constant of 27 ns at tt and 24 ns at ss_cold (code 43, 1.51 % per 100 mV) (fixed-code scratch runs, schematic). A PLL around V_control must allow for this pole.
 
 Settled pushing and supply step
 -------------------------------
 
-The calibrate bench reads its supply levels and steps within tens of nanoseconds of each change, while VBP and VBC recover with time constants of 20 to 40 ns. Fixed-code scratch runs at the calibrated code therefore read each level settled: VDD held at 1.62, 1.98 and 1.8 V for 350 ns each, the last 40 ns of each level read and a line fitted over the three, and a single 100 mV step of 1 ns after 400 ns at the corner supply, with the largest single-period deviation in the next 95 ns.
+These runs were made on the revision with 45 fF stage MIMs, before the core was drawn, when the calibrate bench still read its supply levels and steps within tens of nanoseconds of each change (section Settled reads), while VBP and VBC recover with time constants of 20 to 40 ns. Fixed-code scratch runs at the calibrated code therefore read each level settled: VDD held at 1.62, 1.98 and 1.8 V for 350 ns each, the last 40 ns of each level read and a line fitted over the three, and a single 100 mV step of 1 ns after 400 ns at the corner supply, with the largest single-period deviation in the next 95 ns.
 
 .. list-table:: Settled figures, schematic
    :header-rows: 1
@@ -241,7 +243,7 @@ The calibrate bench reads its supply levels and steps within tens of nanoseconds
      - 0.80
      - 0.70
 
-The two halves of each 80 ns read window agree within 0.001 %. The same runs at tt and ff_hot were not made on this revision, where the calibrate bench gives 0.46 and 0.44 %/V and 0.62 and 0.56 %.
+The two halves of each 80 ns read window agree within 0.001 %. The same runs at tt and ff_hot were not made. On that revision the calibrate bench of the time gave 0.46 and 0.44 %/V and 0.62 and 0.56 % there, and the settled bench of the final revision gives 0.45 and 0.40 %/V and 0.65 and 0.62 % with the extracted core (CI run).
 
 Failures and fixes
 ------------------
@@ -286,7 +288,7 @@ A group's source floated as the group turned on
    With one driver per gate, the dump of a group that turned on was cut off before its group cascode conducted. At ff_hot the 31 to 32 carry let x6 rise to 1.94 V, the 32-unit source fell into triode, and its gate charge lifted VBP by 21 mV. The ring fell from 594 to 459 MHz for about 10 ns, and the dac bench read steps of -2.0 and 6.1 nominal steps there. The code buffer now asks for the cascode while either the bit or a copy delayed by four slow inverters is high, and for the dump while either is low, so each device turns on before the other turns off. At the same carry the frequency now moves monotonically from code 31 to code 32 at ff_hot, and VBP moves by less than 1 mV (carry run, schematic). What remains is a VBC rise of 17 to 18 mV from the group 6 cascode gate, which recovers with a time constant of about 20 ns. At ss_cold it leaves code 32 about 1 % low for the first 20 ns.
 
 The tail sinks had no room for a cascode
-   At ss_cold the fine-path pair's sources sit at 0.20 V, and the tail sinks' cascodes had 12 mV across them against a vdsat of 102 mV. The two saturation voltages alone added up to 0.23 V, so the cascodes were removed. A single 2/1 device keeps 100 mV over saturation at ss_cold. The tail node follows VCAL and V_control, not VDD, so its output resistance sets only the fine-path gain. tune_up and tune_down at ss_cold rose from 5.6 % to 7.3 % and 6.9 % (calibrate bench, schematic).
+   At ss_cold the fine-path pair's sources sit at 0.20 V, and the tail sinks' cascodes had 12 mV across them against a vdsat of 102 mV. The two saturation voltages alone added up to 0.23 V, so the cascodes were removed. A single 2/1 device kept 100 mV over saturation at ss_cold, and the 4/1 device at 8 uA that replaced it with the doubled branch keeps 74 mV (headroom table). The tail node follows VCAL and V_control, not VDD, so its output resistance sets only the fine-path gain. tune_up and tune_down at ss_cold rose from 5.6 % to 7.3 % and 6.9 % (calibrate bench, schematic).
 
 The mirror input sink was short of drop
    VBP at 0.35 V left the mirror input sink's cascode 86 mV against a vdsat of 61 mV. The bottom devices of every mirrored sink went from 2 um to 1 um long at the same width, which lowers their vdsat from 135 to 98 mV, and the wider unit sources lift VBP to 0.41 V. The input sink's cascode now keeps 105 mV over saturation at ss_cold.
@@ -425,7 +427,7 @@ Each block's short benches (startup, fine, dac) and the whole calibration were r
 Settled reads
 -------------
 
-The first calibrate and dac benches read several figures before the bias nodes had settled. The dac bench read each code over its first 20 ns, while the 31 to 32 carry decays for about 50 ns, and the calibrate bench read pushing from levels that it entered together with a V_control step. Both benches were rebuilt (design review cases 18 to 21). Each dac code now lasts 36 ns, or 80 ns where the 8-unit group or a larger one switches, and is read over its last 16 ns. The calibrate bench reads the calibrated frequency within 64 reference cycles of reset release, holds V_control settled before the supply moves, and fits pushing over three supply levels of 400 ns, each read over its last 100 ns. The table compares the landed netlists under the old and the mended benches (calibrate bench, schematic).
+The first calibrate and dac benches read several figures before the bias nodes had settled. The dac bench read each code over its first 20 ns, while the 31 to 32 carry decays for about 50 ns, and the calibrate bench read pushing from levels that it entered together with a V_control step. Both benches were rebuilt (design review cases 18 to 21). Each dac code then lasted 36 ns, or 80 ns where the 8-unit group or a larger one switches, and was read over its last 16 ns. With the drawn core and the landed DAC, code 0 at ss_cold ran at 224 MHz (dac bench, extracted core), where a 16 ns window holds too few periods to be sure of a figure, so each code now lasts 40 ns and is read over its last 20 ns (carries still 80 ns). The calibrate bench reads the calibrated frequency within 64 reference cycles of reset release, holds V_control settled before the supply moves, and fits pushing over three supply levels of 400 ns, each read over its last 100 ns. The table compares the landed netlists under the old and the mended benches (calibrate bench, schematic).
 
 .. list-table:: Landed netlists, old and mended calibrate bench, schematic
    :header-rows: 1
@@ -553,5 +555,7 @@ The frequency shift that the drawing causes was measured on one intermediate rev
 At that revision code 63 reached 547 MHz at ss_cold on the extracted core, short of the 563.2 MHz that the reach row asks. The stage MIM was therefore sized on the extracted core and cut from 45 to 35 fF (4.2 um square), which gives 262 to 598 MHz at ss_cold, 303 to 667 MHz at tt and 347 to 742 MHz at ff_hot (dac bench, extracted core). The plan expected a shift of a few percent from a MIM-dominated node. At the current density that 512 MHz needs, the MIM is about a third of the node, so the drawing's wiring moves the frequency by about a sixth.
 
 Magic extracts every finger of a drawn device as a device of its own, so the extracted core held 259 transistors where the schematic has 26, and a dac run at tt took about 14 minutes against under 4 on the schematic. ``make layout`` therefore merges the fingers of each device in Magic's netlist (layout/merge_fingers.py), summing widths and junctions and keeping every extracted capacitor, and the whole-circuit configuration simulates that netlist. The dac bench at tt gave the same span from both netlists (280.78 to 618.85 MHz merged, 280.78 to 618.82 MHz unmerged, one intermediate revision) in about a quarter of the time.
+
+The planted layout fault (stage 6's MIM drawn 3.95 um square instead of 4.2 um) builds only the GDS, with ``make build/layout/core.gds``. With ``make layout`` as its build, the fault failed to build at all, because that target also extracts the core and the extraction's own match refuses the faulty MIM, which signoff counts as no catch.
 
 The core bench (bench/core.sp) feeds the drawn core alone at the code-0 operating point of the whole circuit at tt (282 uA into x0), with the restorer as its load, and ramps the supply in 100 ns. The eighth full-swing edge of clk comes 42.5 ns after the supply settles at tt, 69.9 ns at ss_cold and 24.7 ns at ff_hot (``signoff run signoff/diocal_core.toml``, extracted).

@@ -103,7 +103,7 @@ Findings
    * - 18
      - The dac bench read each code over its first 20 ns, but after the 31 to 32 carry the frequency decays for about 50 ns, so the carry read 1.33 nominal steps against 0.97 settled. A DAC group short by half a unit could then pass dac_step_min, and a sound DAC could fail dac_step_max.
      - high
-     - Each code now lasts 36 ns and each code that switches the 8-unit group or a larger one lasts 80 ns, and the frequency is read from every period of the last 16 ns. The bench prints settle_steps, the largest difference between the two halves of a read window in nominal steps (0.06 at tt, extracted core). The code sources are typed out by a generator beside the bench.
+     - Each code now lasts 40 ns and each code that switches the 8-unit group or a larger one lasts 80 ns, and the frequency is read from every period of the last 20 ns. The bench prints settle_steps, the largest difference between the two halves of a read window in nominal steps (0.06 at tt, extracted core). The code sources are typed out by a generator beside the bench.
      - Rows dac_step_min, dac_step_max and their mismatch rows, with settle_steps printed.
    * - 19
      - done rises at 61.6 reference cycles while V_control still sits at 0.3 V, and the calibrated frequency was read at 70 to 72 cycles, not within 64, so the row reported 510 MHz while the ring ran at 486 to 488 MHz at 64 cycles.

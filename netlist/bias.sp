@@ -3,7 +3,7 @@
 .subckt bias vdd vss iref vcal vctrl hold vbp vbc vbd
 
 * reference, 20 uA into the iref pin
-* the resistor lifts the cascode gates above the bottom gates, so every bottom device keeps about 0.25 V
+* the resistor lifts the cascode gates about 0.24 V above the bottom gates, which sets each bottom device's drop
 xrref iref nbot vss sky130_fd_pr__res_high_po w=0.35 l=11
 xnref_b sref nbot vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ l=1 for low vdsat
 xnref_c nbot iref sref vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2

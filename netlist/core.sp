@@ -47,7 +47,7 @@ xd7 vss n7 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 
 
 * current-fed stage; the pmos sits in its own well on vring, so vdd gives it no body effect
 .subckt ring_stage in out vring vss
-* pull-up 30/0.15: vring settles near 1.15 V at 512 MHz at tt
+* pull-up 30/0.15: wide, so that vring, and with it the output stack, stays low
 xp out in vring vring sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
 * pull-down 8/0.15: the node load that the ring-alone runs sized the dac on
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2

@@ -73,7 +73,9 @@ The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot, and the r
 
 ### Drawn core
 
-The core (group cascodes, VRING MIM array, seven stages with their MIM loads) is drawn by layout/core.tcl from the kit's device generators and measures 158.8 by 84.8 um (doc/core_layout.png). Its own configuration, signoff/diocal_core.toml, passes DRC, LVS and core_start (42.5, 69.9 and 24.7 ns at tt, ss_cold and ff_hot against 100 ns, extracted), and its planted fault (one stage MIM drawn 3.95 um square instead of 4.2 um) is caught by LVS.
+The core (group cascodes, VRING MIM array, seven stages with their MIM loads) is drawn by layout/core.tcl from the kit's device generators and measures 158.8 by 84.8 um (doc/core_layout.png). In the same CI run its own configuration, signoff/diocal_core.toml, passes DRC, LVS and core_start (42.5, 69.9 and 24.7 ns at tt, ss_cold and ff_hot against 100 ns, extracted), and its planted fault (one stage MIM drawn 3.95 um square instead of 4.2 um) is caught by LVS.
+
+Wiring per node, from `signoff extract signoff/diocal_core.toml core` (capacitance only) on the final drawing:
 
 | Node | Extracted wiring (fF) | Schematic estimate (fF) |
 |---|---|---|
@@ -102,7 +104,7 @@ The core's own sign-off (DRC, LVS, extraction and the core bench at three corner
 
     signoff run signoff/diocal_core.toml
 
-The margin over saturation of every stacked current device, at the code nearest 512 MHz, at the three sign-off corners and the eight crossings (about 1 CPU minute each, two at a time), printed as the table in the design notes:
+The margin over saturation of every stacked current device, at the three sign-off corners and the eight crossings (about 2 CPU minutes each), printed as a table. It runs the core's schematic, whose own search picks a lower code than the extracted core calibrates to, so the table in the design notes was taken at the extracted core's codes with the deck parameter code_fixed (design notes, Output stack headroom):
 
     make -j2 headroom
 
