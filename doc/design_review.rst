@@ -49,7 +49,7 @@ Findings
      - A code applied half a period into its window biased the count by one sixteenth of a window, so the search error reached 2.2 to 3.0 %.
      - medium
      - Each window starts when its code is applied, on alternating reference edges at an 8.5-cycle pitch, and done rises at 61.5 cycles.
-     - Rows cal_freq and cal_cycles. The logic bench (not built yet) keeps a case whose 512 MHz falls between codes 16 and 17.
+     - Rows cal_freq and cal_cycles. The logic bench keeps cases whose 512 MHz falls between codes 16 and 17 (pair_16_tie, pair_16_lower and pair_16_upper), and row logic_bench.
    * - 8
      - The CPU budget counted only the calibrate and dac benches.
      - medium

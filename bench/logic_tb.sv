@@ -1,0 +1,151 @@
+`timescale 1ns / 1fs
+
+module logic_tb;
+
+  localparam real REFERENCE_PERIOD = 31.25;
+
+  logic       clk_ring;
+  logic       clk_ref;
+  logic       rst_n;
+  logic [5:0] code;
+  logic       hold;
+  logic       done;
+
+  string  law_path;
+  string  log_path;
+  integer log;
+  real    period [0:63];
+  real    ring_phase;
+  real    release_at;
+  real    reassert_at;
+  real    reassert_for;
+  real    stop_at;
+  integer ring_on;
+  integer reference_on;
+  integer reference_level;
+
+  diocal_cal dut (
+    .clk_ring (clk_ring),
+    .clk_ref  (clk_ref),
+    .rst_n    (rst_n),
+    .code     (code),
+    .hold     (hold),
+    .done     (done)
+  );
+
+  // case settings
+  initial begin
+    integer fd;
+    real    f_mhz;
+
+    if (!$value$plusargs("law=%s", law_path))
+      $fatal(1, "no +law given");
+    if (!$value$plusargs("log=%s", log_path))
+      $fatal(1, "no +log given");
+    if (!$value$plusargs("ring_phase=%f", ring_phase))
+      $fatal(1, "no +ring_phase given");
+    if (!$value$plusargs("release=%f", release_at))
+      $fatal(1, "no +release given");
+    if (!$value$plusargs("stop=%f", stop_at))
+      $fatal(1, "no +stop given");
+    if (!$value$plusargs("ring=%d", ring_on))
+      ring_on = 1;
+    if (!$value$plusargs("reference=%d", reference_on))
+      reference_on = 1;
+    if (!$value$plusargs("reference_level=%d", reference_level))
+      reference_level = 0;
+    if (!$value$plusargs("reassert=%f", reassert_at))
+      reassert_at = -1.0;
+    if (!$value$plusargs("reassert_for=%f", reassert_for))
+      reassert_for = 0.0;
+
+    fd = $fopen(law_path, "r");
+    if (fd == 0)
+      $fatal(1, "cannot open %s", law_path);
+    for (int index = 0; index < 64; index++) begin
+      if ($fscanf(fd, "%f", f_mhz) != 1 || f_mhz <= 0.0)
+        $fatal(1, "%s: no frequency for code %0d", law_path, index);
+      period[index] = 1000.0 / f_mhz;
+    end
+    $fclose(fd);
+
+    log = $fopen(log_path, "w");
+    if (log == 0)
+      $fatal(1, "cannot write %s", log_path);
+  end
+
+  // reference clock
+  initial begin
+    clk_ref = 1'b0;
+    #0.001;
+    if (reference_on)
+      forever #(REFERENCE_PERIOD / 2.0) clk_ref = ~clk_ref;
+    else
+      clk_ref = reference_level[0];
+  end
+
+  // ring clock
+  // each half period is taken from the code at the edge that starts it, so a new
+  // code acts from the next ring edge on, as in the ring
+  initial begin
+    real half;
+    clk_ring = 1'b0;
+    #0.001;
+    if (ring_on) begin
+      #(ring_phase);
+      forever begin
+        if ($isunknown(code)) begin
+          $fdisplay(log, "unknown %.6f code", $realtime);
+          half = period[32] / 2.0;
+        end else begin
+          half = period[code] / 2.0;
+        end
+        #(half) clk_ring = ~clk_ring;
+      end
+    end
+  end
+
+  // reset
+  initial begin
+    rst_n = 1'b1;
+    #0.001 rst_n = 1'b0;
+    #(release_at - 0.001) rst_n = 1'b1;
+    $fdisplay(log, "release %.6f", $realtime);
+    if (reassert_at > release_at) begin
+      #(reassert_at - release_at) rst_n = 1'b0;
+      $fdisplay(log, "assert %.6f", $realtime);
+      #1 $fdisplay(log, "reset %.6f %0d %b %b", $realtime, code, hold, done);
+      #(reassert_for - 1.0) rst_n = 1'b1;
+      $fdisplay(log, "release %.6f", $realtime);
+    end
+  end
+
+  // counts as the search reads them
+  // the counters and events are read before the edge's own updates, which is
+  // what the design's flops see at that edge
+  always @(posedge clk_ref)
+    if (dut.event_rise === 1'b1)
+      $fdisplay(log, "read %.6f rise %0d %0d %0d", $realtime, code, dut.count_even, dut.count_odd);
+
+  always @(negedge clk_ref)
+    if (dut.event_fall === 1'b1)
+      $fdisplay(log, "read %.6f fall %0d %0d %0d", $realtime, code, dut.count_even, dut.count_odd);
+
+  // outputs
+  always @(code)
+    $fdisplay(log, "code %.6f %0d", $realtime, code);
+
+  always @(hold)
+    $fdisplay(log, "hold %.6f %b", $realtime, hold);
+
+  always @(done)
+    $fdisplay(log, "done %.6f %b", $realtime, done);
+
+  initial begin
+    #(stop_at);
+    $fdisplay(log, "end %.6f", $realtime);
+    $fclose(log);
+    $finish(0);
+  end
+
+endmodule

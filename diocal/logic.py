@@ -1,0 +1,585 @@
+import csv
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import zlib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from diocal.measure import fail, guarded, report
+
+USAGE = "usage: python3 -m diocal.logic {bench,reset} [--dir DIR]"
+
+ROOT = Path(__file__).resolve().parents[1]
+LAW_FILE = ROOT / "records" / "f_code.csv"
+LAW_HEADER = ["corner", "code", "f_mhz"]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+RTL = [ROOT / "rtl" / "diocal_cal.sv"]
+LOGIC_BENCH = ROOT / "bench" / "logic_tb.sv"
+RESET_BENCH = ROOT / "bench" / "reset_tb.sv"
+CASES_FILE = "logic_cases.csv"
+
+CODES = 64
+CODE_BITS = 6
+START_CODE = 32
+TARGET_COUNT = 128
+FULL_COUNT = 256
+WINDOWS = 7
+NOMINAL_MHZ = 512.0
+REFERENCE_NS = 31.25
+WINDOW_NS = 8 * REFERENCE_NS
+DONE_CYCLES = 64
+HOLD_CYCLES = 128
+# one count for the window's phase against the ring, one for the old period
+# that runs out after a code change
+COUNT_SLACK = 2
+RELEASE_CYCLES = 4
+CORNER_PHASES = 4
+# same time in the log, which prints to the femtosecond
+SAME_NS = 1e-5
+# a guard against a hung simulator, far above the second or so that a case takes
+VVP_SECONDS = 300
+
+OUTPUTS = [f"code[{bit}]" for bit in range(CODE_BITS)] + ["hold", "done"]
+
+
+# law file
+
+def read_laws(path=LAW_FILE):
+    path = Path(path)
+    if not path.is_file():
+        fail(f"{path} not found")
+    text = path.read_text(errors="replace")
+    if not text.endswith("\n"):
+        fail(f"{path.name} is truncated, its last line has no line end")
+
+    rows = [(number, line) for number, line in enumerate(text.splitlines(), 1)
+            if line.strip() and not line.startswith("#")]
+    if not rows:
+        fail(f"{path.name} has no header line")
+    number, line = rows[0]
+    header = [name.strip() for name in line.split(",")]
+    if header != LAW_HEADER:
+        fail(f"{path.name} line {number}: the header must be {','.join(LAW_HEADER)}, not {line.strip()}")
+
+    laws = {}
+    for number, line in rows[1:]:
+        fields = [item.strip() for item in line.split(",")]
+        if len(fields) != len(LAW_HEADER):
+            fail(f"{path.name} line {number}: {len(fields)} fields where the header names {len(LAW_HEADER)}")
+        corner, code_text, f_text = fields
+        try:
+            code = int(code_text)
+            f_mhz = float(f_text)
+        except ValueError:
+            fail(f"{path.name} line {number}: {line.strip()!r} is not a corner, a code and a frequency")
+        if not 0 <= code < CODES:
+            fail(f"{path.name} line {number}: code {code} is outside 0 to {CODES - 1}")
+        if not math.isfinite(f_mhz) or f_mhz <= 0:
+            fail(f"{path.name} line {number}: frequency {f_text} is not a positive number")
+        law = laws.setdefault(corner, {})
+        if code in law:
+            fail(f"{path.name} line {number}: {corner} code {code} is given twice")
+        law[code] = f_mhz
+
+    for corner in CORNERS:
+        if corner not in laws:
+            fail(f"{path.name} has no rows for corner {corner}")
+        missing = sorted(set(range(CODES)) - set(laws[corner]))
+        if missing:
+            fail(f"{path.name} has no {corner} row for code {', '.join(map(str, missing))}")
+    return {corner: np.array([law[code] for code in range(CODES)]) for corner, law in laws.items()}
+
+
+# reference search
+
+def distance(count):
+    # the top counter bit is sticky, so every count from 256 up reads as 256
+    return abs(min(count, FULL_COUNT) - TARGET_COUNT)
+
+
+def reference_search(measure):
+    # measure(code) gives the count of one window at that code
+    decided = 0
+    for bit in reversed(range(CODE_BITS)):
+        trial = decided | 1 << bit
+        trial_count = measure(trial)
+        if trial_count < TARGET_COUNT:
+            decided = trial
+
+    # the other code of the bracket, code 63 again when the ring is slow throughout
+    other = min(decided + 1, CODES - 1) if decided == trial else decided
+    other_count = measure(other)
+
+    (lower, lower_count), (upper, upper_count) = sorted([(trial, trial_count), (other, other_count)])
+    return lower if distance(lower_count) <= distance(upper_count) else upper
+
+
+def table_search(counts):
+    return reference_search(lambda code: counts[code])
+
+
+# cases
+
+@dataclass
+class Case:
+    name: str
+    law: np.ndarray = None
+    ring: bool = True
+    reference: bool = True
+    reference_level: int = 0
+    reassert: tuple = None
+    expect_code: int = None
+    expect_tie: bool = False
+
+    @property
+    def seed(self):
+        return zlib.crc32(self.name.encode())
+
+
+def linear_law(f_zero, step):
+    return f_zero + step * np.arange(CODES, dtype=float)
+
+
+def pair_law(lower, f_lower, f_upper, step=4.0):
+    codes = np.arange(CODES, dtype=float)
+    return np.where(codes <= lower, f_lower + step * (codes - lower), f_upper + step * (codes - lower - 1))
+
+
+def random_law(seed):
+    rng = np.random.default_rng(seed)
+    f_zero = rng.uniform(260, 380)
+    span = rng.uniform(1.8, 2.6)
+    steps = rng.uniform(0.5, 1.5, CODES - 1)
+    rise = np.concatenate([[0.0], np.cumsum(steps)]) / steps.sum()
+    return f_zero * span ** rise
+
+
+def bench_cases(laws):
+    # each corner at a few ring and release phases
+    cases = [Case(corner if phase == 0 else f"{corner}_{phase}", laws[corner])
+             for corner in CORNERS for phase in range(CORNER_PHASES)]
+
+    # 512 MHz between two codes, on the tie of the two distances and one count off it
+    # 500 MHz is 125 counts, and 520, 524 and 528 MHz are 130, 131 and 132
+    for lower in (0, 16, 17, 31, 62):
+        cases += [
+            Case(f"pair_{lower}_tie", pair_law(lower, 500, 524), expect_code=lower, expect_tie=True),
+            Case(f"pair_{lower}_lower", pair_law(lower, 500, 528), expect_code=lower),
+            Case(f"pair_{lower}_upper", pair_law(lower, 500, 520), expect_code=lower + 1),
+        ]
+
+    cases += [
+        Case("exact_20", linear_law(512 - 20 * 6, 6), expect_code=20),
+        Case("exact_32", linear_law(512 - 32 * 6, 6), expect_code=32),
+        Case("fast", linear_law(540, 4), expect_code=0),
+        Case("slow", linear_law(250, 3.5), expect_code=CODES - 1),
+        Case("no_reference_low", laws["tt"], reference=False, reference_level=0),
+        Case("no_reference_high", laws["tt"], reference=False, reference_level=1),
+        # a dead ring counts nothing in every window, so every bit stays set
+        Case("no_ring", ring=False, expect_code=CODES - 1),
+        Case("reset_window_2", laws["tt"], reassert=(25.3, 3.2)),
+        Case("reset_last_window", laws["tt"], reassert=(58.6, 1.7)),
+        Case("reset_after_done", laws["tt"], reassert=(80.4, 2.5)),
+    ]
+    cases += [Case(f"random_{seed}", random_law(seed)) for seed in range(1, 7)]
+    return cases
+
+
+# simulation
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        fail(f"{name} is not on PATH")
+    return path
+
+
+def compile_bench(bench, folder):
+    program = folder / (bench.stem + ".vvp")
+    command = [tool("iverilog"), "-g2012", "-o", str(program), str(bench), *map(str, RTL)]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or not program.is_file():
+        lines = (result.stderr or result.stdout).strip().splitlines() or ["no message"]
+        fail(f"iverilog cannot compile {bench.name}: {lines[0]}")
+    return program
+
+
+def simulate(program, folder, plusargs, label):
+    command = [tool("vvp"), "-n", str(program), *plusargs]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=VVP_SECONDS)
+    except subprocess.TimeoutExpired:
+        fail(f"{label}: vvp did not finish in {VVP_SECONDS} s")
+    if result.returncode != 0:
+        lines = (result.stdout + result.stderr).strip().splitlines() or ["no message"]
+        fail(f"{label}: vvp exits with status {result.returncode}: {lines[-1]}")
+
+
+def run_case(case, program, folder):
+    rng = np.random.default_rng(case.seed)
+    law = case.law if case.law is not None else np.full(CODES, NOMINAL_MHZ)
+    law_path = folder / f"{case.name}.law"
+    law_path.write_text("".join(f"{f_mhz:.9f}\n" for f_mhz in law))
+    log_path = folder / f"{case.name}.log"
+    log_path.unlink(missing_ok=True)
+
+    ring_phase = rng.uniform(0, 1000 / law[START_CODE])
+    release = (RELEASE_CYCLES + rng.uniform(0, 1)) * REFERENCE_NS
+    last_release = release
+    plusargs = [f"+law={law_path.name}", f"+log={log_path.name}", f"+ring_phase={ring_phase:.6f}",
+                f"+release={release:.6f}", f"+ring={int(case.ring)}", f"+reference={int(case.reference)}",
+                f"+reference_level={case.reference_level}"]
+    if case.reassert:
+        after, length = case.reassert
+        plusargs += [f"+reassert={release + after * REFERENCE_NS:.6f}",
+                     f"+reassert_for={length * REFERENCE_NS:.6f}"]
+        last_release = release + (after + length) * REFERENCE_NS
+    stop = last_release + (DONE_CYCLES + HOLD_CYCLES + 1) * REFERENCE_NS
+    plusargs.append(f"+stop={stop:.6f}")
+
+    simulate(program, folder, plusargs, f"case {case.name}")
+    return read_log(log_path)
+
+
+# log
+
+@dataclass
+class Log:
+    releases: list = field(default_factory=list)
+    asserts: list = field(default_factory=list)
+    resets: list = field(default_factory=list)
+    reads: list = field(default_factory=list)
+    code: list = field(default_factory=list)
+    hold: list = field(default_factory=list)
+    done: list = field(default_factory=list)
+    unknown: list = field(default_factory=list)
+    end: float = None
+
+
+LOG_FIELDS = {"release": 2, "assert": 2, "reset": 5, "read": 6, "code": 3, "hold": 3, "done": 3,
+              "unknown": 3, "end": 2}
+
+
+def value(text):
+    # an unknown level (x or z) reads as None
+    text = text.lower()
+    if "x" in text or "z" in text:
+        return None
+    return int(text)
+
+
+def read_log(path):
+    path = Path(path)
+    if not path.is_file():
+        fail(f"{path} not found, the simulation wrote no log")
+    text = path.read_text(errors="replace")
+    if not text.endswith("\n"):
+        fail(f"{path.name} is truncated, its last line has no line end")
+
+    log = Log()
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        kind = fields[0]
+        if log.end is not None:
+            fail(f"{path.name} line {number}: {kind!r} follows the end line")
+        if kind not in LOG_FIELDS or len(fields) != LOG_FIELDS[kind]:
+            fail(f"{path.name} line {number}: cannot read {line.strip()!r}")
+        try:
+            time = float(fields[1])
+            if kind == "read":
+                edge = fields[2]
+                if edge not in ("rise", "fall"):
+                    raise ValueError(edge)
+                log.reads.append((time, edge, *(value(text) for text in fields[3:])))
+            elif kind in ("code", "hold", "done"):
+                getattr(log, kind).append((time, value(fields[2])))
+            elif kind == "reset":
+                log.resets.append((time, *(value(text) for text in fields[2:])))
+            elif kind == "release":
+                log.releases.append(time)
+            elif kind == "assert":
+                log.asserts.append(time)
+            elif kind == "unknown":
+                log.unknown.append((time, fields[2]))
+            else:
+                log.end = time
+        except ValueError:
+            fail(f"{path.name} line {number}: cannot read {line.strip()!r}")
+
+    if log.end is None:
+        fail(f"{path.name} has no end line, the simulation stopped early")
+    if not log.releases:
+        fail(f"{path.name} has no reset release")
+    return log
+
+
+def level_at(changes, time):
+    # the last value set at or before time
+    last = None
+    for when, level in changes:
+        if when > time + SAME_NS:
+            break
+        last = level
+    return last
+
+
+# checks
+
+@dataclass
+class Result:
+    case: Case
+    problems: list = field(default_factory=list)
+    code: int = None
+    reference_code: int = None
+    done_cycles: float = None
+
+
+def check_case(case, log):
+    result = Result(case)
+    problems = result.problems
+    start = log.releases[-1]
+
+    for time, what in log.unknown:
+        problems.append(f"{what} unknown at {time:.3f} ns while the ring runs")
+    if case.reassert and (len(log.releases) != 2 or len(log.resets) != 1):
+        problems.append("the log does not hold the second reset")
+    for time, code, hold, done in log.resets:
+        if (code, hold, done) != (START_CODE, 1, 0):
+            problems.append(f"code {code}, hold {hold} and done {done} 1 ns after rst_n falls at {time - 1:.3f} ns")
+
+    code_changes = [(time, code) for time, code in log.code if time > start + SAME_NS]
+    hold_changes = [(time, hold) for time, hold in log.hold if time > start + SAME_NS]
+    done_changes = [(time, done) for time, done in log.done if time > start + SAME_NS]
+    reads = [read for read in log.reads if read[0] > start + SAME_NS]
+    at_release = (level_at(log.code, start), level_at(log.hold, start), level_at(log.done, start))
+    if at_release != (START_CODE, 1, 0):
+        problems.append(f"code, hold and done are {at_release} at reset release")
+
+    if not case.reference:
+        if code_changes or hold_changes or done_changes or reads:
+            problems.append("the outputs move or a window is read with no reference clock")
+        result.code = level_at(log.code, log.end)
+        return result
+
+    # done, hold and the held code
+    rises = [time for time, done in done_changes if done == 1]
+    if not rises:
+        problems.append("done never rises")
+        return result
+    t_done = rises[0]
+    result.done_cycles = (t_done - start) / REFERENCE_NS
+    if result.done_cycles > DONE_CYCLES:
+        problems.append(f"done rises {result.done_cycles:.2f} reference cycles after reset release")
+    if len(done_changes) != 1 or done_changes[0][1] != 1:
+        problems.append("done changes more than once")
+    if len(hold_changes) != 1 or hold_changes[0][1] != 0 or abs(hold_changes[0][0] - t_done) > SAME_NS:
+        problems.append("hold does not fall exactly when done rises")
+    if log.end - t_done < HOLD_CYCLES * REFERENCE_NS:
+        problems.append(f"the run ends {(log.end - t_done) / REFERENCE_NS:.1f} reference cycles after done")
+    if any(time > t_done + SAME_NS for time, _ in code_changes):
+        problems.append("the code moves after done")
+    result.code = level_at(log.code, log.end)
+
+    # windows as the search reads them
+    if any(time > t_done + SAME_NS for time, *_ in reads):
+        problems.append("a window is read after done")
+    reads = [read for read in reads if read[0] <= t_done + SAME_NS]
+    read_times = [read[0] for read in reads]
+    for time, code in code_changes:
+        if not any(abs(time - read) <= SAME_NS for read in read_times):
+            problems.append(f"the code changes to {code} at {time:.3f} ns, between two window reads")
+    if len(reads) != WINDOWS:
+        problems.append(f"{len(reads)} window reads before done, {WINDOWS} expected")
+        return result
+    if abs(read_times[-1] - t_done) > SAME_NS:
+        problems.append("done does not rise at the last window read")
+
+    windows = []
+    for index, (time, edge, code, count_even, count_odd) in enumerate(reads):
+        wanted = "fall" if index % 2 == 0 else "rise"
+        if edge != wanted:
+            problems.append(f"window {index} is read on a {edge} edge of clk_ref")
+        windows.append((code, count_even if index % 2 == 0 else count_odd))
+    if reads[-1][4] != windows[-2][1]:
+        problems.append(f"the kept count moves from {windows[-2][1]} to {reads[-1][4]} before the bracket decision")
+    if any(count is None or code is None for code, count in windows):
+        problems.append("a window has an unknown code or count")
+        return result
+
+    # counts against the law
+    law = case.law if case.ring else np.zeros(CODES)
+    for index, (code, count) in enumerate(windows):
+        expected = law[code] * WINDOW_NS / 1000
+        if abs(min(count, FULL_COUNT) - min(expected, FULL_COUNT)) >= COUNT_SLACK:
+            problems.append(f"window {index} counts {count} at code {code}, the law gives {expected:.2f}")
+
+    # reference search on the design's counts
+    feed = iter(enumerate(windows))
+    mismatch = []
+
+    def measure(code):
+        index, (window_code, count) = next(feed)
+        if window_code != code and not mismatch:
+            mismatch.append(f"window {index} measures code {window_code}, the search measures {code}")
+        return count
+
+    result.reference_code = reference_search(measure)
+    problems += mismatch
+    if result.code != result.reference_code:
+        problems.append(f"code {result.code}, the reference search gives {result.reference_code}")
+    if case.expect_code is not None and result.code != case.expect_code:
+        problems.append(f"code {result.code}, the case is built for {case.expect_code}")
+    if case.expect_tie and distance(windows[-1][1]) != distance(windows[-2][1]):
+        problems.append(f"the bracket counts {windows[-2][1]} and {windows[-1][1]} do not tie")
+    return result
+
+
+def search_error(law, code):
+    error = np.abs(law - NOMINAL_MHZ) / NOMINAL_MHZ * 100
+    best = int(np.argmin(error))
+    return best, error[code], error[code] - error[best]
+
+
+# benches
+
+def run_folder(folder):
+    folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="logic-", dir=make_build()))
+    if not folder.is_dir():
+        fail(f"{folder} is not a folder")
+    return folder
+
+
+def make_build():
+    build = ROOT / "build"
+    build.mkdir(exist_ok=True)
+    return build
+
+
+def logic_bench(folder):
+    laws = read_laws()
+    cases = bench_cases(laws)
+    program = compile_bench(LOGIC_BENCH, folder)
+    results = [check_case(case, run_case(case, program, folder)) for case in cases]
+
+    rows = [["case", "seed", "code", "reference_code", "best_code", "f_mhz", "error_pct", "best_error_pct",
+             "search_error_pct", "done_cycles", "problems"]]
+    errors = []
+    for result in results:
+        case = result.case
+        row = [case.name, case.seed, result.code, result.reference_code]
+        if case.law is not None and case.ring and case.reference and result.code is not None:
+            best, error, excess = search_error(case.law, result.code)
+            errors.append(excess)
+            row += [best, f"{case.law[result.code]:.3f}", f"{error:.4f}", f"{error - excess:.4f}", f"{excess:.4f}"]
+        else:
+            row += [None] * 5
+        row += [None if result.done_cycles is None else f"{result.done_cycles:.3f}", "; ".join(result.problems)]
+        rows.append(row)
+        for problem in result.problems:
+            print(f"case {case.name}: {problem}", file=sys.stderr)
+    with open(folder / CASES_FILE, "w", newline="") as stream:
+        csv.writer(stream, lineterminator="\n").writerows(rows)
+
+    if not errors:
+        fail("no case gave a search error")
+    done_cycles = [result.done_cycles for result in results if result.done_cycles is not None]
+    return {
+        "failures": sum(bool(result.problems) for result in results),
+        "cases": len(results),
+        "done_cycles_max": max(done_cycles),
+        "error_max_pct": max(errors),
+        "error_median_pct": float(np.median(errors)),
+        "error_nonzero": sum(error > 1e-9 for error in errors),
+    }
+
+
+def reset_bench(folder):
+    program = compile_bench(RESET_BENCH, folder)
+    log_path = folder / "reset.log"
+    log_path.unlink(missing_ok=True)
+    simulate(program, folder, [f"+log={log_path.name}"], "reset test")
+    return read_reset_log(log_path)
+
+
+def read_reset_log(path):
+    path = Path(path)
+    if not path.is_file():
+        fail(f"{path} not found, the simulation wrote no log")
+    text = path.read_text(errors="replace")
+    if not text.endswith("\n"):
+        fail(f"{path.name} is truncated, its last line has no line end")
+
+    unknown, samples, ended, released = {}, set(), False, False
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if ended:
+            fail(f"{path.name} line {number}: {fields[0]!r} follows the end line")
+        if fields[0] in ("applied", "release") and len(fields) == 2:
+            released = released or fields[0] == "release"
+        elif fields[0] == "output" and len(fields) == 6 and fields[2] == "unknown" and fields[4] == "samples" \
+                and fields[1] in OUTPUTS and fields[3] in ("0", "1") and fields[5].isdigit():
+            if fields[1] in unknown:
+                fail(f"{path.name} line {number}: output {fields[1]} is given twice")
+            unknown[fields[1]] = int(fields[3])
+            samples.add(int(fields[5]))
+        elif fields[0] == "end" and len(fields) == 4:
+            ended = True
+        else:
+            fail(f"{path.name} line {number}: cannot read {line.strip()!r}")
+
+    if not ended:
+        fail(f"{path.name} has no end line, the simulation stopped early")
+    if not released:
+        fail(f"{path.name} has no reset release")
+    missing = [name for name in OUTPUTS if name not in unknown]
+    if missing:
+        fail(f"{path.name} gives no result for {', '.join(missing)}")
+    if len(samples) != 1 or min(samples) == 0:
+        fail(f"{path.name} holds no samples taken after reset")
+    return {"unknown_outputs": sum(unknown.values()), "samples": samples.pop()}
+
+
+BENCHES = {"bench": logic_bench, "reset": reset_bench}
+
+
+def parse_args(argv, environ):
+    bench, folder = None, None
+    args = list(argv)
+    while args:
+        arg = args.pop(0)
+        if arg == "--dir" and args:
+            folder = args.pop(0)
+        elif arg.startswith("--dir="):
+            folder = arg[len("--dir="):]
+        elif bench is None and not arg.startswith("-"):
+            bench = arg
+        else:
+            fail(USAGE)
+    if bench not in BENCHES:
+        fail(f"unknown bench {bench!r}, {USAGE}")
+    return bench, run_folder(folder or environ.get("SIGNOFF_DIR"))
+
+
+def main(argv=None, environ=None):
+    argv = sys.argv[1:] if argv is None else argv
+    environ = os.environ if environ is None else environ
+
+    def work():
+        bench, folder = parse_args(argv, environ)
+        return report(BENCHES[bench](folder.resolve()))
+
+    return guarded(work)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

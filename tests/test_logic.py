@@ -1,0 +1,213 @@
+import numpy as np
+import pytest
+
+from diocal import logic
+from diocal.measure import MeasureError
+
+
+def searched(counts):
+    measured = []
+
+    def measure(code):
+        measured.append(code)
+        return counts[code]
+
+    return logic.reference_search(measure), measured
+
+
+def pair_counts(lower, lower_count, upper_count):
+    codes = np.arange(logic.CODES)
+    return np.where(codes <= lower, lower_count + codes - lower, upper_count + codes - lower - 1)
+
+
+# reference search
+
+def test_search_exact_target():
+    code, measured = searched(100 + np.arange(logic.CODES))
+    assert code == 28
+    assert measured == [32, 16, 24, 28, 26, 27, 28]
+
+
+def test_search_tie_lower_measured_second():
+    code, measured = searched(pair_counts(16, 125, 131))
+    assert code == 16
+    assert measured == [32, 16, 24, 20, 18, 17, 16]
+
+
+def test_search_tie_lower_measured_first():
+    code, measured = searched(pair_counts(17, 125, 131))
+    assert code == 17
+    assert measured == [32, 16, 24, 20, 18, 17, 18]
+
+
+@pytest.mark.parametrize("lower", [16, 17])
+@pytest.mark.parametrize("upper_count, offset", [(130, 1), (132, 0)])
+def test_search_one_count_off_the_tie(lower, upper_count, offset):
+    assert searched(pair_counts(lower, 125, upper_count))[0] == lower + offset
+
+
+def test_search_ends_of_the_range():
+    assert searched(np.full(logic.CODES, 140))[0] == 0
+    code, measured = searched(np.full(logic.CODES, 100))
+    assert code == logic.CODES - 1
+    assert measured[-2:] == [63, 63]
+
+
+def test_search_dead_ring():
+    assert searched(np.zeros(logic.CODES, dtype=int))[0] == logic.CODES - 1
+
+
+def test_saturated_count_is_farthest():
+    assert logic.distance(300) == logic.distance(256) == 128
+    assert logic.distance(0) == 128
+    assert logic.table_search(pair_counts(40, 127, 300)) == 40
+
+
+# law file
+
+GOOD_LAW = "\n".join(
+    ["# provenance line", "corner,code,f_mhz"]
+    + [f"{corner},{code},{300 + 5 * code + shift:.3f}" for corner, shift in (("tt", 0), ("ss_cold", -40), ("ff_hot", 40))
+       for code in range(logic.CODES)]
+) + "\n"
+
+
+def test_law_reads(tmp_path):
+    path = tmp_path / "f_code.csv"
+    path.write_text(GOOD_LAW)
+    laws = logic.read_laws(path)
+    assert sorted(laws) == sorted(logic.CORNERS)
+    assert laws["tt"][10] == pytest.approx(350)
+    assert laws["ff_hot"][63] == pytest.approx(655)
+
+
+def test_missing_law_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        logic.read_laws(tmp_path / "f_code.csv")
+
+
+@pytest.mark.parametrize("damage, word", [
+    (lambda text: text.replace("corner,code,f_mhz", "corner;code;f_mhz"), "header"),
+    (lambda text: text.replace("tt,5,325.000", "tt,5,3x5"), "not a corner"),
+    (lambda text: text.replace("tt,5,325.000", "tt,5"), "fields"),
+    (lambda text: text.replace("tt,5,325.000\n", ""), "code 5"),
+    (lambda text: text.replace("tt,5,", "tt,6,"), "twice"),
+    (lambda text: text.replace("tt,5,325.000", "tt,5,-325"), "positive"),
+    (lambda text: text.replace("tt,5,325.000", "tt,64,325"), "outside"),
+    (lambda text: text.replace("ss_cold,", "ss,"), "ss_cold"),
+    (lambda text: text[:-3], "truncated"),
+    (lambda text: "# provenance line\n", "header"),
+])
+def test_garbled_law_fails(tmp_path, damage, word):
+    path = tmp_path / "f_code.csv"
+    path.write_text(damage(GOOD_LAW))
+    with pytest.raises(MeasureError, match=word):
+        logic.read_laws(path)
+
+
+# simulation log
+
+GOOD_LOG = """hold 0.001000 1
+done 0.001000 0
+code 0.001000 32
+release 154.661482
+read 500.001000 fall 32 146 0
+code 500.001000 16
+read 765.626000 rise 16 0 125
+code 765.626000 24
+read 1031.251000 fall 24 138 0
+code 1031.251000 20
+read 1296.876000 rise 20 0 134
+code 1296.876000 18
+read 1562.501000 fall 18 132 0
+code 1562.501000 17
+read 1828.126000 rise 17 0 131
+code 1828.126000 16
+read 2093.751000 fall 16 125 131
+hold 2093.751000 0
+done 2093.751000 1
+end 6185.911482
+"""
+
+PAIR_CASE = logic.Case("pair_16_tie", logic.pair_law(16, 500, 524), expect_code=16, expect_tie=True)
+
+
+def write_log(tmp_path, text):
+    path = tmp_path / "case.log"
+    path.write_text(text)
+    return path
+
+
+def test_log_checks_clean(tmp_path):
+    result = logic.check_case(PAIR_CASE, logic.read_log(write_log(tmp_path, GOOD_LOG)))
+    assert result.problems == []
+    assert result.code == result.reference_code == 16
+    assert result.done_cycles == pytest.approx((2093.751 - 154.661482) / 31.25)
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("hold 2093.751000 0\n", "hold 2093.751000 0\ncode 2093.751000 17\n", "reference search gives 16"),
+    ("fall 16 125 131", "fall 16 125 130", "kept count"),
+    ("read 1031.251000 fall 24 138 0", "read 1031.251000 fall 24 98 0", "law gives"),
+    ("hold 2093.751000 0", "hold 2100.000000 0", "hold does not fall"),
+])
+def test_log_checks_catch(tmp_path, old, new, word):
+    text = GOOD_LOG.replace(old, new)
+    result = logic.check_case(PAIR_CASE, logic.read_log(write_log(tmp_path, text)))
+    assert any(word in problem for problem in result.problems), result.problems
+
+
+def test_late_done_is_a_failure(tmp_path):
+    text = GOOD_LOG.replace("release 154.661482", "release 54.661482").replace("2093.751", "2193.751")
+    result = logic.check_case(PAIR_CASE, logic.read_log(write_log(tmp_path, text)))
+    assert any("reference cycles after reset release" in problem for problem in result.problems)
+
+
+@pytest.mark.parametrize("damage, word", [
+    (lambda text: text[:text.index("end ")], "no end line"),
+    (lambda text: text[:-2], "truncated"),
+    (lambda text: text.replace("read 765.626000 rise 16 0 125", "read 765.626000 rise 16 0"), "cannot read"),
+    (lambda text: text.replace("rise 16", "both 16"), "cannot read"),
+    (lambda text: text + "code 7000.000000 3\n", "follows the end line"),
+    (lambda text: text.replace("release 154.661482\n", ""), "no reset release"),
+])
+def test_bad_log_fails(tmp_path, damage, word):
+    with pytest.raises(MeasureError, match=word):
+        logic.read_log(write_log(tmp_path, damage(GOOD_LOG)))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no log"):
+        logic.read_log(tmp_path / "case.log")
+
+
+# reset log
+
+GOOD_RESET = "applied 53.875000\nrelease 306.875000\n" + "".join(
+    f"output {name} unknown {int(name == 'hold')} samples 215\n" for name in logic.OUTPUTS
+) + "end 3304.875000 done 1\n"
+
+
+def test_reset_log_counts_unknown_outputs(tmp_path):
+    path = tmp_path / "reset.log"
+    path.write_text(GOOD_RESET)
+    assert logic.read_reset_log(path) == {"unknown_outputs": 1, "samples": 215}
+
+
+@pytest.mark.parametrize("damage, word", [
+    (lambda text: text[:text.index("end ")], "no end line"),
+    (lambda text: text.replace("output done unknown 0 samples 215\n", ""), "done"),
+    (lambda text: text.replace("samples 215", "samples 0"), "no samples"),
+    (lambda text: text.replace("hold unknown 1", "hold unknown x"), "cannot read"),
+])
+def test_bad_reset_log_fails(tmp_path, damage, word):
+    path = tmp_path / "reset.log"
+    path.write_text(damage(GOOD_RESET))
+    with pytest.raises(MeasureError, match=word):
+        logic.read_reset_log(path)
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert logic.main(["reset", "--dir", str(tmp_path)], {}) == 1
+    assert "iverilog is not on PATH" in capsys.readouterr().err

@@ -1,6 +1,6 @@
 # Diocal
 
-Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The core is drawn in Magic and simulated from its extracted netlist, every other block is a schematic, and the model, the logic bench, the reset test and the logic's flow are not built yet. signoff/pending lists every open item.
+Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The core is drawn in Magic and simulated from its extracted netlist, every other block is a schematic, and the model and the logic's flow are not built yet. signoff/pending lists every open item.
 
 ```
  VCTRL ---[Gm pair]--+      +--[replica pair, both on VCAL]   (hold selects which pair gets the tails)
@@ -45,7 +45,7 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 ## Results
 
-Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a clean clone). The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model, the logic bench or the flow are not built yet and are not measured.
+Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a clean clone). The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model or the flow are not built yet and are not measured. The logic bench and the reset test came later and have their own section below.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a
 | fine_hold_step, own (%) | -0.3 to 0.3 | 0.002 | 0.002 | 0.002 | met |
 | dac_step_min_mc, dac_step_max_mc, 8 samples at tt | 0.5 to 1.5 | 0.79 to 1.36 | | | met |
 | fine rows, 8 samples at tt (%) | as above | hold -0.109 to 0.003, tuning 6.68 to 7.38 | | | met |
-| model_agree, jitter, drift, logic_bench, logic_reset, flow rows | | | | | not built |
+| model_agree, jitter, drift, flow rows | | | | | not built |
 
 The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot, and the restorer's duty cycle is 51.0, 45.0 and 53.6 %. Every unit source conducts at every code, so idd does not depend on the code. `make -j6 crossings` runs the startup, fine, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges. Every row holds there, and the thinnest margin is supply_step at ss, -40 C with low R and C (0.97 %). The design notes hold the table.
 
@@ -86,6 +86,42 @@ Wiring per node, from `signoff extract signoff/diocal_core.toml core` (capacitan
 | vring | 1020 | 30 |
 
 With 45 fF stage MIMs, an intermediate revision ran 17 % slower from the extracted core than from the schematic (dac bench at tt: 281 to 619 MHz against 340 to 746 MHz), because the MIM is only about a third of a ring node. The stage MIM was therefore sized on the extracted core, at 35 fF.
+
+### Start-up logic
+
+The logic bench runs rtl/diocal_cal.sv in Icarus (bench/logic_tb.sv, driven by `python3 -m diocal.logic bench`) against a behavioural ring whose frequency at each code comes from a law table. The ring starts at a seeded random phase and a new code sets its period from the ring's next edge on. At every reference edge where the design reads a window, the testbench logs the code and the counts from the design's own counters. The bench then runs its own binary search, bracket and nearer-to-128 rule (the lower code on a tie) on those counts, and checks the design's windows and final code against it.
+
+A case fails when done rises later than 64 reference cycles after the rising edge of rst_n, hold does not fall together with done, the code differs from the reference search, or the code moves between window reads or within 128 reference cycles after done. It also fails when a count is two counts or more away from the law, or, without a reference clock, when done rises or the code leaves 32. A bench that cannot run (iverilog missing, a law file missing or garbled, a compile error, a simulation log without its end line) exits non-zero.
+
+| Cases | Law | Expected code |
+|---|---|---|
+| tt, ss_cold, ff_hot, each at four ring and release phases | records/f_code.csv | the reference search |
+| pair_N_tie, pair_N_lower, pair_N_upper, N = 0, 16, 17, 31, 62 | 500 MHz (125 counts) at N, and 524, 528 or 520 MHz (131, 132 or 130 counts) at N + 1, with 4 MHz steps elsewhere | N, N, N + 1 |
+| exact_20, exact_32 | 512 MHz exactly at the code, 6 MHz steps | 20, 32 |
+| fast, slow | 540 MHz at code 0, 470.5 MHz at code 63 | 0, 63 |
+| no_reference_low, no_reference_high | tt, clk_ref held low or high | 32, done stays low |
+| no_ring | clk_ring held low | 63, since every count is zero |
+| reset_window_2, reset_last_window, reset_after_done | tt, rst_n low again for 3.2, 1.7 and 2.5 cycles from 25.3, 58.6 and 80.4 cycles | the second search, checked as a fresh one |
+| random_1 to random_6 | monotonic, seeded, 1.8 to 2.6:1 over the codes | the reference search |
+
+The pair 16 and 17 has the lower code measured last, and the pair 17 and 18 has it measured first. The search error of a case is the chosen code's frequency error minus the best code's, in % of 512 MHz. One count is 0.78 % of 512 MHz, so the bracket decision can fall on a code up to one count farther from 512 MHz. That is the method's quantisation, and it is reported as a distribution (logic_cases.csv in the run folder), not as a failure.
+
+The reset test (bench/reset_tb.sv, `python3 -m diocal.logic reset`) holds rst_n low from time zero, with no edge, so every flop starts at X and the reset reaches them only through the running clk_ref. From the second clk_ref edge on, the eight outputs (code[5:0], hold, done) are sampled at every clk_ref edge and at every output change, through eight cycles of reset, the release, the search and 96 cycles in all. A simulation that does not run fails the bench.
+
+Figures from `signoff sim signoff/diocal.toml logic --samples 0 --out build/runs/logic2` and `signoff sim signoff/diocal.toml reset --samples 0 --out build/runs/reset2` (one run each, no corner applies). records/f_code.csv is written by `python3 -m diocal.records` from the model bench runs, and these runs used a provisional law in the same format, taken from transistor-level dac bench runs at tt, ss_cold and ff_hot.
+
+| Figure | Row | Limit | Value |
+|---|---|---|---|
+| failures | logic_bench | at most 0 | 0 |
+| cases | | | 43 |
+| done_cycles_max (reference cycles) | | | 62.49 |
+| error_max_pct (%) | | | 0.269 |
+| error_median_pct (%) | | | 0 |
+| error_nonzero (cases) | | | 11 |
+| unknown_outputs | logic_reset | at most 0 | 0 |
+| samples | | | 215 |
+
+Code 34 (514.1 MHz) is 0.27 % nearer to 512 MHz than code 33 (508.5 MHz) on the tt law. At two of the four tt phases codes 33 and 34 read 127 and 129 counts, a tie that keeps 33, and at a third code 33 reads 128 and is kept. The planted fault tests/faults/cal_tie_upper.patch keeps the higher code on a tie. On a copy of the project with the patch applied, the same command (`--out build/runs/logic_fault`) reports 14 failures: the five pair ties, and nine corner, reset and random cases whose counts tie at their phase.
 
 ## Use
 
@@ -107,6 +143,11 @@ The core's own sign-off (DRC, LVS, extraction and the core bench at three corner
 The margin over saturation of every stacked current device, at the three sign-off corners and the eight crossings (about 2 CPU minutes each), printed as a table. It runs the core's schematic, whose own search picks a lower code than the extracted core calibrates to, so the table in the design notes was taken at the extracted core's codes with the deck parameter code_fixed (design notes, Output stack headroom):
 
     make -j2 headroom
+
+The logic bench and the reset test (each run takes a few seconds and needs records/f_code.csv):
+
+    signoff sim signoff/diocal.toml logic --samples 0
+    signoff sim signoff/diocal.toml reset --samples 0
 
 The tests:
 
