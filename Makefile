@@ -1,4 +1,4 @@
-.PHONY: all logic layout plot calibrate calibrate-vctrl-high crossings headroom test signoff clean
+.PHONY: all logic layout plot plots records calibrate calibrate-vctrl-high crossings headroom test signoff clean
 
 all: logic
 
@@ -73,6 +73,18 @@ headroom: $(HEADROOM_CORNERS:%=build/runs/headroom_%)
 build/runs/headroom_%: bench/headroom.sp $(wildcard netlist/*.sp)
 	rm -rf $@
 	signoff sim crossings/diocal_headroom.toml headroom --corner $* --schematic --samples 0 --out $@
+
+# the model at the three corners: frequency against code, vctrl and temperature, written to records/
+MODEL_CORNERS = tt ss_cold ff_hot
+
+records: $(MODEL_CORNERS:%=build/model/%.json)
+	python3 -m diocal.records records $^
+
+build/model/%.json: diocal/model.py diocal/model_bench.py diocal/blocks.py $(wildcard netlist/*.sp) | layout
+	rm -rf build/model/$*
+	mkdir -p build/model
+	signoff sim signoff/diocal.toml model --corner $* --samples 0 --out build/model/$*
+	cp build/model/$*/spec/model/$*/model.json $@
 
 test:
 	python3 -m pytest -q tests

@@ -42,8 +42,6 @@ RELEASE_CYCLES = 4
 CORNER_PHASES = 4
 # same time in the log, which prints to the femtosecond
 SAME_NS = 1e-5
-# a guard against a hung simulator, far above the second or so that a case takes
-VVP_SECONDS = 300
 
 OUTPUTS = [f"code[{bit}]" for bit in range(CODE_BITS)] + ["hold", "done"]
 
@@ -212,10 +210,7 @@ def compile_bench(bench, folder):
 
 def simulate(program, folder, plusargs, label):
     command = [tool("vvp"), "-n", str(program), *plusargs]
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=VVP_SECONDS)
-    except subprocess.TimeoutExpired:
-        fail(f"{label}: vvp did not finish in {VVP_SECONDS} s")
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         lines = (result.stdout + result.stderr).strip().splitlines() or ["no message"]
         fail(f"{label}: vvp exits with status {result.returncode}: {lines[-1]}")

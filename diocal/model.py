@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from diocal.logic import reference_search
 from diocal.measure import fail
 
 STAGES = 7
@@ -13,9 +14,6 @@ VCTRL_RANGE = (0.3, 1.5)
 
 REFERENCE_HZ = 32e6
 WINDOW_CYCLES = 8
-TARGET_COUNT = 128
-RESET_CODE = 32
-SEARCH_WINDOWS = 6
 
 BOLTZMANN = 1.380649e-23
 # period jitter counts flicker noise down to a 1 ms observation
@@ -229,37 +227,8 @@ def count(frequency):
     return int(np.floor(frequency * WINDOW_CYCLES / REFERENCE_HZ))
 
 
-def distance(edges):
-    return abs(min(edges, 2 * TARGET_COUNT) - TARGET_COUNT)
-
-
-def search(counts):
-    # counts(code) gives the ring edges in one window; returns the held code and each window's code
-    code, windows = RESET_CODE, []
-    for window in range(SEARCH_WINDOWS):
-        edges = counts(code)
-        windows.append((code, edges))
-        mask = 32 >> window
-        low = edges < TARGET_COUNT
-        decided = (code & ~mask) | (mask if low else 0)
-        if window < SEARCH_WINDOWS - 1:
-            code = decided | (mask >> 1)
-        elif low and decided != CODES - 1:
-            code = decided + 1
-        else:
-            code = decided
-    edges = counts(code)
-    windows.append((code, edges))
-    (last, last_edges), (other, other_edges) = windows[-1], windows[-2]
-    if distance(last_edges) != distance(other_edges):
-        held = last if distance(last_edges) < distance(other_edges) else other
-    else:
-        held = min(last, other)
-    return held, windows
-
-
 def calibrate(model, vdd=None, temp=None):
-    return search(lambda code: count(model.frequency(code, VCAL, vdd, temp)))[0]
+    return reference_search(lambda code: count(model.frequency(code, VCAL, vdd, temp)))
 
 
 # stretch figures
