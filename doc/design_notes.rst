@@ -559,3 +559,22 @@ Magic extracts every finger of a drawn device as a device of its own, so the ext
 The planted layout fault (stage 6's MIM drawn 3.95 um square instead of 4.2 um) builds only the GDS, with ``make build/layout/core.gds``. With ``make layout`` as its build, the fault failed to build at all, because that target also extracts the core and the extraction's own match refuses the faulty MIM, which signoff counts as no catch.
 
 The core bench (bench/core.sp) feeds the drawn core alone at the code-0 operating point of the whole circuit at tt (282 uA into x0), with the restorer as its load, and ramps the supply in 100 ns. The eighth full-swing edge of clk comes 42.5 ns after the supply settles at tt, 69.9 ns at ss_cold and 24.7 ns at ff_hot (``signoff run signoff/diocal_core.toml``, extracted).
+
+Model
+-----
+
+The model (diocal/model.py) composes the oscillator from three block runs that the model bench (diocal/model_bench.py, bench model) makes at each corner with the same netlists as the other benches, the drawn core included:
+
+- The bias and the DAC, with the code inputs held, drive the core's own group cascodes (taken from netlist/core.sp) into a source held at VRING. DC sweeps give the load current at codes 0, 1, 2, 4, 8, 16, 32, 63, 31 and 33, each at VRING of 0.7, 1.0 and 1.3 V. A least-squares fit gives the base current and the six group currents, and a common slope against VRING. Because every unit conducts at every code, the group currents add. The fit misses the runs' currents by at most 0.05 % at each corner's own supply and temperature, and by 0.13 % at 1.62 V and 125 C with the ff process.
+- The same deck sweeps V_control from 0.3 to 1.5 V with hold low, at code 32, and the ratio to the held current is the fine path's law (monotone cubic between the 25 mV points). An ac run from V_control to the load current gives the fine path's bandwidth.
+- The core with the restorer and the clock load is fed a staircase of seven currents from code 0 at 0.3 V to code 63 at 1.5 V, with 10 % to spare at both ends. Each level lasts 150 ns and is read over its last 50 ns. The two halves of each read agree within 0.013 %. The ring law is f = I / (7 C V_RING), with V_RING = a0 + a1 sqrt(I) + a2 I and C a quadratic in V_RING, fitted to the seven levels within 0.046 %.
+
+The model's current settles V_RING and the DAC's current against each other, and its frequency is the ring law at that current. Supply and temperature enter through the same runs at the ends of the ranges: at the corner's supply over -40, 27 and 125 C, and at the corner's temperature over 1.62, 1.8 and 1.98 V, five sets in all. The model takes a quadratic through the three temperatures at the corner's supply, and scales it by the supply's quadratic ratio at the corner's temperature. The mixed term of supply and temperature is therefore not modelled. The bench takes about 110 s of CPU at each corner.
+
+The bench chooses the code with the logic's own search (the reference search of the logic bench) on the model's counts, the whole number of ring periods in 250 ns. It then runs the whole circuit at that code with hold high for 400 ns and reads the last 150 ns. The model and the transistors agree within 0.013, 0.018 and 0.004 % at tt, ss_cold and ff_hot (codes 34, 45 and 24), against the 1 % of the specification (``make records``, extracted core). The calibrate bench selects 33 at tt and 23 at ff_hot instead, because the logic counts whole edges at a random phase, so two codes whose counts tie at that phase can both be kept.
+
+The plan expected 15 to 20 % of drift after a 27 C calibration, from V_RING following the PMOS threshold. The model gives 2.4 to 2.9 % at its worst end, under the 5 % stretch row. At the calibrated code's current, V_RING falls by 0.12 to 0.13 V from -40 to 125 C, which alone would raise the frequency by about 11 %, but the effective node capacitance rises by 5 to 7 % over the same range (129 to 137 fF at tt). The frequency therefore rises by 4.6 to 5.6 % across the whole range. The reference current was held constant, so a reference with its own temperature coefficient adds to this.
+
+The jitter estimate is described in the datasheet (Period jitter). Its stage part rests on two choices that make it an upper estimate. The white noise current of a ring node is read where the ring's DC equilibrium holds every stage at its switching point on a seventh of the ring current, between 5 and 50 GHz, where the node's own noise dominates (about 4e-23 A2/Hz at tt). It is then scaled linearly to twice the ring current, the mean current that charges a node within one stage delay, although a device's thermal noise grows more slowly than its current in strong inversion. The current part counts flicker noise from 1 kHz. The noise run lists the thermal noise of each of the three res_high_po resistors (the reference, the pair's and the replica's degeneration) as a nonzero contribution, and the bench fails if one is missing or zero.
+
+The planted model fault (tests/faults/fine_tail_width.patch) draws both tail sinks of the fine path at half their width. It halves the tail current, and the model's own rows catch it: at tt the model then tunes by 3.91 % up and 3.48 % down at its code, against at least 5 % (model bench on a patched copy, tt).

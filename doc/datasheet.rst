@@ -1,0 +1,344 @@
+Diocal datasheet
+================
+
+Diocal is a self-calibrating 512 MHz current-controlled ring oscillator for SKY130. A reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source, so the supply reaches the ring only through the source's output impedance. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated NMOS transconductor on V_control then moves the frequency by about 7 % either way for a PLL. The clock output is a full-swing 1.8 V clock from a cross-coupled level restorer.
+
+Block diagram
+-------------
+
+::
+
+   VCTRL ---[Gm pair]--+      +--[replica pair, both on VCAL]   (hold selects which pair gets the tails)
+   VCAL  --------------+------+
+                       | fine current into the mirror input
+   IREF --[NMOS sinks]--[PMOS input: source, cascode]--VBP,VBC,VBD--[decap to VDD]
+                                                     |VBP          |VBC,VBD
+   code[5:0] --[buffers]--> [dac: base + 6 groups, dumps] --x0..x6--> [core: group cascodes, 7 stages, MIM, VRING decap]
+                                                                                 | two adjacent phases
+   CLK_REF, RST_N --> [start-up logic] <-- clk --[restorer]<-------------------'
+                         |--> code[5:0], hold, done
+
+The DAC has a base of 36 units and binary groups of 1 to 32 units of 8 uA. Every unit conducts at every code, and a group that is off is steered into a dump, so the bias sees the same load at every code. Each group's cascode in the core is also its switch. The ring has seven current-fed stages, each loaded by a 35 fF MIM, and VRING is decoupled by 16 pF.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Range
+     - Description
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - analog supply
+   * - vdig
+     - supply
+     - 1.62 to 1.98 V
+     - logic supply, for the start-up logic and its boundary buffers
+   * - vss
+     - ground
+     -
+     -
+   * - iref
+     - in
+     - 20 uA into the pin
+     - reference current; the pin sits near 1.0 V
+   * - vcal
+     - in
+     - 0.9 V
+     - calibration reference of the fine path
+   * - vctrl
+     - in
+     - 0.3 to 1.5 V
+     - fine control, from the PLL's loop filter
+   * - clk_ref
+     - in
+     - 32 MHz
+     - calibration reference
+   * - rst_n
+     - in
+     - active low
+     - starts a calibration on its rising edge
+   * - clk
+     - out
+     - full swing on vdd
+     - oscillator output; the falling edge is the timed edge
+   * - done
+     - out
+     - logic level
+     - high once the code is held
+   * - code[5:0]
+     - out
+     - logic level
+     - the held DAC code
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd, vdig
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - iref
+     -
+     - 20
+     -
+     - uA
+   * - vcal
+     -
+     - 0.9
+     -
+     - V
+   * - vctrl
+     - 0.3
+     -
+     - 1.5
+     - V
+   * - clk_ref frequency
+     -
+     - 32
+     -
+     - MHz
+   * - Load on clk
+     -
+     - one sky130_fd_sc_hd__clkbuf_4 input and 20 fF
+     -
+     -
+
+The figures below were simulated with iref from a source of 5 Mohm and 0.5 pF, vcal and vctrl through 10 kohm, and clk_ref and rst_n from kit buffers with 1 ns edges.
+
+Calibration
+-----------
+
+While rst_n is low, the code is 32, hold gives the fine path's tails to the replica pair on vcal (so the frequency is that of vctrl = 0.9 V) and the ring runs. On the rising edge of rst_n the logic counts ring edges over windows of eight reference periods (250 ns, 128 counts at 512 MHz). It decides one code bit per window, from bit 5 down, then measures the other code of the final bracket and keeps the code whose count is nearer 128, the lower one on a tie. It then releases hold and raises done.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles from the rising edge of rst_n
+   * - two-stage reset synchroniser
+     - 2
+   * - first window, code 32
+     - 8
+   * - five windows for bits 4 to 0 and one for the other bracket, each starting when its code is applied
+     - 6 x 8.5
+   * - done rises, hold is released
+     - 61.5 (61.63 in the calibrate bench, at most 62.49 over the logic bench's phases)
+
+One count is 0.78 % of 512 MHz, so the kept code can lie one count farther from 512 MHz than the best code. Over the logic bench's 43 cases the kept code was never more than 0.28 % of 512 MHz worse than the best one (logic bench). A missing clk_ref keeps the logic in reset, with done low and code 32. A ring that never starts gives code 63. Asserting rst_n again restarts the search.
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, nominal passives), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C). The typical figure is the tt corner's. The source column names the run and its view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 8 32
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Calibrated frequency
+     - 509.04
+     - 509.04
+     - 511.42
+     - MHz
+     - calibrate bench, extracted core, CI
+   * - Calibration time, rst_n to done
+     - 61.63
+     - 61.63
+     - 61.63
+     - cycles of clk_ref
+     - calibrate bench, extracted core, CI
+   * - Selected code
+     - 23
+     - 33
+     - 45
+     -
+     - calibrate bench, extracted core, CI
+   * - Frequency at code 0
+     - 262.0
+     - 303.1
+     - 347.2
+     - MHz
+     - dac bench, extracted core, CI
+   * - Frequency at code 63
+     - 598.5
+     - 667.2
+     - 741.5
+     - MHz
+     - dac bench, extracted core, CI
+   * - Mean code step (tt), in % of 512 MHz
+     -
+     - 1.13
+     -
+     - %
+     - dac bench, extracted core, CI
+   * - Smallest and largest code step, in mean steps
+     - 0.84
+     -
+     - 1.21
+     -
+     - dac bench, extracted core, CI
+   * - Frequency rise at vctrl = 1.5 V
+     - 7.00
+     - 7.21
+     - 7.51
+     - %
+     - calibrate bench, extracted core, CI
+   * - Frequency fall at vctrl = 0.3 V
+     - 6.76
+     - 7.06
+     - 7.06
+     - %
+     - calibrate bench, extracted core, CI
+   * - Kvco at vctrl = 0.9 V
+     - 75.4
+     - 78.0
+     - 81.2
+     - MHz/V
+     - model
+   * - Fine-path bandwidth, vctrl to ring current
+     - 7.35
+     - 8.14
+     - 8.82
+     - MHz
+     - model (ac run of the bias and DAC)
+   * - Static supply pushing, 1.62 to 1.98 V
+     - 0.40
+     - 0.45
+     - 0.82
+     - %/V
+     - calibrate bench, extracted core, CI
+   * - Largest period deviation after a 100 mV vdd step, 1 ns edges
+     - 0.62
+     - 0.65
+     - 0.91
+     - %
+     - calibrate bench, extracted core, CI
+   * - Duty cycle of clk
+     - 45.0
+     - 51.0
+     - 53.6
+     - %
+     - calibrate bench, extracted core, CI
+   * - Analog supply current (tt only)
+     -
+     - 1.027
+     -
+     - mA
+     - calibrate bench, extracted core, CI
+   * - Start-up, supply final to the 8th clock edge, code 0
+     - 21.4
+     - 24.2
+     - 28.4
+     - ns
+     - startup bench, extracted core, CI
+   * - Period jitter, rms (an estimate)
+     - 1.46
+     - 1.46
+     - 1.49
+     - ps
+     - model, from .noise
+   * - Frequency drift over -40 to 125 C after a 27 C calibration
+     - 2.37
+     - 2.93
+     - 2.93
+     - %
+     - model
+
+Every row of the specification is met at every corner, and the thinnest margin is the supply step at ss_cold (0.91 % against 1 %). At the crossings of the ranges (for example ss at -40 C with low R and C, or ff at 125 C and 1.62 V) the supply step reaches 0.97 %, and every other row holds as well (``make crossings``, extracted core).
+
+Sources: CI is ``signoff run signoff/diocal.toml`` on a clean clone of this revision, which simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The model figures come from ``make records``, which runs the model bench at each corner. The model is fitted to block runs with the same netlists, and it agrees with a run of the whole circuit at the model's code within 0.02 % at every corner.
+
+Frequency against code
+----------------------
+
+.. image:: f_code.png
+
+The step between codes is 0.84 to 1.22 mean steps at every corner, and the frequency rises at every code (model, ``make records``, records/linearity.csv). The curve bows because the frequency goes roughly as the ring current to the power 0.8. The largest deviation from the straight line through codes 0 and 63 is 2.3 to 2.9 mean steps. The DAC reaches at least 10 % beyond 512 MHz at both ends at every corner, so a reference current about 10 % off still calibrates.
+
+Fine control
+------------
+
+.. image:: f_vctrl.png
+
+The frequency against vctrl at the calibrated code, with Kvco dashed, comes from the model (``make records``, records/f_vctrl.csv). Kvco is 75 to 81 MHz/V at vcal and stays between 60 and 80 MHz/V up to 1.3 V. Below vcal it rises to a peak of 100 to 156 MHz/V near 0.7 V and then falls to almost nothing below 0.5 V, where the vctrl pair carries the whole tail current. The fall of 6.9 to 7.0 % at 0.3 V in the model is therefore reached by about 0.5 V. The 3 dB bandwidth from vctrl to the ring current, set mainly by the mirror input and the VBP decoupling, is 7.35 to 8.82 MHz (model, ac run of the bias and DAC). A PLL closed around vctrl must allow for both the gain's shape and this pole.
+
+Frequency against temperature
+-----------------------------
+
+.. image:: f_temp.png
+
+After a calibration at 27 C and the corner's supply, the code is held and the temperature swept from -40 to 125 C (model, ``make records``, records/f_temp.csv). The frequency rises with temperature by 4.6 to 5.6 % over the range, or 2.4 to 2.9 % from the 27 C value at its worst end. The reference current is taken as constant over temperature. A reference current with its own temperature coefficient adds its share in proportion.
+
+Supply step
+-----------
+
+.. image:: supply_step.png
+
+The period of each cycle after a 100 mV step of vdd with 1 ns edges, at ss_cold, against the period before the step (calibrate bench, extracted core, ``signoff sim signoff/diocal.toml calibrate --corner ss_cold``). The ring sees the step mainly through the lag of VBP behind vdd and through the charge that the cascodes' drain junctions put on VRING.
+
+Period jitter
+-------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from two .noise runs, made by the model bench at each corner. The first takes the noise of the ring current at the selected code from the bias and the DAC (the reference sinks, the mirror, the unit sources, the fine path and its poly resistors), weights its spectrum by one period's averaging and carries it to period jitter through the ring's df/dI. Flicker noise is counted down to 1 kHz, which stands for an observation of 1 ms. The second takes the white noise current of a ring node at the ring's DC equilibrium, where every stage sits at its switching point, scales it to the current that charges a node during its transition and integrates it over one stage delay for each of the 14 transitions of a period. The estimate is 1.46 to 1.49 ps rms, of which 1.20 to 1.35 ps comes from the ring current and 0.63 to 0.84 ps from the stages. The same runs show thermal noise from each of the three res_high_po resistors of the bias.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+     - Source
+   * - Core (group cascodes, VRING MIM, ring), drawn
+     - 13466
+     - layout/core.tcl, 158.8 by 84.8 um
+   * - Decoupling (VBP, VBC, VBD), estimated
+     - 20902
+     - netlist/decap.sp
+   * - DAC sources, dumps and code buffers, estimated
+     - 5416
+     - netlist/dac.sp
+   * - Bias, estimated
+     - 1167
+     - netlist/bias.sp
+   * - Restorer, estimated
+     - 19
+     - netlist/restorer.sp
+   * - Analog part, estimated
+     - 40970
+     -
+
+``python3 -m diocal.area 158.8 84.8`` estimates the blocks that are not drawn from their netlists. Each transistor finger counts its gate and one contacted diffusion strip (0.29 um past its length) over its width plus 0.5 um, and each MIM its plate plus 1.34 um of spacing. The sum is then scaled by the drawn core's ratio of layout area to the same count (1.40).
+
+Layout
+------
+
+.. image:: core_layout.png
+
+The core is drawn by layout/core.tcl in Magic from the kit's device generators, and is clean in DRC and LVS (``signoff run signoff/diocal_core.toml``). The seven stages stand in one row in the order 1 7 2 6 3 5 4, every stage connection is routed at the same length, and each stage's MIM lies over its own stage. The VRING MIM array lies over the group cascodes. Extracted, each ring node carries 21 to 22 fF of wiring, and the ring starts within 24.7 to 69.9 ns of the supply reaching its final value at the lowest code (core bench, extracted core, ``signoff run signoff/diocal_core.toml``).
