@@ -86,6 +86,14 @@ build/model/%.json: diocal/model.py diocal/model_bench.py diocal/blocks.py $(wil
 	signoff sim signoff/diocal.toml model --corner $* --samples 0 --out build/model/$*
 	cp build/model/$*/spec/model/$*/model.json $@
 
+# the datasheet's curves: the records above, and a calibration at ss_cold for the supply step
+plots: build/plots/calibrate-ss_cold/spec/calibrate/ss_cold/calibrate.txt
+	python3 -m diocal.plots records build/plots/calibrate-ss_cold/spec/calibrate/ss_cold doc
+
+build/plots/calibrate-ss_cold/spec/calibrate/ss_cold/calibrate.txt: | logic layout
+	rm -rf build/plots/calibrate-ss_cold
+	signoff sim signoff/diocal.toml calibrate --corner ss_cold --samples 0 --out build/plots/calibrate-ss_cold
+
 test:
 	python3 -m pytest -q tests
 

@@ -299,7 +299,7 @@ Supply step
 
 .. image:: supply_step.png
 
-The period of each cycle after a 100 mV step of vdd with 1 ns edges, at ss_cold, against the period before the step (calibrate bench, extracted core, ``signoff sim signoff/diocal.toml calibrate --corner ss_cold``). The ring sees the step mainly through the lag of VBP behind vdd and through the charge that the cascodes' drain junctions put on VRING.
+The period of each cycle around the first 100 mV step of vdd (1 ns edges, 1.62 to 1.72 V and back 60 ns later) at ss_cold, against the mean period before the step (calibrate bench, extracted core, ``make plots``, which runs ``signoff sim signoff/diocal.toml calibrate --corner ss_cold``). This step moves the period by at most 0.72 %. The bench steps vdd up and back four times, so that its eight edges land at spread phases of the ring, and the largest deviation over all of them is 0.91 %. The ring sees the step mainly through the lag of VBP behind vdd and through the charge that the cascodes' drain junctions put on VRING, and it recovers with the bias's time constants of some tens of nanoseconds.
 
 Period jitter
 -------------

@@ -1,6 +1,6 @@
 # Diocal
 
-Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The core is drawn in Magic and simulated from its extracted netlist, every other block is a schematic, and the model and the logic's flow are not built yet. signoff/pending lists every open item.
+Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The core is drawn in Magic and simulated from its extracted netlist, and every other block is a schematic. A Python model, fitted at each corner from block runs, gives frequency against code, V_control, supply and temperature, and estimates period jitter from .noise. The start-up logic has a self-checking bench around the model, a reset test in Icarus, and a run through the stock OpenROAD flow. doc/datasheet.rst is the IP's datasheet, and signoff/pending lists every open item.
 
 ```
  VCTRL ---[Gm pair]--+      +--[replica pair, both on VCAL]   (hold selects which pair gets the tails)
@@ -45,7 +45,7 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 ## Results
 
-Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a clean clone). The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model or the flow are not built yet and are not measured. The logic bench and the reset test came later and have their own section below.
+Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a clean clone). The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -67,7 +67,14 @@ Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a
 | fine_hold_step, own (%) | -0.3 to 0.3 | 0.002 | 0.002 | 0.002 | met |
 | dac_step_min_mc, dac_step_max_mc, 8 samples at tt | 0.5 to 1.5 | 0.79 to 1.36 | | | met |
 | fine rows, 8 samples at tt (%) | as above | hold -0.109 to 0.003, tuning 6.68 to 7.38 | | | met |
-| model_agree, jitter, drift, flow rows | | | | | not built |
+| model_agree (%) | at most 1 | 0.013 | 0.018 | 0.004 | met |
+| jitter, stretch (ps rms, an estimate from .noise) | at most 3 | 1.46 | 1.49 | 1.46 | met |
+| drift, stretch (%) | at most 5 | 2.93 | 2.37 | 2.85 | met |
+| model_tune_up, own (%) | at least 5 | 7.28 | 7.41 | 7.07 | met |
+| model_tune_down, own (%) | at least 5 | 6.96 | 6.92 | 6.94 | met |
+| logic_bench (failures) | at most 0 | 0 | | | met |
+| logic_reset (unknown outputs) | at most 0 | 0 | | | met |
+| flow rows | | | | | not built |
 
 The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot, and the restorer's duty cycle is 51.0, 45.0 and 53.6 %. Every unit source conducts at every code, so idd does not depend on the code. `make -j6 crossings` runs the startup, fine, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges. Every row holds there, and the thinnest margin is supply_step at ss, -40 C with low R and C (0.97 %). The design notes hold the table.
 
@@ -108,20 +115,20 @@ The pair 16 and 17 has the lower code measured last, and the pair 17 and 18 has 
 
 The reset test (bench/reset_tb.sv, `python3 -m diocal.logic reset`) holds rst_n low from time zero, with no edge, so every flop starts at X and the reset reaches them only through the running clk_ref. From the second clk_ref edge on, the eight outputs (code[5:0], hold, done) are sampled at every clk_ref edge and at every output change, through eight cycles of reset, the release, the search and 96 cycles in all. A simulation that does not run fails the bench.
 
-Figures from `signoff sim signoff/diocal.toml logic --samples 0 --out build/runs/logic2` and `signoff sim signoff/diocal.toml reset --samples 0 --out build/runs/reset2` (one run each, no corner applies). records/f_code.csv is written by `python3 -m diocal.records` from the model bench runs, and these runs used a provisional law in the same format, taken from transistor-level dac bench runs at tt, ss_cold and ff_hot.
+Figures from `signoff sim signoff/diocal.toml logic --samples 0 --out build/runs/logic-real` and `signoff sim signoff/diocal.toml reset --samples 0 --out build/runs/reset-real` (one run each, no corner applies), with records/f_code.csv from `make records` (model).
 
 | Figure | Row | Limit | Value |
 |---|---|---|---|
 | failures | logic_bench | at most 0 | 0 |
 | cases | | | 43 |
 | done_cycles_max (reference cycles) | | | 62.49 |
-| error_max_pct (%) | | | 0.269 |
+| error_max_pct (%) | | | 0.279 |
 | error_median_pct (%) | | | 0 |
-| error_nonzero (cases) | | | 11 |
+| error_nonzero (cases) | | | 6 |
 | unknown_outputs | logic_reset | at most 0 | 0 |
 | samples | | | 215 |
 
-Code 34 (514.1 MHz) is 0.27 % nearer to 512 MHz than code 33 (508.5 MHz) on the tt law. At two of the four tt phases codes 33 and 34 read 127 and 129 counts, a tie that keeps 33, and at a third code 33 reads 128 and is kept. The planted fault tests/faults/cal_tie_upper.patch keeps the higher code on a tie. On a copy of the project with the patch applied, the same command (`--out build/runs/logic_fault`) reports 14 failures: the five pair ties, and nine corner, reset and random cases whose counts tie at their phase.
+The largest search error, 0.28 % of 512 MHz, is the tt law's code 33 kept where code 34 is nearer to 512 MHz. At some phases codes 33 and 34 read 127 and 129 counts, a tie that keeps the lower code, or code 33 reads 128. That is the one-count quantisation of the method. The planted fault tests/faults/cal_tie_upper.patch keeps the higher code on a tie. On a copy of the project with the patch applied, the same command (`--out build/runs/logic_fault`) reports 15 failures: the five pair ties, and ten corner, reset and random cases whose counts tie at their phase.
 
 ## Use
 
