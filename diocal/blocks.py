@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from diocal.measure import (MeasureError, all_periods, clk_edges, fail, find_column, frequency, parse_rows,
+from diocal.measure import (all_periods, clk_edges, fail, find_column, frequency, parse_rows,
                             split_header, time_mean)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -386,5 +386,3 @@ def read_noise(folder):
         fail("noise_parts.txt has no onoise_total")
     return spectrum["frequency"], spectrum["onoise_spectrum"], parts
 
-
-__all__ = ["MeasureError"]

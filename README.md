@@ -132,7 +132,7 @@ The largest search error, 0.28 % of 512 MHz, is the tt law's code 33 kept where 
 
 ## Use
 
-The project needs `signoff` (the sign-off command installed on the machine), ngspice 45, Verilator, Magic with the sky130A PDK, and Python 3 with numpy, scipy and pytest. The layout plot needs the klayout Python module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs `signoff` (the sign-off command installed on the machine), ngspice 45, Verilator, Icarus Verilog, Magic with the sky130A PDK, OpenROAD-flow-scripts with its sky130hd platform, and Python 3 with numpy, scipy and pytest. The layout plot needs the klayout Python module, and the datasheet's other plots need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 The whole circuit calibrating at typical, with its frequency printed:
 
@@ -150,6 +150,12 @@ The core's own sign-off (DRC, LVS, extraction and the core bench at three corner
 The margin over saturation of every stacked current device, at the three sign-off corners and the eight crossings (about 2 CPU minutes each), printed as a table. It runs the core's schematic, whose own search picks a lower code than the extracted core calibrates to, so the table in the design notes was taken at the extracted core's codes with the deck parameter code_fixed (design notes, Output stack headroom):
 
     make -j2 headroom
+
+The model at one corner (about 2 CPU minutes), and the model's records at the three corners (records/, written by `python3 -m diocal.records`), then the datasheet's plots from those records and a calibration at ss_cold:
+
+    signoff sim signoff/diocal.toml model --corner tt --samples 0
+    make -j3 records
+    make plots
 
 The logic bench and the reset test (each run takes a few seconds and needs records/f_code.csv):
 
