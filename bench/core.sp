@@ -8,15 +8,16 @@ diocal core alone at the code-0 current, started from a supply ramp
 
 * code-0 operating point, from a scratch transient of the whole circuit (schematic) at tt:
 * code 0 and hold high, vctrl at 0.9 V, iref 20 uA, means over 200 to 400 ns of a 400 ns run.
-* it gave 282.0 uA into x0 at 1.594 V, vbc at 0.609 V, and the dumps holding x1 to x6 at 1.604 V.
-* the base source's output resistance and drain capacitance, and the 108 uS of a one-unit group, are the earlier dac's.
-.param i_code0=282.0u v_x0=1.594 v_run=1.8 r_base=38.1k c_base=96f
-.param vbc_drop=1.191 x_off_drop=0.196 r_group=9.28k
+* it gave x0 at 1.594 V. a scratch operating point of the bias and dac at code 0, tt, with x0 held
+* there, gave 280.8 uA into x0, 55 uS and 568 fF (cdb and cgd) at the base source's drain, vbc at
+* 0.614 V, and the dumps holding x1 to x6 at 1.598 V with 139 uS for a one-unit group.
+.param i_code0=280.8u v_x0=1.594 v_run=1.8 r_base=18.2k c_base=588f
+.param vbc_drop=1.186 x_off_drop=0.202 r_group=7.19k
 
 * supply ramp
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 
-* dac base: norton source, with its output resistance to vdd and its drain and wire capacitance
+* dac base: norton source, with its output resistance to vdd, and its drain and 20 fF of wire to vss
 ibase vdd x0 pwl(0 0 {t_ramp} {i_code0 - (v_run - v_x0) / r_base})
 rbase vdd x0 {r_base}
 cbase x0 0 {c_base}
