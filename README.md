@@ -1,6 +1,6 @@
 # Diocal
 
-Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The core is drawn in Magic and simulated from its extracted netlist, every other block is a schematic, and the model, the logic bench, the reset test and the logic's flow are not built yet. signoff/pending lists every open item.
+Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The core is drawn in Magic and simulated from its extracted netlist, every other block is a schematic, and the model, the logic bench and the reset test are not built yet. signoff/pending lists every open item.
 
 ```
  VCTRL ---[Gm pair]--+      +--[replica pair, both on VCAL]   (hold selects which pair gets the tails)
@@ -45,7 +45,7 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 ## Results
 
-Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a clean clone). The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model, the logic bench or the flow are not built yet and are not measured.
+Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a clean clone). The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. Rows that depend on the model or the logic bench are not built yet and are not measured. The flow's rows come from a run of their own (section Logic flow).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a
 | fine_hold_step, own (%) | -0.3 to 0.3 | 0.002 | 0.002 | 0.002 | met |
 | dac_step_min_mc, dac_step_max_mc, 8 samples at tt | 0.5 to 1.5 | 0.79 to 1.36 | | | met |
 | fine rows, 8 samples at tt (%) | as above | hold -0.109 to 0.003, tuning 6.68 to 7.38 | | | met |
-| model_agree, jitter, drift, logic_bench, logic_reset, flow rows | | | | | not built |
+| model_agree, jitter, drift, logic_bench, logic_reset | | | | | not built |
 
 The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot, and the restorer's duty cycle is 51.0, 45.0 and 53.6 %. Every unit source conducts at every code, so idd does not depend on the code. `make -j6 crossings` runs the startup, fine, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges. Every row holds there, and the thinnest margin is supply_step at ss, -40 C with low R and C (0.97 %). The design notes hold the table.
 
@@ -87,9 +87,37 @@ Wiring per node, from `signoff extract signoff/diocal_core.toml core` (capacitan
 
 With 45 fF stage MIMs, an intermediate revision ran 17 % slower from the extracted core than from the schematic (dac bench at tt: 281 to 619 MHz against 340 to 746 MHz), because the MIM is only about a third of a ring node. The stage MIM was therefore sized on the extracted core, at 35 fF.
 
+### Logic flow
+
+flow/run.sh takes the start-up logic (rtl/diocal_cal.sv, top diocal_cal) through the stock OpenROAD flow for sky130hd, from synthesis to routing, on two threads. Its work lies in $SIGNOFF_DIR when signoff runs it and in build/flow otherwise. The flow repairs timing at the kit's slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95). The ripple prescaler's divided clocks are created only once the clock tree is built, and timing is repaired after the tree. OpenSTA then times the routed netlist one corner at a time, with the parasitics that OpenRCX extracted from the routing and a 5 % derate (early 0.95, late 1.05). flow/constraint.sdc times clk_ring at 1.2 ns and clk_ref at 31.25 ns and bounds the crossings as follows.
+
+| Crossing | Bound | Hold or removal check |
+|---|---|---|
+| gate into the ring side, through a two-flop synchroniser | 1.2 ns from the reference register's clock pin | none |
+| clear into the counters, asynchronous | 1.2 ns from the reference register's clock pin | none |
+| count to the reference side, read half a reference period after its gate closes | 10 ns from the ring clock, ripple included, which holds for a ring above 450 MHz | none |
+| rst_n into the reset synchroniser | 2 ns | none |
+
+The route violations add up the detailed router's violations after its last iteration, the antenna check and the kit's KLayout deck on the final GDS (run on one thread). No pulse-width check fails at either corner. The figures come from the routed layout in `signoff sim signoff/diocal.toml flow --samples 0 --out build/runs/flow3`, which took 151 s of wall time and 3.6 CPU minutes.
+
+| Figure | Limit | Value | Status |
+|---|---|---|---|
+| route_violations | at most 0 | 0 | met |
+| setup_slack_slow_ns | at least 0 | -3.636 | missed |
+| hold_slack_slow_ns | at least 0 | 0.553 | met |
+| setup_slack_fast_ns | at least 0 | 0.775 | met |
+| hold_slack_fast_ns | at least 0 | 0.169 | met |
+| cells | | 426 | |
+| area_um2 (standard cells) | | 4324.1 | |
+
+The die is 96.9 um square. The setup miss at the slow corner needs a change of the RTL, and flow_setup_slow stays on signoff/pending. It has two causes:
+
+- A count is read half a reference period (15.6 ns) after its gate closes. At ss_100C_1v60 the ripple takes 8.5 ns from the ring clock to the output of stage 7 and 9.6 ns to the sticky top bit, and the read logic adds about 4.3 ns, which leaves no room for the two ring periods of the synchroniser. The path from the top bit misses its bound by 3.64 ns, the path from stage 7 by 3.38 ns and the path from stage 6 by 0.86 ns. The RTL's estimate (a ring above about 160 MHz) assumes a much shorter ripple than this corner gives.
+- The first prescaler stage, a flop with an asynchronous clear whose toggle passes an XOR, needs 1.42 ns (clock to output 0.83 ns, XOR 0.30 ns, setup 0.29 ns) against the 1.2 ns ring period at ss_100C_1v60, and misses by 0.22 ns. With the largest flop and XOR of the kit swapped in (a scratch OpenSTA session on the routed netlist) it still missed by 0.35 ns. Note that the ring reaches at most about 600 MHz at ss_cold (code 63), but the clock is timed at 1.2 ns at both corners.
+
 ## Use
 
-The project needs `signoff` (the sign-off command installed on the machine), ngspice 45, Verilator, Magic with the sky130A PDK, and Python 3 with numpy, scipy and pytest. The layout plot needs the klayout Python module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs `signoff` (the sign-off command installed on the machine), ngspice 45, Verilator, Magic with the sky130A PDK, and Python 3 with numpy, scipy and pytest. The logic's flow needs OpenROAD-flow-scripts with its sky130hd platform at $FLOW_HOME, and Yosys, OpenROAD, OpenSTA and KLayout on the path. The layout plot needs the klayout Python module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 The whole circuit calibrating at typical, with its frequency printed:
 
@@ -107,6 +135,10 @@ The core's own sign-off (DRC, LVS, extraction and the core bench at three corner
 The margin over saturation of every stacked current device, at the three sign-off corners and the eight crossings (about 2 CPU minutes each), printed as a table. It runs the core's schematic, whose own search picks a lower code than the extracted core calibrates to, so the table in the design notes was taken at the extracted core's codes with the deck parameter code_fixed (design notes, Output stack headroom):
 
     make -j2 headroom
+
+The logic through the stock OpenROAD flow, with its figures printed (about 3 minutes, work under build/flow):
+
+    bash flow/run.sh
 
 The tests:
 
