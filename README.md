@@ -130,6 +130,34 @@ Figures from `signoff sim signoff/diocal.toml logic --samples 0 --out build/runs
 
 The largest search error, 0.28 % of 512 MHz, is the tt law's code 33 kept where code 34 is nearer to 512 MHz. At some phases codes 33 and 34 read 127 and 129 counts, a tie that keeps the lower code, or code 33 reads 128. That is the one-count quantisation of the method. The planted fault tests/faults/cal_tie_upper.patch keeps the higher code on a tie. On a copy of the project with the patch applied, the same command (`--out build/runs/logic_fault`) reports 15 failures: the five pair ties, and ten corner, reset and random cases whose counts tie at their phase.
 
+### Logic flow
+
+flow/run.sh takes the start-up logic (rtl/diocal_cal.sv, top diocal_cal) through the stock OpenROAD flow for sky130hd, from synthesis to routing, on two threads. Its work lies in $SIGNOFF_DIR when signoff runs it and in build/flow otherwise. The flow repairs timing at the kit's slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95). The ripple prescaler's divided clocks are created only once the clock tree is built, and timing is repaired after the tree. OpenSTA then times the routed netlist one corner at a time, with the parasitics that OpenRCX extracted from the routing and a 5 % derate (early 0.95, late 1.05). flow/constraint.sdc times clk_ring at 1.2 ns and clk_ref at 31.25 ns and bounds the crossings as follows.
+
+| Crossing | Bound | Hold or removal check |
+|---|---|---|
+| gate into the ring side, through a two-flop synchroniser | 1.2 ns from the reference register's clock pin | none |
+| clear into the counters, asynchronous | 1.2 ns from the reference register's clock pin | none |
+| count to the reference side, read half a reference period after its gate closes | 10 ns from the ring clock, ripple included, which holds for a ring above 450 MHz | none |
+| rst_n into the reset synchroniser | 2 ns | none |
+
+The route violations add up the detailed router's violations after its last iteration, the antenna check and the kit's KLayout deck on the final GDS (run on one thread). No pulse-width check fails at either corner. The figures come from the routed layout in `signoff sim signoff/diocal.toml flow --samples 0 --out build/runs/flow3`, which took 151 s of wall time and 3.6 CPU minutes.
+
+| Figure | Limit | Value | Status |
+|---|---|---|---|
+| route_violations | at most 0 | 0 | met |
+| setup_slack_slow_ns | at least 0 | -3.636 | missed |
+| hold_slack_slow_ns | at least 0 | 0.553 | met |
+| setup_slack_fast_ns | at least 0 | 0.775 | met |
+| hold_slack_fast_ns | at least 0 | 0.169 | met |
+| cells | | 426 | |
+| area_um2 (standard cells) | | 4324.1 | |
+
+The die is 96.9 um square. The setup miss at the slow corner needs a change of the RTL, and flow_setup_slow stays on signoff/pending. It has two causes:
+
+- A count is read half a reference period (15.6 ns) after its gate closes. At ss_100C_1v60 the ripple takes 8.5 ns from the ring clock to the output of stage 7 and 9.6 ns to the sticky top bit, and the read logic adds about 4.3 ns, which leaves no room for the two ring periods of the synchroniser. The path from the top bit misses its bound by 3.64 ns, the path from stage 7 by 3.38 ns and the path from stage 6 by 0.86 ns. The RTL's estimate (a ring above about 160 MHz) assumes a much shorter ripple than this corner gives.
+- The first prescaler stage, a flop with an asynchronous clear whose toggle passes an XOR, needs 1.42 ns (clock to output 0.83 ns, XOR 0.30 ns, setup 0.29 ns) against the 1.2 ns ring period at ss_100C_1v60, and misses by 0.22 ns. With the largest flop and XOR of the kit swapped in (a scratch OpenSTA session on the routed netlist) it still missed by 0.35 ns. Note that the ring reaches at most about 600 MHz at ss_cold (code 63), but the clock is timed at 1.2 ns at both corners.
+
 ## Use
 
 The project needs `signoff` (the sign-off command installed on the machine), ngspice 45, Verilator, Icarus Verilog, Magic with the sky130A PDK, OpenROAD-flow-scripts with its sky130hd platform, and Python 3 with numpy, scipy and pytest. The layout plot needs the klayout Python module, and the datasheet's other plots need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
@@ -161,6 +189,10 @@ The logic bench and the reset test (each run takes a few seconds and needs recor
 
     signoff sim signoff/diocal.toml logic --samples 0
     signoff sim signoff/diocal.toml reset --samples 0
+
+The logic through the stock OpenROAD flow, with its figures printed (about 3 minutes, work under build/flow):
+
+    bash flow/run.sh
 
 The tests:
 
