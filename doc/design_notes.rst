@@ -273,7 +273,10 @@ Pushing at the corners
    With the sinks cascoded, DC sweeps of VDD from 1.62 to 1.98 V with VRING held put the ring current's pushing at 1.4 %/V at tt (code 35), 2.8 %/V at ss_cold (code 50) and 2.0 %/V at ff_hot (code 22). At ss_cold the unit source and its cascode share about 0.29 V between 1.62 V and VRING (1.33 V), so both sit at the edge of saturation. At ff_hot the same sweep with every group on gives 1.2 %/V, so the rest comes from the switched-off groups, whose 0.15 um cascodes leak at 125 C with a drain-induced barrier lowering that follows VDD. Longer switched cascodes (0.25 and 0.35 um) cut that leakage but raise the on-groups' gate-source voltage, which pushed their sources toward triode and made tt and ss_cold worse (2.6 and 5.1 %/V at 0.25 um). At ss_cold the mirror input sink is also short of drop: VBP sits at 0.35 V and the sink's cascode has 86 mV across it (DC operating point, schematic). The three notes that follow close these faults.
 
 Search error from whole-edge counts
-   Each window counts whole ring edges, so each of the two bracketing counts can be one count off. The logic then keeps the farther code when the two counts lie within about one count of 128, for example 127 and 129 with 512 MHz between codes 16 and 17, where the lower code wins the tie. A self-checking Icarus run of the logic against an event model (2,000 random ring laws, outside the project, since the logic bench is not built yet) found the farther code kept in 18 % of cases and a worst error of 1.52 % of 512 MHz. An ideal search with the same one-count resolution gives 18.9 % and 1.55 %, so the error belongs to the counting and not to the logic. The plan's estimate of half a step and one count (about 1.5 %) holds within that. A count is read half a reference period after its window closes, which leaves room for two ring periods and the ripple only above about 160 MHz. The DAC's lowest frequency is 266 MHz at ss_cold.
+   Each window counts whole ring edges, so each of the two bracketing counts can be one count off. The logic then keeps the farther code when the two counts lie within about one count of 128, for example 127 and 129 with 512 MHz between codes 16 and 17, where the lower code wins the tie. A self-checking Icarus run of the logic against an event model (2,000 random ring laws, a scratch run outside the project made before the logic bench was built) found the farther code kept in 18 % of cases and a worst error of 1.52 % of 512 MHz. An ideal search with the same one-count resolution gives 18.9 % and 1.55 %, so the error belongs to the counting and not to the logic. The plan's estimate of half a step and one count (about 1.5 %) holds within that. The read of each count after its window closes is timed in the flow (section The logic missed setup at the slow corner).
+
+The logic missed setup at the slow corner
+   The stock flow (bench flow) times the ring clock at 1.2 ns and a count's read half a reference period (15.6 ns) after its gate closes, with the kit's ss_100C_1v60 Liberty and a 5 % derate. The first logic missed setup there by 3.64 ns, for two reasons. Its counters were nine ripple stages, which took 9.6 ns from the ring clock to the sticky top bit before 4.3 ns of read logic, and its first stage toggled through an XOR that took the gate as an enable, 1.42 ns against 1.2 ns. A toggle through an inverter alone fits (0.14 ns of slack in a scratch OpenSTA run), so the gate was moved from the toggle to the stage's clock. Each counter is now a two-stage ripple prescaler and seven upper bits counted synchronously on its second stage, which settle within three flop delays of the last ring edge. With the clock gate drawn as a latch and an AND gate, the latch alone took 0.84 ns in the 0.6 ns low phase, and the worst slack was -1.52 ns. With the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1, which the flow takes through its stock OPENROAD_CLKGATE map while the simulations use rtl/diocal_clock_gate.sv) the read paths met, and only the gate's own setup missed, by 0.14 ns, because the clock tree reaches the gate 0.27 ns before the synchroniser that drives it. The synchroniser's second stage then lost its reset, since a flop without one switches about 0.18 ns sooner, and every flow row was met with 0.05 ns of setup slack at the slow corner (``signoff sim signoff/diocal.toml flow``, routed). The logic bench and the reset test pass with the new counters.
 
 The output stack did not fit at ss_cold
    At the calibrated code (50) at ss_cold, VRING sat at 1.34 V and left 0.28 V for the unit source (vdsat 128 mV) and its cascode (vdsat 110 mV). The cascodes had -11 mV over saturation and the sources 55 mV, and code 63 reached only 567 MHz because VRING rises with the current (headroom bench and a fixed-code run, schematic). Both devices were moved toward weak inversion. The unit source became two 12/1.1 fingers (the same gate area at twice the W/L, vdsat 92 mV), the unit cascode two 4/0.25 fingers (vdsat 75 mV), and the stage MIM went from 60 to 45 fF. A ring node then needs less current for 512 MHz, so VRING sits 40 mV lower (1.30 V at ss_cold). The mirror input became 5.5 units wide (later 11 units on twice the current), which brings the unit to 8 uA and holds the supply current. VBC comes from a 50/1 diode, and at ss_cold the source keeps 61 mV and the cascode 72 mV over saturation (headroom table above).

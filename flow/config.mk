@@ -2,7 +2,8 @@ export DESIGN_NAME = diocal_cal
 export PLATFORM = sky130hd
 
 export DIOCAL_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
-export VERILOG_FILES = $(DIOCAL_FLOW)/../rtl/diocal_cal.sv
+export VERILOG_FILES = $(DIOCAL_FLOW)/../rtl/diocal_cal.sv $(DIOCAL_FLOW)/clock_gate.v
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(DIOCAL_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -4,16 +4,17 @@ current_design diocal_cal
 create_clock -name clk_ring -period 1.2 [get_ports clk_ring]
 create_clock -name clk_ref -period 31.25 [get_ports clk_ref]
 
-# ripple prescaler
-# Each stage is clocked by the one before it and gets a divided clock of its own. These are
-# created only once the tree is built, because the tree builder crashes on a generated clock on
-# a register's own output. Each takes its master's pin as its source, because OpenSTA never
-# returns when the source is the register's clock pin. The first stage toggles on rising ring
-# edges and the others on falling edges of their master.
-proc ripple_output {pattern} {
+# prescaler
+# Each ripple stage is clocked by the one before it and gets a divided clock of its own, and the
+# upper bits run on the second stage's clock. These are created only once the tree is built,
+# because the tree builder crashes on a generated clock on a register's own output. Each takes
+# its master's pin as its source, because OpenSTA never returns when the source is the
+# register's clock pin. The first stage toggles on rising ring edges through the clock gate,
+# the second on falling edges of the first.
+proc stage_output {pattern} {
   set pins [get_pins -of_objects [get_cells $pattern] -filter "name == Q"]
   if {[llength $pins] != 1} {
-    error "ripple stage $pattern has [llength $pins] outputs"
+    error "prescaler stage $pattern has [llength $pins] outputs"
   }
   return $pins
 }
@@ -21,16 +22,11 @@ proc ripple_output {pattern} {
 set ring_clocks {clk_ring}
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   foreach counter {even odd} {
-    set master [ripple_output "counter_$counter.first*"]
-    create_generated_clock -name ${counter}_div2 -source [get_ports clk_ring] -divide_by 2 $master
-    lappend ring_clocks ${counter}_div2
-    for {set stage 1} {$stage < 8} {incr stage} {
-      set output [ripple_output "counter_$counter.stage*$stage*.q*"]
-      set name ${counter}_div[expr {2 << $stage}]
-      create_generated_clock -name $name -source $master -edges {2 4 6} $output
-      lappend ring_clocks $name
-      set master $output
-    }
+    set first [stage_output "counter_$counter.first*"]
+    create_generated_clock -name ${counter}_div2 -source [get_ports clk_ring] -divide_by 2 $first
+    set second [stage_output "counter_$counter.second*"]
+    create_generated_clock -name ${counter}_div4 -source $first -edges {2 4 6} $second
+    lappend ring_clocks ${counter}_div2 ${counter}_div4
   }
   set_propagated_clock [all_clocks]
 }
@@ -62,8 +58,8 @@ set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks $ring_clocks]
 
 # A count is read half a reference period (15.6 ns) after its gate closes and holds until the
 # clear. The last toggle comes at most two ring periods after the gate reaches the synchroniser,
-# so the ripple and the read path, latency included, are bound to 10 ns. That holds for a ring
-# down to 450 MHz. A slower ring counts well below 128, and a count read while it ripples is
-# only lower, so the comparison with 128 does not change.
+# so the prescaler, the upper bits and the read path, latency included, are bound to 10 ns.
+# That holds for a ring down to 450 MHz. A slower ring counts well below 128, where a count
+# read before it settles cannot cross 128, so the comparison with 128 does not change.
 set_max_delay 10 -from [get_clocks $ring_clocks] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks $ring_clocks] -to [get_clocks clk_ref]

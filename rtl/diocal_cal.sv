@@ -169,10 +169,10 @@ module diocal_cal (
     end
 
   // ring counters
-  // the reference side reads a count half a reference period after its gate
-  // closes, so the paths from the ripple stages carry no timing. Two ring
-  // periods and the ripple must fit in that half period, which holds for a
-  // ring above about 160 MHz.
+  // the reference side reads a count half a reference period after its gate closes. The
+  // synchroniser's two ring periods, the prescaler and the read logic fit in that half period
+  // for a ring above about 450 MHz at the slow corner. A slower ring counts far below 128,
+  // where a count read before it settles cannot cross 128.
   diocal_cal_counter counter_even (
     .clk_ring (clk_ring),
     .reset_n  (reset_n),
@@ -200,38 +200,56 @@ module diocal_cal_counter (
 );
 
   logic [1:0] gate_sync;
+  logic       clk_first;
   logic       first;
+  logic       second;
+  logic [6:0] upper;
 
   // gate synchroniser
+  // the second stage has no reset, because a reset flop's slower output leaves the clock gate's
+  // setup no room at the slow corner. It follows the first stage, which is reset, from the first
+  // ring edge on, and the clear holds the count meanwhile.
   always_ff @(posedge clk_ring or negedge reset_n)
     if (!reset_n)
-      gate_sync <= 2'b00;
+      gate_sync[0] <= 1'b0;
     else
-      gate_sync <= {gate_sync[0], gate};
+      gate_sync[0] <= gate;
 
-  // prescaler stage
-  // the gate enables the toggle instead of the clock, so the first stage never
-  // sees a runt pulse. Clear is released while the gate is low, when the stage
-  // holds its state whatever the ring does.
-  always_ff @(posedge clk_ring or posedge clear)
+  always_ff @(posedge clk_ring)
+    gate_sync[1] <= gate_sync[0];
+
+  // prescaler clock gate
+  // the gate stops the first stage's clock instead of its toggle, so the stage never sees a runt
+  // pulse and its toggle passes only an inverter, which a 1.2 ns ring period at the slow corner
+  // leaves no room to widen. Clear is released while the gate is low.
+  diocal_clock_gate gate_first (
+    .clk       (clk_ring),
+    .enable    (gate_sync[1]),
+    .clk_gated (clk_first)
+  );
+
+  // ripple prescaler, two stages
+  always_ff @(posedge clk_first or posedge clear)
     if (clear)
       first <= 1'b0;
     else
-      first <= first ^ gate_sync[1];
+      first <= ~first;
 
-  assign count[0] = first;
+  always_ff @(negedge first or posedge clear)
+    if (clear)
+      second <= 1'b0;
+    else
+      second <= ~second;
 
-  // ripple stages, top one sticky
-  for (genvar i = 1; i < 9; i++) begin : stage
-    logic q;
+  // upper bits, counted synchronously on the prescaler's output, top bit sticky
+  // the count settles within three flop delays of the last ring edge, where nine ripple
+  // stages took 9.6 ns at the slow corner
+  always_ff @(negedge second or posedge clear)
+    if (clear)
+      upper <= 7'd0;
+    else
+      upper <= {upper[6] | (&upper[5:0]), upper[5:0] + 6'd1};
 
-    always_ff @(negedge count[i - 1] or posedge clear)
-      if (clear)
-        q <= 1'b0;
-      else
-        q <= (i == 8) ? 1'b1 : ~q;
-
-    assign count[i] = q;
-  end
+  assign count = {upper, second, first};
 
 endmodule

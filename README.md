@@ -24,7 +24,7 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 | restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, and its buffer |
 | decap | netlist/decap.sp | MIM to VDD: 9.6 pF from VBP (beside about 14 pF of source gates), 12.8 pF from VBC and 4.8 pF from VBD |
 | top | netlist/diocal.sp | the five blocks and the kit buffers at the logic boundary; the benches include it |
-| logic | rtl/diocal_cal.sv | reset synchroniser, gate, ripple counters, binary search, hold |
+| logic | rtl/diocal_cal.sv, rtl/diocal_clock_gate.sv | reset synchroniser, gate, counters (a gated two-stage ripple prescaler and synchronous upper bits), binary search, hold |
 
 ## Ports
 
@@ -74,7 +74,6 @@ Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a
 | model_tune_down, own (%) | at least 5 | 6.96 | 6.92 | 6.94 | met |
 | logic_bench (failures) | at most 0 | 0 | | | met |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | met |
-| flow rows | | | | | not built |
 
 The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot, and the restorer's duty cycle is 51.0, 45.0 and 53.6 %. Every unit source conducts at every code, so idd does not depend on the code. `make -j6 crossings` runs the startup, fine, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges. Every row holds there, and the thinnest margin is supply_step at ss, -40 C with low R and C (0.97 %). The design notes hold the table.
 
@@ -132,31 +131,28 @@ The largest search error, 0.28 % of 512 MHz, is the tt law's code 33 kept where 
 
 ### Logic flow
 
-flow/run.sh takes the start-up logic (rtl/diocal_cal.sv, top diocal_cal) through the stock OpenROAD flow for sky130hd, from synthesis to routing, on two threads. Its work lies in $SIGNOFF_DIR when signoff runs it and in build/flow otherwise. The flow repairs timing at the kit's slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95). The ripple prescaler's divided clocks are created only once the clock tree is built, and timing is repaired after the tree. OpenSTA then times the routed netlist one corner at a time, with the parasitics that OpenRCX extracted from the routing and a 5 % derate (early 0.95, late 1.05). flow/constraint.sdc times clk_ring at 1.2 ns and clk_ref at 31.25 ns and bounds the crossings as follows.
+flow/run.sh takes the start-up logic (rtl/diocal_cal.sv, top diocal_cal) through the stock OpenROAD flow for sky130hd, from synthesis to routing, on two threads. Its work lies in $SIGNOFF_DIR when signoff runs it and in build/flow otherwise. The flow builds the counters' clock gate from the kit's integrated clock gating cell through its stock OPENROAD_CLKGATE map (flow/clock_gate.v), where the simulations use the latch and gate of rtl/diocal_clock_gate.sv. It repairs timing at the kit's slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95). The prescaler's divided clocks are created only once the clock tree is built, and timing is repaired after the tree. OpenSTA then times the routed netlist one corner at a time, with the parasitics that OpenRCX extracted from the routing and a 5 % derate (early 0.95, late 1.05). flow/constraint.sdc times clk_ring at 1.2 ns and clk_ref at 31.25 ns and bounds the crossings as follows.
 
 | Crossing | Bound | Hold or removal check |
 |---|---|---|
 | gate into the ring side, through a two-flop synchroniser | 1.2 ns from the reference register's clock pin | none |
 | clear into the counters, asynchronous | 1.2 ns from the reference register's clock pin | none |
-| count to the reference side, read half a reference period after its gate closes | 10 ns from the ring clock, ripple included, which holds for a ring above 450 MHz | none |
+| count to the reference side, read half a reference period after its gate closes | 10 ns from the ring clock, prescaler included, which holds for a ring above 450 MHz | none |
 | rst_n into the reset synchroniser | 2 ns | none |
 
-The route violations add up the detailed router's violations after its last iteration, the antenna check and the kit's KLayout deck on the final GDS (run on one thread). No pulse-width check fails at either corner. The figures come from the routed layout in `signoff sim signoff/diocal.toml flow --samples 0 --out build/runs/flow3`, which took 151 s of wall time and 3.6 CPU minutes.
+The route violations add up the detailed router's violations after its last iteration, the antenna check and the kit's KLayout deck on the final GDS (run on one thread). No pulse-width check fails at either corner. The figures come from the routed layout in `signoff sim signoff/diocal.toml flow --samples 0 --out build/runs/flow-rtl4`, which took about 140 s of wall time.
 
 | Figure | Limit | Value | Status |
 |---|---|---|---|
 | route_violations | at most 0 | 0 | met |
-| setup_slack_slow_ns | at least 0 | -3.636 | missed |
-| hold_slack_slow_ns | at least 0 | 0.553 | met |
-| setup_slack_fast_ns | at least 0 | 0.775 | met |
-| hold_slack_fast_ns | at least 0 | 0.169 | met |
-| cells | | 426 | |
-| area_um2 (standard cells) | | 4324.1 | |
+| setup_slack_slow_ns | at least 0 | 0.052 | met |
+| hold_slack_slow_ns | at least 0 | 0.625 | met |
+| setup_slack_fast_ns | at least 0 | 0.829 | met |
+| hold_slack_fast_ns | at least 0 | 0.197 | met |
+| cells | | 399 | |
+| area_um2 (standard cells) | | 4057.6 | |
 
-The die is 96.9 um square. The setup miss at the slow corner needs a change of the RTL, and flow_setup_slow stays on signoff/pending. It has two causes:
-
-- A count is read half a reference period (15.6 ns) after its gate closes. At ss_100C_1v60 the ripple takes 8.5 ns from the ring clock to the output of stage 7 and 9.6 ns to the sticky top bit, and the read logic adds about 4.3 ns, which leaves no room for the two ring periods of the synchroniser. The path from the top bit misses its bound by 3.64 ns, the path from stage 7 by 3.38 ns and the path from stage 6 by 0.86 ns. The RTL's estimate (a ring above about 160 MHz) assumes a much shorter ripple than this corner gives.
-- The first prescaler stage, a flop with an asynchronous clear whose toggle passes an XOR, needs 1.42 ns (clock to output 0.83 ns, XOR 0.30 ns, setup 0.29 ns) against the 1.2 ns ring period at ss_100C_1v60, and misses by 0.22 ns. With the largest flop and XOR of the kit swapped in (a scratch OpenSTA session on the routed netlist) it still missed by 0.35 ns. Note that the ring reaches at most about 600 MHz at ss_cold (code 63), but the clock is timed at 1.2 ns at both corners.
+The thinnest path is the clock gate's setup at the slow corner, from the last synchroniser stage, because the clock tree reaches the gate 0.27 ns before that flop. The first logic missed setup there by 3.64 ns, and the design notes (The logic missed setup at the slow corner) give the causes and the changes to the counters.
 
 ## Use
 
