@@ -74,6 +74,9 @@ Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a
 | model_tune_down, own (%) | at least 5 | 6.96 | 6.92 | 6.94 | met |
 | logic_bench (failures) | at most 0 | 0 | | | met |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | met |
+| flow_violations (routed logic) | at most 0 | 0 | | | met |
+| flow_setup_slow, flow_hold_slow (ns, ss_100C_1v60, 5 % derate) | at least 0 | 0.052, 0.625 | | | met |
+| flow_setup_fast, flow_hold_fast (ns, ff_n40C_1v95, 5 % derate) | at least 0 | 0.829, 0.197 | | | met |
 
 The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot, and the restorer's duty cycle is 51.0, 45.0 and 53.6 %. Every unit source conducts at every code, so idd does not depend on the code. `make -j6 crossings` runs the startup, fine, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges. Every row holds there, and the thinnest margin is supply_step at ss, -40 C with low R and C (0.97 %). The design notes hold the table.
 
