@@ -285,7 +285,7 @@ Fine control
 
 .. image:: f_vctrl.png
 
-The frequency against vctrl at the calibrated code, with Kvco dashed, comes from the model (``make records``, records/f_vctrl.csv). Kvco is 75 to 81 MHz/V at vcal and stays between 60 and 80 MHz/V up to 1.3 V. Below vcal it rises to a peak of 100 to 156 MHz/V near 0.7 V and then falls to almost nothing below 0.5 V, where the vctrl pair carries the whole tail current. The fall of 6.9 to 7.0 % at 0.3 V in the model is therefore reached by about 0.5 V. The 3 dB bandwidth from vctrl to the ring current, set mainly by the mirror input and the VBP decoupling, is 7.35 to 8.82 MHz (model, ac run of the bias and DAC). A PLL closed around vctrl must allow for both the gain's shape and this pole.
+The frequency against vctrl at the calibrated code, with Kvco dashed, comes from the model (``make records``, records/f_vctrl.csv). Kvco is 75 to 81 MHz/V at vcal and stays between 58 and 81 MHz/V from vcal up to 1.3 V. Below vcal it rises to a peak of 100 to 156 MHz/V between 0.65 and 0.75 V and then falls to almost nothing below 0.5 V, where the vctrl pair carries the whole tail current. The fall of 6.9 to 7.0 % at 0.3 V in the model is therefore reached by about 0.5 V. The 3 dB bandwidth from vctrl to the ring current, set mainly by the mirror input and the VBP decoupling, is 7.35 to 8.82 MHz (model, ac run of the bias and DAC). A PLL closed around vctrl must allow for both the gain's shape and this pole.
 
 Frequency against temperature
 -----------------------------
@@ -344,4 +344,4 @@ Layout
 
 .. image:: core_layout.png
 
-The core is drawn by layout/core.tcl in Magic from the kit's device generators, and is clean in DRC and LVS (``signoff run signoff/diocal_core.toml``). The seven stages stand in one row in the order 1 7 2 6 3 5 4, every stage connection is routed at the same length, and each stage's MIM lies over its own stage. The VRING MIM array lies over the group cascodes. Extracted, each ring node carries 21 to 22 fF of wiring, and the ring starts within 24.7 to 69.9 ns of the supply reaching its final value at the lowest code (core bench, extracted core, ``signoff run signoff/diocal_core.toml``).
+The core is drawn by layout/core.tcl in Magic from the kit's device generators, and is clean in DRC and LVS (``signoff run signoff/diocal_core.toml``). The seven stages stand in one row in the order 1 7 2 6 3 5 4, every stage connection is routed at the same length, and each stage's MIM lies over its own stage. The VRING MIM array lies over the group cascodes. Extracted, each ring node carries 21 to 22 fF of wiring, and the ring starts within 25.2 to 76.9 ns of the supply reaching its final value at the lowest code (core bench, extracted core, ``signoff run signoff/diocal_core.toml``).

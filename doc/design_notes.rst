@@ -561,7 +561,7 @@ Magic extracts every finger of a drawn device as a device of its own, so the ext
 
 The planted layout fault (stage 6's MIM drawn 3.95 um square instead of 4.2 um) builds only the GDS, with ``make build/layout/core.gds``. With ``make layout`` as its build, the fault failed to build at all, because that target also extracts the core and the extraction's own match refuses the faulty MIM, which signoff counts as no catch.
 
-The core bench (bench/core.sp) feeds the drawn core alone at the code-0 operating point of the whole circuit at tt (282 uA into x0), with the restorer as its load, and ramps the supply in 100 ns. The eighth full-swing edge of clk comes 42.5 ns after the supply settles at tt, 69.9 ns at ss_cold and 24.7 ns at ff_hot (``signoff run signoff/diocal_core.toml``, extracted).
+The core bench (bench/core.sp) feeds the drawn core alone at the code-0 operating point of the whole circuit at tt (281 uA into x0), with the restorer as its load, and ramps the supply in 100 ns. Its source values at x0 to x6 come from an operating point of the landed bias and DAC at code 0 (the base source's 55 uS and 568 fF, and 139 uS for each unit of an off group). The earlier DAC's values (26 uS, 96 fF and 108 uS) gave 42.5, 69.9 and 24.7 ns. The eighth full-swing edge of clk comes 47.5 ns after the supply settles at tt, 76.9 ns at ss_cold and 25.2 ns at ff_hot (``signoff run signoff/diocal_core.toml``, extracted, CI run).
 
 Model
 -----
@@ -580,4 +580,4 @@ The plan expected 15 to 20 % of drift after a 27 C calibration, from V_RING foll
 
 The jitter estimate is described in the datasheet (Period jitter). Its stage part rests on two choices that make it an upper estimate. The white noise current of a ring node is read where the ring's DC equilibrium holds every stage at its switching point on a seventh of the ring current, between 5 and 50 GHz, where the node's own noise dominates (about 4e-23 A2/Hz at tt). It is then scaled linearly to twice the ring current, the mean current that charges a node within one stage delay, although a device's thermal noise grows more slowly than its current in strong inversion. The current part counts flicker noise from 1 kHz. The noise run lists the thermal noise of each of the three res_high_po resistors (the reference, the pair's and the replica's degeneration) as a nonzero contribution, and the bench fails if one is missing or zero.
 
-The planted model fault (tests/faults/fine_tail_width.patch) draws both tail sinks of the fine path at half their width. It halves the tail current, and the model's own rows catch it: at tt the model then tunes by 3.91 % up and 3.48 % down at its code, against at least 5 % (model bench on a patched copy, tt).
+The planted model fault (tests/faults/fine_tail_width.patch) draws both tail sinks of the fine path at half their width. It halves the tail current, and the model's own rows catch it: the model then tunes by 3.75 to 3.96 % up and 3.26 to 3.59 % down at its code at the three corners, against at least 5 % (fault pass of the CI run).

@@ -82,7 +82,7 @@ The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot, and the r
 
 ### Drawn core
 
-The core (group cascodes, VRING MIM array, seven stages with their MIM loads) is drawn by layout/core.tcl from the kit's device generators and measures 158.8 by 84.8 um (doc/core_layout.png). In the same CI run its own configuration, signoff/diocal_core.toml, passes DRC, LVS and core_start (42.5, 69.9 and 24.7 ns at tt, ss_cold and ff_hot against 100 ns, extracted), and its planted fault (one stage MIM drawn 3.95 um square instead of 4.2 um) is caught by LVS.
+The core (group cascodes, VRING MIM array, seven stages with their MIM loads) is drawn by layout/core.tcl from the kit's device generators and measures 158.8 by 84.8 um (doc/core_layout.png). In the same CI run its own configuration, signoff/diocal_core.toml, passes DRC, LVS and core_start (47.5, 76.9 and 25.2 ns at tt, ss_cold and ff_hot against 100 ns, extracted), and its planted fault (one stage MIM drawn 3.95 um square instead of 4.2 um) is caught by LVS.
 
 Wiring per node, from `signoff extract signoff/diocal_core.toml core` (capacitance only) on the final drawing:
 
@@ -117,7 +117,7 @@ The pair 16 and 17 has the lower code measured last, and the pair 17 and 18 has 
 
 The reset test (bench/reset_tb.sv, `python3 -m diocal.logic reset`) holds rst_n low from time zero, with no edge, so every flop starts at X and the reset reaches them only through the running clk_ref. From the second clk_ref edge on, the eight outputs (code[5:0], hold, done) are sampled at every clk_ref edge and at every output change, through eight cycles of reset, the release, the search and 96 cycles in all. A simulation that does not run fails the bench.
 
-Figures from `signoff sim signoff/diocal.toml logic --samples 0 --out build/runs/logic-real` and `signoff sim signoff/diocal.toml reset --samples 0 --out build/runs/reset-real` (one run each, no corner applies), with records/f_code.csv from `make records` (model).
+Figures from the CI run of this revision (one run each, no corner applies), with records/f_code.csv from `make records` (model).
 
 | Figure | Row | Limit | Value |
 |---|---|---|---|
@@ -130,7 +130,7 @@ Figures from `signoff sim signoff/diocal.toml logic --samples 0 --out build/runs
 | unknown_outputs | logic_reset | at most 0 | 0 |
 | samples | | | 215 |
 
-The largest search error, 0.28 % of 512 MHz, is the tt law's code 33 kept where code 34 is nearer to 512 MHz. At some phases codes 33 and 34 read 127 and 129 counts, a tie that keeps the lower code, or code 33 reads 128. That is the one-count quantisation of the method. The planted fault tests/faults/cal_tie_upper.patch keeps the higher code on a tie. On a copy of the project with the patch applied, the same command (`--out build/runs/logic_fault`) reports 15 failures: the five pair ties, and ten corner, reset and random cases whose counts tie at their phase.
+The largest search error, 0.28 % of 512 MHz, is the tt law's code 33 kept where code 34 is nearer to 512 MHz. At some phases codes 33 and 34 read 127 and 129 counts, a tie that keeps the lower code, or code 33 reads 128. That is the one-count quantisation of the method. The planted fault tests/faults/cal_tie_upper.patch keeps the higher code on a tie. In the CI run's fault pass, on a copy of the project with the patch applied, the bench reports 15 failures: the five pair ties, and ten corner, reset and random cases whose counts tie at their phase.
 
 ### Logic flow
 
@@ -143,7 +143,7 @@ flow/run.sh takes the start-up logic (rtl/diocal_cal.sv, top diocal_cal) through
 | count to the reference side, read half a reference period after its gate closes | 10 ns from the ring clock, prescaler included, which holds for a ring above 450 MHz | none |
 | rst_n into the reset synchroniser | 2 ns | none |
 
-The route violations add up the detailed router's violations after its last iteration, the antenna check and the kit's KLayout deck on the final GDS (run on one thread). No pulse-width check fails at either corner. The figures come from the routed layout in `signoff sim signoff/diocal.toml flow --samples 0 --out build/runs/flow-rtl4`, which took about 140 s of wall time.
+The route violations add up the detailed router's violations after its last iteration, the antenna check and the kit's KLayout deck on the final GDS (run on one thread). No pulse-width check fails at either corner. The figures come from the routed layout in the CI run of this revision, where the flow took 2.9 minutes.
 
 | Figure | Limit | Value | Status |
 |---|---|---|---|
@@ -199,7 +199,19 @@ The tests:
 
 `bash .ci/run` installs what it uses, builds the logic and the drawn core, runs the tests and then `signoff run` on each configuration in signoff/.
 
-The whole of `bash .ci/run` on a clean clone of this revision (install, build, tests, and `signoff run` on both configurations) took 1075 s of wall time and 110 CPU minutes on 8 cores. It ended SIGNOFF OPEN for signoff/diocal.toml, with every failed row on signoff/pending, and SIGNOFF PASS for signoff/diocal_core.toml. The sign-off rows took 795 s and the planted DAC fault at three corners 237 s.
+The whole of `bash .ci/run` on a clean clone of this revision (install, build, tests, and `signoff run` on both configurations) took 1597 s of wall time on 8 cores. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, with signoff/pending empty. The rows took 1095 s and the three planted faults 449 s. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| calibrate | 3 corners | 38.1 |
+| dac | 3 corners and 8 mismatch samples | 61.9 |
+| fine | 3 corners and 8 mismatch samples | 23.1 |
+| startup | 3 corners | 4.6 |
+| model | 3 corners | 8.4 |
+| flow | 1 | 2.9 |
+| logic, reset | 1 each | under 1 |
+| planted faults: dac, model, logic | 3, 3 and 1 | 11.4, 6.0 and under 1 |
+| total | | about 157 |
 
 `make -j6 crossings` (about 32 runs, about 30 minutes on 8 cores) and `make -j2 headroom` are outside CI.
 
