@@ -130,11 +130,11 @@ def noise_deck(header, netlist, vdd, temp, vring, code):
         NOISE_BENCH])
 
 
-RING_BENCH = """\
+RING_LOAD = """\
 * supply
 vdd vdd 0 {vdd}
 
-* ring current, a staircase from bench sources with 10 Mohm, split over the groups as at code 63
+* ring current from bench sources with 10 Mohm, split over the groups as at code 63
 {feeds}
 
 * group cascode gates at the dac run's vbc, through 10 kohm
@@ -153,32 +153,16 @@ xrest vdd 0 pha phb clk restorer
 * loads: kit clock buffer and 20 fF on clk
 xclkload clk 0 0 vdd vdd clk_out sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 20f
+"""
 
+
+RING_START = """\
 * ring kick and vring near its first level
 .ic v(xcore.n3)=0 v(xcore.vring)={vring}
 """
 
 
 STAGE_NOISE = """\
-* ring current from bench sources with 10 Mohm, split over the groups as at code 63
-{feeds}
-
-* group cascode gates at the dac run's vbc, through 10 kohm
-vbc vbcs 0 {vbc}
-rbc vbcs vbc 10k
-rg1 vbc g1 1k
-rg2 vbc g2 1k
-rg3 vbc g3 1k
-rg4 vbc g4 1k
-rg5 vbc g5 1k
-rg6 vbc g6 1k
-
-vdd vdd 0 {vdd}
-xcore vdd 0 vbc x0 x1 x2 x3 x4 x5 x6 g1 g2 g3 g4 g5 g6 pha phb core
-xrest vdd 0 pha phb clk restorer
-xclkload clk 0 0 vdd vdd clk_out sky130_fd_sc_hd__clkbuf_4
-cclk clk 0 20f
-
 * probe current into one ring node, for its impedance
 iprobe 0 pha dc 0 ac 1
 
@@ -207,7 +191,7 @@ def stage_noise_deck(header, netlist, vdd, temp, current, vbc):
     return "\n".join([
         "diocal model block run: noise of the ring stages at their switching point",
         condition_header(header, vdd, temp), f".include {netlist}", f".include {CELLS}",
-        STAGE_NOISE.format(feeds="\n".join(feeds), vbc=vbc, vdd=vdd)])
+        RING_LOAD.format(feeds="\n".join(feeds), vbc=vbc, vdd=vdd), STAGE_NOISE])
 
 
 def read_stage_noise(folder):
@@ -232,7 +216,7 @@ def ring_deck(header, netlist, vdd, temp, currents, t_level, vbc, vring):
         feeds.append(f"ifeed{group} vdd f{group} pwl({staircase(np.asarray(currents) * share, t_level)})")
         feeds.append(f"rfeed{group} vdd f{group} 10meg")
         feeds.append(f"vsense{group} f{group} x{group} 0")
-    bench = RING_BENCH.format(vdd=vdd, feeds="\n".join(feeds), vbc=vbc, vring=vring)
+    bench = RING_LOAD.format(vdd=vdd, feeds="\n".join(feeds), vbc=vbc) + RING_START.format(vring=vring)
     t_end = t_level * len(currents)
     sense = " + ".join(f"i(vsense{group})" for group in range(len(UNITS)))
     return "\n".join([

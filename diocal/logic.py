@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from diocal.measure import fail, guarded, report
+from diocal.measure import bench_and_folder, fail, guarded, report
 
 USAGE = "usage: python3 -m diocal.logic {bench,reset} [--dir DIR]"
 
@@ -49,12 +49,7 @@ OUTPUTS = [f"code[{bit}]" for bit in range(CODE_BITS)] + ["hold", "done"]
 # law file
 
 def read_laws(path=LAW_FILE):
-    path = Path(path)
-    if not path.is_file():
-        fail(f"{path} not found")
-    text = path.read_text(errors="replace")
-    if not text.endswith("\n"):
-        fail(f"{path.name} is truncated, its last line has no line end")
+    path, text = whole_text(path)
 
     rows = [(number, line) for number, line in enumerate(text.splitlines(), 1)
             if line.strip() and not line.startswith("#")]
@@ -269,13 +264,18 @@ def value(text):
     return int(text)
 
 
-def read_log(path):
+def whole_text(path, missing=""):
     path = Path(path)
     if not path.is_file():
-        fail(f"{path} not found, the simulation wrote no log")
+        fail(f"{path} not found{missing}")
     text = path.read_text(errors="replace")
     if not text.endswith("\n"):
         fail(f"{path.name} is truncated, its last line has no line end")
+    return path, text
+
+
+def read_log(path):
+    path, text = whole_text(path, ", the simulation wrote no log")
 
     log = Log()
     for number, line in enumerate(text.splitlines(), 1):
@@ -505,12 +505,7 @@ def reset_bench(folder):
 
 
 def read_reset_log(path):
-    path = Path(path)
-    if not path.is_file():
-        fail(f"{path} not found, the simulation wrote no log")
-    text = path.read_text(errors="replace")
-    if not text.endswith("\n"):
-        fail(f"{path.name} is truncated, its last line has no line end")
+    path, text = whole_text(path, ", the simulation wrote no log")
 
     unknown, samples, ended, released = {}, set(), False, False
     for number, line in enumerate(text.splitlines(), 1):
@@ -548,20 +543,7 @@ BENCHES = {"bench": logic_bench, "reset": reset_bench}
 
 
 def parse_args(argv, environ):
-    bench, folder = None, None
-    args = list(argv)
-    while args:
-        arg = args.pop(0)
-        if arg == "--dir" and args:
-            folder = args.pop(0)
-        elif arg.startswith("--dir="):
-            folder = arg[len("--dir="):]
-        elif bench is None and not arg.startswith("-"):
-            bench = arg
-        else:
-            fail(USAGE)
-    if bench not in BENCHES:
-        fail(f"unknown bench {bench!r}, {USAGE}")
+    bench, folder = bench_and_folder(argv, BENCHES, USAGE)
     return bench, run_folder(folder or environ.get("SIGNOFF_DIR"))
 
 

@@ -561,7 +561,8 @@ BENCHES = {"calibrate": calibrate, "core": core, "dac": dac, "fine": fine, "star
 
 
 
-def parse_args(argv, environ):
+def bench_and_folder(argv, benches, usage):
+    # BENCH [--dir DIR], for the measurement and logic commands
     bench, folder = None, None
     args = list(argv)
     while args:
@@ -573,9 +574,14 @@ def parse_args(argv, environ):
         elif bench is None and not arg.startswith("-"):
             bench = arg
         else:
-            fail(USAGE)
-    if bench not in BENCHES:
-        fail(f"unknown bench {bench!r}, {USAGE}")
+            fail(usage)
+    if bench not in benches:
+        fail(f"unknown bench {bench!r}, {usage}")
+    return bench, folder
+
+
+def parse_args(argv, environ):
+    bench, folder = bench_and_folder(argv, BENCHES, USAGE)
     folder = folder or environ.get("SIGNOFF_DIR")
     if not folder:
         fail("SIGNOFF_DIR is not set and no --dir was given")

@@ -224,7 +224,7 @@ The headroom bench simulates the core's schematic, because the extracted core's 
 Fine path
 ---------
 
-These runs were made on the revision with 45 fF stage MIMs, before the core was drawn. A 100 mV step of V_control (0.9 to 1.0 V through the bench's 10 kohm, 1 ns edge) at a fixed code moves the frequency mostly through one pole, set by the mirror input's diode and about 24 pF on VBP. At tt and code 31 the step moves the frequency by 1.49 % (about 15 %/V near 0.9 V), and the frequency reaches 39 % of its change 20 ns after the step, 70 % at 40 ns and 97 % at 80 ns. An exponential fit from 2 ns on gives a time constant of 27 ns at tt and 24 ns at ss_cold (code 43, 1.51 % per 100 mV) (fixed-code scratch runs, schematic). A PLL around V_control must allow for this pole.
+These runs were made on the revision with 45 fF stage MIMs, before the core was drawn. A 100 mV step of V_control (0.9 to 1.0 V through the bench's 10 kohm, 1 ns edge) at a fixed code moves the frequency mostly through one pole, set by the mirror input's diode and about 24 pF on VBP. At tt and code 31 the step moves the frequency by 1.49 % (about 15 %/V near 0.9 V), and the frequency reaches 39 % of its change 20 ns after the step, 70 % at 40 ns and 97 % at 80 ns. An exponential fit from 2 ns on gives a time constant of 27 ns at tt and 24 ns at ss_cold (code 43, 1.51 % per 100 mV) (fixed-code scratch runs, schematic). A PLL around V_control must allow for this pole. On the final revision, with the extracted core, the model bench's ac run from V_control to the ring current puts the 3 dB bandwidth at 8.14 MHz at tt, 8.82 MHz at ss_cold and 7.35 MHz at ff_hot, a time constant of 18 to 22 ns (``make records``).
 
 Settled pushing and supply step
 -------------------------------
