@@ -555,7 +555,7 @@ The frequency shift that the drawing causes was measured on one intermediate rev
      - 618.8
      - -17.0 %
 
-At that revision code 63 reached 547 MHz at ss_cold on the extracted core, short of the 563.2 MHz that the reach row asks. The stage MIM was therefore sized on the extracted core and cut from 45 to 35 fF (4.2 um square), which gives 262 to 598 MHz at ss_cold, 303 to 667 MHz at tt and 347 to 742 MHz at ff_hot (dac bench, extracted core). The plan expected a shift of a few percent from a MIM-dominated node. At the current density that 512 MHz needs, the MIM is about a third of the node, so the drawing's wiring moves the frequency by about a sixth.
+At that revision code 63 reached 547 MHz at ss_cold on the extracted core, short of the 563.2 MHz that the reach row asks. The stage MIM was therefore sized on the extracted core and cut from 45 to 35 fF (4.2 um square), which gives 262 to 598 MHz at ss_cold, 303 to 667 MHz at tt and 347 to 742 MHz at ff_hot (dac bench, extracted core). On the final revision the shift is the same: the dac bench at tt gives 371.6 to 812.3 MHz on the schematic (``signoff sim signoff/diocal.toml dac --corner tt --schematic``) against 303.1 to 667.2 MHz with the extracted core (CI run), 18.4 % and 17.9 % slower. The plan expected a shift of a few percent from a MIM-dominated node. At the current density that 512 MHz needs, the MIM is about a third of the node, so the drawing's wiring moves the frequency by about a sixth.
 
 Magic extracts every finger of a drawn device as a device of its own, so the extracted core held 259 transistors where the schematic has 26, and a dac run at tt took about 14 minutes against under 4 on the schematic. ``make layout`` therefore merges the fingers of each device in Magic's netlist (layout/merge_fingers.py), summing widths and junctions and keeping every extracted capacitor, and the whole-circuit configuration simulates that netlist. The dac bench at tt gave the same span from both netlists (280.78 to 618.85 MHz merged, 280.78 to 618.82 MHz unmerged, one intermediate revision) in about a quarter of the time.
 

@@ -94,7 +94,7 @@ Wiring per node, from `signoff extract signoff/diocal_core.toml core` (capacitan
 | n7 | 21.1 | 10 |
 | vring | 1020 | 30 |
 
-With 45 fF stage MIMs, an intermediate revision ran 17 % slower from the extracted core than from the schematic (dac bench at tt: 281 to 619 MHz against 340 to 746 MHz), because the MIM is only about a third of a ring node. The stage MIM was therefore sized on the extracted core, at 35 fF.
+With 45 fF stage MIMs, an intermediate revision ran 17 % slower from the extracted core than from the schematic (dac bench at tt: 281 to 619 MHz against 340 to 746 MHz), because the MIM is only about a third of a ring node. The stage MIM was therefore sized on the extracted core, at 35 fF. On this revision the extracted core runs 18 % slower than the schematic at tt (dac bench: 303.1 to 667.2 MHz in the CI run against 371.6 to 812.3 MHz with `--schematic`).
 
 ### Start-up logic
 
