@@ -62,7 +62,7 @@ def estimate(core_width, core_height, folder=ROOT / "netlist"):
             fail(f"{path} not found")
         bodies.update(subcircuits(path))
     drawn = core_width * core_height
-    # the drawn core's area over its devices' footprint, applied to the blocks not yet drawn
+    # the drawn core's area over its devices' footprint, applied to the blocks that are not drawn
     spread = drawn / footprint(bodies, "core")
     areas = {block: footprint(bodies, block) * (1 if block == "core" else spread) for block in BLOCKS}
     areas["core"] = drawn

@@ -96,6 +96,21 @@ Wiring per node, from `signoff extract signoff/diocal_core.toml core` (capacitan
 
 With 45 fF stage MIMs, an intermediate revision ran 17 % slower from the extracted core than from the schematic (dac bench at tt: 281 to 619 MHz against 340 to 746 MHz), because the MIM is only about a third of a ring node. The stage MIM was therefore sized on the extracted core, at 35 fF. On this revision the extracted core runs 18 % slower than the schematic at tt (dac bench: 303.1 to 667.2 MHz in the CI run against 371.6 to 812.3 MHz with `--schematic`).
 
+### Model
+
+diocal/model.py gives the frequency as f = I / (7 C V_RING), with the ring current I from the DAC's group currents and the fine path's ratio, and V_RING and C as fitted functions of I. The model bench (diocal/model_bench.py) fits it at each corner from block runs with the same netlists, the drawn core included: DC runs of the bias and DAC into the core's group cascodes at ten codes, a V_control sweep and an ac run of the fine path, and a staircase of seven currents through the core with the restorer as its load. Each runs at the corner's supply over -40, 27 and 125 C and at the corner's temperature over 1.62, 1.8 and 1.98 V. The bench then picks the code with the logic's own search on the model's counts and runs the whole circuit at that code. Figures from the CI run of this revision (model; the whole-circuit check with the extracted core):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model's code | 34 | 45 | 24 |
+| model against transistors at that code (%) | 0.013 | 0.018 | 0.004 |
+| Kvco at 0.9 V (MHz/V) | 78.0 | 81.2 | 75.4 |
+| fine-path bandwidth, V_control to ring current (MHz) | 8.14 | 8.82 | 7.35 |
+| period jitter, an estimate: ring current, stages, total (ps rms) | 1.27, 0.73, 1.46 | 1.35, 0.63, 1.49 | 1.20, 0.84, 1.46 |
+| drift over -40 to 125 C after a 27 C calibration (%) | 2.93 | 2.37 | 2.85 |
+
+The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The datasheet (Period jitter) gives the method, and the same noise run shows thermal noise from each of the three res_high_po resistors. `make -j3 records` writes the records too long for CI from the model at the three corners (records/, with their generator `python3 -m diocal.records`): frequency against every code with its steps and integral error, frequency and Kvco against V_control, and frequency against temperature. The planted fault tests/faults/fine_tail_width.patch draws the fine path's tail sinks at half their width, and the model's own tuning rows catch it (3.75 to 3.96 % up against at least 5 %, fault pass of the CI run).
+
 ### Start-up logic
 
 The logic bench runs rtl/diocal_cal.sv in Icarus (bench/logic_tb.sv, driven by `python3 -m diocal.logic bench`) against a behavioural ring whose frequency at each code comes from a law table. The ring starts at a seeded random phase and a new code sets its period from the ring's next edge on. At every reference edge where the design reads a window, the testbench logs the code and the counts from the design's own counters. The bench then runs its own binary search, bracket and nearer-to-128 rule (the lower code on a tie) on those counts, and checks the design's windows and final code against it.
