@@ -65,8 +65,9 @@ rcal vcals vcal 10k
 vctrl vctrls 0 {vcal} ac 1
 rctrl vctrls vctrl 10k
 
-* hold and code on vdd levels
-vhold hold 0 {vdd}
+* hold and code on vdd levels, through 1 kohm
+vhold holds 0 {vdd}
+rhold holds hold 1k
 {codes}
 
 xbias vdd 0 irefp vcal vctrl hold vbp vbc vbd bias
@@ -80,7 +81,8 @@ vload load 0 {vring}
 
 
 def bias_bench(vdd, vring, code=32):
-    codes = "\n".join(f"vc{bit} c{bit} 0 {level:g}" for bit, level in enumerate(code_levels(code, vdd)))
+    codes = "\n".join(f"vc{bit} c{bit}s 0 {level:g}\nrc{bit} c{bit}s c{bit} 1k"
+                      for bit, level in enumerate(code_levels(code, vdd)))
     return BIAS_BENCH.format(vdd=vdd, vcal=VCAL, vring=vring, codes=codes, cascodes=group_cascodes("load"))
 
 
