@@ -242,3 +242,29 @@ def test_condition_header_replaces_supply_and_temperature(tmp_path):
     assert ".temp 27" not in text and ".param vdd=1.8" not in text
     assert text.rstrip().splitlines()[-3:] == [".temp -40", ".param vdd=1.62", ".param vdig=1.62"]
     assert ".include models.spice" in text
+
+
+def test_records_from_three_corners(tmp_path):
+    paths = []
+    for corner in records.CORNERS:
+        model = three_temperature_model(1e-4)
+        model.corner = corner
+        path = tmp_path / f"{corner}.json"
+        path.write_text(json.dumps(to_json(model)))
+        paths.append(path)
+    out = tmp_path / "records"
+    summary = records.records(out, paths)
+    assert len(summary.splitlines()) == 3
+
+    lines = (out / "f_code.csv").read_text().splitlines()
+    assert lines[0] == records.STAMP
+    assert lines[1] == "corner,code,f_mhz"
+    assert len(lines) == 2 + 3 * CODES
+    first = [float(line.split(",")[2]) for line in lines[2:2 + CODES]]
+    assert np.all(np.diff(first) > 0)
+
+    steps = [float(line.split(",")[2]) for line in (out / "linearity.csv").read_text().splitlines()[3:2 + CODES]]
+    assert np.mean(steps) == pytest.approx(1.0, rel=1e-6)
+    rows = [line.split(",") for line in (out / "f_temp.csv").read_text().splitlines()[2:]]
+    at_27 = [float(row[4]) for row in rows if float(row[2]) == 27]
+    assert len(at_27) == 3 and max(map(abs, at_27)) < 1e-9
