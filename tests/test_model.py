@@ -266,5 +266,7 @@ def test_records_from_three_corners(tmp_path):
     steps = [float(line.split(",")[2]) for line in (out / "linearity.csv").read_text().splitlines()[3:2 + CODES]]
     assert np.mean(steps) == pytest.approx(1.0, rel=1e-6)
     rows = [line.split(",") for line in (out / "f_temp.csv").read_text().splitlines()[2:]]
-    at_27 = [float(row[4]) for row in rows if float(row[2]) == 27]
-    assert len(at_27) == 3 and max(map(abs, at_27)) < 1e-9
+    shift = {(row[0], float(row[2])): float(row[4]) for row in rows}
+    # the dac current rises by 1e-4 a kelvin, so the shift crosses zero at 27 C
+    assert -0.1 < shift["tt", 25.0] < 0 < shift["tt", 30.0] < 0.1
+    assert shift["tt", 125.0] > 0 > shift["tt", -40.0]
