@@ -8,11 +8,11 @@ logic: build/cosim/diocal_cal_cosim.so
 # vlnggen names its output after a .v source, so for these .sv sources it
 # writes .so and _obj_dir in the working directory. --x-initial-edge lets
 # the reset held low from time zero reach the flops.
-build/cosim/diocal_cal_cosim.so: rtl/diocal_cal.sv rtl/diocal_clock_gate.sv rtl/diocal_cal_cosim.sv
+build/cosim/diocal_cal_cosim.so: rtl/diocal_cal.sv rtl/diocal_clock_gate.sv rtl/diocal_toggle.sv rtl/diocal_cal_cosim.sv
 	rm -rf build/cosim
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module diocal_cal_cosim --x-initial-edge \
-		../../rtl/diocal_cal.sv ../../rtl/diocal_clock_gate.sv ../../rtl/diocal_cal_cosim.sv
+		../../rtl/diocal_cal.sv ../../rtl/diocal_clock_gate.sv ../../rtl/diocal_toggle.sv ../../rtl/diocal_cal_cosim.sv
 	mv build/cosim/.so $@
 
 # drawn core, written as gds and .mag

@@ -224,7 +224,8 @@ def check_range(value, points, what):
 # the start-up logic's search on the model's counts
 
 def count(frequency):
-    return int(np.floor(frequency * WINDOW_CYCLES / REFERENCE_HZ))
+    # a window at a random phase counts f T on average, so the model takes the nearest whole count
+    return int(np.floor(frequency * WINDOW_CYCLES / REFERENCE_HZ + 0.5))
 
 
 def calibrate(model, vdd=None, temp=None):
@@ -252,14 +253,14 @@ def current_jitter(f0, slope, frequency, density):
 
 
 def stage_jitter(f0, current, equilibrium_density):
-    # the ring's dc equilibrium holds each stage at its switching point on I / 7. A node charges
-    # within one stage delay, 1 / (14 f0), so on 2 I, and the white noise is scaled up linearly to
-    # that current, which no device's gm outgrows. The charge noise over one delay, over the
-    # charging current, is one edge's time error, and a period holds 14 independent edges.
-    delay = 1 / (2 * STAGES * f0)
-    charging = 2 * current
-    switching = equilibrium_density * charging / (current / STAGES)
-    per_edge = np.sqrt(switching / 2 * delay) / charging
+    # the ring's dc equilibrium holds each stage at its switching point on I / 7. Each node takes
+    # its charge C V_RING from the mean ring current I over 1 / (7 f0), two stage delays, and the
+    # white noise is scaled up linearly to that current, which no device's gm outgrows. The charge
+    # noise over that time, over the current, is one edge's time error. A shorter, stronger charge
+    # gives less, so this choice keeps the larger figure. A period holds 14 independent edges.
+    charging_time = 1 / (STAGES * f0)
+    switching = equilibrium_density * current / (current / STAGES)
+    per_edge = np.sqrt(switching / 2 * charging_time) / current
     return np.sqrt(2 * STAGES) * per_edge
 
 

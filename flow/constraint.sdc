@@ -1,7 +1,13 @@
 current_design diocal_cal
 
 # clocks
-create_clock -name clk_ring -period 1.2 [get_ports clk_ring]
+# The ring clock is timed at 1.2 ns. The timing of the slow corner at -40 C sets DIOCAL_RING_PERIOD
+# to the slowest ring's top frequency instead.
+set ring_period 1.2
+if {[info exists ::env(DIOCAL_RING_PERIOD)] && $::env(DIOCAL_RING_PERIOD) ne ""} {
+  set ring_period $::env(DIOCAL_RING_PERIOD)
+}
+create_clock -name clk_ring -period $ring_period [get_ports clk_ring]
 create_clock -name clk_ref -period 31.25 [get_ports clk_ref]
 
 # prescaler
@@ -22,7 +28,7 @@ proc stage_output {pattern} {
 set ring_clocks {clk_ring}
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   foreach counter {even odd} {
-    set first [stage_output "counter_$counter.first*"]
+    set first [stage_output "counter_$counter.stage_first.stage"]
     create_generated_clock -name ${counter}_div2 -source [get_ports clk_ring] -divide_by 2 $first
     set second [stage_output "counter_$counter.second*"]
     create_generated_clock -name ${counter}_div4 -source $first -edges {2 4 6} $second
@@ -53,7 +59,7 @@ set_false_path -hold -from [get_ports rst_n]
 # The gate enters the ring side through a two-flop synchroniser, and the clear is asynchronous.
 # Both are bound to one ring period from the reference edge, so the clear is released before
 # the first toggle, which comes at least two ring periods after the gate.
-set_max_delay 1.2 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks $ring_clocks]
+set_max_delay $ring_period -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks $ring_clocks]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks $ring_clocks]
 
 # A count is read half a reference period (15.6 ns) after its gate closes and holds until the

@@ -40,7 +40,7 @@ drc=$(grep -c "<item>" "$work/drc.lyrdb" || true)
 
 # one corner per session, because generated clocks mix the latencies of corners loaded together
 time_corner() {
-  local corner=$1 liberty=$2
+  local corner=$1 liberty=$2 period=${3:-}
   cat > "$work/timing_$corner.tcl" <<EOF
 read_liberty $libraries/$liberty
 read_verilog $results/6_final.v
@@ -69,12 +69,19 @@ puts "result cells \$cells"
 puts "result area [format %.1f \$area]"
 exit
 EOF
-  sta -no_init -exit "$work/timing_$corner.tcl" > "$work/timing_$corner.log" 2>&1 \
+  DIOCAL_RING_PERIOD=$period sta -no_init -exit "$work/timing_$corner.tcl" > "$work/timing_$corner.log" 2>&1 \
     || fail "OpenSTA stopped at the $corner corner (log in $work/timing_$corner.log)"
 }
 
-time_corner slow sky130_fd_sc_hd__ss_100C_1v60.lib
-time_corner fast sky130_fd_sc_hd__ff_n40C_1v95.lib
+# sign-off corners, and the fast one hot as well
+time_corner slow_hot sky130_fd_sc_hd__ss_100C_1v60.lib
+time_corner fast_cold sky130_fd_sc_hd__ff_n40C_1v95.lib
+time_corner fast_hot sky130_fd_sc_hd__ff_100C_1v95.lib
+
+# The slow corner at -40 C, where the logic calibrates too, is slower still at 1.6 V. Its ring
+# tops out at 598.5 MHz at code 63 (dac bench, ss_cold), so the ring clock is timed there at
+# 1.5 ns, 11 % faster.
+time_corner slow_cold sky130_fd_sc_hd__ss_n40C_1v60.lib 1.5
 
 figure() {
   local value
@@ -83,17 +90,24 @@ figure() {
   echo "$value"
 }
 
-setup_slow=$(figure slow setup)
-hold_slow=$(figure slow hold)
-setup_fast=$(figure fast setup)
-hold_fast=$(figure fast hold)
-cells=$(figure slow cells)
-area=$(figure slow area)
+worse() {
+  awk -v a="$1" -v b="$2" 'BEGIN { print (a + 0 < b + 0) ? a : b }'
+}
+
+for corner in slow_hot slow_cold fast_cold fast_hot; do
+  for check in setup hold; do
+    printf -v "${check}_${corner}" '%s' "$(figure "$corner" "$check")"
+  done
+done
+cells=$(figure slow_hot cells)
+area=$(figure slow_hot area)
 
 echo "route_violations = $((drt + antenna + drc))"
-echo "setup_slack_slow_ns = $setup_slow"
-echo "hold_slack_slow_ns = $hold_slow"
-echo "setup_slack_fast_ns = $setup_fast"
-echo "hold_slack_fast_ns = $hold_fast"
+echo "setup_slack_slow_ns = $setup_slow_hot"
+echo "hold_slack_slow_ns = $hold_slow_hot"
+echo "setup_slack_fast_ns = $(worse "$setup_fast_cold" "$setup_fast_hot")"
+echo "hold_slack_fast_ns = $(worse "$hold_fast_cold" "$hold_fast_hot")"
+echo "setup_slack_slow_cold_ns = $setup_slow_cold"
+echo "hold_slack_slow_cold_ns = $hold_slow_cold"
 echo "cells = $cells"
 echo "area_um2 = $area"

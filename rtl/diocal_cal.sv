@@ -18,6 +18,8 @@ module diocal_cal (
   logic [1:0] step_rise;
   logic [5:0] code_rise;
   logic [5:0] last_odd_code;
+  logic [8:0] near_low;
+  logic [8:0] near_high;
 
   logic       gate_odd;
   logic [2:0] timer_odd;
@@ -36,13 +38,9 @@ module diocal_cal (
   logic       start_odd;
   logic       last_window;
 
-  function automatic logic [7:0] distance(input logic [8:0] count);
-    if (count[8])
-      distance = 8'd128;
-    else if (count[7])
-      distance = {1'b0, count[6:0]};
-    else
-      distance = 8'd128 - {1'b0, count[6:0]};
+  // a count as read, with every count from 256 up, where the top bit sticks, as 256
+  function automatic logic [8:0] saturated(input logic [8:0] count);
+    saturated = count[8] ? 9'd256 : count;
   endfunction
 
   function automatic logic [5:0] search(input logic [5:0] current, input logic [2:0] window,
@@ -59,18 +57,20 @@ module diocal_cal (
       search = decided;
   endfunction
 
+  // the bracket decision
+  // the odd window's count c sets the band 128 - |c - 128| to 128 + |c - 128| when it is read,
+  // so that the last window's count is only compared with two held bounds: inside the band it
+  // is nearer 128, on an edge it ties and the lower code is kept
   function automatic logic [5:0] nearer(input logic [5:0] current, input logic [8:0] count_current,
-                                        input logic [5:0] other, input logic [8:0] count_other);
-    logic [7:0] distance_current;
-    logic [7:0] distance_other;
-    distance_current = distance(count_current);
-    distance_other   = distance(count_other);
-    if (distance_current < distance_other)
+                                        input logic [5:0] other);
+    logic [8:0] count;
+    count = saturated(count_current);
+    if (count > near_low && count < near_high)
       nearer = current;
-    else if (distance_other < distance_current)
-      nearer = other;
-    else
+    else if (count == near_low || count == near_high)
       nearer = (current < other) ? current : other;
+    else
+      nearer = other;
   endfunction
 
   // reset synchroniser
@@ -94,7 +94,7 @@ module diocal_cal (
   assign start_odd   = event_fall & ~last_window;
 
   assign next_rise = search(code, {step_rise, 1'b1}, count_odd < 9'd128);
-  assign next_fall = last_window ? nearer(code, count_even, last_odd_code, count_odd)
+  assign next_fall = last_window ? nearer(code, count_even, last_odd_code)
                                  : search(code, {step_fall, 1'b0}, count_even < 9'd128);
 
   // even windows, rising edge
@@ -108,6 +108,8 @@ module diocal_cal (
       step_rise     <= 2'd0;
       code_rise     <= 6'd32;
       last_odd_code <= 6'd0;
+      near_low      <= 9'd128;
+      near_high     <= 9'd128;
     end else begin
       started  <= 1'b1;
       odd_seen <= gate_odd;
@@ -128,6 +130,13 @@ module diocal_cal (
         step_rise     <= step_rise + 2'd1;
         code_rise     <= next_rise ^ code_fall;
         last_odd_code <= code;
+        if (saturated(count_odd) < 9'd128) begin
+          near_low  <= saturated(count_odd);
+          near_high <= 9'd256 - saturated(count_odd);
+        end else begin
+          near_low  <= 9'd256 - saturated(count_odd);
+          near_high <= saturated(count_odd);
+        end
       end
     end
 
@@ -229,11 +238,11 @@ module diocal_cal_counter (
   );
 
   // ripple prescaler, two stages
-  always_ff @(posedge clk_first or posedge clear)
-    if (clear)
-      first <= 1'b0;
-    else
-      first <= ~first;
+  diocal_toggle stage_first (
+    .clk   (clk_first),
+    .clear (clear),
+    .q     (first)
+  );
 
   always_ff @(negedge first or posedge clear)
     if (clear)

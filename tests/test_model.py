@@ -141,13 +141,15 @@ def test_calibration_picks_the_code_nearest_512_mhz():
     model = three_temperature_model(0.0)
     frequency = np.array([model.frequency(code) for code in range(CODES)])
     code = calibrate(model)
-    counts = np.floor(frequency * 8 / 32e6)
+    counts = np.floor(frequency * 8 / 32e6 + 0.5)
     assert abs(counts[code] - 128) == np.min(np.abs(counts - 128))
 
 
-def test_count_is_ring_edges_in_eight_reference_cycles():
+def test_count_is_the_nearest_whole_count_of_eight_reference_cycles():
     assert count(512e6) == 128
-    assert count(511.9e6) == 127
+    assert count(511.9e6) == 128
+    assert count(509.9e6) == 127
+    assert count(514.1e6) == 129
 
 
 def test_current_jitter_of_white_noise():
@@ -161,10 +163,11 @@ def test_current_jitter_of_white_noise():
 
 
 def test_stage_jitter_of_a_known_density():
+    # 7 times the equilibrium density over 1 / (7 f0) on the ring current, 14 edges a period
     f0, current, density = 500e6, 500e-6, 4e-23
-    delay = 1 / (14 * f0)
-    per_edge = np.sqrt(density * 14 / 2 * delay) / (2 * current)
+    per_edge = np.sqrt(7 * density / 2 / (7 * f0)) / current
     assert stage_jitter(f0, current, density) == pytest.approx(np.sqrt(14) * per_edge, rel=1e-12)
+    assert stage_jitter(f0, current, 4 * density) == pytest.approx(2 * stage_jitter(f0, current, density))
 
 
 def test_parameters_survive_json(tmp_path):
