@@ -215,8 +215,8 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      - %
      - calibrate bench, extracted core, CI
    * - Kvco at vctrl = 0.9 V
-     - 75.4
-     - 78.0
+     - 74.6
+     - 77.3
      - 81.2
      - MHz/V
      - model
@@ -257,15 +257,15 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      - ns
      - startup bench, extracted core, CI
    * - Period jitter, rms (an estimate)
-     - 1.46
-     - 1.46
-     - 1.49
+     - 1.84
+     - 1.96
+     - 2.09
      - ps
      - model, from .noise
    * - Frequency drift over -40 to 125 C after a 27 C calibration
-     - 2.37
-     - 2.93
-     - 2.93
+     - 2.41
+     - 2.98
+     - 2.98
      - %
      - model
 
@@ -285,14 +285,14 @@ Fine control
 
 .. image:: f_vctrl.png
 
-The frequency against vctrl at the calibrated code, with Kvco dashed, comes from the model (``make records``, records/f_vctrl.csv). Kvco is 75 to 81 MHz/V at vcal and stays between 58 and 81 MHz/V from vcal up to 1.3 V. Below vcal it rises to a peak of 100 to 156 MHz/V between 0.65 and 0.75 V and then falls to almost nothing below 0.5 V, where the vctrl pair carries the whole tail current. The fall of 6.9 to 7.0 % at 0.3 V in the model is therefore reached by about 0.5 V. The 3 dB bandwidth from vctrl to the ring current, set mainly by the mirror input and the VBP decoupling, is 7.35 to 8.82 MHz (model, ac run of the bias and DAC). A PLL closed around vctrl must allow for both the gain's shape and this pole.
+The frequency against vctrl at the calibrated code, with Kvco dashed, comes from the model (``make records``, records/f_vctrl.csv). Kvco is 75 to 81 MHz/V at vcal and stays between 58 and 81 MHz/V from vcal up to 1.3 V. Below vcal it rises to a peak of 99 to 156 MHz/V between 0.65 and 0.75 V and then falls to almost nothing below 0.5 V, where the vctrl pair carries the whole tail current. The fall of 6.9 to 7.0 % at 0.3 V in the model is therefore reached by about 0.5 V. The 3 dB bandwidth from vctrl to the ring current, set mainly by the mirror input and the VBP decoupling, is 7.35 to 8.82 MHz (model, ac run of the bias and DAC). A PLL closed around vctrl must allow for both the gain's shape and this pole.
 
 Frequency against temperature
 -----------------------------
 
 .. image:: f_temp.png
 
-After a calibration at 27 C and the corner's supply, the code is held and the temperature swept from -40 to 125 C (model, ``make records``, records/f_temp.csv). The frequency rises with temperature by 4.6 to 5.6 % over the range, or 2.4 to 2.9 % from the 27 C value at its worst end. The reference current is taken as constant over temperature. A reference current with its own temperature coefficient adds its share in proportion.
+After a calibration at 27 C and the corner's supply, the code is held and the temperature swept from -40 to 125 C (model, ``make records``, records/f_temp.csv). The frequency rises with temperature by 4.7 to 5.7 % over the range, or 2.4 to 3.0 % from the 27 C value at its worst end. The reference current is taken as constant over temperature. A reference current with its own temperature coefficient adds its share in proportion.
 
 Supply step
 -----------
@@ -304,7 +304,7 @@ The period of each cycle around the first 100 mV step of vdd (1 ns edges, 1.62 t
 Period jitter
 -------------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from two .noise runs, made by the model bench at each corner. The first takes the noise of the ring current at the selected code from the bias and the DAC (the reference sinks, the mirror, the unit sources, the fine path and its poly resistors), weights its spectrum by one period's averaging and carries it to period jitter through the ring's df/dI. Flicker noise is counted down to 1 kHz, which stands for an observation of 1 ms. The second takes the white noise current of a ring node at the ring's DC equilibrium, where every stage sits at its switching point, scales it to the current that charges a node during its transition and integrates it over one stage delay for each of the 14 transitions of a period. The estimate is 1.46 to 1.49 ps rms, of which 1.20 to 1.35 ps comes from the ring current and 0.63 to 0.84 ps from the stages. The same runs show thermal noise from each of the three res_high_po resistors of the bias.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from two .noise runs, made by the model bench at each corner. The first takes the noise of the ring current at the selected code from the bias and the DAC (the reference sinks, the mirror, the unit sources, the fine path and its poly resistors), weights its spectrum by one period's averaging and carries it to period jitter through the ring's df/dI. Flicker noise is counted down to 1 kHz, which stands for an observation of 1 ms. The second takes the white noise current of a ring node at the ring's DC equilibrium, where every stage sits at its switching point, scales it to the mean ring current, which gives each node its charge over two stage delays, and integrates it over that time for each of the 14 transitions of a period. Charging with twice the current over one stage delay would give half the stage figure, so the larger is kept. The estimate is 1.84 to 2.09 ps rms, of which 1.22 to 1.35 ps comes from the ring current and 1.25 to 1.70 ps from the stages. The restorer's own noise is not included. The same runs show thermal noise from each of the three res_high_po resistors of the bias.
 
 Area
 ----

@@ -276,7 +276,7 @@ Search error from whole-edge counts
    Each window counts whole ring edges, so each of the two bracketing counts can be one count off. The logic then keeps the farther code when the two counts lie within about one count of 128, for example 127 and 129 with 512 MHz between codes 16 and 17, where the lower code wins the tie. A self-checking Icarus run of the logic against an event model (2,000 random ring laws, a scratch run outside the project made before the logic bench was built) found the farther code kept in 18 % of cases and a worst error of 1.52 % of 512 MHz. An ideal search with the same one-count resolution gives 18.9 % and 1.55 %, so the error belongs to the counting and not to the logic. The plan's estimate of half a step and one count (about 1.5 %) holds within that. The read of each count after its window closes is timed in the flow (section The logic missed setup at the slow corner).
 
 The logic missed setup at the slow corner
-   The stock flow (bench flow) times the ring clock at 1.2 ns and a count's read half a reference period (15.6 ns) after its gate closes, with the kit's ss_100C_1v60 Liberty and a 5 % derate. The first logic missed setup there by 3.64 ns, for two reasons. Its counters were nine ripple stages, which took 9.6 ns from the ring clock to the sticky top bit before 4.3 ns of read logic, and its first stage toggled through an XOR that took the gate as an enable, 1.42 ns against 1.2 ns. A toggle through an inverter alone fits (0.14 ns of slack in a scratch OpenSTA run), so the gate was moved from the toggle to the stage's clock. Each counter is now a two-stage ripple prescaler and seven upper bits counted synchronously on its second stage, which settle within three flop delays of the last ring edge. With the clock gate drawn as a latch and an AND gate, the latch alone took 0.84 ns in the 0.6 ns low phase, and the worst slack was -1.52 ns. With the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1, which the flow takes through its stock OPENROAD_CLKGATE map while the simulations use rtl/diocal_clock_gate.sv) the read paths met, and only the gate's own setup missed, by 0.14 ns, because the clock tree reaches the gate 0.27 ns before the synchroniser that drives it. The synchroniser's second stage then lost its reset, since a flop without one switches about 0.18 ns sooner, and every flow row was met with 0.05 ns of setup slack at the slow corner (``signoff sim signoff/diocal.toml flow``, routed). The logic bench and the reset test pass with the new counters.
+   The stock flow (bench flow) times the ring clock at 1.2 ns and a count's read half a reference period (15.6 ns) after its gate closes, with the kit's ss_100C_1v60 Liberty and a 5 % derate. The first logic missed setup there by 3.64 ns, for two reasons. Its counters were nine ripple stages, which took 9.6 ns from the ring clock to the sticky top bit before 4.3 ns of read logic, and its first stage toggled through an XOR that took the gate as an enable, 1.42 ns against 1.2 ns. A toggle through an inverter alone fits (0.14 ns of slack in a scratch OpenSTA run), so the gate was moved from the toggle to the stage's clock. Each counter is now a two-stage ripple prescaler and seven upper bits counted synchronously on its second stage, which settle within three flop delays of the last ring edge. With the clock gate drawn as a latch and an AND gate, the latch alone took 0.84 ns in the 0.6 ns low phase, and the worst slack was -1.52 ns. With the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1, which the flow takes through its stock OPENROAD_CLKGATE map while the simulations use rtl/diocal_clock_gate.sv) the read paths met, and only the gate's own setup missed, by 0.14 ns, because the clock tree reaches the gate 0.27 ns before the synchroniser that drives it. The synchroniser's second stage then lost its reset, since a flop without one switches about 0.18 ns sooner, and every flow row was met with 0.05 ns of setup slack at the slow corner (``signoff sim signoff/diocal.toml flow``, routed). A review then timed the same routed logic with the kit's ss_n40C_1v60 Liberty, because the logic calibrates at -40 C too and the slow cells are slower there at 1.6 V. The read of a count into the bracket decision missed its 10 ns bound by 0.63 ns, and the paths at the ring rate missed by up to 0.05 ns at 1.2 ns. The bracket decision now compares the last window's count with two bounds that the odd window's count c sets when it is read (128 - |c - 128| and 128 + |c - 128|), in place of two distances and their comparison. The flow builds the first prescaler stage as one kit flop whose inverted output feeds its input, so its toggle carries none of the stage's load. The flow now times ss_n40C_1v60 as well, with the ring clock at 1.5 ns, because the slowest ring tops out at 598.5 MHz (code 63 at ss_cold, dac bench), and the gate and clear crossings are bound to one ring period there. In the CI run every flow row is met, with 0.035 ns of setup slack at ss_100C_1v60 and 0.010 ns at ss_n40C_1v60. The logic bench and the reset test pass with the new counters and decision.
 
 The output stack did not fit at ss_cold
    At the calibrated code (50) at ss_cold, VRING sat at 1.34 V and left 0.28 V for the unit source (vdsat 128 mV) and its cascode (vdsat 110 mV). The cascodes had -11 mV over saturation and the sources 55 mV, and code 63 reached only 567 MHz because VRING rises with the current (headroom bench and a fixed-code run, schematic). Both devices were moved toward weak inversion. The unit source became two 12/1.1 fingers (the same gate area at twice the W/L, vdsat 92 mV), the unit cascode two 4/0.25 fingers (vdsat 75 mV), and the stage MIM went from 60 to 45 fF. A ring node then needs less current for 512 MHz, so VRING sits 40 mV lower (1.30 V at ss_cold). The mirror input became 5.5 units wide (later 11 units on twice the current), which brings the unit to 8 uA and holds the supply current. VBC comes from a 50/1 diode, and at ss_cold the source keeps 61 mV and the cascode 72 mV over saturation (headroom table above).
@@ -574,10 +574,10 @@ The model (diocal/model.py) composes the oscillator from three block runs that t
 
 The model's current settles V_RING and the DAC's current against each other, and its frequency is the ring law at that current. Supply and temperature enter through the same runs at the ends of the ranges: at the corner's supply over -40, 27 and 125 C, and at the corner's temperature over 1.62, 1.8 and 1.98 V, five sets in all. The model takes a quadratic through the three temperatures at the corner's supply, and scales it by the supply's quadratic ratio at the corner's temperature. The mixed term of supply and temperature is therefore not modelled. The bench takes about 110 s of CPU at each corner.
 
-The bench chooses the code with the logic's own search (the reference search of the logic bench) on the model's counts, the whole number of ring periods in 250 ns. It then runs the whole circuit at that code with hold high for 400 ns and reads the last 150 ns. The model and the transistors agree within 0.013, 0.018 and 0.004 % at tt, ss_cold and ff_hot (codes 34, 45 and 24), against the 1 % of the specification (``make records``, extracted core). The calibrate bench selects 33 at tt and 23 at ff_hot instead, because the logic counts whole edges at a random phase, so two codes whose counts tie at that phase can both be kept.
+The bench chooses the code with the logic's own search (the reference search of the logic bench) on the model's counts. A window at a random phase counts f times 250 ns on average, so the model takes the nearest whole number. It then runs the whole circuit at that code with hold high for 400 ns and reads the last 150 ns. The model and the transistors agree within 0.012, 0.018 and 0.007 % at tt, ss_cold and ff_hot, against the 1 % of the specification (CI run, extracted core). The model's codes, 33, 45 and 23, are those that the calibrate bench selects. A first version counted the whole periods that fit, half a count low on average, and leaned to the upper code of a bracket (34 at tt and 24 at ff_hot). A review showed that the logic keeps 23 at ff_hot in 85 % of random phases.
 
-The plan expected 15 to 20 % of drift after a 27 C calibration, from V_RING following the PMOS threshold. The model gives 2.4 to 2.9 % at its worst end, under the 5 % stretch row. At the calibrated code's current, V_RING falls by 0.12 to 0.13 V from -40 to 125 C, which alone would raise the frequency by about 11 %, but the effective node capacitance rises by 5 to 7 % over the same range (129 to 137 fF at tt). The frequency therefore rises by 4.6 to 5.6 % across the whole range. The reference current was held constant, so a reference with its own temperature coefficient adds to this.
+The plan expected 15 to 20 % of drift after a 27 C calibration, from V_RING following the PMOS threshold. The model gives 2.4 to 3.0 % at its worst end, under the 5 % stretch row. At the calibrated code's current, V_RING falls by 0.12 to 0.13 V from -40 to 125 C, which alone would raise the frequency by about 11 %, but the effective node capacitance rises by 5 to 7 % over the same range (129 to 137 fF at tt). The frequency therefore rises by 4.7 to 5.7 % across the whole range. The reference current was held constant, so a reference with its own temperature coefficient adds to this.
 
-The jitter estimate is described in the datasheet (Period jitter). Its stage part rests on two choices that make it an upper estimate. The white noise current of a ring node is read where the ring's DC equilibrium holds every stage at its switching point on a seventh of the ring current, between 5 and 50 GHz, where the node's own noise dominates (about 4e-23 A2/Hz at tt). It is then scaled linearly to twice the ring current, the mean current that charges a node within one stage delay, although a device's thermal noise grows more slowly than its current in strong inversion. The current part counts flicker noise from 1 kHz. The noise run lists the thermal noise of each of the three res_high_po resistors (the reference, the pair's and the replica's degeneration) as a nonzero contribution, and the bench fails if one is missing or zero.
+The jitter estimate is described in the datasheet (Period jitter). Its stage part rests on choices that can each move it by a factor of about two. The white noise current of a ring node is read where the ring's DC equilibrium holds every stage at its switching point on a seventh of the ring current, between 5 and 50 GHz, where the node's own noise dominates (about 4e-23 A2/Hz at tt). At that equilibrium V_RING is 1.55 V at tt against 1.15 V while the ring runs, and the effect of that difference was not measured. The density is scaled linearly to the mean ring current, although a device's thermal noise grows more slowly than its current in strong inversion, and integrated over the two stage delays in which that current gives a node its charge. The first version charged a node with twice the current over one stage delay, which gives half the stage figure (0.63 to 0.84 ps), and a review showed that this was the smaller of the two choices, so the larger is now kept. The current part counts flicker noise from 1 kHz. The restorer's own noise is in neither part. The noise run lists the thermal noise of each of the three res_high_po resistors (the reference, the pair's and the replica's degeneration) as a nonzero contribution, and the bench fails if one is missing or zero.
 
 The planted model fault (tests/faults/fine_tail_width.patch) draws both tail sinks of the fine path at half their width. It halves the tail current, and the model's own rows catch it: the model then tunes by 3.75 to 3.96 % up and 3.26 to 3.59 % down at its code at the three corners, against at least 5 % (fault pass of the CI run).

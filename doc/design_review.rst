@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading it against the specification with the kit's model files at hand. Each finding below names the case that fails, how severe it is, the fix that the design carries, and the bench or row that shows it. A second reading of the plan added cases 10 and 11. Cases 12 to 22 come from a review of the first complete circuit, which read its netlists, its pending list and its waveforms and ran each block's benches at the corners and the crossings. Rows are the specification's unless they are marked as the project's own.
+The plan was reviewed before any design work, by reading it against the specification with the kit's model files at hand. Each finding below names the case that fails, how severe it is, the fix that the design carries, and the bench or row that shows it. A second reading of the plan added cases 10 and 11. Cases 12 to 22 come from a review of the first complete circuit, which read its netlists, its pending list and its waveforms and ran each block's benches at the corners and the crossings. Cases 23 to 26 come from the review of the current-steering DAC. Cases 27 to 29 come from a review of the start-up logic's new counters and of the model, which worked their sequences and timing by hand and in scratch Icarus, OpenSTA and ngspice runs. Rows are the specification's unless they are marked as the project's own.
 
 Findings
 --------
@@ -160,3 +160,18 @@ The change to a current-steering DAC (a dump cascode per group, so that every un
      - low
      - The dump gates have their own diode-set bias (VBD, 20 uA) with 4.8 pF to VDD, set so that a dump holds its group source within 15 mV of the on value.
      - Rows dac_step_min and dac_step_max at every corner.
+   * - 27
+     - The logic calibrates at -40 C too, where the kit's slow cells are slower at 1.6 V than at 100 C. Timed with ss_n40C_1v60, the read of a count into the bracket decision missed its 10 ns bound by 0.63 ns, and the clock gate's setup and the first prescaler stage missed by up to 0.05 ns at 1.2 ns.
+     - medium
+     - The bracket decision compares the last count with two bounds held from the odd window's read. The first prescaler stage is one flop whose inverted output feeds its input. The flow times ss_n40C_1v60 with the ring clock at 1.5 ns, 11 % above the slowest ring's top frequency.
+     - Own rows flow_setup_slow_cold and flow_hold_slow_cold, rows flow_setup_slow and flow_hold_slow, and row logic_bench.
+   * - 28
+     - The model counted the whole periods that fit in a window, half a count below what a window at a random phase counts on average, so its search leaned to the upper code of a bracket. At ff_hot it kept code 24, where the logic keeps code 23 at 85 % of random phases.
+     - low
+     - The model takes the nearest whole count. Its codes are now those of the calibrate bench at all three corners.
+     - Row model_agree at the model's code, and the model's tests (test_count_is_the_nearest_whole_count_of_eight_reference_cycles).
+   * - 29
+     - The stage part of the jitter estimate charged each node with twice the ring current over one stage delay, which gives half the figure of the mean current over two delays, so the estimate was not the upper one that the notes claimed.
+     - low
+     - The stage part uses the mean ring current over two stage delays, the larger of the two, and the notes call it an estimate.
+     - Stretch row jitter, and the model's tests (test_stage_jitter_of_a_known_density).

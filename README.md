@@ -24,7 +24,7 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 | restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, and its buffer |
 | decap | netlist/decap.sp | MIM to VDD: 9.6 pF from VBP (beside about 14 pF of source gates), 12.8 pF from VBC and 4.8 pF from VBD |
 | top | netlist/diocal.sp | the five blocks and the kit buffers at the logic boundary; the benches include it |
-| logic | rtl/diocal_cal.sv, rtl/diocal_clock_gate.sv | reset synchroniser, gate, counters (a gated two-stage ripple prescaler and synchronous upper bits), binary search, hold |
+| logic | rtl/diocal_cal.sv, rtl/diocal_clock_gate.sv, rtl/diocal_toggle.sv | reset synchroniser, gate, counters (a gated two-stage ripple prescaler and synchronous upper bits), binary search, bracket decision, hold |
 
 ## Ports
 
@@ -67,16 +67,17 @@ Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a
 | fine_hold_step, own (%) | -0.3 to 0.3 | 0.002 | 0.002 | 0.002 | met |
 | dac_step_min_mc, dac_step_max_mc, 8 samples at tt | 0.5 to 1.5 | 0.79 to 1.36 | | | met |
 | fine rows, 8 samples at tt (%) | as above | hold -0.109 to 0.003, tuning 6.68 to 7.38 | | | met |
-| model_agree (%) | at most 1 | 0.013 | 0.018 | 0.004 | met |
-| jitter, stretch (ps rms, an estimate from .noise) | at most 3 | 1.46 | 1.49 | 1.46 | met |
-| drift, stretch (%) | at most 5 | 2.93 | 2.37 | 2.85 | met |
-| model_tune_up, own (%) | at least 5 | 7.28 | 7.41 | 7.07 | met |
-| model_tune_down, own (%) | at least 5 | 6.96 | 6.92 | 6.94 | met |
+| model_agree (%) | at most 1 | 0.012 | 0.018 | 0.007 | met |
+| jitter, stretch (ps rms, an estimate from .noise) | at most 3 | 1.96 | 1.84 | 2.09 | met |
+| drift, stretch (%) | at most 5 | 2.98 | 2.41 | 2.85 | met |
+| model_tune_up, own (%) | at least 5 | 7.29 | 7.41 | 7.08 | met |
+| model_tune_down, own (%) | at least 5 | 6.97 | 6.92 | 6.95 | met |
 | logic_bench (failures) | at most 0 | 0 | | | met |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | met |
 | flow_violations (routed logic) | at most 0 | 0 | | | met |
-| flow_setup_slow, flow_hold_slow (ns, ss_100C_1v60, 5 % derate) | at least 0 | 0.052, 0.625 | | | met |
-| flow_setup_fast, flow_hold_fast (ns, ff_n40C_1v95, 5 % derate) | at least 0 | 0.829, 0.197 | | | met |
+| flow_setup_slow, flow_hold_slow (ns, ss_100C_1v60, 5 % derate) | at least 0 | 0.035, 0.551 | | | met |
+| flow_setup_fast, flow_hold_fast (ns, ff_n40C_1v95 and ff_100C_1v95, 5 % derate) | at least 0 | 0.807, 0.187 | | | met |
+| flow_setup_slow_cold, flow_hold_slow_cold, own (ns, ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.010, 0.441 | | | met |
 
 The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot, and the restorer's duty cycle is 51.0, 45.0 and 53.6 %. Every unit source conducts at every code, so idd does not depend on the code. `make -j6 crossings` runs the startup, fine, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges. Every row holds there, and the thinnest margin is supply_step at ss, -40 C with low R and C (0.97 %). The design notes hold the table.
 
@@ -102,12 +103,12 @@ diocal/model.py gives the frequency as f = I / (7 C V_RING), with the ring curre
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model's code | 34 | 45 | 24 |
-| model against transistors at that code (%) | 0.013 | 0.018 | 0.004 |
-| Kvco at 0.9 V (MHz/V) | 78.0 | 81.2 | 75.4 |
+| model's code | 33 | 45 | 23 |
+| model against transistors at that code (%) | 0.012 | 0.018 | 0.007 |
+| Kvco at 0.9 V (MHz/V) | 77.3 | 81.2 | 74.6 |
 | fine-path bandwidth, V_control to ring current (MHz) | 8.14 | 8.82 | 7.35 |
-| period jitter, an estimate: ring current, stages, total (ps rms) | 1.27, 0.73, 1.46 | 1.35, 0.63, 1.49 | 1.20, 0.84, 1.46 |
-| drift over -40 to 125 C after a 27 C calibration (%) | 2.93 | 2.37 | 2.85 |
+| period jitter, an estimate: ring current, stages, total (ps rms) | 1.28, 1.48, 1.96 | 1.35, 1.25, 1.84 | 1.22, 1.70, 2.09 |
+| drift over -40 to 125 C after a 27 C calibration (%) | 2.98 | 2.41 | 2.85 |
 
 The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The datasheet (Period jitter) gives the method, and the same noise run shows thermal noise from each of the three res_high_po resistors. `make -j3 records` writes the records too long for CI from the model at the three corners (records/, with their generator `python3 -m diocal.records`): frequency against every code with its steps and integral error, frequency and Kvco against V_control, and frequency against temperature. The planted fault tests/faults/fine_tail_width.patch draws the fine path's tail sinks at half their width, and the model's own tuning rows catch it (3.75 to 3.96 % up against at least 5 %, fault pass of the CI run).
 
@@ -149,28 +150,30 @@ The largest search error, 0.28 % of 512 MHz, is the tt law's code 33 kept where 
 
 ### Logic flow
 
-flow/run.sh takes the start-up logic (rtl/diocal_cal.sv, top diocal_cal) through the stock OpenROAD flow for sky130hd, from synthesis to routing, on two threads. Its work lies in $SIGNOFF_DIR when signoff runs it and in build/flow otherwise. The flow builds the counters' clock gate from the kit's integrated clock gating cell through its stock OPENROAD_CLKGATE map (flow/clock_gate.v), where the simulations use the latch and gate of rtl/diocal_clock_gate.sv. It repairs timing at the kit's slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95). The prescaler's divided clocks are created only once the clock tree is built, and timing is repaired after the tree. OpenSTA then times the routed netlist one corner at a time, with the parasitics that OpenRCX extracted from the routing and a 5 % derate (early 0.95, late 1.05). flow/constraint.sdc times clk_ring at 1.2 ns and clk_ref at 31.25 ns and bounds the crossings as follows.
+flow/run.sh takes the start-up logic (rtl/diocal_cal.sv, top diocal_cal) through the stock OpenROAD flow for sky130hd, from synthesis to routing, on two threads. Its work lies in $SIGNOFF_DIR when signoff runs it and in build/flow otherwise. Two cells of the counters run at the ring rate, and the flow builds them from kit cells: the clock gate from the integrated clock gating cell through the flow's stock OPENROAD_CLKGATE map (flow/clock_gate.v), and the first prescaler stage as one flop whose inverted output feeds its input (flow/toggle.v). The simulations use rtl/diocal_clock_gate.sv and rtl/diocal_toggle.sv in their place. The flow repairs timing at the kit's slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95). The prescaler's divided clocks are created only once the clock tree is built, and timing is repaired after the tree. OpenSTA then times the routed netlist one corner at a time, with the parasitics that OpenRCX extracted from the routing and a 5 % derate (early 0.95, late 1.05). The fast figures are the worse of ff_n40C_1v95 and ff_100C_1v95. ss_n40C_1v60 is timed as well, because the logic calibrates at -40 C and the slow cells are slower there at 1.6 V. The slowest ring tops out at 598.5 MHz (code 63 at ss_cold, dac bench), so at that corner the ring clock is timed at 1.5 ns (own rows flow_setup_slow_cold and flow_hold_slow_cold). flow/constraint.sdc times clk_ring at 1.2 ns and clk_ref at 31.25 ns and bounds the crossings as follows.
 
 | Crossing | Bound | Hold or removal check |
 |---|---|---|
-| gate into the ring side, through a two-flop synchroniser | 1.2 ns from the reference register's clock pin | none |
-| clear into the counters, asynchronous | 1.2 ns from the reference register's clock pin | none |
+| gate into the ring side, through a two-flop synchroniser | one ring period from the reference register's clock pin | none |
+| clear into the counters, asynchronous | one ring period from the reference register's clock pin | none |
 | count to the reference side, read half a reference period after its gate closes | 10 ns from the ring clock, prescaler included, which holds for a ring above 450 MHz | none |
 | rst_n into the reset synchroniser | 2 ns | none |
 
-The route violations add up the detailed router's violations after its last iteration, the antenna check and the kit's KLayout deck on the final GDS (run on one thread). No pulse-width check fails at either corner. The figures come from the routed layout in the CI run of this revision, where the flow took 2.9 minutes.
+The route violations add up the detailed router's violations after its last iteration, the antenna check and the kit's KLayout deck on the final GDS (run on one thread). No pulse-width check fails at any corner. The figures come from the routed layout in the CI run of this revision.
 
 | Figure | Limit | Value | Status |
 |---|---|---|---|
 | route_violations | at most 0 | 0 | met |
-| setup_slack_slow_ns | at least 0 | 0.052 | met |
-| hold_slack_slow_ns | at least 0 | 0.625 | met |
-| setup_slack_fast_ns | at least 0 | 0.829 | met |
-| hold_slack_fast_ns | at least 0 | 0.197 | met |
-| cells | | 399 | |
-| area_um2 (standard cells) | | 4057.6 | |
+| setup_slack_slow_ns (ss_100C_1v60) | at least 0 | 0.035 | met |
+| hold_slack_slow_ns | at least 0 | 0.551 | met |
+| setup_slack_fast_ns | at least 0 | 0.807 | met |
+| hold_slack_fast_ns | at least 0 | 0.187 | met |
+| setup_slack_slow_cold_ns, own (ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.010 | met |
+| hold_slack_slow_cold_ns, own | at least 0 | 0.441 | met |
+| cells | | 478 | |
+| area_um2 (standard cells) | | 4719.5 | |
 
-The thinnest path is the clock gate's setup at the slow corner, from the last synchroniser stage, because the clock tree reaches the gate 0.27 ns before that flop. The first logic missed setup there by 3.64 ns, and the design notes (The logic missed setup at the slow corner) give the causes and the changes to the counters.
+The slow margins are thin. At ss_100C_1v60 the thinnest path is the clock gate's setup from the last synchroniser stage, because the clock tree reaches the gate about 0.27 ns before that flop. At ss_n40C_1v60 it is a count's read into the bracket decision. The first logic missed setup by 3.64 ns at ss_100C_1v60, and a review then found the read 0.63 ns short at ss_n40C_1v60. The design notes (The logic missed setup at the slow corner) give the causes and the changes to the counters and the decision.
 
 ## Use
 
