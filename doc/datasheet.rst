@@ -334,8 +334,8 @@ Area
      - 40970
      -
    * - Start-up logic, routed
-     - 9086
-     - stock OpenROAD flow, 95.3 by 95.3 um, 399 cells and 4058 um2 of them
+     - 10873
+     - stock OpenROAD flow, 104.3 by 104.3 um, 478 cells and 4720 um2 of them
 
 ``python3 -m diocal.area 158.8 84.8`` estimates the blocks that are not drawn from their netlists. Each transistor finger counts its gate and one contacted diffusion strip (0.29 um past its length) over its width plus 0.5 um, and each MIM its plate plus 1.34 um of spacing. The sum is then scaled by the drawn core's ratio of layout area to the same count (1.40). The start-up logic's area is its routed die from the stock OpenROAD flow on sky130hd (``signoff sim signoff/diocal.toml flow``), and the IP with its logic comes to about 0.05 mm2.
 

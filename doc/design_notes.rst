@@ -580,4 +580,4 @@ The plan expected 15 to 20 % of drift after a 27 C calibration, from V_RING foll
 
 The jitter estimate is described in the datasheet (Period jitter). Its stage part rests on choices that can each move it by a factor of about two. The white noise current of a ring node is read where the ring's DC equilibrium holds every stage at its switching point on a seventh of the ring current, between 5 and 50 GHz, where the node's own noise dominates (about 4e-23 A2/Hz at tt). At that equilibrium V_RING is 1.55 V at tt against 1.15 V while the ring runs, and the effect of that difference was not measured. The density is scaled linearly to the mean ring current, although a device's thermal noise grows more slowly than its current in strong inversion, and integrated over the two stage delays in which that current gives a node its charge. The first version charged a node with twice the current over one stage delay, which gives half the stage figure (0.63 to 0.84 ps), and a review showed that this was the smaller of the two choices, so the larger is now kept. The current part counts flicker noise from 1 kHz. The restorer's own noise is in neither part. The noise run lists the thermal noise of each of the three res_high_po resistors (the reference, the pair's and the replica's degeneration) as a nonzero contribution, and the bench fails if one is missing or zero.
 
-The planted model fault (tests/faults/fine_tail_width.patch) draws both tail sinks of the fine path at half their width. It halves the tail current, and the model's own rows catch it: the model then tunes by 3.75 to 3.96 % up and 3.26 to 3.59 % down at its code at the three corners, against at least 5 % (fault pass of the CI run).
+The planted model fault (tests/faults/fine_tail_width.patch) draws both tail sinks of the fine path at half their width. It halves the tail current, and the model's own rows catch it: the model then tunes by 3.75 to 3.97 % up and 3.26 to 3.60 % down at its code at the three corners, against at least 5 % (fault pass of the CI run).

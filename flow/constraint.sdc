@@ -65,7 +65,8 @@ set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks $ring_clocks]
 # A count is read half a reference period (15.6 ns) after its gate closes and holds until the
 # clear. The last toggle comes at most two ring periods after the gate reaches the synchroniser,
 # so the prescaler, the upper bits and the read path, latency included, are bound to 10 ns.
-# That holds for a ring down to 450 MHz. A slower ring counts well below 128, where a count
-# read before it settles cannot cross 128, so the comparison with 128 does not change.
+# That holds for a ring down to 450 MHz, or 490 MHz with the 1.5 ns gate bound of the -40 C
+# timing. The close decisions come from counts near 128, a ring near 512 MHz. A slower ring counts
+# well below 128, where a count read before it settles cannot cross 128.
 set_max_delay 10 -from [get_clocks $ring_clocks] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks $ring_clocks] -to [get_clocks clk_ref]

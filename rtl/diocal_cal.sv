@@ -180,8 +180,9 @@ module diocal_cal (
   // ring counters
   // the reference side reads a count half a reference period after its gate closes. The
   // synchroniser's two ring periods, the prescaler and the read logic fit in that half period
-  // for a ring above about 450 MHz at the slow corner. A slower ring counts far below 128,
-  // where a count read before it settles cannot cross 128.
+  // for a ring above about 490 MHz at the slow corner, and the close decisions come from a ring
+  // near 512 MHz. A slower ring counts far below 128, where a count read before it settles
+  // cannot cross 128.
   diocal_cal_counter counter_even (
     .clk_ring (clk_ring),
     .reset_n  (reset_n),

@@ -110,7 +110,7 @@ diocal/model.py gives the frequency as f = I / (7 C V_RING), with the ring curre
 | period jitter, an estimate: ring current, stages, total (ps rms) | 1.28, 1.48, 1.96 | 1.35, 1.25, 1.84 | 1.22, 1.70, 2.09 |
 | drift over -40 to 125 C after a 27 C calibration (%) | 2.98 | 2.41 | 2.85 |
 
-The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The datasheet (Period jitter) gives the method, and the same noise run shows thermal noise from each of the three res_high_po resistors. `make -j3 records` writes the records too long for CI from the model at the three corners (records/, with their generator `python3 -m diocal.records`): frequency against every code with its steps and integral error, frequency and Kvco against V_control, and frequency against temperature. The planted fault tests/faults/fine_tail_width.patch draws the fine path's tail sinks at half their width, and the model's own tuning rows catch it (3.75 to 3.96 % up against at least 5 %, fault pass of the CI run).
+The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The datasheet (Period jitter) gives the method, and the same noise run shows thermal noise from each of the three res_high_po resistors. `make -j3 records` writes the records too long for CI from the model at the three corners (records/, with their generator `python3 -m diocal.records`): frequency against every code with its steps and integral error, frequency and Kvco against V_control, and frequency against temperature. The planted fault tests/faults/fine_tail_width.patch draws the fine path's tail sinks at half their width, and the model's own tuning rows catch it (3.75 to 3.97 % up against at least 5 %, fault pass of the CI run).
 
 ### Start-up logic
 
@@ -156,7 +156,7 @@ flow/run.sh takes the start-up logic (rtl/diocal_cal.sv, top diocal_cal) through
 |---|---|---|
 | gate into the ring side, through a two-flop synchroniser | one ring period from the reference register's clock pin | none |
 | clear into the counters, asynchronous | one ring period from the reference register's clock pin | none |
-| count to the reference side, read half a reference period after its gate closes | 10 ns from the ring clock, prescaler included, which holds for a ring above 450 MHz | none |
+| count to the reference side, read half a reference period after its gate closes | 10 ns from the ring clock, prescaler included, which holds for a ring above 450 MHz (490 MHz in the -40 C timing) | none |
 | rst_n into the reset synchroniser | 2 ns | none |
 
 The route violations add up the detailed router's violations after its last iteration, the antenna check and the kit's KLayout deck on the final GDS (run on one thread). No pulse-width check fails at any corner. The figures come from the routed layout in the CI run of this revision.
@@ -217,19 +217,19 @@ The tests:
 
 `bash .ci/run` installs what it uses, builds the logic and the drawn core, runs the tests and then `signoff run` on each configuration in signoff/.
 
-The whole of `bash .ci/run` on a clean clone of this revision (install, build, tests, and `signoff run` on both configurations) took 1597 s of wall time on 8 cores. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, with signoff/pending empty. The rows took 1095 s and the three planted faults 449 s. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
+The whole of `bash .ci/run` on a clean clone of this revision (install, build, tests, and `signoff run` on both configurations) took 1396 s of wall time on 8 cores. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, with signoff/pending empty. The rows took 907 s and the three planted faults 443 s. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| calibrate | 3 corners | 38.1 |
-| dac | 3 corners and 8 mismatch samples | 61.9 |
-| fine | 3 corners and 8 mismatch samples | 23.1 |
-| startup | 3 corners | 4.6 |
-| model | 3 corners | 8.4 |
+| calibrate | 3 corners | 29.5 |
+| dac | 3 corners and 8 mismatch samples | 48.2 |
+| fine | 3 corners and 8 mismatch samples | 22.1 |
+| startup | 3 corners | 4.2 |
+| model | 3 corners | 7.4 |
 | flow | 1 | 2.9 |
-| logic, reset | 1 each | under 1 |
-| planted faults: dac, model, logic | 3, 3 and 1 | 11.4, 6.0 and under 1 |
-| total | | about 157 |
+| logic, reset | 1 each | under 0.1 |
+| planted faults: dac, model, logic | 3, 3 and 1 | 11.1, 5.9 and under 0.1 |
+| total | | about 131 |
 
 `make -j6 crossings` (about 32 runs, about 30 minutes on 8 cores) and `make -j2 headroom` are outside CI.
 
