@@ -90,7 +90,8 @@ def dac_deck(header, netlist, vdd, temp, vrings):
     # each fitted code at three vring levels, then the fine path over vctrl at code 32
     lines = ["diocal model block run: bias and dac into the group cascodes",
              condition_header(header, vdd, temp), f".include {netlist}",
-             bias_bench(vdd, vrings[1]), ".control", "set wr_singlescale", "set wr_vecnames"]
+             bias_bench(vdd, vrings[1]), ".save i(vload) v(vbc)",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
     for code in CODES_FITTED:
         for bit, level in enumerate(code_levels(code, vdd)):
             lines.append(f"alter vc{bit} dc = {level:g}")

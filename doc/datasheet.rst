@@ -344,4 +344,4 @@ Layout
 
 .. image:: core_layout.png
 
-The core is drawn by layout/core.tcl in Magic from the kit's device generators, and is clean in DRC and LVS (``signoff run signoff/diocal_core.toml``). The seven stages stand in one row in the order 1 7 2 6 3 5 4, every stage connection is routed at the same length, and each stage's MIM lies over its own stage. The VRING MIM array lies over the group cascodes. Extracted, each ring node carries 21 to 22 fF of wiring, and the ring starts within 25.2 to 76.9 ns of the supply reaching its final value at the lowest code (core bench, extracted core, ``signoff run signoff/diocal_core.toml``).
+The core is drawn by layout/core.tcl in Magic from the kit's device generators, and is clean in DRC and LVS (``signoff run signoff/diocal_core.toml``). The seven stages stand in one row in the order 1 7 2 6 3 5 4, every stage connection is routed at the same length, and each stage's MIM lies over its own stage. The VRING MIM array lies over the group cascodes. Extracted with capacitance only (``signoff extract signoff/diocal_core.toml core``), each ring node carries 21 to 22 fF of wiring, and the ring starts within 25.2 to 76.9 ns of the supply reaching its final value at the lowest code (core bench, extracted core, ``signoff run signoff/diocal_core.toml``).

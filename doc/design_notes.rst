@@ -572,7 +572,7 @@ The model (diocal/model.py) composes the oscillator from three block runs that t
 - The same deck sweeps V_control from 0.3 to 1.5 V with hold low, at code 32, and the ratio to the held current is the fine path's law (monotone cubic between the 25 mV points). An ac run from V_control to the load current gives the fine path's bandwidth.
 - The core with the restorer and the clock load is fed a staircase of seven currents from code 0 at 0.3 V to code 63 at 1.5 V, with 10 % to spare at both ends. Each level lasts 150 ns and is read over its last 50 ns. The two halves of each read agree within 0.013 %. The ring law is f = I / (7 C V_RING), with V_RING = a0 + a1 sqrt(I) + a2 I and C a quadratic in V_RING, fitted to the seven levels within 0.046 %.
 
-The model's current settles V_RING and the DAC's current against each other, and its frequency is the ring law at that current. Supply and temperature enter through the same runs at the ends of the ranges: at the corner's supply over -40, 27 and 125 C, and at the corner's temperature over 1.62, 1.8 and 1.98 V, five sets in all. The model takes a quadratic through the three temperatures at the corner's supply, and scales it by the supply's quadratic ratio at the corner's temperature. The mixed term of supply and temperature is therefore not modelled. The bench takes about 110 s of CPU at each corner.
+The model's current settles V_RING and the DAC's current against each other, and its frequency is the ring law at that current. Supply and temperature enter through the same runs at the ends of the ranges: at the corner's supply over -40, 27 and 125 C, and at the corner's temperature over 1.62, 1.8 and 1.98 V, five sets in all. The model takes a quadratic through the three temperatures at the corner's supply, and scales it by the supply's quadratic ratio at the corner's temperature. The mixed term of supply and temperature is therefore not modelled. The bench takes about 2 CPU minutes at each corner.
 
 The bench chooses the code with the logic's own search (the reference search of the logic bench) on the model's counts. A window at a random phase counts f times 250 ns on average, so the model takes the nearest whole number. It then runs the whole circuit at that code with hold high for 400 ns and reads the last 150 ns. The model and the transistors agree within 0.012, 0.018 and 0.007 % at tt, ss_cold and ff_hot, against the 1 % of the specification (CI run, extracted core). The model's codes, 33, 45 and 23, are those that the calibrate bench selects. A first version counted the whole periods that fit, half a count low on average, and leaned to the upper code of a bracket (34 at tt and 24 at ff_hot). A review showed that the logic keeps 23 at ff_hot in 85 % of random phases.
 
