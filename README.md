@@ -217,19 +217,19 @@ The tests:
 
 `bash .ci/run` installs what it uses, builds the logic and the drawn core, runs the tests and then `signoff run` on each configuration in signoff/.
 
-The whole of `bash .ci/run` on a clean clone of this revision (install, build, tests, and `signoff run` on both configurations) took 1321 s of wall time on 8 cores. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, with signoff/pending empty. The rows took 865 s and the three planted faults 411 s. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
+The whole of `bash .ci/run` on a clean clone of this revision (install, build, tests, and `signoff run` on both configurations) took 1271 s of wall time on 8 cores. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, with signoff/pending empty. The rows took 809 s and the three planted faults 420 s. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| calibrate | 3 corners | 28.9 |
-| dac | 3 corners and 8 mismatch samples | 47.8 |
-| fine | 3 corners and 8 mismatch samples | 19.6 |
-| startup | 3 corners | 3.7 |
-| model | 3 corners | 6.6 |
-| flow | 1 | 2.5 |
+| calibrate | 3 corners | 26.9 |
+| dac | 3 corners and 8 mismatch samples | 44.5 |
+| fine | 3 corners and 8 mismatch samples | 18.9 |
+| startup | 3 corners | 3.3 |
+| model | 3 corners | 6.2 |
+| flow | 1 | 2.4 |
 | logic, reset | 1 each | under 0.1 |
-| planted faults: dac, model, logic | 3, 3 and 1 | 10.3, 5.6 and under 0.1 |
-| total | | about 125 |
+| planted faults: dac, model, logic | 3, 3 and 1 | 10.5, 5.5 and under 0.1 |
+| total | | about 118 |
 
 `make -j6 crossings` (about 32 runs, about 30 minutes on 8 cores) and `make -j2 headroom` are outside CI.
 
