@@ -3,9 +3,9 @@ diocal calibration from reset, then tuning, supply steps and pushing
 .include ../netlist/diocal.sp
 
 * schedule
-* vctrl rests at vctrl_cal through the search and moves to 0.9 V in the last window, while hold still
-* gives the tails to the replica, so that a code found with the fine path on the pin shows as an error
-.param t_rst=100n t_ref=31.25n cal_cycles=64 t_vcal={t_rst+54*t_ref}
+* vctrl is a loop filter charged to vctrl_cal at time zero and left to the ip until the calibrated
+* read closes at t_up, so that cal_freq is read from the level that the ip's preset leaves on it
+.param t_rst=100n t_ref=31.25n cal_cycles=64
 .param t_up=2110n t_down=2410n t_nominal=2710n t_read=100n
 .param t_steps=3110n step_pitch=60.79n step_chirp=0.39n
 .param t_level1=3610n t_level2=4010n t_end=4410n
@@ -50,10 +50,18 @@ cirefp irefp 0 0.5p
 vcal vcals 0 0.9
 rcal vcals vcal 10k
 
-* vctrl through 10 kohm, 1 ns edges
-vctrl vctrls 0 pwl(0 {vctrl_cal} {t_vcal} {vctrl_cal} {t_vcal+1n} 0.9 {t_up} 0.9 {t_up+1n} 1.5
-+ {t_down} 1.5 {t_down+1n} 0.3 {t_nominal} 0.3 {t_nominal+1n} 0.9)
-rctrl vctrls vctrl 10k
+* loop filter on vctrl, for a 32 MHz reference and about 1 MHz of bandwidth, never driven until t_up
+cfilt1 vctrl 0 1p
+rfilt vctrl vfilt 60k
+cfilt2 vfilt 0 10p
+.ic v(vctrl)={vctrl_cal} v(vfilt)={vctrl_cal}
+
+* from t_up a bench source drives the filter through 100 ohm, with 1 ns edges, for tuning, steps and pushing
+vctrl vctrls 0 pwl(0 0.9 {t_up} 0.9 {t_up+1n} 1.5 {t_down} 1.5 {t_down+1n} 0.3 {t_nominal} 0.3 {t_nominal+1n} 0.9)
+rctrl vctrls vctrld 100
+sdrive vctrld vctrl drive_on 0 bench_switch
+vdrive drive_on 0 pwl(0 0 {t_up} 0 {t_up+1n} 1)
+.model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
 * reference clock and reset through kit buffers on vdig
 vref clk_refs 0 pulse(0 {vdig} 10n 1n 1n {t_ref/2-1n} {t_ref})
@@ -82,7 +90,7 @@ xdoneload done 0 0 vdig vdig done_out sky130_fd_sc_hd__buf_2
 * ring kick, so that the ring leaves its operating point at once
 .ic v(xdut.xcore.n3)=0
 
-.save v(clk) v(clk_ref) v(rst_n) v(done) v(vctrl) v(vdd) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.save v(clk) v(clk_ref) v(rst_n) v(done) v(vctrl) v(vcal) v(vdd) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 .control
 echo "schedule cal_cycles $&cal_cycles t_up $&t_up t_down $&t_down t_nominal $&t_nominal t_read $&t_read"
@@ -93,7 +101,7 @@ set wr_singlescale
 set wr_vecnames
 let clk = v(clk)
 let idd = -i(vdd)
-wrdata calibrate.txt clk clk_ref rst_n done vctrl vdd idd code0 code1 code2 code3 code4 code5
+wrdata calibrate.txt clk clk_ref rst_n done vctrl vcal vdd idd code0 code1 code2 code3 code4 code5
 .endc
 
 .end

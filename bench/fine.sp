@@ -25,9 +25,10 @@ cirefp irefp 0 0.5p
 vcal vcals 0 0.9
 rcal vcals vcal 10k
 
-* vctrl through 10 kohm, 1 ns edges
+* vctrl through 10 kohm, 1 ns edges, and a meter for the current into the pin
 vctrl vctrls 0 pwl(0 0.9 {t_down} 0.9 {t_down+1n} 0.3 {t_up} 0.3 {t_up+1n} 1.5)
-rctrl vctrls vctrl 10k
+rctrl vctrls vctrlm 10k
+vmeter vctrlm vctrl 0
 
 * hold high gives the tails to the replica pair until t_release
 vhold holds 0 pwl(0 {vdig} {t_release} {vdig} {t_release+1n} 0)
@@ -53,7 +54,7 @@ xlogicload clk_logic 0 0 vdig vdig clk_logic_out sky130_fd_sc_hd__buf_2
 * ring kick, so that the ring leaves its operating point at once
 .ic v(xdut.xcore.n3)=0
 
-.save v(clk)
+.save v(clk) i(vmeter)
 
 .control
 echo "schedule t_release $&t_release t_down $&t_down t_up $&t_up t_end $&t_end t_read $&t_read"
@@ -61,7 +62,8 @@ tran 10p $&t_end 0 25p
 set wr_singlescale
 set wr_vecnames
 let clk = v(clk)
-wrdata fine.txt clk
+let ictrl = i(vmeter)
+wrdata fine.txt clk ictrl
 .endc
 
 .end

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-USAGE = "usage: python3 -m diocal.measure {calibrate,core,dac,fine,startup} [--dir DIR]"
+USAGE = "usage: python3 -m diocal.measure {calibrate,core,dac,fine,preset,startup} [--dir DIR]"
 
 MIN_SWING = 0.1
 GLITCH = 2e-9
@@ -17,10 +17,11 @@ TIME_SLACK = 1e-6
 CODE_BITS = 6
 CARRY_CODES = 8
 DAC_PERIODS = 3
-# the restorer times the falling edge of clk, its rising edge moves with vdd
+# frequencies are timed on the falling edge of clk, supply steps on both edges
 CLK_EDGE = "falling"
+EDGES = ("rise", "fall")
 
-CALIBRATE_COLUMNS = ["time", "clk", "clk_ref", "rst_n", "done", "vctrl", "vdd", "idd"] + [
+CALIBRATE_COLUMNS = ["time", "clk", "clk_ref", "rst_n", "done", "vctrl", "vcal", "vdd", "idd"] + [
     f"code{bit}" for bit in range(CODE_BITS)
 ]
 CALIBRATE_SCHEDULE = [
@@ -33,6 +34,10 @@ LONG_PERIOD = 1.5
 # the largest gap between the ring phases at which the supply steps land, in periods
 PHASE_GAP = 0.5
 LEVEL_SPAN = 0.2
+# the vctrl step at hold release is the line through the first nanoseconds after release,
+# taken back to the release, against vctrl just before it
+RELEASE_BEFORE = (-3e-9, -1e-9)
+RELEASE_AFTER = (3e-9, 8e-9)
 
 
 class MeasureError(Exception):
@@ -221,6 +226,11 @@ def clk_edges(wave):
     return crossings(wave["time"], wave["clk"], threshold(wave["clk"], "clk"))
 
 
+def both_edges(wave):
+    level = threshold(wave["clk"], "clk")
+    return {"rise": rising(wave["time"], wave["clk"], level), "fall": falling(wave["time"], wave["clk"], level)}
+
+
 def alive(inside, end, what):
     period = np.diff(inside)
     median = np.median(period)
@@ -283,27 +293,45 @@ def calibrate(folder):
     down = last_periods(clk, schedule["t_down"], schedule["t_nominal"], periods, "segment t_down")
     f_cal = frequency(cal)
 
+    slope, duty_slope = pushing(wave, clk, schedule)
     figures = {
         "freq_mhz": f_cal / 1e6,
         "idd_ma": time_mean(t, wave["idd"], cal[0], cal[-1]) * 1e3,
         "done_cycles": (t_done - t_rst) / t_ref,
         "duty_pct": duty(wave, cal) * 100,
+        "duty_shift_pct": duty_slope * 0.1 * 100,
         "tune_up_pct": (frequency(up) / f_cal - 1) * 100,
         "tune_down_pct": (1 - frequency(down) / f_cal) * 100,
-        "push_pct_per_v": pushing(wave, clk, schedule) / f_cal * 100,
+        "push_pct_per_v": slope / f_cal * 100,
+        "vctrl_read_mv": (time_mean(t, wave["vctrl"] - wave["vcal"], cal[0], cal[-1])) * 1e3,
+        "vctrl_step_mv": release_step(t, wave["vctrl"], t_done) * 1e3,
     }
-    figures.update(step_figures(clk, schedule))
+    figures.update(step_figures(both_edges(wave), schedule))
     figures.update(hold_figures(wave, clk, schedule, t_done, f_cal, periods))
     return figures
 
 
-def duty(wave, timed):
+def release_step(t, x, when):
+    before = (t >= when + RELEASE_BEFORE[0]) & (t <= when + RELEASE_BEFORE[1])
+    after = (t >= when + RELEASE_AFTER[0]) & (t <= when + RELEASE_AFTER[1])
+    if np.count_nonzero(after) < 3 or t[-1] < when + RELEASE_AFTER[1]:
+        fail(f"vctrl has fewer than 3 samples from {RELEASE_AFTER[0] * 1e9:g} to "
+             f"{RELEASE_AFTER[1] * 1e9:g} ns after hold release at {when:.6g} s")
+    if not np.any(before):
+        fail(f"vctrl has no sample from {-RELEASE_BEFORE[0] * 1e9:g} to {-RELEASE_BEFORE[1] * 1e9:g} ns "
+             f"before hold release at {when:.6g} s")
+    line = np.polyfit(t[after] - when, x[after], 1)
+    held = time_mean(t, x, when + RELEASE_BEFORE[0], when + RELEASE_BEFORE[1])
+    return line[1] - held
+
+
+def duty(wave, timed, what="the calibrated window"):
     # the share of each period that clk spends above its threshold
     crossings = {"rising": falling, "falling": rising}[CLK_EDGE]
     other = crossings(wave["time"], wave["clk"], threshold(wave["clk"], "clk"))
     other = other[(other > timed[0]) & (other < timed[-1])]
     if other.size != timed.size - 1 or np.any(other >= timed[1:]) or np.any(other <= timed[:-1]):
-        fail("clk does not cross back exactly once in each period of the calibrated window")
+        fail(f"clk does not cross back exactly once in each period of {what}")
     high = timed[1:] - other if CLK_EDGE == "falling" else other - timed[:-1]
     return np.sum(high) / (timed[-1] - timed[0])
 
@@ -313,16 +341,19 @@ def pushing(wave, clk, schedule):
     span = schedule["t_read"]
     if span <= 0 or span > min(schedule["t_level2"] - schedule["t_level1"], schedule["t_end"] - schedule["t_level2"]):
         fail("schedule t_read must be positive and shorter than each supply level")
-    f, v = [], []
+    f, v, high = [], [], []
     for end, name in zip(ends, ("t_steps", "t_level2", "t_end")):
-        edges = all_periods(clk, end - span, end, 2, f"the supply level read before {name}")
+        what = f"the supply level read before {name}"
+        edges = all_periods(clk, end - span, end, 2, what)
         f.append(frequency(edges))
         v.append(time_mean(wave["time"], wave["vdd"], edges[0], edges[-1]))
+        high.append(duty(wave, edges, what))
     v = np.array(v)
     if v.max() - v.min() < LEVEL_SPAN or np.min(np.abs(v[:, None] - v[None, :]) + np.eye(3)) < LEVEL_SPAN / 4:
         fail(f"the supply levels {', '.join(f'{x:.4g}' for x in v)} V are not three levels spread "
              f"over at least {LEVEL_SPAN:g} V")
-    return np.polyfit(v, f, 1)[0]
+    # frequency and duty cycle per volt of vdd
+    return np.polyfit(v, f, 1)[0], np.polyfit(v, high, 1)[0]
 
 
 def reset_to_done(wave):
@@ -352,29 +383,37 @@ def step_edges(schedule):
 
 
 def step_figures(clk, schedule):
+    # clk holds the rising and the falling crossings, each timed on its own
     edges = step_edges(schedule)
     ends = np.append(edges[1:], schedule["t_level1"])
     if np.any(ends <= edges):
         fail("step edges must rise in time and come before t_level1")
 
-    results = [step_deviation(clk, edge, end, k) for k, (edge, end) in enumerate(zip(edges, ends))]
-    deviation = np.array([value for value, _ in results])
-    gap = phase_gap(np.array([phase for _, phase in results]))
+    deviation, gaps = {}, []
+    for name in EDGES:
+        results = [step_deviation(clk[name], edge, end, k, name) for k, (edge, end) in enumerate(zip(edges, ends))]
+        deviation[name] = np.array([value for value, _ in results])
+        gaps.append(phase_gap(np.array([phase for _, phase in results])))
+    gap = max(gaps)
     if gap > PHASE_GAP:
         fail(f"the supply steps land within {1 - gap:.3g} of a period of one another, "
              f"their phases leave a gap of {gap:.3g} periods")
+    worst = np.maximum(deviation["rise"], deviation["fall"])
     return {
-        "step_dev_pct": deviation.max(),
-        "step_dev_away_pct": deviation[0::2].max(),
-        "step_dev_back_pct": deviation[1::2].max(),
+        "step_dev_pct": worst.max(),
+        "step_dev_rise_pct": deviation["rise"].max(),
+        "step_dev_fall_pct": deviation["fall"].max(),
+        "step_dev_away_pct": worst[0::2].max(),
+        "step_dev_back_pct": worst[1::2].max(),
         "step_phase_gap": gap,
     }
 
 
-def step_deviation(clk, edge, end, k):
+def step_deviation(clk, edge, end, k, name=None):
+    name = name or CLK_EDGE
     before = np.searchsorted(clk, edge)
     if before < REFERENCE_PERIODS + 1:
-        fail(f"step edge {k} has {before} {CLK_EDGE} clk edges before it, {REFERENCE_PERIODS + 1} are needed")
+        fail(f"step edge {k} has {before} {name} clk edges before it, {REFERENCE_PERIODS + 1} are needed")
     reference = (clk[before - 1] - clk[before - 1 - REFERENCE_PERIODS]) / REFERENCE_PERIODS
     phase = (edge - clk[before - 1]) / reference
 
@@ -386,7 +425,7 @@ def step_deviation(clk, edge, end, k):
         fail(f"the window of step edge {k} holds a period of {np.diff(inside)[long[0]] * 1e9:.4g} ns "
              f"from {inside[long[0]]:.6g} s, more than {LONG_PERIOD:g} times the period before it")
     if end - inside[-1] > LONG_PERIOD * reference:
-        fail(f"the window of step edge {k} has no {CLK_EDGE} clk edge after {inside[-1]:.6g} s, "
+        fail(f"the window of step edge {k} has no {name} clk edge after {inside[-1]:.6g} s, "
              f"{(end - inside[-1]) * 1e9:.4g} ns before its end")
 
     period = np.diff(clk)
@@ -500,23 +539,68 @@ def fine(folder):
     span = schedule["t_read"]
     if not 0 < span <= min(np.diff([schedule[name] for name in order])):
         fail("schedule t_read must be positive and no longer than each segment")
-    wave = read_waveform(folder / "fine.txt", ["time", "clk"])
+    wave = read_waveform(folder / "fine.txt", ["time", "clk", "ictrl"])
     require_time(wave["time"], schedule["t_end"], "t_end")
     clk = clk_edges(wave)
 
-    f, drift = {}, []
+    f, drift, current = {}, [], {}
     for name in order:
         edges = all_periods(clk, schedule[name] - span, schedule[name], DAC_PERIODS, f"the read before {name}")
         f[name] = frequency(edges)
         middle = edges[edges.size // 2]
         drift.append(abs(frequency(edges[edges >= middle]) / frequency(edges[edges <= middle]) - 1))
+        current[name] = time_mean(wave["time"], wave["ictrl"], edges[0], edges[-1])
     released = f["t_down"]
+
+    # current into the vctrl pin with hold low, vctrl at 0.9, 0.3 and 1.5 V
+    leak = {level: current[name] * 1e12 for level, name in (("mid", "t_down"), ("low", "t_up"), ("high", "t_end"))}
     return {
         "hold_step_pct": (released / f["t_release"] - 1) * 100,
         "tune_down_pct": (1 - f["t_up"] / released) * 100,
         "tune_up_pct": (f["t_end"] / released - 1) * 100,
         "freq_mhz": released / 1e6,
         "settle_pct": max(drift) * 100,
+        "leak_pa": max(abs(value) for value in leak.values()),
+        "leak_low_pa": leak["low"],
+        "leak_mid_pa": leak["mid"],
+        "leak_high_pa": leak["high"],
+    }
+
+
+# vctrl preset
+
+PRESET_SETTLED = 50e-9
+
+
+def preset(folder):
+    schedule = read_schedule(folder, ["t_up", "t_down", "t_end", "vstep"])
+    require_order(schedule, ["t_up", "t_down", "t_end"])
+    step = schedule["vstep"]
+    if step <= 0:
+        fail(f"schedule vstep must be positive, not {step:g}")
+    if min(schedule["t_up"], schedule["t_down"] - schedule["t_up"], schedule["t_end"] - schedule["t_down"]) \
+            <= PRESET_SETTLED:
+        fail(f"each preset segment must be longer than {PRESET_SETTLED * 1e9:g} ns")
+    wave = read_waveform(folder / "preset.txt", ["time", "vctrl", "vcal"])
+    t, x = wave["time"], wave["vctrl"]
+    require_time(t, schedule["t_end"], "t_end")
+
+    def settled(end):
+        return time_mean(t, x, end - PRESET_SETTLED, end)
+
+    overshoot = {}
+    for name, start, end, sign in (("up", "t_up", "t_down", 1), ("down", "t_down", "t_end", -1)):
+        before, after = settled(schedule[start]), settled(schedule[end])
+        moved = (after - before) * sign
+        if not 0.5 * step < moved < 1.5 * step:
+            fail(f"vctrl moves {moved * 1e3:.4g} mV for the {step * 1e3:g} mV step of vcal at {start}")
+        inside = (t >= schedule[start]) & (t <= schedule[end])
+        overshoot[name] = max(np.max((x[inside] - after) * sign), 0.0) / moved * 100
+    return {
+        "overshoot_pct": max(overshoot.values()),
+        "overshoot_up_pct": overshoot["up"],
+        "overshoot_down_pct": overshoot["down"],
+        "offset_mv": time_mean(t, x - wave["vcal"], schedule["t_up"] - PRESET_SETTLED, schedule["t_up"]) * 1e3,
     }
 
 
@@ -557,7 +641,7 @@ def full_swing_edges(t, x, low, high):
 
 # command line
 
-BENCHES = {"calibrate": calibrate, "core": core, "dac": dac, "fine": fine, "startup": startup}
+BENCHES = {"calibrate": calibrate, "core": core, "dac": dac, "fine": fine, "preset": preset, "startup": startup}
 
 
 

@@ -65,6 +65,28 @@ xnr1 xin vcal sr1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=2
 xnr2 vdd vcal sr2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xrr sr1 sr2 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
 
+* vctrl preset: a follower from vcal while hold is high, so that a loop filter on vctrl starts at vcal
+* a pass gate cannot pass 0.9 V at ss_cold. The output sees only the drains of xpo and xno, whose gates
+* are pulled to the rails once hold falls, so the filter sees two long devices held off
+xna da vcal ptail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ as the vctrl pair, weak inversion at 10 uA
+xnb db vctrl ptail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matches xna
+xpa da da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 um keeps da 0.3 V up at ss_cold, where |vtp| is 1.1 V, so that xna stays saturated
+xpb db db vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xpa
+xpo vctrl da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1:1 with xpa, long for low leakage when off
+xpc nd db vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1:1 with xpb
+xnc nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for match
+xno vctrl nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with xnc, long for low leakage when off
+xnpe ptail holdv ptail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at the tail node for full gate drive, as the tail steering
+xnpt ptail2 nbot vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ 1x xnref_b: 20 uA, twice what 60 kohm to a filter capacitor 0.6 V away draws
+xpoffa da holdv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, turns xpo off
+xpoffb db holdv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, turns xpc off
+xnoffc nd holdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, turns xno off
+xpofft ptail holdv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the pair's sources at vdd, where a floating tail drifted for microseconds
+
+* the follower's mirror poles sit near 200 MHz, so the output gets its own mim to keep the loop stable
+* with nothing on the pin. It counts toward a loop filter's shunt capacitor
+xcv vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF: unity gain near 40 MHz at tt
+
 * wire estimates
 cw1 vbp vss 10f
 cw2 vbc vss 5f
@@ -72,5 +94,9 @@ cw6 vbd vss 5f
 cw3 xin vss 8f
 cw4 iref vss 5f
 cw5 nbot vss 5f
+cw7 da vss 2f
+cw8 db vss 2f
+cw9 nd vss 2f
+cw10 ptail vss 2f
 
 .ends

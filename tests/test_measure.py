@@ -66,7 +66,7 @@ def test_committed_cases_are_current(tmp_path):
     for name in written:
         data = (CASES / name).read_bytes()
         assert data == (tmp_path / name).read_bytes(), name
-        assert len(data) < 200_000, name
+        assert len(data) < 250_000, name
         assert make_cases.STAMP in data.split(b"\n", 1)[0].decode(), name
 
 
@@ -92,8 +92,9 @@ def test_known_answers():
     assert calibrate["hold_step_pct"] == pytest.approx(2.4)
     assert calibrate["idd_ma"] == pytest.approx(0.8 + 0.5 * calibrate["duty_pct"] / 100)
     assert 0.25 <= calibrate["step_phase_gap"] < measure.PHASE_GAP
-    steps = [calibrate[name] for name in ("step_dev_pct", "step_dev_away_pct", "step_dev_back_pct")]
-    assert steps == [0.9, 0.9, 0.6]
+    names = ("step_dev_pct", "step_dev_rise_pct", "step_dev_fall_pct", "step_dev_away_pct", "step_dev_back_pct")
+    assert [calibrate[name] for name in names] == [0.9, 0.7, 0.9, 0.9, 0.7]
+    assert calibrate["vctrl_step_mv"] == pytest.approx(2.7)
     dac = make_cases.dac_case()["expected"]
     assert [dac["step_min"], dac["step_max"], dac["lsb_pct"]] == pytest.approx([0.6, 1.6, 1.953125])
     fine = make_cases.fine_case()["expected"]
@@ -121,12 +122,64 @@ def test_dir_option_replaces_variable(tmp_path):
     ([[0.0, 0.35, 0.0], [0.0, -0.7, 0.1], [0.2, 0.0, 0.0], [0.0, -0.1, 0.0]], 0.35, 0.7),
     ([[0.0, 0.3, 0.0], [0.0, -0.2, 0.0], [0.0, 0.5, 0.0], [0.0, -0.25, 0.0]], 0.5, 0.25),
 ])
-def test_step_deviation_order(tmp_path, deviations, away, back):
-    case = make_cases.calibrate_case(step_deviations=deviations)
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_step_deviation_order(tmp_path, deviations, away, back, edge):
+    still = [[0.0, 0.0, 0.0]] * 4
+    planted = {"step_deviations": deviations, "rise_deviations": still}
+    if edge == "rise":
+        planted = {"step_deviations": still, "rise_deviations": deviations}
+    case = make_cases.calibrate_case(**planted)
     got = figures(run("calibrate", case_folder(tmp_path, case)))
     assert got["step_dev_away_pct"] == pytest.approx(away, abs=1e-4)
     assert got["step_dev_back_pct"] == pytest.approx(back, abs=1e-4)
     assert got["step_dev_pct"] == pytest.approx(max(away, back), abs=1e-4)
+    assert got[f"step_dev_{edge}_pct"] == pytest.approx(max(away, back), abs=1e-4)
+    other = {"rise": "fall", "fall": "rise"}[edge]
+    assert got[f"step_dev_{other}_pct"] == pytest.approx(0, abs=1e-4)
+
+
+# a deviation on one edge alone raises the figure, whichever edge is the worse
+@pytest.mark.parametrize("rise, fall", [(1.4, 0.3), (0.3, 1.4), (0.8, 0.6), (0.6, 0.8)])
+def test_step_deviation_either_edge(tmp_path, rise, fall):
+    case = make_cases.calibrate_case(step_deviations=[[0.0, 0.0, 0.0], [0.0, -fall, 0.0], [0.0] * 3, [0.0] * 3],
+                                     rise_deviations=[[0.0, rise, 0.0], [0.0] * 3, [0.0] * 3, [0.0] * 3])
+    got = figures(run("calibrate", case_folder(tmp_path, case)))
+    assert got["step_dev_rise_pct"] == pytest.approx(rise, abs=1e-4)
+    assert got["step_dev_fall_pct"] == pytest.approx(fall, abs=1e-4)
+    assert got["step_dev_pct"] == pytest.approx(max(rise, fall), abs=1e-4)
+    assert got["step_dev_away_pct"] == pytest.approx(rise, abs=1e-4)
+    assert got["step_dev_back_pct"] == pytest.approx(fall, abs=1e-4)
+
+
+# the leakage figure is the largest pin current whichever level carries it
+@pytest.mark.parametrize("leaks, worst", [((-35.0, 400.0, -250.0), 400.0), ((-35.0, 120.0, -250.0), 250.0),
+                                          ((-300.0, 20.0, 10.0), 300.0)])
+def test_fine_leak_order(tmp_path, leaks, worst):
+    case = make_cases.fine_case(leaks=leaks)
+    got = figures(run("fine", case_folder(tmp_path, case)))
+    assert got["leak_pa"] == pytest.approx(worst, abs=1e-3)
+    assert [got["leak_mid_pa"], got["leak_low_pa"], got["leak_high_pa"]] == pytest.approx(list(leaks), abs=1e-3)
+
+
+# the overshoot figure is the larger of the two steps', in both orders
+@pytest.mark.parametrize("overshoot", [(12.0, 4.0), (3.0, 9.0)])
+def test_preset_overshoot_order(tmp_path, overshoot):
+    case = make_cases.preset_case(overshoot=overshoot)
+    check(figures(run("preset", case_folder(tmp_path, case))), case["expected"])
+
+
+@pytest.mark.parametrize("follows", [0.0, 0.3, -1.0, 2.0])
+def test_preset_that_does_not_follow_fails(tmp_path, follows):
+    case = make_cases.preset_case(follows=follows)
+    check_failure(run("preset", case_folder(tmp_path, case)), "moves")
+
+
+def test_vctrl_step_known_answer(tmp_path):
+    case = make_cases.calibrate_case()
+    got = figures(run("calibrate", case_folder(tmp_path, case)))
+    assert got["vctrl_step_mv"] == pytest.approx(2.7, abs=1e-4)
+    # the loop filter's drift after release is not taken as a step
+    assert got["vctrl_step_mv"] != pytest.approx(2.5 - 0.4 * 3, abs=0.1)
 
 
 @pytest.mark.parametrize("mhz, low, high", [
@@ -163,8 +216,7 @@ def test_clk_is_timed_on_falling_crossings():
 
 
 CLK_FIGURES = {
-    "calibrate": ["freq_mhz", "tune_up_pct", "tune_down_pct", "push_pct_per_v",
-                  "step_dev_pct", "step_dev_away_pct", "step_dev_back_pct", "hold_step_pct"],
+    "calibrate": ["freq_mhz", "tune_up_pct", "tune_down_pct", "push_pct_per_v", "hold_step_pct"],
     "dac": ["step_min", "step_max", "lsb_pct", "f_min_mhz", "f_max_mhz"],
     "fine": ["hold_step_pct", "tune_up_pct", "tune_down_pct", "freq_mhz"],
 }
@@ -244,7 +296,7 @@ FILE_FAULTS = {
     "cut mid-row": (cut_mid_row, "truncated"),
     "cut at a row end": (keep_lines(500), "ends at"),
     "non-numeric token": (set_field(3, "1.8O000000e+00"), "line 201"),
-    "missing field": (lambda path: edit_fields(path, 200, lambda fields: fields[:-1]), "13 fields"),
+    "missing field": (lambda path: edit_fields(path, 200, lambda fields: fields[:-1]), "14 fields"),
     "nan field": (set_field(2, "nan"), "finite"),
     "time repeats": (lambda path: edit_lines(path, repeat_time), "does not increase"),
     "missing column": (rename_column, "no column idd"),

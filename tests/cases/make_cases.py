@@ -136,6 +136,10 @@ CODE_STEPS = [
 RESET_CODE, RESET_MHZ = 32, 470
 HOLD_GLITCH = (2, 48.5, 49.1)
 STEP_DEVIATIONS = [[0.9, -0.4, 0.1], [0.0, -0.6, 0.2], [0.3, 0.0, 0.1], [0.0, 0.2, -0.1]]
+RISE_DEVIATIONS = [[0.0, 0.3, -0.2], [0.5, -0.7, 0.0], [0.2, 0.1, 0.0], [0.0, -0.3, 0.4]]
+VCAL = 0.899
+VCTRL_STEP = 2.5e-3
+VCTRL_SLOPE = -0.4e-3 / NS
 
 
 def code_bits(steps, glitch):
@@ -151,8 +155,35 @@ def code_bits(steps, glitch):
     return {f"code{bit}": logic(toggles[bit], RESET_CODE >> bit & 1) for bit in range(6)}
 
 
+def clock_between(falls, rises, initial=1):
+    toggles = np.empty(falls.size + rises.size)
+    toggles[0::2] = falls
+    toggles[1::2] = rises
+    return logic(toggles, initial)
+
+
+def step_rises(falls, base, shares, deviations, step_edges, start, stop):
+    # between start and stop each rise comes half a base period after its base fall and takes
+    # its own deviations at the supply steps, elsewhere it comes a share of its period late
+    planned = base[:-1] + np.diff(base) / 2
+    for edge, deviation in zip(step_edges, deviations):
+        planned = stretch(planned, edge, deviation)
+    rises = snap(falls[:-1] + shares * np.diff(falls))
+    for k in np.flatnonzero((falls[:-1] >= start) & (falls[:-1] <= stop)):
+        inside = planned[(planned > falls[k]) & (planned < falls[k + 1])]
+        if inside.size == 1:
+            rises[k] = snap(inside[0])
+    return rises
+
+
+def window_duty(falls, rises, start, stop):
+    inside = np.flatnonzero((falls >= start) & (falls <= stop))
+    high = falls[inside[1:]] - rises[inside[:-1]]
+    return np.sum(high) / (falls[inside[-1]] - falls[inside[0]])
+
+
 def calibrate_case(step_deviations=STEP_DEVIATIONS, code_steps=CODE_STEPS, pitch=42, chirp=0.9,
-                   vdd_levels=(1.62, 1.98), share=None, edit=None):
+                   vdd_levels=(1.62, 1.98), share=None, edit=None, rise_deviations=RISE_DEVIATIONS):
     t_rst, t_done, t_ref, cycles = 10 * NS, 55 * NS, 20 * NS, 5
     t_cal = t_rst + cycles * t_ref
     schedule = {
@@ -177,16 +208,20 @@ def calibrate_case(step_deviations=STEP_DEVIATIONS, code_steps=CODE_STEPS, pitch
         (schedule["t_level1"], 508 * MHZ), (schedule["t_level1"] + 4 * NS, mhz["level1"] * MHZ),
         (schedule["t_level2"], 512 * MHZ), (schedule["t_level2"] + 4 * NS, mhz["level2"] * MHZ),
     ]
-    falls = plan_edges(1 * NS, stop, plan)
+    base = plan_edges(1 * NS, stop, plan)
+    falls = base
     for edge, deviations in zip(step_edges, step_deviations):
         falls = stretch(falls, edge, deviations)
     # a large deviation just after t_level1 must stay out of every step window
     falls = snap(stretch(falls, schedule["t_level1"] + 0.5 * NS, [0.0, 3.0]))
     if edit:
         falls = edit(falls, schedule)
-    # clk is timed on its falls, its rises wander through each period
+    # clk is timed on its falls and its rises wander through each period, except around the
+    # supply steps, where the rises keep their own deviations
     shares = duties(falls.size - 1) if share is None else np.full(falls.size - 1, share)
-    clk, rises = clock(falls, shares, initial=1)
+    rises = step_rises(falls, base, shares, rise_deviations, step_edges,
+                       schedule["t_nominal"] + 5 * NS, schedule["t_level1"] + 3 * NS)
+    clk = clock_between(falls, rises)
 
     reference = snap(5 * NS + t_ref * np.arange(int(stop / t_ref)))
     clk_ref, _ = clock(reference, duties(reference.size - 1, 0.4))
@@ -198,13 +233,19 @@ def calibrate_case(step_deviations=STEP_DEVIATIONS, code_steps=CODE_STEPS, pitch
     for when, level in zip((schedule["t_level1"], schedule["t_level2"]), vdd_levels):
         vdd_points += [(when, vdd_points[-1][1]), (when + 1 * NS, level)]
 
+    drift_end = t_done + 0.5 * NS + 0.02 / -VCTRL_SLOPE
+    vctrl = pwl([(0, 0.3), (20 * NS, VCAL), (t_done, VCAL), (t_done + 0.5 * NS, VCAL + VCTRL_STEP),
+                 (drift_end, VCAL + VCTRL_STEP - 0.02), (115 * NS, VCAL + VCTRL_STEP - 0.02), (116 * NS, 1.5),
+                 (135 * NS, 1.5), (136 * NS, 0.3), (155 * NS, 0.3), (156 * NS, 0.9)])
+
     signals = {
         "clk": clk,
         "clk_ref": clk_ref,
         "rst_n": transitions([2 * NS, t_rst], [HIGH, 0, HIGH], [RAMP, 1 * NS]),
         "done": logic([3 * NS, t_done, t_done + 40 * NS], initial=1),
-        "vctrl": pwl([(0, 0.3), (90 * NS, 0.3), (91 * NS, 0.9), (115 * NS, 0.9), (116 * NS, 1.5),
-                      (135 * NS, 1.5), (136 * NS, 0.3), (155 * NS, 0.3), (156 * NS, 0.9)]),
+        # vctrl is driven to vcal until done, then steps and drifts with the loop filter
+        "vctrl": vctrl,
+        "vcal": pwl([(0, VCAL), (stop, VCAL)]),
         "vdd": pwl(vdd_points),
         "idd": scaled(clk, 0.8e-3, 0.5e-3 / HIGH),
         **code_bits(code_steps + [(schedule["t_end"] / NS + 3, RESET_CODE, {}, 0)], HOLD_GLITCH),
@@ -214,21 +255,29 @@ def calibrate_case(step_deviations=STEP_DEVIATIONS, code_steps=CODE_STEPS, pitch
     inside = np.flatnonzero((falls >= t_done) & (falls <= t_cal))
     duty = np.sum(falls[inside[1:]] - rises[inside[:-1]]) / (falls[inside[-1]] - falls[inside[0]])
 
-    deviation = np.abs(np.array(step_deviations)).max(axis=1)
+    deviation = np.maximum(np.abs(np.array(step_deviations)), np.abs(np.array(rise_deviations))).max(axis=1)
     f_cal = mhz["cal"]
+    read = np.linspace(falls[inside[0]], falls[inside[-1]], 20001)
+    levels = [window_duty(falls, rises, end - schedule["t_read"], end)
+              for end in (schedule["t_steps"], schedule["t_level2"], schedule["t_end"])]
     slope = np.polyfit([1.8, *vdd_levels], [mhz["nominal"], mhz["level1"], mhz["level2"]], 1)[0]
     expected = {
         "freq_mhz": f_cal,
         "idd_ma": 0.8 + 0.5 * duty,
         "done_cycles": (t_done - t_rst) / t_ref,
         "duty_pct": duty * 100,
+        "duty_shift_pct": np.polyfit([1.8, *vdd_levels], levels, 1)[0] * 10,
         "tune_up_pct": (mhz["up"] / f_cal - 1) * 100,
         "tune_down_pct": (1 - mhz["down"] / f_cal) * 100,
         "push_pct_per_v": slope / f_cal * 100,
+        "vctrl_read_mv": np.mean(np.interp(read, *vctrl) - VCAL) * 1e3,
+        "vctrl_step_mv": (VCTRL_STEP - VCTRL_SLOPE * 0.5 * NS) * 1e3,
         "step_dev_pct": deviation.max(),
+        "step_dev_rise_pct": np.abs(np.array(rise_deviations)).max(),
+        "step_dev_fall_pct": np.abs(np.array(step_deviations)).max(),
         "step_dev_away_pct": deviation[0::2].max(),
         "step_dev_back_pct": deviation[1::2].max(),
-        "step_phase_gap": step_phase_gap(falls, step_edges),
+        "step_phase_gap": max(step_phase_gap(falls, step_edges), step_phase_gap(rises, step_edges)),
         "hold_step_pct": (f_cal / mhz["hold"] - 1) * 100,
         "final_code": 45,
     }
@@ -236,7 +285,7 @@ def calibrate_case(step_deviations=STEP_DEVIATIONS, code_steps=CODE_STEPS, pitch
 
 
 def step_phase_gap(falls, step_edges):
-    # the phase of each step edge after the last clk fall, in periods of the 16 before it
+    # the phase of each step edge after the last clk edge of one kind, in periods of the 16 before it
     before = np.searchsorted(falls, step_edges)
     periods = (falls[before - 1] - falls[before - 17]) / 16
     phases = np.sort((step_edges - falls[before - 1]) / periods % 1)
@@ -280,9 +329,11 @@ def dac_case(mhz=DAC_MHZ, settle=6):
 # fine path
 
 FINE_MHZ = {"held": 500, "released": 501, "low": 470, "high": 530}
+# pin current in pA at vctrl 0.9, 0.3 and 1.5 V
+FINE_LEAKS = (-35.0, 120.0, -250.0)
 
 
-def fine_case(mhz=FINE_MHZ, settle=8):
+def fine_case(mhz=FINE_MHZ, settle=8, leaks=FINE_LEAKS):
     schedule = {"t_release": 100 * NS, "t_down": 150 * NS, "t_up": 200 * NS, "t_end": 250 * NS, "t_read": 20 * NS}
     stop = schedule["t_end"] + 1 * NS
 
@@ -293,14 +344,53 @@ def fine_case(mhz=FINE_MHZ, settle=8):
     falls = snap(plan_edges(1 * NS, stop, plan))
     clk, _ = clock(falls, duties(falls.size - 1, 0.2), initial=1)
 
+    # current into vctrl: the drive's while hold is high, then a leakage at each level
+    mid, low, high = (leak * 1e-12 for leak in leaks)
+    ictrl = pwl([(0, 20e-9), (schedule["t_release"], 20e-9), (schedule["t_release"] + 5 * NS, mid),
+                 (schedule["t_down"], mid), (schedule["t_down"] + 5 * NS, low),
+                 (schedule["t_up"], low), (schedule["t_up"] + 5 * NS, high), (stop, high)])
+
     expected = {
         "hold_step_pct": (mhz["released"] / mhz["held"] - 1) * 100,
         "tune_down_pct": (1 - mhz["low"] / mhz["released"]) * 100,
         "tune_up_pct": (mhz["high"] / mhz["released"] - 1) * 100,
         "freq_mhz": mhz["released"],
         "settle_pct": 0.0,
+        "leak_pa": max(abs(leak) for leak in leaks),
+        "leak_low_pa": leaks[1],
+        "leak_mid_pa": leaks[0],
+        "leak_high_pa": leaks[2],
     }
-    return {"bench": "fine", "stop": stop, "signals": {"clk": clk}, "schedule": schedule, "expected": expected}
+    signals = {"clk": clk, "ictrl": ictrl}
+    return {"bench": "fine", "stop": stop, "signals": signals, "schedule": schedule, "expected": expected}
+
+
+# vctrl preset
+
+def preset_case(overshoot=(12.0, 4.0), offset=-1.5e-3, step=10e-3, follows=1.0):
+    schedule = {"t_up": 100 * NS, "t_down": 200 * NS, "t_end": 300 * NS, "vstep": step}
+    stop = schedule["t_end"] + 1 * NS
+    vcal = pwl([(0, 0.9), (schedule["t_up"], 0.9), (schedule["t_up"] + 1 * NS, 0.9 + step),
+                (schedule["t_down"], 0.9 + step), (schedule["t_down"] + 1 * NS, 0.9)])
+
+    # each step rings once to a flat peak and settles within 15 ns
+    low, high = 0.9 + offset, 0.9 + offset + follows * step
+    moved = high - low
+    points = [(0, low), (schedule["t_up"], low)]
+    for start, final, sign, share in ((schedule["t_up"], high, 1, overshoot[0]),
+                                      (schedule["t_down"], low, -1, overshoot[1])):
+        peak = final + sign * moved * share / 100
+        points += [(start + 5 * NS, peak), (start + 6 * NS, peak), (start + 15 * NS, final)]
+        points += [(schedule["t_down"], final)] if sign > 0 else []
+    points.append((stop, low))
+    expected = {
+        "overshoot_pct": max(overshoot),
+        "overshoot_up_pct": overshoot[0],
+        "overshoot_down_pct": overshoot[1],
+        "offset_mv": offset * 1e3,
+    }
+    signals = {"vctrl": pwl(points), "vcal": vcal}
+    return {"bench": "preset", "stop": stop, "signals": signals, "schedule": schedule, "expected": expected}
 
 
 # startup
@@ -349,7 +439,8 @@ def core_case(pulses=START_PULSES):
     return dict(startup_case(pulses), bench="core")
 
 
-CASES = {"calibrate": calibrate_case, "core": core_case, "dac": dac_case, "fine": fine_case, "startup": startup_case}
+CASES = {"calibrate": calibrate_case, "core": core_case, "dac": dac_case, "fine": fine_case, "preset": preset_case,
+         "startup": startup_case}
 
 
 def main(folder=HERE):
