@@ -10,6 +10,7 @@ module logic_tb;
   logic [5:0] code;
   logic       hold;
   logic       done;
+  logic       ref_lost;
 
   string  law_path;
   string  log_path;
@@ -20,9 +21,13 @@ module logic_tb;
   real    reassert_at;
   real    reassert_for;
   real    stop_at;
+  real    lose_at;
+  real    return_at;
+  integer ring_edges;
   integer ring_on;
   integer reference_on;
   integer reference_level;
+  integer lose_level;
 
   diocal_cal dut (
     .clk_ring (clk_ring),
@@ -30,7 +35,8 @@ module logic_tb;
     .rst_n    (rst_n),
     .code     (code),
     .hold     (hold),
-    .done     (done)
+    .done     (done),
+    .ref_lost (ref_lost)
   );
 
   // case settings
@@ -58,6 +64,12 @@ module logic_tb;
       reassert_at = -1.0;
     if (!$value$plusargs("reassert_for=%f", reassert_for))
       reassert_for = 0.0;
+    if (!$value$plusargs("lose=%f", lose_at))
+      lose_at = -1.0;
+    if (!$value$plusargs("lose_level=%d", lose_level))
+      lose_level = 0;
+    if (!$value$plusargs("return=%f", return_at))
+      return_at = 1.0e9;
 
     fd = $fopen(law_path, "r");
     if (fd == 0)
@@ -75,14 +87,34 @@ module logic_tb;
   end
 
   // reference clock
+  // a lost reference stops at the first edge from +lose on that leaves it at +lose_level, so
+  // that no edge comes early, and toggles again from +return on
   initial begin
     clk_ref = 1'b0;
     #0.001;
-    if (reference_on)
-      forever #(REFERENCE_PERIOD / 2.0) clk_ref = ~clk_ref;
-    else
+    if (reference_on) begin
+      forever begin
+        #(REFERENCE_PERIOD / 2.0) clk_ref = ~clk_ref;
+        if (lose_at >= 0.0 && $realtime >= lose_at && clk_ref == lose_level[0]) begin
+          $fdisplay(log, "stop %.6f %0d", $realtime, clk_ref);
+          lose_at = -1.0;
+          #(return_at - $realtime) clk_ref = ~clk_ref;
+          $fdisplay(log, "resume %.6f", $realtime);
+        end
+      end
+    end else begin
       clk_ref = reference_level[0];
+    end
   end
+
+  // ring periods since the last reference edge or reset release
+  initial ring_edges = 0;
+
+  always @(posedge clk_ring)
+    ring_edges = ring_edges + 1;
+
+  always @(clk_ref or posedge rst_n)
+    ring_edges = 0;
 
   // ring clock
   // each half period is taken from the code at the edge that starts it, so a new
@@ -114,7 +146,7 @@ module logic_tb;
     if (reassert_at > release_at) begin
       #(reassert_at - release_at) rst_n = 1'b0;
       $fdisplay(log, "assert %.6f", $realtime);
-      #1 $fdisplay(log, "reset %.6f %0d %b %b", $realtime, code, hold, done);
+      #1 $fdisplay(log, "reset %.6f %0d %b %b %b", $realtime, code, hold, done, ref_lost);
       #(reassert_for - 1.0) rst_n = 1'b1;
       $fdisplay(log, "release %.6f", $realtime);
     end
@@ -140,6 +172,9 @@ module logic_tb;
 
   always @(done)
     $fdisplay(log, "done %.6f %b", $realtime, done);
+
+  always @(ref_lost)
+    $fdisplay(log, "lost %.6f %b %0d", $realtime, ref_lost, ring_edges);
 
   initial begin
     #(stop_at);

@@ -15,9 +15,10 @@ module reset_tb;
   logic [5:0] code;
   logic       hold;
   logic       done;
+  logic       ref_lost;
 
-  logic [7:0] outputs;
-  logic [7:0] unknown = 8'd0;
+  logic [8:0] outputs;
+  logic [8:0] unknown = 9'd0;
   logic       applied = 1'b0;
   integer     samples = 0;
   integer     log;
@@ -29,10 +30,11 @@ module reset_tb;
     .rst_n    (rst_n),
     .code     (code),
     .hold     (hold),
-    .done     (done)
+    .done     (done),
+    .ref_lost (ref_lost)
   );
 
-  assign outputs = {done, hold, code};
+  assign outputs = {ref_lost, done, hold, code};
 
   initial begin
     if (!$value$plusargs("log=%s", log_path))
@@ -63,7 +65,7 @@ module reset_tb;
     $fdisplay(log, "release %.6f", $realtime);
     repeat (RUN_CYCLES) @(posedge clk_ref);
     #1.0;
-    for (int bit_index = 0; bit_index < 8; bit_index++)
+    for (int bit_index = 0; bit_index < 9; bit_index++)
       $fdisplay(log, "output %s unknown %0d samples %0d", name(bit_index), unknown[bit_index], samples);
     $fdisplay(log, "end %.6f done %b", $realtime, done);
     $fclose(log);
@@ -75,8 +77,10 @@ module reset_tb;
       name = $sformatf("code[%0d]", bit_index);
     else if (bit_index == 6)
       name = "hold";
-    else
+    else if (bit_index == 7)
       name = "done";
+    else
+      name = "ref_lost";
   endfunction
 
   // samples
@@ -84,7 +88,7 @@ module reset_tb;
   always @(clk_ref or outputs)
     if (applied) begin
       samples = samples + 1;
-      for (int bit_index = 0; bit_index < 8; bit_index++)
+      for (int bit_index = 0; bit_index < 9; bit_index++)
         if ($isunknown(outputs[bit_index]))
           unknown[bit_index] = 1'b1;
     end

@@ -39,11 +39,19 @@ HOLD_CYCLES = 128
 # that runs out after a code change
 COUNT_SLACK = 2
 RELEASE_CYCLES = 4
+# ring periods from the last reference edge to ref_lost: the watchdog's bound, and up to six
+# more to sample the reference at half rate and pass it through the synchroniser, which also
+# take ref_lost down on the return. Without a reference they count from the release of rst_n,
+# and the watchdog's two reset synchronisers add up to six.
+LOST_BOUND = 64
+LOST_SLACK = 6
+RETURN_SLACK = 6
+RELEASE_SLACK = 6
 CORNER_PHASES = 4
 # same time in the log, which prints to the femtosecond
 SAME_NS = 1e-5
 
-OUTPUTS = [f"code[{bit}]" for bit in range(CODE_BITS)] + ["hold", "done"]
+OUTPUTS = [f"code[{bit}]" for bit in range(CODE_BITS)] + ["hold", "done", "ref_lost"]
 
 
 # law file
@@ -127,12 +135,26 @@ class Case:
     reference: bool = True
     reference_level: int = 0
     reassert: tuple = None
+    # reference cycles after release, stuck level, and reference cycles until it returns
+    loss: tuple = None
     expect_code: int = None
     expect_tie: bool = False
 
     @property
     def seed(self):
         return zlib.crc32(self.name.encode())
+
+    @property
+    def loss_in_search(self):
+        return self.loss is not None and self.loss[0] < DONE_CYCLES
+
+    @property
+    def loss_returns(self):
+        return self.loss is not None and self.loss[2] is not None
+
+    @property
+    def finds_code(self):
+        return self.reference and not (self.loss_in_search and not self.loss_returns)
 
 
 def linear_law(f_zero, step):
@@ -181,6 +203,15 @@ def bench_cases(laws):
         Case("reset_after_done", laws["tt"], reassert=(80.4, 2.5)),
     ]
     cases += [Case(f"random_{seed}", random_law(seed)) for seed in range(1, 7)]
+
+    # reference lost in the first, a middle and the last window and after done, stuck low and high
+    for where, after in (("first", 5.3), ("middle", 30.4), ("last", 57.7), ("after_done", 80.4)):
+        cases += [Case(f"lost_{where}_{name}", laws["tt"], loss=(after, level, None))
+                  for level, name in ((0, "low"), (1, "high"))]
+    cases += [
+        Case("return_middle_low", laws["tt"], loss=(30.4, 0, 12.0)),
+        Case("return_last_high", laws["tt"], loss=(58.6, 1, 20.0)),
+    ]
     return cases
 
 
@@ -230,6 +261,13 @@ def run_case(case, program, folder):
         plusargs += [f"+reassert={release + after * REFERENCE_NS:.6f}",
                      f"+reassert_for={length * REFERENCE_NS:.6f}"]
         last_release = release + (after + length) * REFERENCE_NS
+    if case.loss:
+        after, level, length = case.loss
+        lose = release + after * REFERENCE_NS
+        plusargs += [f"+lose={lose:.6f}", f"+lose_level={level}"]
+        if length is not None:
+            plusargs.append(f"+return={lose + length * REFERENCE_NS:.6f}")
+            last_release = lose + (length + 1) * REFERENCE_NS
     stop = last_release + (DONE_CYCLES + HOLD_CYCLES + 1) * REFERENCE_NS
     plusargs.append(f"+stop={stop:.6f}")
 
@@ -249,11 +287,14 @@ class Log:
     hold: list = field(default_factory=list)
     done: list = field(default_factory=list)
     unknown: list = field(default_factory=list)
+    stops: list = field(default_factory=list)
+    resumes: list = field(default_factory=list)
+    lost: list = field(default_factory=list)
     end: float = None
 
 
-LOG_FIELDS = {"release": 2, "assert": 2, "reset": 5, "read": 6, "code": 3, "hold": 3, "done": 3,
-              "unknown": 3, "end": 2}
+LOG_FIELDS = {"release": 2, "assert": 2, "reset": 6, "read": 6, "code": 3, "hold": 3, "done": 3,
+              "unknown": 3, "stop": 3, "resume": 2, "lost": 4, "end": 2}
 
 
 def value(text):
@@ -304,6 +345,12 @@ def read_log(path):
                 log.asserts.append(time)
             elif kind == "unknown":
                 log.unknown.append((time, fields[2]))
+            elif kind == "stop":
+                log.stops.append((time, int(fields[2])))
+            elif kind == "resume":
+                log.resumes.append(time)
+            elif kind == "lost":
+                log.lost.append((time, value(fields[2]), int(fields[3])))
             else:
                 log.end = time
         except ValueError:
@@ -346,9 +393,15 @@ def check_case(case, log):
         problems.append(f"{what} unknown at {time:.3f} ns while the ring runs")
     if case.reassert and (len(log.releases) != 2 or len(log.resets) != 1):
         problems.append("the log does not hold the second reset")
-    for time, code, hold, done in log.resets:
-        if (code, hold, done) != (START_CODE, 1, 0):
-            problems.append(f"code {code}, hold {hold} and done {done} 1 ns after rst_n falls at {time - 1:.3f} ns")
+    for time, code, hold, done, lost in log.resets:
+        if (code, hold, done, lost) != (START_CODE, 1, 0, 0):
+            problems.append(f"code {code}, hold {hold}, done {done} and ref_lost {lost} 1 ns after rst_n falls "
+                            f"at {time - 1:.3f} ns")
+
+    start = check_watchdog(case, log, start, problems)
+    if start is None:
+        result.code = level_at(log.code, log.end)
+        return result
 
     code_changes = [(time, code) for time, code in log.code if time > start + SAME_NS]
     hold_changes = [(time, hold) for time, hold in log.hold if time > start + SAME_NS]
@@ -356,7 +409,7 @@ def check_case(case, log):
     reads = [read for read in log.reads if read[0] > start + SAME_NS]
     at_release = (level_at(log.code, start), level_at(log.hold, start), level_at(log.done, start))
     if at_release != (START_CODE, 1, 0):
-        problems.append(f"code, hold and done are {at_release} at reset release")
+        problems.append(f"code, hold and done are {at_release} when the search starts")
 
     if not case.reference:
         if code_changes or hold_changes or done_changes or reads:
@@ -372,7 +425,7 @@ def check_case(case, log):
     t_done = rises[0]
     result.done_cycles = (t_done - start) / REFERENCE_NS
     if result.done_cycles > DONE_CYCLES:
-        problems.append(f"done rises {result.done_cycles:.2f} reference cycles after reset release")
+        problems.append(f"done rises {result.done_cycles:.2f} reference cycles after the search starts")
     if len(done_changes) != 1 or done_changes[0][1] != 1:
         problems.append("done changes more than once")
     if len(hold_changes) != 1 or hold_changes[0][1] != 0 or abs(hold_changes[0][0] - t_done) > SAME_NS:
@@ -437,6 +490,63 @@ def check_case(case, log):
     return result
 
 
+def check_watchdog(case, log, start, problems):
+    # gives the start of the search to check, or None when the reference is lost for good
+    # before done
+    lost = [(time, level) for time, level, _ in log.lost]
+    changes = [change for change in log.lost if change[0] > start + SAME_NS]
+    if level_at(lost, start) != 0:
+        problems.append(f"ref_lost is {level_at(lost, start)} at reset release")
+
+    if case.reference and case.loss is None:
+        if changes:
+            problems.append(f"ref_lost changes to {changes[0][1]} at {changes[0][0]:.3f} ns while the reference runs")
+        return start
+
+    # the rise
+    last_edge = start
+    if case.loss is not None:
+        if len(log.stops) != 1 or log.stops[0][1] != case.loss[1]:
+            problems.append(f"the reference does not stop once at level {case.loss[1]}")
+            return None
+        last_edge = log.stops[0][0]
+    if not changes or changes[0][1] != 1 or changes[0][0] < last_edge - SAME_NS:
+        problems.append("ref_lost does not rise after the last reference edge")
+        return None
+    t_lost, _, edges = changes[0]
+    latest = LOST_BOUND + LOST_SLACK + (0 if case.reference else RELEASE_SLACK)
+    if not LOST_BOUND <= edges <= latest:
+        problems.append(f"ref_lost rises {edges} ring periods after the last reference edge, "
+                        f"{LOST_BOUND} to {latest} expected")
+    expected = [1, 0] if case.loss_returns else [1]
+    if [level for _, level, _ in changes] != expected:
+        problems.append(f"ref_lost changes {len(changes)} times, {len(expected)} expected")
+    if not case.loss_in_search:
+        return start
+
+    # search held in reset while the reference is lost
+    outputs = (level_at(log.code, t_lost), level_at(log.hold, t_lost), level_at(log.done, t_lost))
+    if outputs != (START_CODE, 1, 0):
+        problems.append(f"code, hold and done are {outputs} when ref_lost rises")
+    back = log.resumes[0] if log.resumes else log.end
+    moves = [time for time, _ in log.code + log.hold + log.done if t_lost + SAME_NS < time <= back + SAME_NS]
+    moves += [read[0] for read in log.reads if t_lost + SAME_NS < read[0] <= back + SAME_NS]
+    if moves:
+        problems.append(f"an output moves or a window is read at {min(moves):.3f} ns with the reference lost")
+    if not case.loss_returns:
+        return None
+
+    # a fresh search once ref_lost falls
+    if len(changes) < 2 or not log.resumes or changes[1][0] < log.resumes[0] - SAME_NS:
+        problems.append("ref_lost does not fall after the reference returns")
+        return None
+    t_found, _, edges = changes[1]
+    if edges > RETURN_SLACK or t_found - log.resumes[0] > REFERENCE_NS / 2:
+        problems.append(f"ref_lost falls {t_found - log.resumes[0]:.3f} ns after the reference returns, "
+                        f"more than {RETURN_SLACK} ring periods")
+    return t_found
+
+
 def search_error(law, code):
     error = np.abs(law - NOMINAL_MHZ) / NOMINAL_MHZ * 100
     best = int(np.argmin(error))
@@ -470,7 +580,7 @@ def logic_bench(folder):
     for result in results:
         case = result.case
         row = [case.name, case.seed, result.code, result.reference_code]
-        if case.law is not None and case.ring and case.reference and result.code is not None:
+        if case.law is not None and case.ring and case.finds_code and result.code is not None:
             best, error, excess = search_error(case.law, result.code)
             errors.append(excess)
             row += [best, f"{case.law[result.code]:.3f}", f"{error:.4f}", f"{error - excess:.4f}", f"{excess:.4f}"]

@@ -74,6 +74,10 @@ Ports
      - out
      - logic level
      - the held DAC code
+   * - ref_lost
+     - out
+     - logic level
+     - high while clk_ref has stopped, from the ring clock's watchdog
 
 Operating conditions
 --------------------
@@ -143,7 +147,38 @@ While rst_n is low, the code is 32, hold gives the fine path's tails to the repl
    * - done rises, hold is released
      - 61.5 (61.63 in the calibrate bench, at most 62.49 over the logic bench's phases)
 
-One count is 0.78 % of 512 MHz, so the kept code can lie one count farther from 512 MHz than the best code. Over the logic bench's 43 cases the kept code was never more than 0.28 % of 512 MHz worse than the best one (logic bench). A missing clk_ref keeps the logic in reset, with done low and code 32. A ring that never starts gives code 63. Asserting rst_n again restarts the search.
+One count is 0.78 % of 512 MHz, so the kept code can lie one count farther from 512 MHz than the best code. Over the logic bench's 53 cases the kept code was never more than 0.28 % of 512 MHz worse than the best one (logic bench). A ring that never starts gives code 63. Asserting rst_n again restarts the search.
+
+Lost reference
+--------------
+
+A watchdog on the ring clock watches clk_ref. It samples clk_ref at half the ring rate through a two-flop synchroniser, and every change of the sampled level, on either edge of clk_ref, restarts its count. When 64 ring periods pass with no change, ref_lost rises, so a reference stuck high and one stuck low are both caught. Sampling and synchronisation put the rise 64 to 70 ring periods after the last reference edge. The bound is set by the fastest ring, which runs 742 MHz at code 63 at ff_hot. Even at 900 MHz a ring runs no more than 14 periods in half a reference period, so a running reference never trips the watchdog. At the slowest ring (262 MHz at code 0, ss_cold) the bound lasts about 245 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clk_ref stops
+     - code
+     - hold
+     - done
+     - ref_lost
+   * - before the release of rst_n
+     - 32
+     - high
+     - low
+     - high from about 70 ring periods after the release
+   * - during a search
+     - 32
+     - high
+     - low
+     - high
+   * - after done
+     - the held code
+     - low
+     - high
+     - high
+
+During a search, ref_lost resets the reference side of the logic asynchronously, as rst_n low does, because a stopped clk_ref cannot clock it. The code returns to 32, hold stays high (the fine path stays on its replica pair and the frequency is that of vctrl = 0.9 V) and done stays low. When clk_ref returns, ref_lost falls within six ring periods of its first edge, and the search restarts from code 32 through the reset synchroniser, as after a reset release. rst_n does not need to be asserted. After done, the held code, hold and done do not move. ref_lost still rises as a flag for the chip and falls when clk_ref returns. rst_n low clears ref_lost. A ring that never starts leaves the watchdog without a clock, so ref_lost then stays low.
 
 Electrical characteristics
 --------------------------

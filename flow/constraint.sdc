@@ -34,6 +34,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     create_generated_clock -name ${counter}_div4 -source $first -edges {2 4 6} $second
     lappend ring_clocks ${counter}_div2 ${counter}_div4
   }
+  set half [stage_output "watchdog.divider.stage"]
+  create_generated_clock -name watchdog_div2 -source [get_ports clk_ring] -divide_by 2 $half
+  lappend ring_clocks watchdog_div2
   set_propagated_clock [all_clocks]
 }
 
@@ -44,8 +47,14 @@ set_input_delay 0 -clock clk_ref [get_ports rst_n]
 
 # The DAC and the fine path take code and hold without a clock, so the outputs only get a
 # loose bound against the reference.
-set_output_delay -max 10 -clock clk_ref [all_outputs]
-set_output_delay -min 0 -clock clk_ref [all_outputs]
+set reference_outputs [get_ports {code* hold done}]
+set_output_delay -max 10 -clock clk_ref $reference_outputs
+set_output_delay -min 0 -clock clk_ref $reference_outputs
+
+# ref_lost comes from the watchdog's flop and the chip takes it as a level, so it is bound from
+# that flop alone and not against the reference.
+set_output_delay 0 -clock clk_ring [get_ports ref_lost]
+set_max_delay 5 -to [get_ports ref_lost]
 
 # derate
 set_timing_derate -early 0.95
@@ -70,3 +79,19 @@ set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks $ring_clocks]
 # well below 128, where a count read before it settles cannot cross 128.
 set_max_delay 10 -from [get_clocks $ring_clocks] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks $ring_clocks] -to [get_clocks clk_ref]
+
+# The watchdog samples clk_ref as data, and its first synchroniser stage takes it at any phase.
+# A later sample only moves ref_lost by a ring period, so only a loose bound is kept.
+set_max_delay 2 -from [get_ports clk_ref] -to [get_cells watchdog.reference_sync*]
+set_false_path -hold -from [get_ports clk_ref] -to [get_cells watchdog.reference_sync*]
+
+# ref_lost asserts and releases the reference side's reset synchroniser at any phase of clk_ref,
+# as rst_n does, so it gets the same loose bound.
+set_max_delay 2 -ignore_clock_latency -from [get_cells watchdog.ref_lost*] -to [get_cells reset_sync*]
+set_false_path -hold -from [get_cells watchdog.ref_lost*] -to [get_cells reset_sync*]
+
+# The ring-rate reset synchroniser releases the watchdog's divider and its half-rate reset
+# synchroniser at any phase of the half-rate clock. A divider that starts an edge early or late
+# reaches only that synchroniser, so their removal checks are waived and recovery is timed.
+set_false_path -hold -from [get_cells watchdog.reset_sync*] \
+  -to [get_cells {watchdog.divider.stage watchdog.half_sync*}]

@@ -4,11 +4,13 @@ module diocal_cal (
   input  logic       rst_n,
   output logic [5:0] code,
   output logic       hold,
-  output logic       done
+  output logic       done,
+  output logic       ref_lost
 );
 
   logic [1:0] reset_sync;
   logic       reset_n;
+  logic       reference_clear_n;
 
   logic       started;
   logic       gate_even;
@@ -74,8 +76,15 @@ module diocal_cal (
   endfunction
 
   // reset synchroniser
-  always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n)
+  // ref_lost holds the reference side in reset during a search, because the stopped clk_ref
+  // cannot clock anything, and the search restarts through this synchroniser once it falls.
+  // The gate cannot glitch, because ref_lost and done never change in the same instant. done
+  // rises only at a reference edge with ref_lost low, ref_lost rises only 64 ring periods after
+  // the last edge, and done falls only while rst_n is low.
+  assign reference_clear_n = rst_n & ~(ref_lost & ~done);
+
+  always_ff @(posedge clk_ref or negedge reference_clear_n)
+    if (!reference_clear_n)
       reset_sync <= 2'b00;
     else
       reset_sync <= {reset_sync[0], 1'b1};
@@ -198,6 +207,88 @@ module diocal_cal (
     .clear    (clear_odd),
     .count    (count_odd)
   );
+
+  diocal_cal_watchdog watchdog (
+    .clk_ring (clk_ring),
+    .clk_ref  (clk_ref),
+    .rst_n    (rst_n),
+    .ref_lost (ref_lost)
+  );
+
+endmodule
+
+module diocal_cal_watchdog (
+  input  logic clk_ring,
+  input  logic clk_ref,
+  input  logic rst_n,
+  output logic ref_lost
+);
+
+  // the state 31 steps after the seed, so that ref_lost rises at the 32nd half-rate edge
+  localparam logic [5:0] SEED = 6'b000001;
+  localparam logic [5:0] LAST = 6'b100100;
+
+  logic [1:0] reset_sync;
+  logic       clear;
+  logic       clk_half;
+  logic [1:0] half_sync;
+  logic       reset_n;
+  logic [2:0] reference_sync;
+  logic       changed;
+  logic [5:0] quiet;
+
+  // reset synchronisers
+  // the ring-rate one releases the divider, and the half-rate one, on falling edges, releases
+  // the watchdog. A divider that starts an edge early or late, or gives a runt pulse, is then
+  // absorbed by the half-rate synchroniser.
+  always_ff @(posedge clk_ring or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign clear = ~reset_sync[1];
+
+  diocal_toggle divider (
+    .clk   (clk_ring),
+    .clear (clear),
+    .q     (clk_half)
+  );
+
+  always_ff @(negedge clk_half or posedge clear)
+    if (clear)
+      half_sync <= 2'b00;
+    else
+      half_sync <= {half_sync[0], 1'b1};
+
+  assign reset_n = half_sync[1];
+
+  // reference edges
+  assign changed = reference_sync[2] ^ reference_sync[1];
+
+  // half-rate periods since the last reference edge
+  // the watchdog runs at half the ring rate, because a reset flop alone fills the 1.2 ns ring
+  // period at the slow corner, and clk_ref is still sampled at least four times per half
+  // period. A six-bit LFSR counts, because its next state is one XOR deep. ref_lost rises after
+  // 32 half-rate periods, 64 ring periods. The fastest ring (742 MHz at code 63, ff_hot) runs at
+  // most 14 periods in half a reference period even at 900 MHz, and 64 periods of the slowest
+  // ring (262 MHz at code 0, ss_cold) last 245 ns.
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) begin
+      reference_sync <= 3'b000;
+      quiet          <= SEED;
+      ref_lost       <= 1'b0;
+    end else begin
+      reference_sync <= {reference_sync[1:0], clk_ref};
+      if (changed) begin
+        quiet    <= SEED;
+        ref_lost <= 1'b0;
+      end else begin
+        quiet <= {quiet[4:0], quiet[5] ^ quiet[4]};
+        if (quiet == LAST)
+          ref_lost <= 1'b1;
+      end
+    end
 
 endmodule
 

@@ -110,6 +110,7 @@ def test_garbled_law_fails(tmp_path, damage, word):
 GOOD_LOG = """hold 0.001000 1
 done 0.001000 0
 code 0.001000 32
+lost 0.001000 0 0
 release 154.661482
 read 500.001000 fall 32 146 0
 code 500.001000 16
@@ -160,7 +161,7 @@ def test_log_checks_catch(tmp_path, old, new, word):
 def test_late_done_is_a_failure(tmp_path):
     text = GOOD_LOG.replace("release 154.661482", "release 54.661482").replace("2093.751", "2193.751")
     result = logic.check_case(PAIR_CASE, logic.read_log(write_log(tmp_path, text)))
-    assert any("reference cycles after reset release" in problem for problem in result.problems)
+    assert any("reference cycles after the search starts" in problem for problem in result.problems)
 
 
 @pytest.mark.parametrize("damage, word", [
@@ -174,6 +175,80 @@ def test_late_done_is_a_failure(tmp_path):
 def test_bad_log_fails(tmp_path, damage, word):
     with pytest.raises(MeasureError, match=word):
         logic.read_log(write_log(tmp_path, damage(GOOD_LOG)))
+
+
+# lost reference
+
+SEARCH_LINES = GOOD_LOG[GOOD_LOG.index("read 500"):GOOD_LOG.index("end ")]
+
+LOST_LOG = """hold 0.001000 1
+done 0.001000 0
+code 0.001000 32
+lost 0.001000 0 0
+release 154.661482
+read 500.001000 fall 32 146 0
+code 500.001000 16
+stop 609.376000 1
+lost 741.002000 1 67
+code 741.002000 32
+end 6185.911482
+"""
+
+RETURN_LOG = """hold 0.001000 1
+done 0.001000 0
+code 0.001000 32
+lost 0.001000 0 0
+release 20.000000
+stop 46.876000 0
+lost 140.000000 1 67
+resume 150.000000
+lost 154.661482 0 3
+""" + SEARCH_LINES + "end 6185.911482\n"
+
+AFTER_DONE_LOG = GOOD_LOG.replace("end ", "stop 2203.126000 0\nlost 2340.000000 1 67\nend ")
+
+LAW = logic.pair_law(16, 500, 524)
+LOST_CASE = logic.Case("lost_middle_high", LAW, loss=(14.0, 1, None))
+RETURN_CASE = logic.Case("return_pair", LAW, loss=(0.8, 0, 3.0), expect_code=16, expect_tie=True)
+AFTER_DONE_CASE = logic.Case("lost_after_done_low", LAW, loss=(65.0, 0, None))
+
+
+def checked(tmp_path, case, text):
+    return logic.check_case(case, logic.read_log(write_log(tmp_path, text)))
+
+
+def test_lost_reference_checks_clean(tmp_path):
+    assert checked(tmp_path, LOST_CASE, LOST_LOG).problems == []
+    assert checked(tmp_path, AFTER_DONE_CASE, AFTER_DONE_LOG).problems == []
+    result = checked(tmp_path, RETURN_CASE, RETURN_LOG)
+    assert result.problems == []
+    assert result.code == 16
+    assert result.done_cycles == pytest.approx((2093.751 - 154.661482) / 31.25)
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("lost 741.002000 1 67", "lost 741.002000 1 62", "62 ring periods"),
+    ("lost 741.002000 1 67", "lost 741.002000 1 71", "71 ring periods"),
+    ("code 741.002000 32\n", "", "(16, 1, 0) when ref_lost rises"),
+    ("end ", "code 900.000000 5\nend ", "an output moves"),
+    ("end ", "lost 900.000000 0 3\nend ", "changes 2 times"),
+    ("lost 741.002000 1 67\n", "", "does not rise"),
+    ("stop 609.376000 1", "stop 609.376000 0", "does not stop once"),
+])
+def test_lost_reference_checks_catch(tmp_path, old, new, word):
+    result = checked(tmp_path, LOST_CASE, LOST_LOG.replace(old, new))
+    assert any(word in problem for problem in result.problems), result.problems
+
+
+def test_return_and_after_done_checks_catch(tmp_path):
+    late = checked(tmp_path, RETURN_CASE, RETURN_LOG.replace("lost 154.661482 0 3", "lost 154.661482 0 9"))
+    assert any("after the reference returns" in problem for problem in late.problems)
+    early = checked(tmp_path, RETURN_CASE, RETURN_LOG.replace("lost 154.661482 0 3", "lost 149.000000 0 3"))
+    assert any("does not fall" in problem for problem in early.problems)
+    moved = checked(tmp_path, AFTER_DONE_CASE, AFTER_DONE_LOG.replace("end ", "code 2400.000000 32\nend "))
+    assert any("moves after done" in problem for problem in moved.problems)
+    running = checked(tmp_path, PAIR_CASE, AFTER_DONE_LOG.replace("stop 2203.126000 0\n", ""))
+    assert any("while the reference runs" in problem for problem in running.problems)
 
 
 def test_missing_log_fails(tmp_path):

@@ -24,7 +24,7 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 | restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, and its buffer |
 | decap | netlist/decap.sp | MIM to VDD: 9.6 pF from VBP (beside about 14 pF of source gates), 12.8 pF from VBC and 4.8 pF from VBD |
 | top | netlist/diocal.sp | the five blocks and the kit buffers at the logic boundary; the benches include it |
-| logic | rtl/diocal_cal.sv, rtl/diocal_clock_gate.sv, rtl/diocal_toggle.sv | reset synchroniser, gate, counters (a gated two-stage ripple prescaler and synchronous upper bits), binary search, bracket decision, hold |
+| logic | rtl/diocal_cal.sv, rtl/diocal_clock_gate.sv, rtl/diocal_toggle.sv | reset synchroniser, gate, counters (a gated two-stage ripple prescaler and synchronous upper bits), binary search, bracket decision, hold, reference watchdog |
 
 ## Ports
 
@@ -41,7 +41,7 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 | clk | out | full swing on vdd | the falling edge is the timed edge |
 | clk_logic | out | logic levels on vdig | clk through a kit buffer, for the start-up logic |
 
-The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst_n (active low), and drives code0 to code5 and hold. Its done output rises 61.5 reference cycles after rst_n is released, together with the release of hold.
+The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst_n (active low), and drives code0 to code5 and hold. Its done output rises 61.5 reference cycles after rst_n is released, together with the release of hold. Its ref_lost output rises when clk_ref has stopped for 64 ring periods. During a search it holds the search in reset (code 32, hold high) until clk_ref returns, and the search then restarts. After done it is a flag only (datasheet, Lost reference).
 
 ## Results
 
@@ -116,7 +116,7 @@ The jitter is an estimate from .noise, because ngspice has no periodic noise ana
 
 The logic bench runs rtl/diocal_cal.sv in Icarus (bench/logic_tb.sv, driven by `python3 -m diocal.logic bench`) against a behavioural ring whose frequency at each code comes from a law table. The ring starts at a seeded random phase and a new code sets its period from the ring's next edge on. At every reference edge where the design reads a window, the testbench logs the code and the counts from the design's own counters. The bench then runs its own binary search, bracket and nearer-to-128 rule (the lower code on a tie) on those counts, and checks the design's windows and final code against it.
 
-A case fails when done rises later than 64 reference cycles after the rising edge of rst_n, hold does not fall together with done, the code differs from the reference search, or the code moves between window reads or within 128 reference cycles after done. It also fails when a count is two counts or more away from the law, or, without a reference clock, when done rises or the code leaves 32. A bench that cannot run (iverilog missing, a law file missing or garbled, a compile error, a simulation log without its end line) exits non-zero.
+A case fails when done rises later than 64 reference cycles after the rising edge of rst_n, hold does not fall together with done, the code differs from the reference search, or the code moves between window reads or within 128 reference cycles after done. It also fails when a count is two counts or more away from the law, or, without a reference clock, when done rises or the code leaves 32. The testbench counts ring periods from the last change of clk_ref (or of the release), and ref_lost must rise 64 to 70 ring periods after it (76 after the release without a reference) whenever the reference is missing, and never while it runs. When the reference stops during a search, code 32, hold high and done low must hold from the rise of ref_lost for as long as the reference is missing. When it returns, ref_lost must fall within six ring periods of the first reference edge, and the search from there is checked as a fresh one. The case ends 128 reference cycles after done. A bench that cannot run (iverilog missing, a law file missing or garbled, a compile error, a simulation log without its end line) exits non-zero.
 
 | Cases | Law | Expected code |
 |---|---|---|
@@ -124,14 +124,17 @@ A case fails when done rises later than 64 reference cycles after the rising edg
 | pair_N_tie, pair_N_lower, pair_N_upper, N = 0, 16, 17, 31, 62 | 500 MHz (125 counts) at N, and 524, 528 or 520 MHz (131, 132 or 130 counts) at N + 1, with 4 MHz steps elsewhere | N, N, N + 1 |
 | exact_20, exact_32 | 512 MHz exactly at the code, 6 MHz steps | 20, 32 |
 | fast, slow | 540 MHz at code 0, 470.5 MHz at code 63 | 0, 63 |
-| no_reference_low, no_reference_high | tt, clk_ref held low or high | 32, done stays low |
-| no_ring | clk_ring held low | 63, since every count is zero |
+| no_reference_low, no_reference_high | tt, clk_ref held low or high | 32, done stays low, ref_lost rises |
+| no_ring | clk_ring held low | 63, since every count is zero, and ref_lost stays low because the watchdog has no clock |
 | reset_window_2, reset_last_window, reset_after_done | tt, rst_n low again for 3.2, 1.7 and 2.5 cycles from 25.3, 58.6 and 80.4 cycles | the second search, checked as a fresh one |
 | random_1 to random_6 | monotonic, seeded, 1.8 to 2.6:1 over the codes | the reference search |
+| lost_first, lost_middle, lost_last, each _low and _high | tt, clk_ref stopped low or high from the first edge after 5.3, 30.4 and 57.7 cycles | 32, hold high, done low, ref_lost high |
+| lost_after_done_low, lost_after_done_high | tt, clk_ref stopped from 80.4 cycles | the reference search, held, and ref_lost high |
+| return_middle_low, return_last_high | tt, clk_ref stopped from 30.4 and 58.6 cycles and back 12 and 20 cycles later | the second search, checked as a fresh one |
 
 The pair 16 and 17 has the lower code measured last, and the pair 17 and 18 has it measured first. The search error of a case is the chosen code's frequency error minus the best code's, in % of 512 MHz. One count is 0.78 % of 512 MHz, so the bracket decision can fall on a code up to one count farther from 512 MHz. That is the method's quantisation, and it is reported as a distribution (logic_cases.csv in the run folder), not as a failure.
 
-The reset test (bench/reset_tb.sv, `python3 -m diocal.logic reset`) holds rst_n low from time zero, with no edge, so every flop starts at X and the reset reaches them only through the running clk_ref. From the second clk_ref edge on, the eight outputs (code[5:0], hold, done) are sampled at every clk_ref edge and at every output change, through eight cycles of reset, the release, the search and 96 cycles in all. A simulation that does not run fails the bench.
+The reset test (bench/reset_tb.sv, `python3 -m diocal.logic reset`) holds rst_n low from time zero, with no edge, so every flop starts at X and the reset reaches them only through the running clk_ref. From the second clk_ref edge on, the nine outputs (code[5:0], hold, done, ref_lost) are sampled at every clk_ref edge and at every output change, through eight cycles of reset, the release, the search and 96 cycles in all. A simulation that does not run fails the bench.
 
 Figures from the CI run of this revision (one run each, no corner applies), with records/f_code.csv from `make records` (model).
 
@@ -150,7 +153,7 @@ The largest search error, 0.28 % of 512 MHz, is the tt law's code 33 kept where 
 
 ### Logic flow
 
-flow/run.sh takes the start-up logic (rtl/diocal_cal.sv, top diocal_cal) through the stock OpenROAD flow for sky130hd, from synthesis to routing, on two threads. Its work lies in $SIGNOFF_DIR when signoff runs it and in build/flow otherwise. Two cells of the counters run at the ring rate, and the flow builds them from kit cells: the clock gate from the integrated clock gating cell through the flow's stock OPENROAD_CLKGATE map (flow/clock_gate.v), and the first prescaler stage as one flop whose inverted output feeds its input (flow/toggle.v). The simulations use rtl/diocal_clock_gate.sv and rtl/diocal_toggle.sv in their place. The flow repairs timing at the kit's slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95). The prescaler's divided clocks are created only once the clock tree is built, and timing is repaired after the tree. OpenSTA then times the routed netlist one corner at a time, with the parasitics that OpenRCX extracted from the routing and a 5 % derate (early 0.95, late 1.05). The fast figures are the worse of ff_n40C_1v95 and ff_100C_1v95. ss_n40C_1v60 is timed as well, because the logic calibrates at -40 C and the slow cells are slower there at 1.6 V. The slowest ring tops out at 598.5 MHz (code 63 at ss_cold, dac bench), so at that corner the ring clock is timed at 1.5 ns (own rows flow_setup_slow_cold and flow_hold_slow_cold). flow/constraint.sdc times clk_ring at 1.2 ns and clk_ref at 31.25 ns and bounds the crossings as follows.
+flow/run.sh takes the start-up logic (rtl/diocal_cal.sv, top diocal_cal) through the stock OpenROAD flow for sky130hd, from synthesis to routing, on two threads. Its work lies in $SIGNOFF_DIR when signoff runs it and in build/flow otherwise. Two cells of the counters run at the ring rate, and the flow builds them from kit cells: the clock gate from the integrated clock gating cell through the flow's stock OPENROAD_CLKGATE map (flow/clock_gate.v), and the first prescaler stage as one flop whose inverted output feeds its input (flow/toggle.v). The watchdog's half-rate clock comes from the same toggle flop. The simulations use rtl/diocal_clock_gate.sv and rtl/diocal_toggle.sv in their place. The flow repairs timing at the kit's slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95). The divided clocks of the prescalers and the watchdog are created only once the clock tree is built, and timing is repaired after the tree. OpenSTA then times the routed netlist one corner at a time, with the parasitics that OpenRCX extracted from the routing and a 5 % derate (early 0.95, late 1.05). The fast figures are the worse of ff_n40C_1v95 and ff_100C_1v95. ss_n40C_1v60 is timed as well, because the logic calibrates at -40 C and the slow cells are slower there at 1.6 V. The slowest ring tops out at 598.5 MHz (code 63 at ss_cold, dac bench), so at that corner the ring clock is timed at 1.5 ns (own rows flow_setup_slow_cold and flow_hold_slow_cold). flow/constraint.sdc times clk_ring at 1.2 ns and clk_ref at 31.25 ns and bounds the crossings as follows.
 
 | Crossing | Bound | Hold or removal check |
 |---|---|---|
@@ -158,6 +161,9 @@ flow/run.sh takes the start-up logic (rtl/diocal_cal.sv, top diocal_cal) through
 | clear into the counters, asynchronous | one ring period from the reference register's clock pin | none |
 | count to the reference side, read half a reference period after its gate closes | 10 ns from the ring clock, prescaler included, which holds for a ring above 450 MHz (490 MHz in the -40 C timing) | none |
 | rst_n into the reset synchroniser | 2 ns | none |
+| clk_ref into the watchdog's synchroniser, sampled as data | 2 ns | none |
+| ref_lost into the reference side's reset synchroniser, asynchronous | 2 ns from the watchdog's flop | none |
+| ref_lost to its output | 5 ns from the watchdog's flop | none |
 
 The route violations add up the detailed router's violations after its last iteration, the antenna check and the kit's KLayout deck on the final GDS (run on one thread). No pulse-width check fails at any corner. The figures come from the routed layout in the CI run of this revision.
 
