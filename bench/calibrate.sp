@@ -10,6 +10,7 @@ diocal calibration from reset, then tuning, supply steps and pushing
 .param t_steps=3110n step_pitch=60.79n step_chirp=0.39n
 .param t_level1=3610n t_level2=4010n t_end=4410n
 .param vdig=vdd dstep={vdd > 1.85 ? -0.1 : 0.1} vctrl_cal=0.3
+.param filter_c1=1p filter_r=60k filter_c2=10p vcal_r=10k
 .param v_level1={vdd < 1.71 ? 1.8 : 1.62} v_level2={vdd > 1.89 ? 1.8 : 1.98}
 .csparam cal_cycles={cal_cycles}
 .csparam t_up={t_up}
@@ -48,12 +49,12 @@ cirefp irefp 0 0.5p
 
 * vcal through 10 kohm
 vcal vcals 0 0.9
-rcal vcals vcal 10k
+rcal vcals vcal {vcal_r}
 
 * loop filter on vctrl, for a 32 MHz reference and about 1 MHz of bandwidth, never driven until t_up
-cfilt1 vctrl 0 1p
-rfilt vctrl vfilt 60k
-cfilt2 vfilt 0 10p
+cfilt1 vctrl 0 {filter_c1}
+rfilt vctrl vfilt {filter_r}
+cfilt2 vfilt 0 {filter_c2}
 .ic v(vctrl)={vctrl_cal} v(vfilt)={vctrl_cal}
 
 * from t_up a bench source drives the filter through 100 ohm, with 1 ns edges, for tuning, steps and pushing
@@ -74,18 +75,19 @@ xbrst rst_na 0 0 vdig vdig rst_n sky130_fd_sc_hd__buf_2
 * start-up logic in the transient through d_cosim
 abin [rst_n clk_ref clk_logic] [rst_n_d clk_ref_d clk_d] bridge_in
 .model bridge_in adc_bridge in_low={0.45*vdig} in_high={0.55*vdig} rise_delay=10p fall_delay=10p
-acal [rst_n_d clk_ref_d clk_d] [done_d hold_d code5_d code4_d code3_d code2_d code1_d code0_d] diocal_cal
+acal [rst_n_d clk_ref_d clk_d] [ref_lost_d done_d hold_d code5_d code4_d code3_d code2_d code1_d code0_d] diocal_cal
 .model diocal_cal d_cosim simulation="$ROOT/build/cosim/diocal_cal_cosim.so" delay=100p
-about [done_d hold_d code5_d code4_d code3_d code2_d code1_d code0_d] [done hold code5 code4 code3 code2 code1 code0] bridge_out
+about [ref_lost_d done_d hold_d code5_d code4_d code3_d code2_d code1_d code0_d] [ref_lost done hold code5 code4 code3 code2 code1 code0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2} input_load=1f t_rise=100p t_fall=100p
 
 * device under test
 xdut vdd vdig 0 irefp vcal vctrl code0 code1 code2 code3 code4 code5 hold clk clk_logic diocal
 
-* loads: kit clock buffer and 20 fF on clk, kit buffers on done and the code outputs
+* loads: kit clock buffer and 20 fF on clk, kit buffers on done and ref_lost
 xclkload clk 0 0 vload vload clk_out sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 20f
 xdoneload done 0 0 vdig vdig done_out sky130_fd_sc_hd__buf_2
+xlostload ref_lost 0 0 vdig vdig ref_lost_out sky130_fd_sc_hd__buf_2
 
 * ring kick, so that the ring leaves its operating point at once
 .ic v(xdut.xcore.n3)=0

@@ -428,8 +428,9 @@ def step_deviation(clk, edge, end, k, name=None):
         fail(f"the window of step edge {k} has no {name} clk edge after {inside[-1]:.6g} s, "
              f"{(end - inside[-1]) * 1e9:.4g} ns before its end")
 
+    # a period that ends after the window belongs to the next step, or to the pushing levels after the last
     period = np.diff(clk)
-    after = (clk[1:] > edge) & (clk[:-1] < end)
+    after = (clk[1:] > edge) & (clk[1:] <= end)
     return np.max(np.abs(period[after] / reference - 1)) * 100, phase
 
 

@@ -66,8 +66,9 @@ xnr2 vdd vcal sr2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=2
 xrr sr1 sr2 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
 
 * vctrl preset: a follower from vcal while hold is high, so that a loop filter on vctrl starts at vcal
-* a pass gate cannot pass 0.9 V at ss_cold. The output sees only the drains of xpo and xno, whose gates
-* are pulled to the rails once hold falls, so the filter sees two long devices held off
+* a pass gate cannot pass 0.9 V at ss_cold. Once hold falls, da and db are pulled to vdd and nd to vss,
+* so the output sees only two long devices held off. The tail keeps running, because a tail node
+* that moves couples its step into vctrl and vcal through the pair's gates
 xna da vcal ptail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ as the vctrl pair, weak inversion at 10 uA
 xnb db vctrl ptail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matches xna
 xpa da da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 um keeps da 0.3 V up at ss_cold, where |vtp| is 1.1 V, so that xna stays saturated
@@ -76,12 +77,10 @@ xpo vctrl da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.
 xpc nd db vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1:1 with xpb
 xnc nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for match
 xno vctrl nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with xnc, long for low leakage when off
-xnpe ptail holdv ptail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at the tail node for full gate drive, as the tail steering
-xnpt ptail2 nbot vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ 1x xnref_b: 20 uA, twice what 60 kohm to a filter capacitor 0.6 V away draws
-xpoffa da holdv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, turns xpo off
-xpoffb db holdv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, turns xpc off
+xnpt ptail nbot vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ 1x xnref_b: 20 uA, twice what 60 kohm to a filter capacitor 0.6 V away draws
+xpoffa da holdv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries xna's 10 uA within 0.1 V of vdd, so xpo is off
+xpoffb db holdv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xpoffa, turns xpc off
 xnoffc nd holdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, turns xno off
-xpofft ptail holdv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the pair's sources at vdd, where a floating tail drifted for microseconds
 
 * the follower's mirror poles sit near 200 MHz, so the output gets its own mim to keep the loop stable
 * with nothing on the pin. It counts toward a loop filter's shunt capacitor
