@@ -149,6 +149,66 @@ While rst_n is low, the code is 32, hold gives the fine path's tails to the repl
 
 One count is 0.78 % of 512 MHz, so the kept code can lie one count farther from 512 MHz than the best code. Over the logic bench's 53 cases the kept code was never more than 0.28 % of 512 MHz worse than the best one (logic bench). A ring that never starts gives code 63. Asserting rst_n again restarts the search.
 
+V_control preset
+----------------
+
+While hold is high (rst_n low, the search, and a search stopped by a lost reference) a follower in the bias drives vctrl to vcal, so that a loop filter on vctrl, which nobody else drives during the search, starts from the calibration point when hold falls at done. Once hold falls the follower lets go. A pass gate from vcal cannot serve, because at ss_cold neither of its devices conducts at 0.9 V with a 1.62 V gate drive.
+
+The follower is a symmetric amplifier in unity gain: an NMOS pair (10/0.5) on vcal and vctrl with a 20 uA tail from the reference, two PMOS diodes, a PMOS mirror that sources into vctrl and a PMOS and NMOS mirror that sinks from it. It sources or sinks up to 20 uA. When hold falls, the gates of the two output devices are pulled to vdd and vss, so the filter sees only two long devices held off. The tail keeps its 20 uA after release, because a tail node that moves would couple its step into vctrl and vcal through the pair's gates. A 1 pF MIM from vctrl to vss inside the IP keeps the follower stable with nothing else on the pin. It counts toward the filter's shunt capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 8 22
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Source
+   * - vctrl against vcal while driven, nothing on the pin
+     - -0.69
+     - -0.45
+     - -1.11
+     - mV
+     - preset bench
+   * - Overshoot on a 10 mV step of vcal, nothing on the pin
+     - 0.0
+     - 0.0
+     - 0.0
+     - %
+     - preset bench
+   * - vctrl against vcal just before release, filter from 0.3 V
+     - -3.1
+     - -2.7
+     - -4.0
+     - mV
+     - calibrate bench
+   * - vctrl step at hold release (charge injection)
+     - 1.9
+     - 2.4
+     - 1.4
+     - mV
+     - calibrate bench
+   * - vctrl against vcal over the calibrated read, filter from 0.3 V
+     - -8.7
+     - -7.6
+     - -10.4
+     - mV
+     - calibrate bench
+   * - Current into vctrl with hold low, largest over 0.3 to 1.5 V
+     - 1.3
+     - 1.9
+     - 21.9
+     - pA
+     - fine bench
+
+The calibrate bench's filter is 60 kohm in series with 10 pF, and 1 pF across, charged to 0.3 V at time zero (1.5 V in ``make calibrate-vctrl-high``). The step at release is the line through vctrl from 3 to 8 ns after done, taken back to done, against vctrl from 3 to 1 ns before it, so that the filter's own relaxation is not counted. Once shared over the filter's 11 pF it is a tenth as large. The current with hold low comes from the two held-off output devices, and a PLL's charge pump of some microamperes cancels 22 pA with a static phase error of a few ppm of a reference period.
+
+The follower holds the pin itself within a few millivolts of vcal, but it cannot speed the filter's series branch (R2 in series with C2), which charges through R2 with its own time constant. After release the pin relaxes toward the charge average of the two capacitors, so a branch that started 0.6 V away leaves 0.6 V times C2 / (C1 + C2) times exp(-T / (R2 C2)), where T is the time that hold is high (61.5 reference cycles, 1.92 us, after a short reset). For that residue to stay within 10 mV (0.15 % of frequency at 77 MHz/V), R2 C2 must be at most 0.48 us, so C2 may be at most 8 pF with 60 kohm. The bench's 10 pF (0.6 us) leaves 12 to 16 mV 78 ns after release and about 19 mV settled. A longer reset before the search gives the branch more time. Below 30 kohm the branch asks more than 20 uA at the start, and the follower slews for a few tens of nanoseconds.
+
+vcal draws no DC current, since it drives only gates (the fine pair, its replica and the follower). At release the follower's diode nodes rise to vdd and kick vcal by 35 to 56 mV for a few nanoseconds through the input device's gate-drain capacitance, and vcal settles through its source impedance. The figures here are for a 10 kohm source.
+
 Lost reference
 --------------
 

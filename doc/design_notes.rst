@@ -281,6 +281,15 @@ The logic missed setup at the slow corner
 The reference watchdog missed timing at the ring rate
    The first watchdog counted ring periods since the last reference edge in a seven-bit binary counter on clk_ring. In the flow it missed setup by 1.38 ns at ss_100C_1v60 and by 1.46 ns at ss_n40C_1v60, because a reset flop's clock-to-output delay (0.86 ns) and the carry chain do not fit in a 1.2 ns ring period. The watchdog now runs on a half-rate clock from a toggle flop built like the first prescaler stage, and a six-bit LFSR counts 32 half-rate periods, so its next state is one XOR deep. The half-rate flops then missed removal by up to 1.06 ns against the half-rate edge of the ring edge that releases their reset. That edge never comes, because the same reset holds the divider, and the check is waived in the constraints. The divider's own clear then missed removal by 0.09 ns at ss_n40C_1v60 (0.75 ns of removal time). Releasing it from the falling ring edge missed recovery by 0.15 ns instead. The divider is now released at any phase, and a second reset synchroniser on falling half-rate edges releases the watchdog, so that a divider that starts an edge early or late reaches only that synchroniser.
 
+The vctrl preset leaked into the loop filter
+   The first preset was a five-transistor follower from vcal whose tail was switched off when hold fell, with its diode pulled to VDD. The fine bench at tt then read 0.93 nA into the vctrl pin at 0.9 V and 2.1 nA at 1.5 V, against 0.1 pA without the preset. The inverting input's drain is the output, so that device kept conducting from vctrl into the floating tail node, whose only way out is the leakage of the off tail switch. The follower is now symmetric (two PMOS diodes, a PMOS mirror to the output and a PMOS and NMOS mirror that sinks from it), so vctrl touches only the drains of xpo and xno, whose gates are pulled to VDD and VSS once hold falls. Its tail, still switched off, then floated and drifted for microseconds after release, and the fine bench read 0.6 to 0.87 nA at every corner, while an operating point with hold low gave 1.3 pA. Pulling the tail to VDD fixed the reading, but at release it kicked vcal by 87 mV and vctrl by 5.9 mV (calibrate bench at tt), through the pair's gates. The tail now keeps its 20 uA after release, so the tail node stays where the search left it. The supply current at tt rises from 1.024 to 1.046 mA (calibrate bench, extracted core, a run of this revision), and the pin current with hold low is 1.3 pA at tt and 21.9 pA at ff_hot (fine bench, extracted core).
+
+The vctrl preset oscillated with nothing on the pin
+   With only the pin on vctrl (about 0.1 pF), the symmetric follower oscillated between 0.70 and 1.12 V at tt (preset bench), because the unity-gain frequency of its input pair on that load lay above the poles of its PMOS mirrors near 200 MHz. A 1 pF MIM from vctrl to VSS inside the bias moves the unity-gain frequency to about 40 MHz, and a 10 mV step of vcal then gives no measurable overshoot at tt, ss_cold and ff_hot (preset bench). With a 0.13 pF MIM in its place, the same bench at ff_hot gave 35 % of overshoot. The MIM counts toward the shunt capacitor of a loop filter on vctrl.
+
+The supply-step window read a pushing level
+   Once both clock edges were timed, the rising edge of the tt calibration deviated by 3.23 % after the last supply step, in the period that contains the start of the first pushing level, where vdd falls 180 mV to 1.62 V. The last step's window ended at that level change and kept every period that started before it. A step's window now keeps the periods that end within it, so the period that straddles the next change is read in the window of that change, or not at all after the last step. The rising edge of the same waveform then deviates by 1.20 % at most, against 0.66 % for the falling edge.
+
 The output stack did not fit at ss_cold
    At the calibrated code (50) at ss_cold, VRING sat at 1.34 V and left 0.28 V for the unit source (vdsat 128 mV) and its cascode (vdsat 110 mV). The cascodes had -11 mV over saturation and the sources 55 mV, and code 63 reached only 567 MHz because VRING rises with the current (headroom bench and a fixed-code run, schematic). Both devices were moved toward weak inversion. The unit source became two 12/1.1 fingers (the same gate area at twice the W/L, vdsat 92 mV), the unit cascode two 4/0.25 fingers (vdsat 75 mV), and the stage MIM went from 60 to 45 fF. A ring node then needs less current for 512 MHz, so VRING sits 40 mV lower (1.30 V at ss_cold). The mirror input became 5.5 units wide (later 11 units on twice the current), which brings the unit to 8 uA and holds the supply current. VBC comes from a 50/1 diode, and at ss_cold the source keeps 61 mV and the cascode 72 mV over saturation (headroom table above).
 

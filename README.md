@@ -1,8 +1,9 @@
 # Diocal
 
-Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The core is drawn in Magic and simulated from its extracted netlist, and every other block is a schematic. A Python model, fitted at each corner from block runs, gives frequency against code, V_control, supply and temperature, and estimates period jitter from .noise. The start-up logic has a self-checking bench around the model, a reset test in Icarus, and a run through the stock OpenROAD flow. doc/datasheet.rst is the IP's datasheet, and signoff/pending lists every open item.
+Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it, while the IP holds V_control at the calibration reference. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The core is drawn in Magic and simulated from its extracted netlist, and every other block is a schematic. A Python model, fitted at each corner from block runs, gives frequency against code, V_control, supply and temperature, and estimates period jitter from .noise. The start-up logic has a self-checking bench around the model, a reset test in Icarus, and a run through the stock OpenROAD flow. doc/datasheet.rst is the IP's datasheet, and signoff/pending lists every open item.
 
 ```
+ VCAL --[preset follower]--> VCTRL while hold is high, 1 pF on VCTRL
  VCTRL ---[Gm pair]--+      +--[replica pair, both on VCAL]   (hold selects which pair gets the tails)
  VCAL  --------------+------+
                      | I_fine into x_in
@@ -11,14 +12,14 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
  code[5:0] --[buffers]--> [dac: base + 6 groups of sources, dumps] --x0..x6--> [core: group cascodes, 7 stages, MIM, VRING decap]
                                                                                | two adjacent phases
  CLK_REF, RST_N --> [start-up logic] <-- clk --[restorer]<---------------------'
-                       |--> code[5:0], hold, done
+                       |--> code[5:0], hold, done, ref_lost
 ```
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| bias | netlist/bias.sp | NMOS sinks from the iref pin (wide-swing cascoded where there is room), PMOS mirror input (11 DAC units and their cascode), VBC and VBD diodes, the V_control pair and its replica on VCAL with the tails steered by hold |
+| bias | netlist/bias.sp | NMOS sinks from the iref pin (wide-swing cascoded where there is room), PMOS mirror input (11 DAC units and their cascode), VBC and VBD diodes, the V_control pair and its replica on VCAL with the tails steered by hold, and the follower that presets V_control to VCAL while hold is high |
 | dac | netlist/dac.sp | PMOS unit sources on VBP (a base of 36 units and groups of 1 to 32), a dump cascode per group into VSS, and code buffers that turn either the group cascode (gate to VBC) or the dump (gate to VBD) on, the new one before the old one turns off |
 | core | netlist/core.sp, layout/core.tcl | group cascodes into VRING, 16 pF VRING decoupling, seven current-fed stages with 35 fF MIM loads, drawn from the kit's device generators |
 | restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, and its buffer |
