@@ -1,37 +1,41 @@
 .subckt restorer vdd vss pha phb clk
 
-* xrelease and xpull are the cross-coupled pmos pair: clk gates xrelease onto pull_n, and pull_n gates
-* xpull onto clk through xcut. xarm (pha) and xdown (phb) are the input nmos on the two sides.
-* only the falling edge of clk is timed from the ring, through xdown alone.
-* the rising edge passes through pmos devices and moves up to 26 ps per 100 mV of vdd at ss_cold.
-* xcut opens the pull-up side of the pair before the timed fall, so xdown meets no contention.
+* pha starts the rise through pull_n and phb starts the fall, each through an nmos. pull_n falls from vdd
+* by the same voltage at any vdd, so xpull's drive up to mid-swing follows the ring phase and not the supply.
+* the enables switch three and four inverter delays after each clk edge. they must switch after phb has
+* fallen (tightest at code 0, ss_cold) and before the next edge starts (tightest at code 63, ff_hot).
 
-* clk fall from phb
-xdown clk phb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ fall slope keeps the 100 mV shift within 3 ps down to 330 MHz
-xarm pull_n pha vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ same as xdown for equal loads on pha and phb
+* fall from phb
+xdown clk phb fall_tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ drain on clk, the input that the core's 4.6/0.15 dummies match
+xdown_enable fall_tail clk_late vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.2 $ twice xdown, so its vdd-driven resistance takes little of the fall
 
-* arming side
-xrelease pull_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts pull_n 80 ps ahead of clk_late, weak against xarm
-xhold pull_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds pull_n low while clk is high
+* rise from pha
+xarm pull_n pha rise_tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ same as xdown for equal loads on pha and phb
+xarm_enable rise_tail delay3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.2 $ wide, so xarm's source stays near vss while it discharges pull_n
+xpull clk pull_n vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.92 pd=19.2 ps=28.7 $ wide enough that clk crosses mid-swing while pull_n is still falling
+xramp pull_n vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 10 fF, slows the clk rise enough for a 25 ps time step to resolve it
+xreset pull_n delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, it has from the rise until after the fall to lift pull_n
+xhold_high pull_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, holds pull_n on vdd through a supply step while clk is low, and gives xarm little to fight
 
-* pull-up with cut-off
-xpull pull_mid pull_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges clk to vdd before xcut opens at ss_cold
-xcut clk clk_late pull_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpull
-xkeep clk clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and weak, only holds clk high after xcut opens
+* keepers
+* xpull's channel charge lifts clk by up to 0.2 V above vdd when pull_n is reset, and xkeep bleeds it off over the high phase
+xkeep clk clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and weak, holds clk high after xpull turns off
+xkeep_low clk clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and weak, holds clk low after xdown_enable opens
 
-* cut-off delay
+* enable delay
 xdelay1n clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on clk
 xdelay1p clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos for a mid-rail threshold
-xdelay2n delay2 clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the chain only sets a delay
+xdelay2n delay2 clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xdelay2p delay2 clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos
-xdelay3n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xdelay3p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos
-xdelay4n clk_late delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives only the xcut gate
-xdelay4p clk_late delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos
+xdelay3n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives xarm_enable, xreset and the last stage
+xdelay3p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the nmos
+xdelay4n clk_late delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives xdown_enable alone
+xdelay4p clk_late delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the nmos
 
 * wiring
 cpull_n pull_n vss 1.5f $ wire estimate
-cpull_mid pull_mid vss 1f $ wire estimate
+cfall_tail fall_tail vss 1f $ wire estimate
+crise_tail rise_tail vss 1f $ wire estimate
 cclk_n clk_n vss 1f $ wire estimate
 cdelay2 delay2 vss 1f $ wire estimate
 cdelay3 delay3 vss 1f $ wire estimate
