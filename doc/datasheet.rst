@@ -1,7 +1,7 @@
 Diocal datasheet
 ================
 
-Diocal is a self-calibrating 512 MHz current-controlled ring oscillator for SKY130. A reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source, so the supply reaches the ring only through the source's output impedance. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated NMOS transconductor on V_control then moves the frequency by about 7 % either way for a PLL. The clock output is a full-swing 1.8 V clock from a cross-coupled level restorer.
+Diocal is a self-calibrating 512 MHz current-controlled ring oscillator for SKY130. A reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source, so the supply reaches the ring only through the source's output impedance. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it. A degenerated NMOS transconductor on V_control then moves the frequency by about 7 % either way for a PLL. The clock output is a full-swing 1.8 V clock from a cross-coupled level restorer, whose rising and falling edges are each started from a ring phase by an NMOS. While the search runs, the IP holds V_control at the calibration reference, so that a loop filter on the pin starts there.
 
 Block diagram
 -------------
@@ -65,7 +65,7 @@ Ports
    * - clk
      - out
      - full swing on vdd
-     - oscillator output; the falling edge is the timed edge
+     - oscillator output, both edges timed
    * - done
      - out
      - logic level

@@ -264,7 +264,9 @@ The carry step was too wide in mismatch
    A DC run of the group currents over 30 mismatch samples gave the 31 to 32 carry a spread of 0.24 units (sigma) with 6.7 um2 unit sources, so one of eight samples could fall below 0.5 nominal steps (one did, at 0.43). Note that ngspice draws mismatch in netlist order, so adding a device to the bias changes which values each DAC group draws, and an earlier pass with the small unit had been a matter of the draw. The unit became two 8.4/1.6 fingers (27 um2) at the same W/L, which brought the spread to 0.12 units and doubled the sources' output resistance. The sources' gates then put about 20 pF between VBP and VDD, so the VBP MIM was cut from 8 pF to 3.2 pF to keep the fine path's settling in hand.
 
 The clock's rising edge followed the supply
-   Every separate stage on VDD in the restorer's timed path moved its delay by 5 to 25 ps for a 100 mV step at ss_cold, where the PMOS has only 0.5 to 0.6 V of overdrive at 1.62 V and -40 C. The restorer therefore takes the falling edge of clk from one NMOS (3.5/0.15) gated by a ring phase, so the edge's timing is set by the ring swing and not by VDD. A pull-up armed by the other phase lifts clk and is cut off before the next fall. The falling edge moves by 1.5 to 3.0 ps per 100 mV at every corner from 290 MHz to 1 GHz, and the rising edge by up to 26 ps at ss_cold (restorer with a ring fixture fed by a bench current, schematic). The falling edge of clk is the timed edge, and every clock figure is measured on it.
+   Every separate stage on VDD in the restorer's timed path moved its delay by 5 to 25 ps for a 100 mV step at ss_cold, where the PMOS has only 0.5 to 0.6 V of overdrive at 1.62 V and -40 C. The first restorer therefore took the falling edge of clk from one NMOS (3.5/0.15) gated by phb, and timed every clock figure on that edge. Its rising edge came from an NMOS on pha that pulled a node pull_n down against a PMOS gated by clk, and pull_n turned on a two-PMOS stack that charged clk in about 260 ps. That edge moved 26 ps per 100 mV at ss_cold, and a design review showed 1.9 % and more of single-period deviation on it after the calibrate bench's steps, where the falling edge held 0.91 % (design review case 31). Taking the contention off pull_n halved the shift at most, and a four times wider pull-up left pull_n unable to reset, so the clock broke at ff_hot (case 35).
+
+   In the restorer now, each NMOS input reaches its node through an enable that a chain of inverters switches three or four delays after each edge of clk, and pull_n is lifted by a small PMOS (xreset) in that time. The 18 um pull-up then turns off without contention, and clk crosses mid-swing while pull_n is still falling, which it does by a drop that pha sets and not VDD. On the way there, inverters at l = 0.5 um and 0.3 um made the enables 650 to 900 ps late at ss_cold, so they were still off when pha rose and edges went missing, and the chain went to l = 0.15 um. A cut PMOS on the clk side of the pull-up pushed clk 0.2 V above VDD as it opened, and a series cut with a precharge pulse still moved the rise 30 ps per 100 mV, because clk crossed mid-swing only after pull_n had reached VSS. The cut went to xarm's source instead. The rise then lasted less than two of the calibrate bench's 25 ps time steps, and the periods read from it wobbled by 0.07 %, so a 10 fF MIM (xramp) on pull_n spreads the rise over several steps. pull_n left floating while clk was low could not follow a VDD step, and a weak PMOS (xhold_high) holds it. With the new restorer the duty cycle is 54 to 58 %, because pha rises 8/14 of a period before phb, and the ring runs 0.09 to 0.26 % faster at a fixed code, since the swinging drains on pha and phb take about 0.8 fF less.
 
 Restorer load on two ring nodes
    The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal.

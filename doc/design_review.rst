@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading it against the specification with the kit's model files at hand. Each finding below names the case that fails, how severe it is, the fix that the design carries, and the bench or row that shows it. A second reading of the plan added cases 10 and 11. Cases 12 to 22 come from a review of the first complete circuit, which read its netlists, its pending list and its waveforms and ran each block's benches at the corners and the crossings. Cases 23 to 26 come from the review of the current-steering DAC. Cases 27 to 29 come from a review of the start-up logic's new counters and of the model, which worked their sequences and timing by hand and in scratch Icarus, OpenSTA and ngspice runs. Rows are the specification's unless they are marked as the project's own.
+The plan was reviewed before any design work, by reading it against the specification with the kit's model files at hand. Each finding below names the case that fails, how severe it is, the fix that the design carries, and the bench or row that shows it. A second reading of the plan added cases 10 and 11. Cases 12 to 22 come from a review of the first complete circuit, which read its netlists, its pending list and its waveforms and ran each block's benches at the corners and the crossings. Cases 23 to 26 come from the review of the current-steering DAC. Cases 27 to 29 come from a review of the start-up logic's new counters and of the model, which worked their sequences and timing by hand and in scratch Icarus, OpenSTA and ngspice runs. Cases 30 to 32 come from a review of the signed-off design, which found three places where a bench did part of the IP's job. The V_control preset and the restorer that mend cases 30 and 31 change the architecture, so they were reviewed before they were built, by working the preset's headroom, offset, stability, charge injection and leakage, and both restorer edges under a step, at the worst corners in scratch ngspice runs. Cases 33 to 37 are its findings. That review found no fault in the preset's stability (62 to 86 degrees of phase margin from the bare pin to a full loop filter, at ss_cold and ff_hot), in its leakage or in its charge injection. Rows are the specification's unless they are marked as the project's own.
 
 Findings
 --------
@@ -175,3 +175,43 @@ The change to a current-steering DAC (a dump cascode per group, so that every un
      - low
      - The stage part uses the mean ring current over two stage delays, the larger of the two, and the notes call it an estimate.
      - Stretch row jitter, and the model's tests (test_stage_jitter_of_a_known_density).
+   * - 30
+     - The specification has the start-up logic hold V_control at 0.9 V, but nothing in the IP set the pin, and the calibrate bench moved its own vctrl source to 0.9 V in the last window. A loop filter left at 0.3 V when done rises (60 kohm with 10 pF, 1 pF across) leaves the ring at 477.7 MHz at tt at 64 reference cycles, outside +-3 %.
+     - high
+     - While hold is high a symmetric follower in the bias drives vctrl to vcal, and it lets go when hold falls. A 1 pF MIM on vctrl keeps it stable with nothing else on the pin. In the calibrate bench vctrl is a loop filter charged to 0.3 V (1.5 V in ``make calibrate-vctrl-high``) that nothing but the IP drives until the calibrated read has closed.
+     - Rows cal_freq and cal_freq_typ, read from the undriven filter. The project's own rows preset_overshoot, preset_offset (preset bench) and fine_leak (fine bench). The calibrate bench prints vctrl_step_mv and vctrl_read_mv. The planted fault preset_enable_phase.patch (the preset's off switches on the other phase of hold) is caught by fine_leak.
+   * - 31
+     - The supply-step figure timed only the falling edge of clk. On the ss_cold waveform the rising edge deviated by 1.9 % and more after the 100 mV steps, while the falling edge held 0.91 %, and a chip's positive-edge flops take the rising edge.
+     - high
+     - step_dev_pct is the worse of the two edges, with step_dev_rise_pct and step_dev_fall_pct beside it. The restorer starts both edges from an NMOS on a ring phase (pha through pull_n for the rise, phb for the fall), with delayed enables in place of the contended pull-up.
+     - Row supply_step on both edges at every corner, and ``make crossings``. The measurement's tests with a deviation on the rising edges alone and on the falling edges alone, in both orders (test_step_deviation_either_edge, test_step_deviation_order).
+   * - 32
+     - Once the reset synchroniser had released, a clk_ref that stopped left an intermediate code for good (code 8 with hold high and done low after a stop 20 cycles from release, about 350 MHz at tt).
+     - medium
+     - A watchdog on the ring clock raises ref_lost when clk_ref has not changed for 64 ring periods. During a search it resets the reference side, so the code returns to 32 with hold high and done low, and the search restarts when clk_ref returns. After done it is a flag only.
+     - The logic bench's cases lost_first, lost_middle, lost_last and lost_after_done, each stuck low and high, and return_middle_low and return_last_high, in row logic_bench. Row logic_reset with ref_lost sampled. The flow rows with the watchdog.
+   * - 33
+     - The five-transistor follower first proposed for the preset sat 10.7 mV below vcal at ss_cold, and with the loop filter from 0.3 V the pin settled 36 mV below vcal after release (-0.60 % of frequency), twice the plan's figure.
+     - medium
+     - The follower is symmetric, with PMOS diodes on both sides, so both input devices see the same drain voltage. It sits 0.45 to 1.1 mV below vcal with nothing on the pin (preset bench). The filter's series branch charges with its own time constant, which the IP cannot shorten, so the datasheet gives the largest R2 C2 that settles within 10 mV during the search (0.48 us).
+     - The project's own row preset_offset at every corner, vctrl_read_mv in the calibrate bench, and row cal_freq at ss_cold.
+   * - 34
+     - At ss_cold the proposed 4/1 mirror diode left the follower's input device 34 mV over saturation, and its tail sink had 7 to 50 mV of margin behind a series enable switch.
+     - medium
+     - The diodes are 8/1, which holds their nodes at 0.33 V at ss_cold, and the tail has no series switch, because it keeps running after release (case 37). The tail sink keeps 56 mV over saturation at ss_cold (operating point with hold high, schematic).
+     - Row preset_offset at ss_cold, and row cal_freq at ss_cold.
+   * - 35
+     - Taking the contention off pull_n halved the rising edge's shift under a step at most, because the pull-up's 260 ps of charge time follows VDD, and a wider pull-up left pull_n unable to reset and broke the clock at ff_hot.
+     - high
+     - pull_n is cut from xarm by an enable three inverter delays after each clk edge and lifted by xreset in that time, so the 18 um pull-up needs no contention to turn off. The rise now crosses mid-swing while pull_n is still falling.
+     - Row supply_step (rising edge) at every corner and ``make crossings``.
+   * - 36
+     - The falling edge already moved 5.5 ps per 100 mV at ss_cold, above the restorer's share of the supply-step budget, because clk must fall 100 mV further to a fixed threshold.
+     - medium
+     - No change to xdown, whose load on phb the core's dummies match. The ring itself deviates about 0.96 % at ss_cold (fixed-code scratch run), so the restorer is no longer the main share.
+     - Row supply_step (falling edge) at every corner and ``make crossings``.
+   * - 37
+     - At release the follower's diode nodes swing to VDD and kick vcal by 36 to 68 mV for a few nanoseconds through the input device.
+     - low
+     - Accepted. A tail pulled to VDD at release kicked vcal by 87 mV and vctrl by 5.9 mV in the built circuit, so the tail keeps its current, and the kick is 35 to 56 mV (calibrate bench). With a 100 kohm vcal source at tt, vctrl reads 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm.
+     - Row cal_freq, and a calibration at tt with ``--at vcal_r=100k`` (513.34 MHz, scratch run).
