@@ -42,7 +42,7 @@ doc/core_layout.png: build/layout/core.gds layout/plot.py
 calibrate: logic layout
 	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0
 
-# calibration with vctrl at 1.5 V instead of 0.3 V until done, at typical
+# calibration with the loop filter on vctrl charged to 1.5 V instead of 0.3 V, at typical
 calibrate-vctrl-high: logic layout
 	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0 --at vctrl_cal=1.5
 
