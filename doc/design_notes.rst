@@ -268,6 +268,42 @@ The clock's rising edge followed the supply
 
    In the restorer now, each NMOS input reaches its node through an enable that a chain of inverters switches three or four delays after each edge of clk, and pull_n is lifted by a small PMOS (xreset) in that time. The 18 um pull-up then turns off without contention, and clk crosses mid-swing while pull_n is still falling, which it does by a drop that pha sets and not VDD. On the way there, inverters at l = 0.5 um and 0.3 um made the enables 650 to 900 ps late at ss_cold, so they were still off when pha rose and edges went missing, and the chain went to l = 0.15 um. A cut PMOS on the clk side of the pull-up pushed clk 0.2 V above VDD as it opened, and a series cut with a precharge pulse still moved the rise 30 ps per 100 mV, because clk crossed mid-swing only after pull_n had reached VSS. The cut went to xarm's source instead. The rise then lasted less than two of the calibrate bench's 25 ps time steps, and the periods read from it wobbled by 0.07 %, so a 10 fF MIM (xramp) on pull_n spreads the rise over several steps. pull_n left floating while clk was low could not follow a VDD step, and a weak PMOS (xhold_high) holds it. With the new restorer the duty cycle is 54 to 58 %, because pha rises 8/14 of a period before phb, and the ring runs 0.09 to 0.26 % faster at a fixed code, since the swinging drains on pha and phb take about 0.8 fF less.
 
+The rising edge missed the supply step at ss, -40 C with low R and C
+   With the two-edge restorer and 9.6 pF on VBP, the calibrate bench at ss_cold gave 0.973 % on both edges, and at the crossing of ss, -40 C and 1.62 V with low R and C it gave 1.106 % on the rising edge and 0.989 % on the falling edge, a miss of the 1 % row. The ring's own phase deviates about 0.96 % at ss_cold in a fixed-code scratch run, and most of the deviation at the crossing is a plateau of about 0.75 % that decays over about 45 ns, so the restorer's rising edge adds about a tenth. The attempts, each read on both edges with the calibrate bench (extracted core, other blocks schematic, scratch runs):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - ss_cold, rise and fall (%)
+        - crossing, rise and fall (%)
+      * - 9.6 pF on VBP, 10 fF MIM on pull_n
+        - 0.973, 0.973
+        - 1.106, 0.989
+      * - 12.8 pF on VBP
+        - 0.933, 0.916
+        - 1.085, 0.977
+      * - 16 pF on VBP
+        - 0.929, 0.870
+        - 1.050, 0.973
+      * - 16 pF on VBP, the pull_n MIM to VDD instead of VSS
+        - 0.954, 0.880
+        - 1.086, 0.963
+      * - 9.6 pF, pull_n held by a 0.42/1.5 PMOS instead of 0.42/0.5
+        - 0.969, 0.975
+        - 1.116, 0.992
+      * - 9.6 pF, 20 fF on pull_n
+        - 0.969, 0.959
+        - 1.046, 0.993
+      * - 9.6 pF, 40 fF on pull_n
+        - 0.951, 0.943
+        - 1.010, 0.993
+      * - 12.8 pF, 20 fF on pull_n
+        - 0.912, 0.893
+        - 1.045, 0.965
+
+   A pull_n that follows VDD made the rise worse, so the lag of pull_n behind a step offsets part of the pull-up's gain in drive, and more capacitance from pull_n to VSS takes more of the rise's share off. More MIM on VBP takes little off the plateau and costs start-up time and fine-path bandwidth: with 16 pF the ring started 67.3 ns after the supply at ss_cold against 28.4 ns, and the fine path's bandwidth at tt fell from 8.14 to 5.56 MHz (startup bench and model bench). The design keeps 12.8 pF on VBP and 40 fF on pull_n, a combination that none of the scratch runs above tried. Its figures at the corners come from the CI run and at the crossings from ``make crossings`` (section Crossings). The source of the plateau was not separated at the crossing.
+
 Restorer load on two ring nodes
    The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal.
 
