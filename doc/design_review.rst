@@ -203,7 +203,7 @@ The change to a current-steering DAC (a dump cascode per group, so that every un
    * - 35
      - Taking the contention off pull_n halved the rising edge's shift under a step at most, because the pull-up's 260 ps of charge time follows VDD, and a wider pull-up left pull_n unable to reset and broke the clock at ff_hot.
      - high
-     - pull_n is cut from xarm by an enable three inverter delays after each clk edge and lifted by xreset in that time, so the 18 um pull-up needs no contention to turn off. The rise now crosses mid-swing while pull_n is still falling, and a 40 fF MIM from pull_n to VSS lets pull_n lag a VDD step, which offsets part of the pull-up's gain in drive (design notes, The rising edge missed the supply step at ss, -40 C with low R and C).
+     - pull_n is cut from xarm by an enable three inverter delays after each clk edge and lifted by xreset in that time, so the 18 um pull-up needs no contention to turn off. The rise now crosses mid-swing while pull_n is still falling, and a 20 fF MIM from pull_n to VSS lets pull_n lag a VDD step, which offsets part of the pull-up's gain in drive (design notes, The rising edge missed the supply step at ss, -40 C with low R and C).
      - Row supply_step (rising edge) at every corner and ``make crossings``.
    * - 36
      - The falling edge already moved 5.5 ps per 100 mV at ss_cold, above the restorer's share of the supply-step budget, because clk must fall 100 mV further to a fixed threshold.

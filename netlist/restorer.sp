@@ -13,7 +13,7 @@ xdown_enable fall_tail clk_late vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 
 xarm pull_n pha rise_tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ same as xdown for equal loads on pha and phb
 xarm_enable rise_tail delay3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.2 $ wide, so xarm's source stays near vss while it discharges pull_n
 xpull clk pull_n vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.92 pd=19.2 ps=28.7 $ wide enough that clk crosses mid-swing while pull_n is still falling
-xramp pull_n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 40 fF: pull_n lags a vdd step, which offsets part of xpull's gain in drive, and the rise spans several 25 ps time steps
+xramp pull_n vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF: pull_n lags a vdd step, which offsets part of xpull's gain in drive, and the rise spans several 25 ps time steps. 40 fF made the enables late at 125 C and 1.62 V
 xreset pull_n delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, it has from the rise until after the fall to lift pull_n
 xhold_high pull_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, holds pull_n on vdd through a supply step while clk is low, and gives xarm little to fight
 
