@@ -298,11 +298,14 @@ The rising edge missed the supply step at ss, -40 C with low R and C
       * - 9.6 pF, 40 fF on pull_n
         - 0.951, 0.943
         - 1.010, 0.993
-      * - 12.8 pF, 20 fF on pull_n
+      * - 12.8 pF, 20 fF on pull_n (landed)
         - 0.912, 0.893
         - 1.045, 0.965
+      * - 12.8 pF, 40 fF on pull_n
+        - not run
+        - 1.011, 0.970
 
-   A pull_n that follows VDD made the rise worse, so the lag of pull_n behind a step offsets part of the pull-up's gain in drive, and more capacitance from pull_n to VSS takes more of the rise's share off. More MIM on VBP takes little off the plateau and costs start-up time and fine-path bandwidth: with 16 pF the ring started 67.3 ns after the supply at ss_cold against 28.4 ns, and the fine path's bandwidth at tt fell from 8.14 to 5.56 MHz (startup bench and model bench). The design keeps 12.8 pF on VBP and 40 fF on pull_n, a combination that none of the scratch runs above tried. Its figures at the corners come from the CI run and at the crossings from ``make crossings`` (section Crossings). The source of the plateau was not separated at the crossing.
+   A pull_n that follows VDD made the rise worse, so the lag of pull_n behind a step offsets part of the pull-up's gain in drive, and more capacitance from pull_n to VSS takes more of the rise's share off. More MIM on VBP takes little off the plateau and costs start-up time and fine-path bandwidth: with 16 pF the ring started 67.3 ns after the supply at ss_cold against 28.4 ns, and the fine path's bandwidth at tt fell from 8.14 to 5.56 MHz (startup bench and model bench). 12.8 pF on VBP with 40 fF on pull_n then gave 1.011 % on the rising edge at this crossing, but at the crossings at 125 C and 1.62 V the first period after each step grew: 1.085 % on the falling edge at ss and 1.146 % on the rising edge at ff (``make crossings``), against 0.58 to 0.81 % with 10 fF and 0.60 to 0.85 % with 20 fF there (scratch runs). That cause was not traced beyond the MIM's size. The design keeps 12.8 pF on VBP and 20 fF on pull_n, which gives 0.912 % and 0.893 % at ss_cold and 1.045 % and 0.965 % at this crossing (scratch runs of the landed netlists). The rising edge at ss, -40 C, 1.62 V with low R and C therefore still misses the 1 % row by 0.045 %, after the attempts above, and stands in signoff/pending. The source of the plateau was not separated at the crossing.
 
 Restorer load on two ring nodes
    The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal.
