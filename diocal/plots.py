@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from diocal.measure import (CALIBRATE_COLUMNS, CALIBRATE_SCHEDULE, NOMINAL_HZ, clk_edges, fail, guarded,
+from diocal.measure import (CALIBRATE_COLUMNS, CALIBRATE_SCHEDULE, NOMINAL_HZ, both_edges, fail, guarded,
                             read_schedule, read_waveform, step_edges)
 
 USAGE = "usage: python3 -m diocal.plots RECORDS_FOLDER CALIBRATE_RUN_FOLDER OUT_FOLDER"
@@ -89,20 +89,22 @@ def frequency_against_temperature(records, out):
 def supply_step(run, out):
     schedule = read_schedule(run, CALIBRATE_SCHEDULE)
     wave = read_waveform(run / "calibrate.txt", CALIBRATE_COLUMNS)
-    clk = clk_edges(wave)
     edge = step_edges(schedule)[0]
-    before = clk[clk < edge]
-    if before.size < 17:
-        fail("fewer than 16 clk periods before the first supply step")
-    reference = (before[-1] - before[-17]) / 16
     start, end = edge + STEP_WINDOW[0], edge + STEP_WINDOW[1]
-    inside = clk[(clk >= start) & (clk <= end)]
-    deviation = 100 * (np.diff(inside) / reference - 1)
     keep = (wave["time"] >= start) & (wave["time"] <= end)
 
     fig, axes = figure(f"Period after a 100 mV supply step ({run.name}, extracted core)", "time from the step (ns)",
                        "period deviation (%)")
-    axes.step((inside[1:] - edge) * 1e9, deviation, where="pre", color="#1c7ed6", lw=1)
+    for name, color in (("rise", "#1c7ed6"), ("fall", "#e8590c")):
+        clk = both_edges(wave)[name]
+        before = clk[clk < edge]
+        if before.size < 17:
+            fail(f"fewer than 16 clk periods on the {name} edge before the first supply step")
+        reference = (before[-1] - before[-17]) / 16
+        inside = clk[(clk >= start) & (clk <= end)]
+        deviation = 100 * (np.diff(inside) / reference - 1)
+        axes.step((inside[1:] - edge) * 1e9, deviation, where="pre", color=color, lw=1, label=f"{name} edges")
+    axes.legend(fontsize=7)
     axes.axhline(1, color="0.5", lw=0.6, ls=":")
     axes.axhline(-1, color="0.5", lw=0.6, ls=":")
     other = axes.twinx()

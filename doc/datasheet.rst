@@ -126,7 +126,7 @@ Operating conditions
      -
      -
 
-The figures below were simulated with iref from a source of 5 Mohm and 0.5 pF, vcal and vctrl through 10 kohm, and clk_ref and rst_n from kit buffers with 1 ns edges.
+The figures below were simulated with iref from a source of 5 Mohm and 0.5 pF, vcal through 10 kohm, vctrl on a loop filter that nothing but the IP drives during the calibration (and through 10 kohm in the fine bench), and clk_ref and rst_n from kit buffers with 1 ns edges.
 
 Calibration
 -----------
@@ -256,9 +256,9 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      - Unit
      - Source
    * - Calibrated frequency
-     - 509.04
-     - 509.04
-     - 511.42
+     - 509.53
+     - 509.53
+     - 511.58
      - MHz
      - calibrate bench, extracted core, CI
    * - Calibration time, rst_n to done
@@ -274,15 +274,15 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      -
      - calibrate bench, extracted core, CI
    * - Frequency at code 0
-     - 262.0
-     - 303.1
-     - 347.2
+     - 262.5
+     - 303.9
+     - 348.3
      - MHz
      - dac bench, extracted core, CI
    * - Frequency at code 63
-     - 598.5
-     - 667.2
-     - 741.5
+     - 598.8
+     - 668.0
+     - 742.7
      - MHz
      - dac bench, extracted core, CI
    * - Mean code step (tt), in % of 512 MHz
@@ -298,75 +298,93 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      -
      - dac bench, extracted core, CI
    * - Frequency rise at vctrl = 1.5 V
-     - 7.00
-     - 7.21
-     - 7.51
+     - 7.03
+     - 7.25
+     - 7.52
      - %
      - calibrate bench, extracted core, CI
    * - Frequency fall at vctrl = 0.3 V
-     - 6.76
-     - 7.06
-     - 7.06
+     - 6.70
+     - 6.99
+     - 6.99
      - %
      - calibrate bench, extracted core, CI
    * - Kvco at vctrl = 0.9 V
-     - 74.6
+     - 74.7
      - 77.3
-     - 81.2
+     - 81.1
      - MHz/V
      - model
-   * - Fine-path bandwidth, vctrl to ring current
-     - 7.35
-     - 8.14
-     - 8.82
+   * - Fine-path bandwidth, vctrl through 10 kohm to ring current
+     - 5.79
+     - 6.10
+     - 6.31
      - MHz
      - model (ac run of the bias and DAC)
    * - Static supply pushing, 1.62 to 1.98 V
-     - 0.40
-     - 0.45
-     - 0.82
+     - 0.59
+     - 0.63
+     - 1.03
      - %/V
      - calibrate bench, extracted core, CI
-   * - Largest period deviation after a 100 mV vdd step, 1 ns edges
-     - 0.62
-     - 0.65
+   * - Largest period deviation after a 100 mV vdd step, 1 ns edges, the worse of the two edges
+     - 0.72
+     - 0.72
      - 0.91
      - %
      - calibrate bench, extracted core, CI
+   * - Largest period deviation after a 100 mV vdd step, rising edge
+     - 0.72
+     - 0.72
+     - 0.91
+     - %
+     - calibrate bench, extracted core, CI
+   * - Largest period deviation after a 100 mV vdd step, falling edge
+     - 0.62
+     - 0.66
+     - 0.89
+     - %
+     - calibrate bench, extracted core, CI
+   * - Change of the duty cycle for 100 mV of vdd
+     - 0.44
+     - 0.62
+     - 0.87
+     - points
+     - calibrate bench, extracted core, CI
    * - Duty cycle of clk
-     - 45.0
-     - 51.0
-     - 53.6
+     - 52.4
+     - 53.8
+     - 56.7
      - %
      - calibrate bench, extracted core, CI
    * - Analog supply current (tt only)
      -
-     - 1.027
+     - 1.107
      -
      - mA
      - calibrate bench, extracted core, CI
    * - Start-up, supply final to the 8th clock edge, code 0
-     - 21.4
-     - 24.2
-     - 28.4
+     - 18.6
+     - 24.5
+     - 21.0
      - ns
      - startup bench, extracted core, CI
    * - Period jitter, rms (an estimate)
-     - 1.84
-     - 1.96
-     - 2.09
+     - 1.81
+     - 1.94
+     - 2.07
      - ps
      - model, from .noise
    * - Frequency drift over -40 to 125 C after a 27 C calibration
      - 2.41
-     - 2.98
-     - 2.98
+     - 2.97
+     - 2.97
      - %
      - model
 
 Every row of the specification is met at every corner, and the thinnest margin is the supply step at ss_cold (0.91 % against 1 %). At the crossings of the ranges (for example ss at -40 C with low R and C, or ff at 125 C and 1.62 V) the supply step reaches 0.97 %, and every other row holds as well (``make crossings``, extracted core).
 
-Sources: CI is ``signoff run signoff/diocal.toml`` on a clean clone of this revision, which simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The model figures come from ``make records``, which runs the model bench at each corner. The model is fitted to block runs with the same netlists, and it agrees with a run of the whole circuit at the model's code within 0.02 % at every corner.
+Sources: CI is ``signoff run signoff/diocal.toml`` on a clean clone of revision 339614e (later commits change only documents and signoff/pending), which simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The model figures in this table come from the CI run's model bench. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On this revision the model bench picks the same codes and gives the same Kvco within 0.1 MHz/V and the same drift within 0.01 % (CI run). The model is fitted to block runs with the same netlists, and it agrees with a run of the whole circuit at the model's code within 0.03 % at every corner.
 
 Frequency against code
 ----------------------
@@ -380,7 +398,7 @@ Fine control
 
 .. image:: f_vctrl.png
 
-The frequency against vctrl at the calibrated code, with Kvco dashed, comes from the model (``make records``, records/f_vctrl.csv). Kvco is 75 to 81 MHz/V at vcal and stays between 58 and 81 MHz/V from vcal up to 1.3 V. Below vcal it rises to a peak of 99 to 156 MHz/V between 0.65 and 0.75 V and then falls to almost nothing below 0.5 V, where the vctrl pair carries the whole tail current. The fall of 6.9 to 7.0 % at 0.3 V in the model is therefore reached by about 0.5 V. The 3 dB bandwidth from vctrl to the ring current, set mainly by the mirror input and the VBP decoupling, is 7.35 to 8.82 MHz (model, ac run of the bias and DAC). A PLL closed around vctrl must allow for both the gain's shape and this pole.
+The frequency against vctrl at the calibrated code, with Kvco dashed, comes from the model (``make records``, records/f_vctrl.csv). Kvco is 75 to 81 MHz/V at vcal and stays between 58 and 81 MHz/V from vcal up to 1.3 V. Below vcal it rises to a peak of 99 to 156 MHz/V between 0.65 and 0.75 V and then falls to almost nothing below 0.5 V, where the vctrl pair carries the whole tail current. The fall of 6.9 to 7.0 % at 0.3 V in the model is therefore reached by about 0.5 V. The 3 dB bandwidth from vctrl to the ring current, set mainly by the mirror input and the VBP decoupling, is 5.79 to 6.31 MHz with vctrl driven through 10 kohm against the IP's own 1 pF on the pin (model bench, ac run of the bias and DAC, CI run). The earlier revision, without that MIM and with 9.6 pF on VBP, gave 7.35 to 8.82 MHz. A PLL closed around vctrl must allow for both the gain's shape and this pole.
 
 Frequency against temperature
 -----------------------------
@@ -394,7 +412,7 @@ Supply step
 
 .. image:: supply_step.png
 
-The period of each cycle around the first 100 mV step of vdd (1 ns edges, 1.62 to 1.72 V and back 60 ns later) at ss_cold, against the mean period before the step (calibrate bench, extracted core, ``make plots``, which runs ``signoff sim signoff/diocal.toml calibrate --corner ss_cold``). This step moves the period by at most 0.72 %. The bench steps vdd up and back four times, so that its eight edges land at spread phases of the ring, and the largest deviation over all of them is 0.91 %. The ring sees the step mainly through the lag of VBP behind vdd and through the charge that the cascodes' drain junctions put on VRING, and it recovers with the bias's time constants of some tens of nanoseconds.
+The period of each cycle on either edge of clk around the first 100 mV step of vdd (1 ns edges, 1.62 to 1.72 V and back 60 ns later) at ss_cold, against the mean period of that edge before the step (calibrate bench, extracted core, the CI run's waveform, plotted by ``python3 -m diocal.plots``). The step up moves the period by at most 0.70 % on both edges, and the step back by 0.90 % on the rising and 0.89 % on the falling edge. The bench steps vdd up and back four times, so that its eight edges land at spread phases of the ring, and the largest deviation over all of them is 0.91 %, on the rising edge. Both edges follow the ring, which sees the step mainly through the lag of VBP behind vdd and through the charge that the cascodes' drain junctions put on VRING, and it recovers with the bias's time constants of some tens of nanoseconds. The restorer adds up to about 0.1 % on the rising edge.
 
 Period jitter
 -------------
@@ -414,19 +432,19 @@ Area
      - 13466
      - layout/core.tcl, 158.8 by 84.8 um
    * - Decoupling (VBP, VBC, VBD), estimated
-     - 20902
+     - 23361
      - netlist/decap.sp
    * - DAC sources, dumps and code buffers, estimated
      - 5416
      - netlist/dac.sp
-   * - Bias, estimated
-     - 1167
+   * - Bias with the V_control preset, estimated
+     - 2072
      - netlist/bias.sp
    * - Restorer, estimated
-     - 19
+     - 89
      - netlist/restorer.sp
    * - Analog part, estimated
-     - 40970
+     - 44404
      -
    * - Start-up logic, routed
      - 10873

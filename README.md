@@ -46,41 +46,45 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 ## Results
 
-Figures from the CI run of this revision (`signoff run signoff/diocal.toml` on a clean clone). The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise.
+Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` on a clean clone), whose later commits change only documents and signoff/pending. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| cal_freq, cal_freq_typ (MHz) | 496.64 to 527.36 | 509.04 | 511.42 | 509.26 | met |
+| cal_freq, cal_freq_typ (MHz), from the undriven loop filter | 496.64 to 527.36 | 509.53 | 511.58 | 510.28 | met |
 | cal_cycles (reference cycles) | at most 64 | 61.63 | 61.63 | 61.63 | met |
-| tune_up (%) | at least 5 | 7.21 | 7.51 | 7.00 | met |
-| tune_down (%) | at least 5 | 7.06 | 6.76 | 7.05 | met |
-| pushing (%/V) | -2 to 2 | 0.45 | 0.82 | 0.40 | met |
-| supply_step (%) | at most 1 | 0.65 | 0.91 | 0.62 | met |
-| idd (mA) | at most 1.2 | 1.027 | | | met |
+| tune_up (%) | at least 5 | 7.25 | 7.52 | 7.03 | met |
+| tune_down (%) | at least 5 | 6.99 | 6.70 | 6.99 | met |
+| pushing (%/V) | -2 to 2 | 0.63 | 1.03 | 0.59 | met |
+| supply_step (%), the worse edge | at most 1 | 0.72 | 0.91 | 0.86 | met |
+| supply_step, rising and falling edge (%) | | 0.72, 0.66 | 0.91, 0.89 | 0.86, 0.62 | |
+| idd (mA) | at most 1.2 | 1.107 | | | met |
 | dac_step_min (nominal steps) | at least 0.5 | 0.84 | 0.84 | 0.84 | met |
-| dac_step_max (nominal steps) | at most 1.5 | 1.21 | 1.20 | 1.21 | met |
+| dac_step_max (nominal steps) | at most 1.5 | 1.20 | 1.20 | 1.21 | met |
 | dac_lsb (%) | 1 to 2 | 1.13 | | | met |
-| startup (ns) | at most 100 | 24.2 | 28.4 | 21.4 | met |
-| dac_reach_top, own (MHz at code 63) | at least 563.2 | 667.2 | 598.5 | 741.5 | met |
-| dac_reach_bottom, own (MHz at code 0) | at most 460.8 | 303.1 | 262.0 | 347.2 | met |
-| fine_tune_up, own (%) | at least 5 | 7.30 | 7.54 | 6.97 | met |
-| fine_tune_down, own (%) | at least 5 | 6.99 | 7.04 | 6.86 | met |
+| startup (ns) | at most 100 | 24.5 | 18.6 | 21.0 | met |
+| dac_reach_top, own (MHz at code 63) | at least 563.2 | 668.0 | 598.8 | 742.7 | met |
+| dac_reach_bottom, own (MHz at code 0) | at most 460.8 | 303.9 | 262.5 | 348.3 | met |
+| fine_tune_up, own (%) | at least 5 | 7.29 | 7.52 | 6.95 | met |
+| fine_tune_down, own (%) | at least 5 | 6.98 | 7.02 | 6.84 | met |
 | fine_hold_step, own (%) | -0.3 to 0.3 | 0.002 | 0.002 | 0.002 | met |
-| dac_step_min_mc, dac_step_max_mc, 8 samples at tt | 0.5 to 1.5 | 0.79 to 1.36 | | | met |
-| fine rows, 8 samples at tt (%) | as above | hold -0.109 to 0.003, tuning 6.68 to 7.38 | | | met |
-| model_agree (%) | at most 1 | 0.012 | 0.018 | 0.007 | met |
-| jitter, stretch (ps rms, an estimate from .noise) | at most 3 | 1.96 | 1.84 | 2.09 | met |
-| drift, stretch (%) | at most 5 | 2.98 | 2.41 | 2.85 | met |
-| model_tune_up, own (%) | at least 5 | 7.29 | 7.41 | 7.08 | met |
-| model_tune_down, own (%) | at least 5 | 6.97 | 6.92 | 6.95 | met |
+| fine_leak, own (pA into vctrl, hold low) | at most 1000 | 1.3 | 1.9 | 21.9 | met |
+| preset_overshoot, own (%) | at most 10 | 0.0 | 0.0 | 0.0 | met |
+| preset_offset, own (mV) | -5 to 5 | -0.69 | -0.45 | -1.11 | met |
+| dac_step_min_mc, dac_step_max_mc, 8 samples at tt | 0.5 to 1.5 | 0.77 to 1.35 | | | met |
+| fine rows, 8 samples at tt (%) | as above | hold -0.108 to 0.003, tuning 6.66 to 7.38 | | | met |
+| model_agree (%) | at most 1 | 0.003 | 0.025 | 0.011 | met |
+| jitter, stretch (ps rms, an estimate from .noise) | at most 3 | 1.94 | 1.81 | 2.07 | met |
+| drift, stretch (%) | at most 5 | 2.97 | 2.41 | 2.85 | met |
+| model_tune_up, own (%) | at least 5 | 7.28 | 7.40 | 7.07 | met |
+| model_tune_down, own (%) | at least 5 | 6.96 | 6.91 | 6.94 | met |
 | logic_bench (failures) | at most 0 | 0 | | | met |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | met |
 | flow_violations (routed logic) | at most 0 | 0 | | | met |
-| flow_setup_slow, flow_hold_slow (ns, ss_100C_1v60, 5 % derate) | at least 0 | 0.035, 0.551 | | | met |
-| flow_setup_fast, flow_hold_fast (ns, ff_n40C_1v95 and ff_100C_1v95, 5 % derate) | at least 0 | 0.807, 0.187 | | | met |
-| flow_setup_slow_cold, flow_hold_slow_cold, own (ns, ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.010, 0.441 | | | met |
+| flow_setup_slow, flow_hold_slow (ns, ss_100C_1v60, 5 % derate) | at least 0 | 0.037, 0.537 | | | met |
+| flow_setup_fast, flow_hold_fast (ns, ff_n40C_1v95 and ff_100C_1v95, 5 % derate) | at least 0 | 0.807, 0.180 | | | met |
+| flow_setup_slow_cold, flow_hold_slow_cold, own (ns, ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.171, 0.435 | | | met |
 
-The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot, and the restorer's duty cycle is 51.0, 45.0 and 53.6 %. Every unit source conducts at every code, so idd does not depend on the code. `make -j6 crossings` runs the startup, fine, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges. Every row holds there, and the thinnest margin is supply_step at ss, -40 C with low R and C (0.97 %). The design notes hold the table.
+The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 8.5, 7.4 and 10.5 mV below vcal, and it steps by 1.9, 2.4 and 1.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk is 53.8, 52.4 and 56.7 %, and it moves by 0.62, 0.44 and 0.87 points for 100 mV of vdd. The preset's tail keeps its 20 uA after release, so idd includes it. `make -j8 crossings` runs the startup, fine, preset, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges, and the design notes hold the table. The rising edge misses supply_step at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %), which signoff/pending lists. Every other row holds at every crossing.
 
 ### Drawn core
 
@@ -105,11 +109,11 @@ diocal/model.py gives the frequency as f = I / (7 C V_RING), with the ring curre
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | model's code | 33 | 45 | 23 |
-| model against transistors at that code (%) | 0.012 | 0.018 | 0.007 |
-| Kvco at 0.9 V (MHz/V) | 77.3 | 81.2 | 74.6 |
-| fine-path bandwidth, V_control to ring current (MHz) | 8.14 | 8.82 | 7.35 |
-| period jitter, an estimate: ring current, stages, total (ps rms) | 1.28, 1.48, 1.96 | 1.35, 1.25, 1.84 | 1.22, 1.70, 2.09 |
-| drift over -40 to 125 C after a 27 C calibration (%) | 2.98 | 2.41 | 2.85 |
+| model against transistors at that code (%) | 0.003 | 0.025 | 0.011 |
+| Kvco at 0.9 V (MHz/V) | 77.3 | 81.1 | 74.7 |
+| fine-path bandwidth, V_control through 10 kohm to ring current (MHz) | 6.10 | 6.31 | 5.79 |
+| period jitter, an estimate: ring current, stages, total (ps rms) | 1.24, 1.48, 1.94 | 1.31, 1.25, 1.81 | 1.18, 1.70, 2.07 |
+| drift over -40 to 125 C after a 27 C calibration (%) | 2.97 | 2.41 | 2.85 |
 
 The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The datasheet (Period jitter) gives the method, and the same noise run shows thermal noise from each of the three res_high_po resistors. `make -j3 records` writes the records too long for CI from the model at the three corners (records/, with their generator `python3 -m diocal.records`): frequency against every code with its steps and integral error, frequency and Kvco against V_control, and frequency against temperature. The planted fault tests/faults/fine_tail_width.patch draws the fine path's tail sinks at half their width, and the model's own tuning rows catch it (3.75 to 3.97 % up against at least 5 %, fault pass of the CI run).
 
@@ -142,11 +146,11 @@ Figures from the CI run of this revision (one run each, no corner applies), with
 | Figure | Row | Limit | Value |
 |---|---|---|---|
 | failures | logic_bench | at most 0 | 0 |
-| cases | | | 43 |
+| cases | | | 53 |
 | done_cycles_max (reference cycles) | | | 62.49 |
 | error_max_pct (%) | | | 0.279 |
 | error_median_pct (%) | | | 0 |
-| error_nonzero (cases) | | | 6 |
+| error_nonzero (cases) | | | 7 |
 | unknown_outputs | logic_reset | at most 0 | 0 |
 | samples | | | 215 |
 
@@ -171,14 +175,14 @@ The route violations add up the detailed router's violations after its last iter
 | Figure | Limit | Value | Status |
 |---|---|---|---|
 | route_violations | at most 0 | 0 | met |
-| setup_slack_slow_ns (ss_100C_1v60) | at least 0 | 0.035 | met |
-| hold_slack_slow_ns | at least 0 | 0.551 | met |
+| setup_slack_slow_ns (ss_100C_1v60) | at least 0 | 0.037 | met |
+| hold_slack_slow_ns | at least 0 | 0.537 | met |
 | setup_slack_fast_ns | at least 0 | 0.807 | met |
-| hold_slack_fast_ns | at least 0 | 0.187 | met |
-| setup_slack_slow_cold_ns, own (ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.010 | met |
-| hold_slack_slow_cold_ns, own | at least 0 | 0.441 | met |
-| cells | | 478 | |
-| area_um2 (standard cells) | | 4719.5 | |
+| hold_slack_fast_ns | at least 0 | 0.180 | met |
+| setup_slack_slow_cold_ns, own (ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.171 | met |
+| hold_slack_slow_cold_ns, own | at least 0 | 0.435 | met |
+| cells | | 510 | |
+| area_um2 (standard cells) | | 5308.8 | |
 
 The slow margins are thin. At ss_100C_1v60 the thinnest path is the clock gate's setup from the last synchroniser stage, because the clock tree reaches the gate about 0.27 ns before that flop. At ss_n40C_1v60 it is a count's read into the bracket decision. The first logic missed setup by 3.64 ns at ss_100C_1v60, and a review then found the read 0.63 ns short at ss_n40C_1v60. The design notes (The logic missed setup at the slow corner) give the causes and the changes to the counters and the decision.
 
@@ -224,21 +228,22 @@ The tests:
 
 `bash .ci/run` installs what it uses, builds the logic and the drawn core, runs the tests and then `signoff run` on each configuration in signoff/.
 
-The whole of `bash .ci/run` on a clean clone of this revision (install, build, tests, and `signoff run` on both configurations) took 1271 s of wall time on 8 cores. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, with signoff/pending empty. The rows took 809 s and the three planted faults 420 s. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
+The whole of `bash .ci/run` on a clean clone of revision 339614e, whose later commits change only documents and signoff/pending (install, build, tests, and `signoff run` on both configurations) took 1729 s of wall time on 8 cores. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, with signoff/pending empty. The rows took 1191 s and the four planted faults 485 s. The crossing miss on signoff/pending was entered after that run, from `make crossings`, and is not a row of either configuration. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| calibrate | 3 corners | 26.9 |
-| dac | 3 corners and 8 mismatch samples | 44.5 |
-| fine | 3 corners and 8 mismatch samples | 18.9 |
-| startup | 3 corners | 3.3 |
-| model | 3 corners | 6.2 |
-| flow | 1 | 2.4 |
+| calibrate | 3 corners | 46.2 |
+| dac | 3 corners and 8 mismatch samples | 69.0 |
+| fine | 3 corners and 8 mismatch samples | 21.9 |
+| startup | 3 corners | 3.6 |
+| preset | 3 corners | 0.2 |
+| model | 3 corners | 6.9 |
+| flow | 1 | 2.9 |
 | logic, reset | 1 each | under 0.1 |
-| planted faults: dac, model, logic | 3, 3 and 1 | 10.5, 5.5 and under 0.1 |
-| total | | about 118 |
+| planted faults: dac, model, fine, logic | 3, 3, 3 and 1 | 12.3, 6.6, 5.8 and under 0.1 |
+| total | | about 175 |
 
-`make -j6 crossings` (about 32 runs, about 30 minutes on 8 cores) and `make -j2 headroom` are outside CI.
+`make -j8 crossings` (40 runs, about 25 minutes on 8 cores) and `make -j2 headroom` are outside CI.
 
 ## Documents
 
