@@ -384,7 +384,7 @@ The ring started late from a supply ramp
 Crossings
 ---------
 
-Each block's short benches (startup, fine, dac) and the whole calibration were run once at the eight crossings of the specification's ranges, with ``make -j6 crossings`` (``signoff sim crossings/diocal_crossings.toml BENCH --corner NAME``, extracted core, other blocks schematic). Every row holds at every crossing. The thinnest margin is supply_step at ss, -40 C with low R and C (0.97 % against 1 %). Its shares were not separated at that crossing. The restorer's duty cycle stays between 45 and 54 % at the sf and fs crossings as at the corners.
+Each block's short benches (startup, fine, preset, dac) and the whole calibration were run at the eight crossings of the specification's ranges, with ``make -j8 crossings`` (``signoff sim crossings/diocal_crossings.toml BENCH --corner NAME``, extracted core, other blocks schematic) on the landed netlists. The preset bench's runs come from the revision before the restorer's last change, which the preset bench does not include. The supply step is read on both edges. It misses on the rising edge at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %, falling edge 0.965 %), which signoff/pending lists, and the attempts are in the section The rising edge missed the supply step at ss, -40 C with low R and C. Every other row holds at every crossing. The loop filter on vctrl starts at 0.3 V in the calibrations, and nothing but the IP drives it before the calibrated read has closed.
 
 .. list-table:: Crossings, extracted core
    :header-rows: 1
@@ -394,91 +394,119 @@ Each block's short benches (startup, fine, dac) and the whole calibration were r
      - DAC span (MHz)
      - DAC steps
      - fine tune up / down (%)
+     - vctrl leakage (pA)
+     - preset offset (mV)
      - cal_freq (MHz, code)
      - tune up / down (%)
      - pushing (%/V)
-     - supply_step (%)
+     - supply_step rise / fall (%)
      - duty (%)
+     - vctrl over the read (mV)
    * - ff, 125 C, 1.62 V
-     - 24.0
-     - 333 to 712
-     - 0.83 to 1.23
-     - 6.58 / 6.77
-     - 512.08 (27)
-     - 6.84 / 6.66
-     - 0.31
-     - 0.59
-     - 50.0
-   * - ss, 125 C, 1.62 V
-     - 25.8
-     - 304 to 644
-     - 0.82 to 1.28
-     - 6.53 / 6.50
-     - 509.04 (35)
-     - 6.39 / 6.56
-     - 0.45
-     - 0.59
-     - 47.7
-   * - ff, -40 C, 1.98 V
-     - 25.5
-     - 304 to 699
-     - 0.88 to 1.15
-     - 8.01 / 7.49
-     - 511.42 (31)
-     - 8.14 / 7.39
+     - 23.2
+     - 334 to 713
+     - 0.83 to 1.22
+     - 6.56 / 6.76
+     - 21.5
+     - -1.26
+     - 512.73 (27)
+     - 6.87 / 6.61
      - 0.49
-     - 0.75
+     - 0.85 / 0.60
      - 53.2
+     - -10.5
+   * - ss, 125 C, 1.62 V
+     - 26.8
+     - 304 to 644
+     - 0.81 to 1.26
+     - 6.51 / 6.48
+     - 31.7
+     - -0.91
+     - 509.26 (35)
+     - 6.42 / 6.49
+     - 0.59
+     - 0.71 / 0.60
+     - 52.9
+     - -10.0
+   * - ff, -40 C, 1.98 V
+     - 25.8
+     - 305 to 700
+     - 0.88 to 1.16
+     - 7.99 / 7.48
+     - 1.4
+     - -0.61
+     - 512.18 (31)
+     - 8.19 / 7.32
+     - 0.69
+     - 0.87 / 0.76
+     - 54.9
+     - -7.9
    * - ss, -40 C, 1.62 V, R and C low
-     - 26.2
+     - 25.3
      - 287 to 654
      - 0.85 to 1.18
-     - 7.89 / 7.14
-     - 509.83 (36)
-     - 7.86 / 7.06
-     - 0.87
-     - 0.97
-     - 45.1
+     - 7.87 / 7.13
+     - 1.4
+     - -0.44
+     - 509.94 (36)
+     - 7.90 / 6.98
+     - 1.14
+     - 1.04 / 0.96
+     - 52.9
+     - -8.0
    * - ff, 125 C, 1.98 V, R and C high
-     - 24.9
-     - 319 to 682
-     - 0.83 to 1.24
-     - 6.19 / 6.73
-     - 508.81 (30)
-     - 6.26 / 6.72
-     - 0.27
-     - 0.49
-     - 53.7
+     - 24.0
+     - 320 to 684
+     - 0.83 to 1.25
+     - 6.18 / 6.72
+     - 22.0
+     - -1.12
+     - 509.72 (30)
+     - 6.29 / 6.67
+     - 0.43
+     - 0.70 / 0.48
+     - 55.8
+     - -10.2
    * - sf, -40 C, 1.98 V
-     - 27.8
-     - 275 to 640
-     - 0.80 to 1.18
-     - 8.17 / 7.69
-     - 511.35 (39)
-     - 8.22 / 7.49
-     - 0.96
-     - 0.84
-     - 51.9
+     - 28.8
+     - 276 to 641
+     - 0.83 to 1.18
+     - 8.16 / 7.67
+     - 1.4
+     - -0.66
+     - 512.05 (39)
+     - 8.25 / 7.42
+     - 1.18
+     - 0.85 / 0.82
+     - 54.5
+     - -8.0
    * - fs, -40 C, 1.62 V
-     - 26.5
-     - 296 to 666
+     - 25.7
+     - 296 to 667
      - 0.87 to 1.17
-     - 7.61 / 6.89
-     - 509.26 (34)
-     - 7.62 / 6.83
-     - 0.48
-     - 0.80
-     - 48.3
+     - 7.60 / 6.88
+     - 1.4
+     - -0.38
+     - 509.60 (34)
+     - 7.68 / 6.78
+     - 0.68
+     - 0.84 / 0.77
+     - 52.4
+     - -7.6
    * - tt, 27 C, VDD 1.98 V, VDIG 1.62 V
-     - 26.1
-     - 303 to 668
+     - 26.5
+     - 304 to 669
      - 0.85 to 1.20
-     - 7.31 / 7.00
-     - 514.44 (34)
-     - 7.32 / 6.94
-     - 0.45
-     - 0.63
-     - 52.8
+     - 7.30 / 6.98
+     - 1.3
+     - -0.66
+     - 510.07 (33)
+     - 7.26 / 7.00
+     - 0.62
+     - 0.71 / 0.63
+     - 54.8
+     - -8.7
+
 
 Settled reads
 -------------
