@@ -266,7 +266,7 @@ The carry step was too wide in mismatch
 The clock's rising edge followed the supply
    Every separate stage on VDD in the restorer's timed path moved its delay by 5 to 25 ps for a 100 mV step at ss_cold, where the PMOS has only 0.5 to 0.6 V of overdrive at 1.62 V and -40 C. The first restorer therefore took the falling edge of clk from one NMOS (3.5/0.15) gated by phb, and timed every clock figure on that edge. Its rising edge came from an NMOS on pha that pulled a node pull_n down against a PMOS gated by clk, and pull_n turned on a two-PMOS stack that charged clk in about 260 ps. That edge moved 26 ps per 100 mV at ss_cold, and a design review showed 1.9 % and more of single-period deviation on it after the calibrate bench's steps, where the falling edge held 0.91 % (design review case 31). Taking the contention off pull_n halved the shift at most, and a four times wider pull-up left pull_n unable to reset, so the clock broke at ff_hot (case 35).
 
-   In the restorer now, each NMOS input reaches its node through an enable that a chain of inverters switches three or four delays after each edge of clk, and pull_n is lifted by a small PMOS (xreset) in that time. The 18 um pull-up then turns off without contention, and clk crosses mid-swing while pull_n is still falling, which it does by a drop that pha sets and not VDD. On the way there, inverters at l = 0.5 um and 0.3 um made the enables 650 to 900 ps late at ss_cold, so they were still off when pha rose and edges went missing, and the chain went to l = 0.15 um. A cut PMOS on the clk side of the pull-up pushed clk 0.2 V above VDD as it opened, and a series cut with a precharge pulse still moved the rise 30 ps per 100 mV, because clk crossed mid-swing only after pull_n had reached VSS. The cut went to xarm's source instead. The rise then lasted less than two of the calibrate bench's 25 ps time steps, and the periods read from it wobbled by 0.07 %, so a 10 fF MIM (xramp) on pull_n spreads the rise over several steps. pull_n left floating while clk was low could not follow a VDD step, and a weak PMOS (xhold_high) holds it. With the new restorer the duty cycle is 54 to 58 %, because pha rises 8/14 of a period before phb, and the ring runs 0.09 to 0.26 % faster at a fixed code, since the swinging drains on pha and phb take about 0.8 fF less.
+   In the restorer now, each NMOS input reaches its node through an enable that a chain of inverters switches three or four delays after each edge of clk, and pull_n is lifted by a small PMOS (xreset) in that time. The 18 um pull-up then turns off without contention, and clk crosses mid-swing while pull_n is still falling, which it does by a drop that pha sets and not VDD. On the way there, inverters at l = 0.5 um and 0.3 um made the enables 650 to 900 ps late at ss_cold, so they were still off when pha rose and edges went missing, and the chain went to l = 0.15 um. A cut PMOS on the clk side of the pull-up pushed clk 0.2 V above VDD as it opened, and a series cut with a precharge pulse still moved the rise 30 ps per 100 mV, because clk crossed mid-swing only after pull_n had reached VSS. The cut went to xarm's source instead. The rise then lasted less than two of the calibrate bench's 25 ps time steps, and the periods read from it wobbled by 0.07 %, so a 10 fF MIM (xramp) on pull_n spreads the rise over several steps. pull_n left floating while clk was low could not follow a VDD step, and a weak PMOS (xhold_high) holds it. With the new restorer the duty cycle is 54 to 58 %, because pha rises 8/14 of a period before phb, and the ring runs 0.09 to 0.26 % faster at a fixed code, which an estimate from that shift puts at about 0.8 fF less on pha and phb.
 
 The rising edge missed the supply step at ss, -40 C with low R and C
    With the two-edge restorer and 9.6 pF on VBP, the calibrate bench at ss_cold gave 0.973 % on both edges, and at the crossing of ss, -40 C and 1.62 V with low R and C it gave 1.106 % on the rising edge and 0.989 % on the falling edge, a miss of the 1 % row. The ring's own phase deviates about 0.96 % at ss_cold in a fixed-code scratch run, and most of the deviation at the crossing is a plateau of about 0.75 % that decays over about 45 ns, so the restorer's rising edge adds about a tenth. The attempts, each read on both edges with the calibrate bench (extracted core, other blocks schematic, scratch runs):
