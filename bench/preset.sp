@@ -23,8 +23,8 @@ cirefp irefp 0 0.5p
 vcal vcals 0 pwl(0 0.9 {t_up} 0.9 {t_up+1n} {0.9+vstep} {t_down} {0.9+vstep} {t_down+1n} 0.9)
 rcal vcals vcal 10k
 
-* hold high on vdd levels through 1 kohm, as the kit buffer at the logic boundary drives it
-vhold holds 0 {vdd}
+* hold high on vdig levels through 1 kohm, as the kit buffer at the logic boundary drives it
+vhold holds 0 {vdig}
 rhold holds hold 1k
 
 * device under test, the bias with its decoupling

@@ -165,49 +165,49 @@ The follower is a symmetric amplifier in unity gain: an NMOS pair (10/0.5) on vc
      - ss_cold
      - ff_hot
      - Unit
-     - Source
+     - Source (CI run)
    * - vctrl against vcal while driven, nothing on the pin
      - -0.69
      - -0.45
      - -1.11
      - mV
-     - preset bench
+     - preset bench, bias and decoupling schematic
    * - Overshoot on a 10 mV step of vcal, nothing on the pin
      - 0.0
      - 0.0
      - 0.0
      - %
-     - preset bench
+     - preset bench, bias and decoupling schematic
    * - vctrl against vcal just before release, filter from 0.3 V
      - -3.1
      - -2.7
      - -4.0
      - mV
-     - calibrate bench
+     - calibrate bench, extracted core
    * - vctrl step at hold release (charge injection)
      - 1.9
      - 2.4
      - 1.4
      - mV
-     - calibrate bench
+     - calibrate bench, extracted core
    * - vctrl against vcal over the calibrated read, filter from 0.3 V
-     - -8.7
-     - -7.6
-     - -10.4
+     - -8.5
+     - -7.4
+     - -10.5
      - mV
-     - calibrate bench
+     - calibrate bench, extracted core
    * - Current into vctrl with hold low, largest over 0.3 to 1.5 V
      - 1.3
      - 1.9
      - 21.9
      - pA
-     - fine bench
+     - fine bench, extracted core
 
 The calibrate bench's filter is 60 kohm in series with 10 pF, and 1 pF across, charged to 0.3 V at time zero (1.5 V in ``make calibrate-vctrl-high``). The step at release is the line through vctrl from 3 to 8 ns after done, taken back to done, against vctrl from 3 to 1 ns before it, so that the filter's own relaxation is not counted. Once shared over the filter's 11 pF it is a tenth as large. The current with hold low comes from the two held-off output devices, and a PLL's charge pump of some microamperes cancels 22 pA with a static phase error of a few ppm of a reference period.
 
 The follower holds the pin itself within a few millivolts of vcal, but it cannot speed the filter's series branch (R2 in series with C2), which charges through R2 with its own time constant. After release the pin relaxes toward the charge average of the two capacitors, so a branch that started 0.6 V away leaves 0.6 V times C2 / (C1 + C2) times exp(-T / (R2 C2)), where T is the time that hold is high (61.5 reference cycles, 1.92 us, after a short reset). For that residue to stay within 10 mV (0.15 % of frequency at 77 MHz/V), R2 C2 must be at most 0.48 us, so C2 may be at most 8 pF with 60 kohm. The bench's 10 pF (0.6 us) leaves 12 to 16 mV 78 ns after release and about 19 mV settled. A longer reset before the search gives the branch more time. Below 30 kohm the branch asks more than 20 uA at the start, and the follower slews for a few tens of nanoseconds.
 
-vcal draws no DC current, since it drives only gates (the fine pair, its replica and the follower). At release the follower's diode nodes rise to vdd and kick vcal by 35 to 56 mV for a few nanoseconds through the input device's gate-drain capacitance, and vcal settles through its source impedance. The figures here are for a 10 kohm source.
+vcal draws no DC current, since it drives only gates (the fine pair, its replica and the follower). At release the follower's diode nodes rise to vdd and kick vcal by 34 to 55 mV for a few nanoseconds through the input device's gate-drain capacitance, and vcal settles through its source impedance. The figures here are for a 10 kohm source. With 100 kohm at tt, vctrl reads 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm (calibrate bench at tt with ``--at vcal_r=100k`` and without it, scratch runs on the revision before the restorer change).
 
 Lost reference
 --------------

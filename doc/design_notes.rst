@@ -323,7 +323,7 @@ The reference watchdog missed timing at the ring rate
    The first watchdog counted ring periods since the last reference edge in a seven-bit binary counter on clk_ring. In the flow it missed setup by 1.38 ns at ss_100C_1v60 and by 1.46 ns at ss_n40C_1v60, because a reset flop's clock-to-output delay (0.86 ns) and the carry chain do not fit in a 1.2 ns ring period. The watchdog now runs on a half-rate clock from a toggle flop built like the first prescaler stage, and a six-bit LFSR counts 32 half-rate periods, so its next state is one XOR deep. The half-rate flops then missed removal by up to 1.06 ns against the half-rate edge of the ring edge that releases their reset. That edge never comes, because the same reset holds the divider, and the check is waived in the constraints. The divider's own clear then missed removal by 0.09 ns at ss_n40C_1v60 (0.75 ns of removal time). Releasing it from the falling ring edge missed recovery by 0.15 ns instead. The divider is now released at any phase, and a second reset synchroniser on falling half-rate edges releases the watchdog, so that a divider that starts an edge early or late reaches only that synchroniser.
 
 The vctrl preset leaked into the loop filter
-   The first preset was a five-transistor follower from vcal whose tail was switched off when hold fell, with its diode pulled to VDD. The fine bench at tt then read 0.93 nA into the vctrl pin at 0.9 V and 2.1 nA at 1.5 V, against 0.1 pA without the preset. The inverting input's drain is the output, so that device kept conducting from vctrl into the floating tail node, whose only way out is the leakage of the off tail switch. The follower is now symmetric (two PMOS diodes, a PMOS mirror to the output and a PMOS and NMOS mirror that sinks from it), so vctrl touches only the drains of xpo and xno, whose gates are pulled to VDD and VSS once hold falls. Its tail, still switched off, then floated and drifted for microseconds after release, and the fine bench read 0.6 to 0.87 nA at every corner, while an operating point with hold low gave 1.3 pA. Pulling the tail to VDD fixed the reading, but at release it kicked vcal by 87 mV and vctrl by 5.9 mV (calibrate bench at tt), through the pair's gates. The tail now keeps its 20 uA after release, so the tail node stays where the search left it. The supply current at tt rises from 1.024 to 1.046 mA (calibrate bench, extracted core, a run of this revision), and the pin current with hold low is 1.3 pA at tt and 21.9 pA at ff_hot (fine bench, extracted core).
+   The first preset was a five-transistor follower from vcal whose tail was switched off when hold fell, with its diode pulled to VDD. The fine bench at tt then read 0.93 nA into the vctrl pin at 0.9 V and 2.1 nA at 1.5 V, against 0.1 pA without the preset. The inverting input's drain is the output, so that device kept conducting from vctrl into the floating tail node, whose only way out is the leakage of the off tail switch. The follower is now symmetric (two PMOS diodes, a PMOS mirror to the output and a PMOS and NMOS mirror that sinks from it), so vctrl touches only the drains of xpo and xno, whose gates are pulled to VDD and VSS once hold falls. Its tail, still switched off, then floated and drifted for microseconds after release, and the fine bench read 0.6 to 0.87 nA at every corner, while an operating point with hold low gave 1.3 pA. Pulling the tail to VDD fixed the reading, but at release it kicked vcal by 87 mV and vctrl by 5.9 mV (calibrate bench at tt), through the pair's gates. The tail now keeps its 20 uA after release, so the tail node stays where the search left it. The supply current at tt rises from 1.024 to 1.046 mA (calibrate bench, extracted core, a scratch run of that revision, before the restorer change), and the pin current with hold low is 1.3 pA at tt and 21.9 pA at ff_hot (fine bench, extracted core).
 
 The vctrl preset oscillated with nothing on the pin
    With only the pin on vctrl (about 0.1 pF), the symmetric follower oscillated between 0.70 and 1.12 V at tt (preset bench), because the unity-gain frequency of its input pair on that load lay above the poles of its PMOS mirrors near 200 MHz. A 1 pF MIM from vctrl to VSS inside the bias moves the unity-gain frequency to about 40 MHz, and a 10 mV step of vcal then gives no measurable overshoot at tt, ss_cold and ff_hot (preset bench). With a 0.13 pF MIM in its place, the same bench at ff_hot gave 35 % of overshoot. The MIM counts toward the shunt capacitor of a loop filter on vctrl.

@@ -213,5 +213,5 @@ The change to a current-steering DAC (a dump cascode per group, so that every un
    * - 37
      - At release the follower's diode nodes swing to VDD and kick vcal by 36 to 68 mV for a few nanoseconds through the input device.
      - low
-     - Accepted. A tail pulled to VDD at release kicked vcal by 87 mV and vctrl by 5.9 mV in the built circuit, so the tail keeps its current, and the kick is 35 to 56 mV (calibrate bench). With a 100 kohm vcal source at tt, vctrl reads 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm.
+     - Accepted. A tail pulled to VDD at release kicked vcal by 87 mV and vctrl by 5.9 mV in the built circuit, so the tail keeps its current, and the kick is 34 to 55 mV (calibrate bench, CI run). With a 100 kohm vcal source at tt, vctrl reads 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm.
      - Row cal_freq, and a calibration at tt with ``--at vcal_r=100k`` (513.34 MHz, scratch run).
