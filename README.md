@@ -46,7 +46,7 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 ## Results
 
-Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` on a clean clone), whose later commits change only documents, signoff/pending and the plot script diocal/plots.py, which CI does not run. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise.
+Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` on a clean clone), whose later commits change only documents, signoff/pending, the plot script diocal/plots.py (which CI does not run) and the preset bench's hold source, now on vdig, which equals vdd at the three corners (preset bench at tt after the change: the same figures). The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -228,7 +228,7 @@ The tests:
 
 `bash .ci/run` installs what it uses, builds the logic and the drawn core, runs the tests and then `signoff run` on each configuration in signoff/.
 
-The whole of `bash .ci/run` on a clean clone of revision 339614e, whose later commits change only documents, signoff/pending and the plot script diocal/plots.py, which CI does not run (install, build, tests, and `signoff run` on both configurations) took 1729 s of wall time on 8 cores. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, with signoff/pending empty. The rows took 1191 s and the four planted faults 485 s. The crossing miss on signoff/pending was entered after that run, from `make crossings`, and is not a row of either configuration. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
+The whole of `bash .ci/run` on a clean clone of revision 339614e, whose later commits change only documents, signoff/pending, the plot script diocal/plots.py (which CI does not run) and the preset bench's hold source, now on vdig, which equals vdd at the three corners (preset bench at tt after the change: the same figures) (install, build, tests, and `signoff run` on both configurations) took 1729 s of wall time on 8 cores. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, with signoff/pending empty. The rows took 1191 s and the four planted faults 485 s. The crossing miss on signoff/pending was entered after that run, from `make crossings`, and is not a row of either configuration. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
 
 | Bench | Runs | Minutes |
 |---|---|---|
