@@ -268,8 +268,9 @@ module diocal_cal_watchdog (
 
   // half-rate periods since the last reference edge
   // the watchdog runs at half the ring rate, because a reset flop alone fills the 1.2 ns ring
-  // period at the slow corner, and clk_ref is still sampled at least four times per half
-  // period. A six-bit LFSR counts, because its next state is one XOR deep. ref_lost rises after
+  // period at the slow corner. At the slowest ring (131 MHz half rate, code 0 at ss_cold) each
+  // 15.6 ns half period of clk_ref is sampled only about twice, and the edge detector needs each
+  // level sampled once. A six-bit LFSR counts, because its next state is one XOR deep. ref_lost rises after
   // 32 half-rate periods, 64 ring periods. The fastest ring (742 MHz at code 63, ff_hot) runs at
   // most 14 periods in half a reference period even at 900 MHz, and 64 periods of the slowest
   // ring (262 MHz at code 0, ss_cold) last 245 ns.
