@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-USAGE = "usage: python3 -m diocal.measure {calibrate,core,dac,fine,preset,startup} [--dir DIR]"
+USAGE = "usage: python3 -m diocal.measure {calibrate,calibrate_read,core,dac,dac_current,fine,preset,startup} [--dir DIR]"
 
 MIN_SWING = 0.1
 GLITCH = 2e-9
@@ -275,8 +275,40 @@ def time_mean(t, x, start, end):
 def calibrate(folder):
     schedule = read_schedule(folder, CALIBRATE_SCHEDULE)
     periods = whole(schedule, "periods")
-    cycles = whole(schedule, "cal_cycles")
     require_order(schedule, ["t_up", "t_down", "t_nominal", "t_steps", "t_level1", "t_level2", "t_end"])
+    wave, clk, cal, read = calibration_read(folder, schedule)
+    f_cal = frequency(cal)
+
+    up = last_periods(clk, schedule["t_up"], schedule["t_down"], periods, "segment t_up")
+    down = last_periods(clk, schedule["t_down"], schedule["t_nominal"], periods, "segment t_down")
+    slope, duty_slope = pushing(wave, clk, schedule)
+    figures = {
+        "freq_mhz": read["freq_mhz"],
+        "idd_ma": read["idd_ma"],
+        "done_cycles": read["done_cycles"],
+        "duty_pct": read["duty_pct"],
+        "duty_shift_pct": duty_slope * 0.1 * 100,
+        "tune_up_pct": (frequency(up) / f_cal - 1) * 100,
+        "tune_down_pct": (1 - frequency(down) / f_cal) * 100,
+        "push_pct_per_v": slope / f_cal * 100,
+        "vctrl_read_mv": read["vctrl_read_mv"],
+        "vctrl_step_mv": read["vctrl_step_mv"],
+    }
+    figures.update(step_figures(both_edges(wave), schedule))
+    figures.update({name: read[name] for name in ("hold_step_pct", "final_code")})
+    return figures
+
+
+def calibrate_read(folder):
+    # the calibration alone, from a run of the calibrate deck that ends after the calibrated read
+    schedule = read_schedule(folder, ["cal_cycles", "t_up", "t_end", "periods"])
+    require_order(schedule, ["t_up", "t_end"])
+    return calibration_read(folder, schedule)[3]
+
+
+def calibration_read(folder, schedule):
+    periods = whole(schedule, "periods")
+    cycles = whole(schedule, "cal_cycles")
     wave = read_waveform(folder / "calibrate.txt", CALIBRATE_COLUMNS)
     t = wave["time"]
     require_time(t, schedule["t_end"], "t_end")
@@ -289,26 +321,17 @@ def calibrate(folder):
              f"reset release at {t_cal:.6g} s must close by t_up at {schedule['t_up']:.6g} s")
 
     cal = all_periods(clk, t_done, t_cal, CAL_PERIODS, "the calibrated window")
-    up = last_periods(clk, schedule["t_up"], schedule["t_down"], periods, "segment t_up")
-    down = last_periods(clk, schedule["t_down"], schedule["t_nominal"], periods, "segment t_down")
     f_cal = frequency(cal)
-
-    slope, duty_slope = pushing(wave, clk, schedule)
     figures = {
         "freq_mhz": f_cal / 1e6,
         "idd_ma": time_mean(t, wave["idd"], cal[0], cal[-1]) * 1e3,
         "done_cycles": (t_done - t_rst) / t_ref,
         "duty_pct": duty(wave, cal) * 100,
-        "duty_shift_pct": duty_slope * 0.1 * 100,
-        "tune_up_pct": (frequency(up) / f_cal - 1) * 100,
-        "tune_down_pct": (1 - frequency(down) / f_cal) * 100,
-        "push_pct_per_v": slope / f_cal * 100,
         "vctrl_read_mv": (time_mean(t, wave["vctrl"] - wave["vcal"], cal[0], cal[-1])) * 1e3,
         "vctrl_step_mv": release_step(t, wave["vctrl"], t_done) * 1e3,
     }
-    figures.update(step_figures(both_edges(wave), schedule))
     figures.update(hold_figures(wave, clk, schedule, t_done, f_cal, periods))
-    return figures
+    return wave, clk, cal, figures
 
 
 def release_step(t, x, when):
@@ -528,6 +551,38 @@ def dac(folder):
     }
 
 
+# dac summed current, dc
+
+def dac_current(folder):
+    codes = whole(read_schedule(folder, ["codes"]), "codes", minimum=2)
+    path = folder / "dac_current.txt"
+    if not path.is_file():
+        fail(f"{path} not found")
+    data = path.read_bytes()
+    if not data.endswith(b"\n"):
+        fail(f"{path} is truncated, its last row has no line end")
+    number, header, body = split_header(data, path)
+    if header != ["code", "current"]:
+        fail(f"{path.name} line {number}: the header must be 'code current', not {' '.join(header)!r}")
+    values = parse_rows(body, 2, path, number)
+    code, current = values[:, 0], values[:, 1]
+    if not np.array_equal(code, np.arange(codes)):
+        fail(f"{path.name} must hold codes 0 to {codes - 1} once each and in order")
+
+    nominal = (current[-1] - current[0]) / (codes - 1)
+    if nominal <= 0:
+        fail(f"the ring current at code {codes - 1} is not above that at code 0")
+    steps = np.diff(current) / nominal
+    return {
+        "step_min": steps.min(),
+        "step_max": steps.max(),
+        "unit_ua": nominal * 1e6,
+        "current_min_ua": current[0] * 1e6,
+        "current_max_ua": current[-1] * 1e6,
+        "worst_code": int(np.argmax(np.abs(steps - 1))),
+    }
+
+
 # fine path
 
 FINE_SCHEDULE = ["t_release", "t_down", "t_up", "t_end", "t_read"]
@@ -642,7 +697,8 @@ def full_swing_edges(t, x, low, high):
 
 # command line
 
-BENCHES = {"calibrate": calibrate, "core": core, "dac": dac, "fine": fine, "preset": preset, "startup": startup}
+BENCHES = {"calibrate": calibrate, "calibrate_read": calibrate_read, "core": core, "dac": dac, "dac_current": dac_current, "fine": fine, "preset": preset,
+           "startup": startup}
 
 
 

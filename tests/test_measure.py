@@ -452,3 +452,91 @@ def test_core_log_without_schedule_fails(tmp_path):
     folder = copy_case(tmp_path, "core")
     edit_log(folder, "schedule t_final", "t_final")
     check_failure(run("core", folder), "t_final")
+
+
+# dac summed current
+
+def dac_current_folder(tmp_path, currents, header="code current", codes=None):
+    folder = tmp_path / "dac_current"
+    folder.mkdir(exist_ok=True)
+    count = len(currents) if codes is None else codes
+    (folder / "run.log").write_text(f"schedule codes {count}\n")
+    rows = "".join(f"{code} {current:.9e}\n" for code, current in enumerate(currents))
+    (folder / "dac_current.txt").write_text(f"{header}\n{rows}")
+    return folder
+
+
+def unit_currents(steps):
+    # ring current in amperes at each code, 280 uA at code 0 and steps given in 8 uA units
+    return 280e-6 + 8e-6 * np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def test_dac_current_known_answer(tmp_path):
+    steps = np.ones(63)
+    steps[15], steps[31] = 0.5, 1.5
+    got = figures(run("dac_current", dac_current_folder(tmp_path, unit_currents(steps))))
+    check(got, {"step_min": 0.5, "step_max": 1.5, "unit_ua": 8.0, "current_min_ua": 280.0,
+                "current_max_ua": 784.0, "worst_code": 15})
+
+
+@pytest.mark.parametrize("low, high, worst", [(15, 31, 15), (31, 15, 31)])
+def test_dac_current_step_order(tmp_path, low, high, worst):
+    steps = np.ones(63)
+    steps[low], steps[high] = 0.6, 1.3
+    got = figures(run("dac_current", dac_current_folder(tmp_path, unit_currents(steps))))
+    assert got["unit_ua"] == pytest.approx(8 * 62.9 / 63)
+    assert [got["step_min"], got["step_max"]] == pytest.approx([0.6 * 63 / 62.9, 1.3 * 63 / 62.9], abs=1e-4)
+    assert got["worst_code"] == worst
+
+
+def test_dac_current_unit_short_group(tmp_path):
+    # the 16-unit group one unit short: the 15 to 16 step vanishes and the carry above doubles
+    units = np.array([code + (code >= 16) * -1 for code in range(64)], dtype=float)
+    got = figures(run("dac_current", dac_current_folder(tmp_path, 280e-6 + 8e-6 * units)))
+    assert got["step_min"] == pytest.approx(0, abs=1e-6)
+    assert got["unit_ua"] == pytest.approx(8 * 62 / 63)
+
+
+@pytest.mark.parametrize("damage, word", [
+    (lambda folder: (folder / "dac_current.txt").unlink(), "not found"),
+    (lambda folder: (folder / "run.log").write_text("codes 64\n"), "codes"),
+    (lambda folder: (folder / "dac_current.txt").write_bytes(
+        (folder / "dac_current.txt").read_bytes()[:-7]), "truncated"),
+    (lambda folder: (folder / "dac_current.txt").write_text(
+        (folder / "dac_current.txt").read_text().replace("\n20 ", "\n20 x")), "not a number"),
+    (lambda folder: (folder / "dac_current.txt").write_text(
+        (folder / "dac_current.txt").read_text().replace("\n20 ", "\n21 ")), "in order"),
+    (lambda folder: (folder / "dac_current.txt").write_text(
+        (folder / "dac_current.txt").read_text().replace("code current", "code ring")), "header"),
+    (lambda folder: (folder / "run.log").write_text("schedule codes 65\n"), "in order"),
+])
+def test_dac_current_garbled_fails(tmp_path, damage, word):
+    folder = dac_current_folder(tmp_path, unit_currents(np.ones(63)))
+    damage(folder)
+    check_failure(run("dac_current", folder), word)
+
+
+def test_dac_current_that_falls_fails(tmp_path):
+    folder = dac_current_folder(tmp_path, unit_currents(np.ones(63))[::-1])
+    check_failure(run("dac_current", folder), "not above")
+
+
+# calibration read alone
+
+READ_FIGURES = ("freq_mhz", "idd_ma", "done_cycles", "duty_pct", "vctrl_read_mv", "vctrl_step_mv",
+                "hold_step_pct", "final_code")
+
+
+def test_calibrate_read_matches_calibrate():
+    want = make_cases.calibrate_case()["expected"]
+    check(figures(run("calibrate_read", CASES / "calibrate")), {name: want[name] for name in READ_FIGURES})
+
+
+def test_calibrate_read_needs_the_read(tmp_path):
+    folder = copy_case(tmp_path, "calibrate")
+    lines = (folder / "calibrate.txt").read_text().splitlines(keepends=True)
+    times = [float(line.split()[0]) for line in lines[2:]]
+    cal_end = float(re.search(r"t_up (\S+)", (folder / "run.log").read_text())[1])
+    keep = 2 + sum(time < 0.9 * cal_end for time in times)
+    (folder / "calibrate.txt").write_text("".join(lines[:keep]))
+    check_failure(run("calibrate_read", folder), "before t_end")
