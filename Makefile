@@ -1,4 +1,4 @@
-.PHONY: all logic layout plot plots records calibrate calibrate-vctrl-high crossings headroom test signoff clean
+.PHONY: all logic layout plot plots records calibrate calibrate-full calibrate-vctrl-high crossings headroom test signoff clean
 
 all: logic
 
@@ -39,12 +39,20 @@ plot: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds $@
 
+# the calibration at typical, ending once the calibrated read closes (about 7 minutes)
+CALIBRATE_READ = signoff sim targets/diocal_read.toml calibrate_read --corner tt --samples 0 --at t_end=2120n
+
 calibrate: logic layout
+	@echo "calibrating at tt: about 7 minutes of ngspice with the logic in the loop"
+	$(CALIBRATE_READ)
+
+# the whole calibrate bench at typical, with its tuning, supply-step and pushing windows (about 15 minutes)
+calibrate-full: logic layout
 	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0
 
 # calibration with the loop filter on vctrl charged to 1.5 V instead of 0.3 V, at typical
 calibrate-vctrl-high: logic layout
-	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0 --at vctrl_cal=1.5
+	$(CALIBRATE_READ) --at vctrl_cal=1.5
 
 # each block's short benches and the whole calibration at the crossings of the ranges, outside ci;
 # run with -j, one ngspice thread per run. a row missed at a crossing makes signoff sim exit 1,

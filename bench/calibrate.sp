@@ -98,7 +98,7 @@ xlostload ref_lost 0 0 vdig vdig ref_lost_out sky130_fd_sc_hd__buf_2
 echo "schedule cal_cycles $&cal_cycles t_up $&t_up t_down $&t_down t_nominal $&t_nominal t_read $&t_read"
 echo "schedule t_steps $&t_steps step_count 8 step_pitch $&step_pitch step_chirp $&step_chirp"
 echo "schedule t_level1 $&t_level1 t_level2 $&t_level2 t_end $&t_end periods 32"
-tran 10p 4410n 0 25p
+tran 10p $&t_end 0 25p
 set wr_singlescale
 set wr_vecnames
 let clk = v(clk)

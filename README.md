@@ -190,9 +190,10 @@ The slow margins are thin. At ss_100C_1v60 the thinnest path is the clock gate's
 
 The project needs `signoff` (the sign-off command installed on the machine), ngspice 45, Verilator, Icarus Verilog, Magic with the sky130A PDK, OpenROAD-flow-scripts with its sky130hd platform, and Python 3 with numpy, scipy and pytest. The layout plot needs the klayout Python module, and the datasheet's other plots need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-The whole circuit calibrating at typical, with its frequency printed:
+The whole circuit calibrating at typical, with its frequency printed after about 7 minutes (the calibrate deck run until the calibrated read closes, from targets/diocal_read.toml), and the whole calibrate bench with its tuning, supply-step and pushing windows (about 15 minutes):
 
     make calibrate
+    make calibrate-full
 
 The drawn core (GDS and .mag under build/layout) and its plot (doc/core_layout.png):
 
