@@ -1,4 +1,4 @@
-.PHONY: all logic layout plot plots records calibrate calibrate-vctrl-high crossings headroom test signoff clean
+.PHONY: all logic layout plot plots records calibrate calibrate-vctrl-high calibrate-filter-large crossings headroom test signoff clean
 
 all: logic
 
@@ -45,6 +45,12 @@ calibrate: logic layout
 # calibration with the loop filter on vctrl charged to 1.5 V instead of 0.3 V, at typical
 calibrate-vctrl-high: logic layout
 	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0 --at vctrl_cal=1.5
+
+# calibration with the largest loop filter that the datasheet allows (10 pF, then 3 kohm in series with 100 pF),
+# discharged to 0 V, at typical
+calibrate-filter-large: logic layout
+	signoff sim signoff/diocal.toml calibrate --corner tt --samples 0 \
+		--at filter_c1=10e-12 --at filter_r=3000 --at filter_c2=100e-12 --at vctrl_cal=0
 
 # each block's short benches and the whole calibration at the crossings of the ranges, outside ci;
 # run with -j, one ngspice thread per run. a row missed at a crossing makes signoff sim exit 1,

@@ -571,38 +571,69 @@ def fine(folder):
 # vctrl preset
 
 PRESET_SETTLED = 50e-9
+PRESET_SCHEDULE = ["t_up", "t_down", "t_end", "vstep", "t_filter_up", "t_filter_down", "t_release", "t_settle",
+                   "t_stop"]
+PRESET_COLUMNS = ["time", "vctrl", "vcal", "vctrl_low", "vcal_low", "vctrl_high", "vcal_high", "vctrl_step",
+                  "vcal_step"]
+# the filter copies must start at least this far below and above vcal
+PRESET_START = 0.5
 
 
 def preset(folder):
-    schedule = read_schedule(folder, ["t_up", "t_down", "t_end", "vstep"])
+    schedule = read_schedule(folder, PRESET_SCHEDULE)
     require_order(schedule, ["t_up", "t_down", "t_end"])
+    require_order(schedule, ["t_filter_up", "t_filter_down", "t_stop"])
+    require_order(schedule, ["t_release", "t_settle", "t_stop"])
     step = schedule["vstep"]
     if step <= 0:
         fail(f"schedule vstep must be positive, not {step:g}")
-    if min(schedule["t_up"], schedule["t_down"] - schedule["t_up"], schedule["t_end"] - schedule["t_down"]) \
-            <= PRESET_SETTLED:
+    wave = read_waveform(folder / "preset.txt", PRESET_COLUMNS)
+    t = wave["time"]
+    require_time(t, max(schedule["t_end"], schedule["t_stop"]), "the end of the schedule")
+
+    bare = step_overshoot(t, wave["vctrl"], step, [schedule[name] for name in ("t_up", "t_down", "t_end")])
+    loaded = step_overshoot(t, wave["vctrl_step"], step,
+                            [schedule[name] for name in ("t_filter_up", "t_filter_down", "t_stop")])
+
+    # what the filter settles to once released, from 0 V and from vdd
+    settle = {}
+    for side, sign in (("low", -1), ("high", 1)):
+        error = wave[f"vctrl_{side}"] - wave[f"vcal_{side}"]
+        if error[0] * sign < PRESET_START:
+            fail(f"vctrl_{side} starts {error[0]:.3g} V from vcal, not {PRESET_START:g} V or more on the {side} side")
+        settle[side] = time_mean(t, error, schedule["t_settle"], schedule["t_stop"]) * 1e3
+    return {
+        "overshoot_pct": max(bare.values()),
+        "overshoot_up_pct": bare["up"],
+        "overshoot_down_pct": bare["down"],
+        "offset_mv": time_mean(t, wave["vctrl"] - wave["vcal"], schedule["t_up"] - PRESET_SETTLED,
+                               schedule["t_up"]) * 1e3,
+        "filter_overshoot_pct": max(loaded.values()),
+        "filter_overshoot_up_pct": loaded["up"],
+        "filter_overshoot_down_pct": loaded["down"],
+        "settle_mv": max(settle.values(), key=abs),
+        "settle_low_mv": settle["low"],
+        "settle_high_mv": settle["high"],
+    }
+
+
+def step_overshoot(t, x, step, times):
+    # vcal steps up at the first time and back at the second, and each segment ends settled
+    if min(np.diff(times)) <= PRESET_SETTLED or times[0] <= PRESET_SETTLED:
         fail(f"each preset segment must be longer than {PRESET_SETTLED * 1e9:g} ns")
-    wave = read_waveform(folder / "preset.txt", ["time", "vctrl", "vcal"])
-    t, x = wave["time"], wave["vctrl"]
-    require_time(t, schedule["t_end"], "t_end")
 
     def settled(end):
         return time_mean(t, x, end - PRESET_SETTLED, end)
 
     overshoot = {}
-    for name, start, end, sign in (("up", "t_up", "t_down", 1), ("down", "t_down", "t_end", -1)):
-        before, after = settled(schedule[start]), settled(schedule[end])
+    for name, start, end, sign in (("up", times[0], times[1], 1), ("down", times[1], times[2], -1)):
+        before, after = settled(start), settled(end)
         moved = (after - before) * sign
         if not 0.5 * step < moved < 1.5 * step:
-            fail(f"vctrl moves {moved * 1e3:.4g} mV for the {step * 1e3:g} mV step of vcal at {start}")
-        inside = (t >= schedule[start]) & (t <= schedule[end])
+            fail(f"vctrl moves {moved * 1e3:.4g} mV for the {step * 1e3:g} mV step of vcal at {start:.4g} s")
+        inside = (t >= start) & (t <= end)
         overshoot[name] = max(np.max((x[inside] - after) * sign), 0.0) / moved * 100
-    return {
-        "overshoot_pct": max(overshoot.values()),
-        "overshoot_up_pct": overshoot["up"],
-        "overshoot_down_pct": overshoot["down"],
-        "offset_mv": time_mean(t, x - wave["vcal"], schedule["t_up"] - PRESET_SETTLED, schedule["t_up"]) * 1e3,
-    }
+    return overshoot
 
 
 # startup

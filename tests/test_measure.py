@@ -174,6 +174,69 @@ def test_preset_that_does_not_follow_fails(tmp_path, follows):
     check_failure(run("preset", case_folder(tmp_path, case)), "moves")
 
 
+# the settling figure is the filter copy farther from vcal, with its sign, in both orders
+@pytest.mark.parametrize("settle", [(-4e-3, 6.5e-3), (8e-3, -3e-3), (-9e-3, -4.5e-3)])
+def test_preset_settle_order(tmp_path, settle):
+    case = make_cases.preset_case(settle=settle)
+    got = figures(run("preset", case_folder(tmp_path, case)))
+    check(got, case["expected"])
+    assert got["settle_low_mv"] == pytest.approx(settle[0] * 1e3, abs=1e-4)
+    assert got["settle_high_mv"] == pytest.approx(settle[1] * 1e3, abs=1e-4)
+
+
+def test_preset_settle_known_answer():
+    expected = make_cases.preset_case()["expected"]
+    assert [expected["settle_mv"], expected["settle_low_mv"], expected["settle_high_mv"]] == [6.5, -4.0, 6.5]
+    assert [expected["filter_overshoot_pct"], expected["filter_overshoot_up_pct"]] == [7.0, 3.0]
+
+
+# each filter copy is read against its own vcal, which the cases set 2 mV apart
+def test_preset_settle_against_own_vcal(tmp_path):
+    folder = case_folder(tmp_path, make_cases.preset_case(settle=(0.0, 0.0)))
+    text = (folder / "preset.txt").read_text().split("\n")
+    header = text[1].split()
+    assert header.index("vcal_low") < header.index("vcal_high")
+    got = figures(run("preset", folder))
+    assert [got["settle_low_mv"], got["settle_high_mv"]] == pytest.approx([0.0, 0.0], abs=1e-4)
+
+
+@pytest.mark.parametrize("overshoot", [(3.0, 7.0), (8.0, 2.0)])
+def test_preset_filter_overshoot_order(tmp_path, overshoot):
+    case = make_cases.preset_case(filter_overshoot=overshoot)
+    check(figures(run("preset", case_folder(tmp_path, case))), case["expected"])
+
+
+@pytest.mark.parametrize("start", [(0.6, 1.8), (0.0, 1.2), (1.8, 0.0)])
+def test_preset_filter_that_starts_near_vcal_fails(tmp_path, start):
+    case = make_cases.preset_case(start=start)
+    check_failure(run("preset", case_folder(tmp_path, case)), "starts")
+
+
+PRESET_FAULTS = {
+    "missing column": (lambda folder: rename_preset_column(folder, "vctrl_high"), "no column vctrl_high"),
+    "missing file": (lambda folder: (folder / "preset.txt").unlink(), "not found"),
+    "cut at a row end": (lambda folder: keep_lines(20)(folder / "preset.txt"), "ends at"),
+    "missing schedule": (lambda folder: edit_log(folder, "t_settle", "t_later"), "t_settle"),
+    "settle after stop": (lambda folder: edit_log(folder, "t_settle 3.5E-07", "t_settle 4.5E-07"), "t_stop"),
+    "non-numeric token": (lambda folder: edit_fields(folder / "preset.txt", 20,
+                                                     lambda fields: replace(fields, 7, "9.0O000000e-01")), "line 21"),
+}
+
+
+def rename_preset_column(folder, name):
+    path = folder / "preset.txt"
+    lines = path.read_text().split("\n", 2)
+    path.write_text("\n".join([lines[0], lines[1].replace(f" {name} ", " vctrl_other "), lines[2]]))
+
+
+@pytest.mark.parametrize("fault", PRESET_FAULTS)
+def test_bad_preset_input_fails(tmp_path, fault):
+    damage, word = PRESET_FAULTS[fault]
+    folder = copy_case(tmp_path, "preset")
+    damage(folder)
+    check_failure(run("preset", folder), word)
+
+
 def test_vctrl_step_known_answer(tmp_path):
     case = make_cases.calibrate_case()
     got = figures(run("calibrate", case_folder(tmp_path, case)))

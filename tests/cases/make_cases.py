@@ -367,30 +367,65 @@ def fine_case(mhz=FINE_MHZ, settle=8, leaks=FINE_LEAKS):
 
 # vctrl preset
 
-def preset_case(overshoot=(12.0, 4.0), offset=-1.5e-3, step=10e-3, follows=1.0):
-    schedule = {"t_up": 100 * NS, "t_down": 200 * NS, "t_end": 300 * NS, "vstep": step}
-    stop = schedule["t_end"] + 1 * NS
-    vcal = pwl([(0, 0.9), (schedule["t_up"], 0.9), (schedule["t_up"] + 1 * NS, 0.9 + step),
-                (schedule["t_down"], 0.9 + step), (schedule["t_down"] + 1 * NS, 0.9)])
+PRESET_CAL = {"low": 0.901, "high": 0.899}
 
-    # each step rings once to a flat peak and settles within 15 ns
-    low, high = 0.9 + offset, 0.9 + offset + follows * step
-    moved = high - low
-    points = [(0, low), (schedule["t_up"], low)]
-    for start, final, sign, share in ((schedule["t_up"], high, 1, overshoot[0]),
-                                      (schedule["t_down"], low, -1, overshoot[1])):
-        peak = final + sign * moved * share / 100
-        points += [(start + 5 * NS, peak), (start + 6 * NS, peak), (start + 15 * NS, final)]
-        points += [(schedule["t_down"], final)] if sign > 0 else []
-    points.append((stop, low))
+
+def preset_case(overshoot=(12.0, 4.0), offset=-1.5e-3, step=10e-3, follows=1.0, filter_overshoot=(3.0, 7.0),
+                settle=(-4e-3, 6.5e-3), start=(0.0, 1.8)):
+    schedule = {"t_up": 100 * NS, "t_down": 200 * NS, "t_end": 300 * NS, "vstep": step,
+                "t_filter_up": 100 * NS, "t_filter_down": 250 * NS, "t_release": 300 * NS, "t_settle": 350 * NS,
+                "t_stop": 400 * NS}
+    stop = schedule["t_stop"] + 1 * NS
+    bare_times = [schedule[name] for name in ("t_up", "t_down", "t_end")]
+    filter_times = [schedule[name] for name in ("t_filter_up", "t_filter_down", "t_stop")]
+    signals = {
+        "vctrl": ringing_steps(bare_times, stop, 0.9 + offset, follows * step, overshoot),
+        "vcal": vcal_steps(bare_times, step),
+        "vctrl_step": ringing_steps(filter_times, stop, 0.9, step, filter_overshoot),
+        "vcal_step": vcal_steps(filter_times, step),
+    }
+
+    # each filter copy reaches vcal during the search, and after release relaxes to its own level, while vcal
+    # takes a kick that has died out before t_settle
+    release = schedule["t_release"]
+    for side, first, error in (("low", start[0], settle[0]), ("high", start[1], settle[1])):
+        cal = PRESET_CAL[side]
+        signals[f"vctrl_{side}"] = pwl([(0, first), (150 * NS, cal - 2e-3), (release, cal - 2e-3),
+                                        (release + 20 * NS, cal + error), (stop, cal + error)])
+        signals[f"vcal_{side}"] = pwl([(0, cal), (release, cal), (release + 1 * NS, cal + 0.05),
+                                       (release + 10 * NS, cal), (stop, cal)])
+
     expected = {
         "overshoot_pct": max(overshoot),
         "overshoot_up_pct": overshoot[0],
         "overshoot_down_pct": overshoot[1],
         "offset_mv": offset * 1e3,
+        "filter_overshoot_pct": max(filter_overshoot),
+        "filter_overshoot_up_pct": filter_overshoot[0],
+        "filter_overshoot_down_pct": filter_overshoot[1],
+        "settle_mv": max(settle, key=abs) * 1e3,
+        "settle_low_mv": settle[0] * 1e3,
+        "settle_high_mv": settle[1] * 1e3,
     }
-    signals = {"vctrl": pwl(points), "vcal": vcal}
     return {"bench": "preset", "stop": stop, "signals": signals, "schedule": schedule, "expected": expected}
+
+
+def vcal_steps(times, step):
+    up, down, _ = times
+    return pwl([(0, 0.9), (up, 0.9), (up + 1 * NS, 0.9 + step), (down, 0.9 + step), (down + 1 * NS, 0.9)])
+
+
+def ringing_steps(times, stop, low, moved, overshoot):
+    # each step rings once to a flat peak and settles within 15 ns
+    up, down, _ = times
+    high = low + moved
+    points = [(0, low), (up, low)]
+    for begin, final, sign, share in ((up, high, 1, overshoot[0]), (down, low, -1, overshoot[1])):
+        peak = final + sign * moved * share / 100
+        points += [(begin + 5 * NS, peak), (begin + 6 * NS, peak), (begin + 15 * NS, final)]
+        points += [(down, final)] if sign > 0 else []
+    points.append((stop, low))
+    return pwl(points)
 
 
 # startup
