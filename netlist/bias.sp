@@ -97,6 +97,9 @@ xnhq bon boff vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xnbg btg bon nbot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes nbot at ss_cold
 xnbd btg boff vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the tail off after release
 xnbt btail btg vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123 ps=144 $ 12x xnref_b: 240 uA, the largest current into the filter
+* after release btail joins ptail, whose tail keeps running, because a floating btail drifts up for
+* microseconds and its drift couples nanoamperes into vctrl through xnbb
+xnbj btail boff ptail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: about 20 mV at the 20 uA tail
 
 * pair and mirrors, short so that the mirror poles stay above 1 GHz against a pin unity gain of a few hundred MHz
 xnab bda vcal btail vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ wide, so btail keeps 0.2 V for the tail at ss_cold
