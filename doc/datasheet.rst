@@ -152,9 +152,11 @@ One count is 0.78 % of 512 MHz, so the kept code can lie one count farther from 
 V_control preset
 ----------------
 
-While hold is high (rst_n low, the search, and a search stopped by a lost reference) a follower in the bias drives vctrl to vcal, so that a loop filter on vctrl, which nobody else drives during the search, starts from the calibration point when hold falls at done. Once hold falls the follower lets go. A pass gate from vcal cannot serve, because at ss_cold neither of its devices conducts at 0.9 V with a 1.62 V gate drive.
+While hold is high (rst_n low, the search, and a search stopped by a lost reference) the bias drives vctrl to vcal, so that a loop filter on vctrl, which nobody else drives during the search, starts from the calibration point when hold falls at done. Once hold falls the drive lets go. A pass gate from vcal cannot serve, because at ss_cold neither of its devices conducts at 0.9 V with a 1.62 V gate drive.
 
-The follower is a symmetric amplifier in unity gain: an NMOS pair (10/0.5) on vcal and vctrl with a 20 uA tail from the reference, two PMOS diodes, a PMOS mirror that sources into vctrl and a PMOS and NMOS mirror that sinks from it. It sources or sinks up to 20 uA. When hold falls, the gates of the two output devices are pulled to vdd and vss, so the filter sees only two long devices held off. The tail keeps its 20 uA after release, because a tail node that moves would couple its step into vctrl and vcal through the pair's gates. A 1 pF MIM from vctrl to vss inside the IP keeps the follower stable with nothing else on the pin. It counts toward the filter's shunt capacitor.
+The drive is two followers in parallel, each a symmetric amplifier in unity gain. The hold follower has an NMOS pair (10/0.5) on vcal and vctrl with a 20 uA tail from the reference, two PMOS diodes, a PMOS mirror that sources into vctrl and a PMOS and NMOS mirror that sinks from it. It sources or sinks up to 20 uA. The boost follower runs only while hold is high. It has the same structure with a 240 uA tail (12 times the reference), an NMOS pair of 40/0.25 and mirrors of 0.35 um devices, whose poles lie above 1 GHz, and it drives the pin through two output switches. Its NMOS output device is drawn 22 um wide against 24 um for its mirror input, which cancels most of the offset that the unequal drain voltages of the two sides would leave. While both run, the boost sets the pin.
+
+When hold falls, the output gates of both followers are pulled to vdd and vss, the boost's tail gate is pulled to vss and its output switches open. The inner node of each switch is then pulled beyond vctrl by a weak device (the PMOS switch's to vss, the NMOS switch's to vdd), so both switches are held off with a reverse gate drive. The hold follower's tail keeps its 20 uA after release and the boost's tail node joins it, because a tail node that moves or floats couples into vctrl and vcal through the pairs' gates. The boost adds about 0.45 mA to the supply current while hold is high and nothing after release. A 1 pF MIM from vctrl to vss inside the IP keeps the drive stable with nothing else on the pin. It counts toward the filter's shunt capacitor C1.
 
 .. list-table::
    :header-rows: 1
@@ -165,49 +167,94 @@ The follower is a symmetric amplifier in unity gain: an NMOS pair (10/0.5) on vc
      - ss_cold
      - ff_hot
      - Unit
-     - Source (CI run)
+     - Source
+   * - Current sourced into a pin held at 0.3 V (0 V within 1 %), hold high
+     - 212
+     - 172
+     - 238
+     - uA
+     - scratch operating points, bias and decoupling schematic
+   * - Current sunk from a pin held at 1.5 V (vdd within 3 %), hold high
+     - 247
+     - 222
+     - 268
+     - uA
+     - scratch operating points, bias and decoupling schematic
    * - vctrl against vcal while driven, nothing on the pin
-     - -0.69
-     - -0.45
+     - -1.89
      - -1.11
+     - -2.11
      - mV
-     - preset bench, bias and decoupling schematic
+     - preset bench
    * - Overshoot on a 10 mV step of vcal, nothing on the pin
-     - 0.0
-     - 0.0
-     - 0.0
+     - 5.2
+     - 3.5
+     - 6.2
      - %
-     - preset bench, bias and decoupling schematic
-   * - vctrl against vcal just before release, filter from 0.3 V
-     - -3.1
-     - -2.7
-     - -4.0
+     - preset bench
+   * - Overshoot on a 10 mV step of vcal, largest allowed filter
+     - 0.06
+     - 0.06
+     - 0.06
+     - %
+     - preset bench
+   * - Largest allowed filter from 0 V: vctrl against vcal once settled after release
+     - -5.7
+     - -5.3
+     - -6.1
      - mV
-     - calibrate bench, extracted core
-   * - vctrl step at hold release (charge injection)
+     - preset bench
+   * - Largest allowed filter from vdd: vctrl against vcal once settled after release
+     - 2.0
      - 1.9
-     - 2.4
-     - 1.4
+     - 3.1
+     - mV
+     - preset bench
+   * - vctrl against vcal just before release, bench filter from 0.3 V
+     - -2.1
+     - not run
+     - not run
      - mV
      - calibrate bench, extracted core
-   * - vctrl against vcal over the calibrated read, filter from 0.3 V
-     - -8.5
-     - -7.4
-     - -10.5
+   * - vctrl step at hold release (charge injection), bench filter
+     - 9.0
+     - not run
+     - not run
+     - mV
+     - calibrate bench, extracted core
+   * - vctrl against vcal over the calibrated read, bench filter from 0.3 V
+     - -3.7
+     - not run
+     - not run
      - mV
      - calibrate bench, extracted core
    * - Current into vctrl with hold low, largest over 0.3 to 1.5 V
-     - 1.3
-     - 1.9
-     - 21.9
+     - 2.6
+     - 3.6
+     - 25.1
      - pA
      - fine bench, extracted core
 
-The calibrate bench's filter is 60 kohm in series with 10 pF, and 1 pF across, charged to 0.3 V at time zero (1.5 V in ``make calibrate-vctrl-high``). The step at release is the line through vctrl from 3 to 8 ns after done, taken back to done, against vctrl from 3 to 1 ns before it, so that the filter's own relaxation is not counted. Once shared over the filter's 11 pF it is a tenth as large. The current with hold low comes from the two held-off output devices, and a PLL's charge pump of some microamperes cancels 22 pA with a static phase error of a few ppm of a reference period.
+The figures come from runs of this revision with ``signoff sim``, not from the CI run. The preset bench simulates the bias and decoupling from their schematics, and the fine and calibrate benches the core from its extraction and every other block from its schematic, and the calibrate figures at ss_cold and ff_hot were not rerun after the boost was added. The preset bench drives each copy of the bias from its own 10 kohm vcal source and releases hold 1.92 us after time zero, the search alone, with no reset time counted. Its settling figure is vctrl against vcal averaged from 300 to 400 ns after release, when the filter has shared its charge. The calibrate bench's filter is 60 kohm in series with 10 pF, and 1 pF across, charged to 0.3 V at time zero (1.5 V in ``make calibrate-vctrl-high``). Its step at release is the line through vctrl from 3 to 8 ns after done, taken back to done, against vctrl from 3 to 1 ns before it, so that the filter's own relaxation is not counted. The step comes from the channel charge of the boost's output switches and from the boost's tail node, which rises to the hold follower's tail and couples through the vctrl device's gate, together about 18 fC on the pin's 2 pF. It is 1.9 mV with the hold follower alone (CI run). Shared over the bench filter's 12 pF it is about 1.5 mV, and over the largest allowed filter about 0.2 mV. The current with hold low comes from the held-off output devices and switches, and a PLL's charge pump of some microamperes cancels 25 pA with a static phase error of a few ppm of a reference period.
 
-The follower holds the pin itself within a few millivolts of vcal, but it cannot speed the filter's series branch (R2 in series with C2), which charges through R2 with its own time constant. After release the pin relaxes toward the charge average of the two capacitors, so a branch that started 0.6 V away leaves 0.6 V times C2 / (C1 + C2) times exp(-T / (R2 C2)), where T is the time that hold is high (61.5 reference cycles, 1.92 us, after a short reset). For that residue to stay within 10 mV (0.15 % of frequency at 77 MHz/V), R2 C2 must be at most 0.48 us, so C2 may be at most 8 pF with 60 kohm. The bench's 10 pF (0.6 us) leaves 12 to 16 mV 78 ns after release and about 19 mV settled. A longer reset before the search gives the branch more time. Below 30 kohm the branch asks more than 20 uA at the start, and the follower slews for a few tens of nanoseconds.
+Allowed loop filter
+~~~~~~~~~~~~~~~~~~~
 
-vcal draws no DC current, since it drives only gates (the fine pair, its replica and the follower). At release the follower's diode nodes rise to vdd and kick vcal by 34 to 55 mV for a few nanoseconds through the input device's gate-drain capacitance, and vcal settles through its source impedance. The figures here are for a 10 kohm source. With 100 kohm at tt, vctrl reads 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm (calibrate bench at tt with ``--at vcal_r=100k`` and without it, scratch runs on the revision before the restorer change).
+The filter is C1 from vctrl to vss beside R2 in series with C2. The drive holds the pin itself, but the series branch charges through R2 with its own time constant, and after release the pin relaxes to the charge average of the capacitors. A branch that starts a swing V away from vcal therefore leaves V times C2 / (C1 + C2) times exp(-T / (R2 C2)) even with a perfect drive, where T is the time that hold is high (61.5 reference cycles, 1.92 us, after a short reset). From 0 V (a swing of 0.9 V) that is up to 12.6 mV at 0.45 us and 1.5 mV at 0.3 us, and from 1.98 V 15.2 mV and 1.8 mV. The drive first slews the filter's whole charge at up to about 240 uA, which takes about 0.5 us of the search at 110 pF from 1.98 V. A filter within both bounds below settles within 10 mV of vcal from 0 V and from vdd at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bound
+     - Limit
+   * - R2 C2
+     - at most 0.3 us
+   * - C1 + C2, the charge (C1 + C2) times the swing
+     - at most 110 pF, 119 pC from vdd at 1.98 V and 99 pC from 0 V
+
+The largest allowed filter, 10 pF beside 3 kohm in series with 100 pF, settles within 6.1 mV of vcal from 0 V and from vdd at tt, ss_cold and ff_hot (preset bench, own rows preset_settle_low and preset_settle_high, within +-10 mV), and the pin is within 10 mV of vcal 0.80 to 1.06 us after the start. Filters at the corners of the bounds stay closer (scratch runs with 1.92 us of hold, bias and decoupling schematic): 5 pF through 60 kohm with no C1 from 1.98 V at ff_hot settles 1.8 mV above vcal, 100 pF beside 30 kohm in series with 10 pF from 0 V at ss_cold 1.4 mV below, and 110 pF through 1 kohm 2.0 mV below from 1.98 V at ff_hot and 1.0 mV below from 0 V at ss_cold. With 10 pF beside 2 kohm in series with 150 pF (R2 C2 0.3 us, 160 pF) the error from 1.98 V at ff_hot reached 9.7 mV (scratch run, before the change to the boost's tail at release), which sets the charge bound with some margin. ``make calibrate-filter-large`` runs the whole calibration at tt with the largest allowed filter discharged to 0 V. In that run the calibration keeps code 33 and reads 508.29 MHz, vctrl sits 2.4 mV below vcal just before release, steps by 1.7 mV at release and reads 6.2 mV below vcal over the calibrated read, and idd is 1.110 mA (calibrate bench, extracted core). The calibrate bench's own filter (0.6 us) lies outside the bound. By the residue above it settles about 18 mV below vcal from 0.3 V, but the calibrated read closes 83 ns after done, before the pin has relaxed, and sees -3.7 mV at tt. A longer reset before the search gives the branch more time.
+
+vcal draws no DC current, since it drives only gates (the fine pair, its replica and the two followers). At release the followers' diode nodes rise to vdd and the boost's tail node moves to the hold follower's tail, which kicks vcal through the pairs' gate capacitance by 52 to 70 mV for a few nanoseconds (preset bench, 10 kohm source) and by 73 mV in the calibrate bench at tt, and vcal settles through its source impedance. The hold follower alone gave 34 to 55 mV (calibrate bench, CI run). With a 100 kohm source at tt, vctrl read 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm (calibrate bench at tt with ``--at vcal_r=100k`` and without it, scratch runs on the revision before the restorer change and before the boost).
 
 Lost reference
 --------------
@@ -437,14 +484,14 @@ Area
    * - DAC sources, dumps and code buffers, estimated
      - 5416
      - netlist/dac.sp
-   * - Bias with the V_control preset, estimated
-     - 2072
+   * - Bias with the V_control preset and its boost, estimated
+     - 2634
      - netlist/bias.sp
    * - Restorer, estimated
-     - 89
+     - 70
      - netlist/restorer.sp
    * - Analog part, estimated
-     - 44404
+     - 44947
      -
    * - Start-up logic, routed
      - 10873

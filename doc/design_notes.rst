@@ -328,6 +328,18 @@ The vctrl preset leaked into the loop filter
 The vctrl preset oscillated with nothing on the pin
    With only the pin on vctrl (about 0.1 pF), the symmetric follower oscillated between 0.70 and 1.12 V at tt (preset bench), because the unity-gain frequency of its input pair on that load lay above the poles of its PMOS mirrors near 200 MHz. A 1 pF MIM from vctrl to VSS inside the bias moves the unity-gain frequency to about 40 MHz, and a 10 mV step of vcal then gives no measurable overshoot at tt, ss_cold and ff_hot (preset bench). With a 0.13 pF MIM in its place, the same bench at ff_hot gave 35 % of overshoot. The MIM counts toward the shunt capacitor of a loop filter on vctrl.
 
+The vctrl preset could not charge a large loop filter
+   The follower sourced and sank at most its 20 uA tail. A loop filter of 5 pF, then 5 kohm in series with 90 pF (R2 C2 0.45 us), charged to 0 V and released after the search settled 511 mV below vcal at tt (scratch run of the bias and decoupling, 1.92 us of hold). A boost follower now runs beside it while hold is high, with a 240 uA tail and 0.35 um mirrors (datasheet, V_control preset). The same filter then settled 22.8 mV low. That residue belongs to the filter and not to the drive, because the series branch charges through R2 with its own time constant, and even a perfect drive on the pin leaves 0.9 V times exp(-1.92 us / 0.45 us), or 12.6 mV, from 0 V. The allowed filter is therefore bounded at 0.3 us and 110 pF, and the largest such filter settles within 6.1 mV of vcal at tt, ss_cold and ff_hot (preset bench).
+
+The preset boost had a systematic offset
+   With 1:1 mirrors of 0.25 um devices, the boost held vctrl 5.2 mV below vcal at tt and 6.5 mV below at ff_hot (scratch step runs, bias and decoupling). The sink side's mirror input and its PMOS source see drains about 0.3 V farther from their sources than the output devices, whose drains sit at vctrl, so the sink carried about 8 % more than the source. The mirrors went to 0.35 um, which alone left 3.7 to 4.6 mV, and the NMOS output device is drawn 22 um wide against 24 um for its input, which leaves -1.1 to -2.2 mV (preset bench).
+
+The preset boost's outputs leaked into the filter
+   The boost's output devices (50/0.35 and 22/0.35) cannot sit at the pin with their gates at the rails, so each is joined to vctrl through a switch that opens with hold. With both switches at 0.15 um the DC current into vctrl with hold low was 99 pA at 0.3 V and -50 pA at 1.5 V at ff_hot, against 22 and 15 pA for the hold follower alone (scratch operating points, bias and decoupling). A 0.5 um NMOS switch leaked more, -270 to -320 pA. After release the switches' inner nodes are now pulled beyond vctrl by weak devices, the PMOS side's to VSS and the NMOS side's to VDD, so each switch sits at a reverse gate drive, and the same operating points give -14 to -26 pA at ff_hot.
+
+The preset boost's tail drifted after release
+   In the first boost the tail stopped at release and its node floated. The fine bench then read 0.9 to 2.8 nA at the pin at tt and 1.0 to 3.3 nA at ff_hot, while operating points with hold low gave at most 26 pA. The floating node rises logarithmically while the pair's subthreshold current charges it, about 0.14 V/us 200 ns after release, and the vctrl device's gate couples that into the pin (about 15 fF). This is the failure of the first preset (note The vctrl preset leaked into the loop filter), and a pull-up would kick vcal and vctrl as it did there. A 2/0.15 switch now joins the boost's tail node to the hold follower's tail after release, whose 20 uA keeps running. Both pairs then share that current into their pulled-up drains, so the supply current after release does not change, and the fine bench reads 2.6, 3.6 and 25.1 pA at tt, ss_cold and ff_hot (extracted core), against 1.3, 1.9 and 21.9 pA for the hold follower alone in the CI run.
+
 The supply-step window read a pushing level
    Once both clock edges were timed, the rising edge of the tt calibration deviated by 3.23 % after the last supply step, in the period that contains the start of the first pushing level, where vdd falls 180 mV to 1.62 V. The last step's window ended at that level change and kept every period that started before it. A step's window now keeps the periods that end within it, so the period that straddles the next change is read in the window of that change, or not at all after the last step. The rising edge of the same waveform then deviates by 1.20 % at most, against 0.66 % for the falling edge.
 
@@ -507,6 +519,66 @@ Each block's short benches (startup, fine, preset, dac) and the whole calibratio
      - 54.8
      - -8.7
 
+
+The preset with its boost was run again at the eight crossings (``signoff sim crossings/diocal_crossings.toml preset --corner NAME``, bias and decoupling schematic), and every preset row holds at each of them. The preset and leakage columns of the table above belong to the hold follower alone, and the fine bench and the calibration were not rerun at the crossings with the boost.
+
+.. list-table:: Preset at the crossings, with the boost
+   :header-rows: 1
+
+   * - Crossing
+     - offset (mV)
+     - overshoot, bare pin (%)
+     - overshoot, largest filter (%)
+     - settled from 0 V (mV)
+     - settled from vdd (mV)
+   * - ff, 125 C, 1.62 V
+     - -1.33
+     - 6.5
+     - 0.07
+     - -5.8
+     - 2.2
+   * - ss, 125 C, 1.62 V
+     - 0.16
+     - 6.8
+     - 0.08
+     - -4.5
+     - 3.8
+   * - ff, -40 C, 1.98 V
+     - -3.02
+     - 3.5
+     - 0.04
+     - -6.3
+     - 1.2
+   * - ss, -40 C, 1.62 V, R and C low
+     - -1.11
+     - 2.7
+     - 0.06
+     - -5.3
+     - 1.9
+   * - ff, 125 C, 1.98 V, R and C high
+     - -2.13
+     - 6.4
+     - 0.06
+     - -6.2
+     - 3.1
+   * - sf, -40 C, 1.98 V
+     - -3.52
+     - 4.0
+     - 0.04
+     - -6.8
+     - 0.8
+   * - fs, -40 C, 1.62 V
+     - -0.10
+     - 2.8
+     - 0.06
+     - -4.2
+     - 2.9
+   * - tt, 27 C, VDD 1.98 V, VDIG 1.62 V
+     - -2.13
+     - 5.1
+     - 0.05
+     - -5.7
+     - 2.5
 
 Settled reads
 -------------

@@ -87,7 +87,7 @@ xnoffc nd holdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 xcv vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF: unity gain near 40 MHz at tt
 
 * preset boost: a second follower with a 240 uA tail, on only while hold is high, so that a loop filter
-* of up to 110 pF charges within the search. The landed follower above keeps the pin once hold falls
+* of up to 110 pF charges within the search
 xphp boff hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own buffers, so the tail steering keeps its edges
 xnhp boff hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xphq bon boff vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the 20 um output switch
@@ -102,7 +102,7 @@ xnbt btail btg vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 p
 xnbj btail boff ptail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: about 20 mV at the 20 uA tail
 
 * pair and mirrors, short so that the mirror poles stay above 1 GHz against a pin unity gain of a few hundred MHz
-xnab bda vcal btail vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ wide, so btail keeps 0.2 V for the tail at ss_cold
+xnab bda vcal btail vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ wide, for room under the tail at ss_cold
 xnbb bdb vctrl btail vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ matches xnab
 xpab bda bda vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=4 ad=7.25 as=10.9 pd=51.2 ps=76.7 $ 240 uA within the 1.62 V supply at ss_cold
 xpbb bdb bdb vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=4 ad=7.25 as=10.9 pd=51.2 ps=76.7 $ matches xpab
@@ -114,7 +114,7 @@ xncb bnd bnd vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd
 xnob bno bnd vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.35 nf=2 ad=3.19 as=6.38 pd=22.6 ps=45.2
 
 * output switches, so that the wide mirror outputs do not leak into the filter after release
-xpsb vctrl boff bpo vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2 $ 0.1 to 0.2 V at 240 uA, long for low leakage
+xpsb vctrl boff bpo vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2 $ long for low leakage
 xnsb vctrl bon bno vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.15 um, since 0.5 um leaked more at ff_hot
 * after release the inner nodes are pulled past vctrl, so each switch sits at a negative gate drive.
 * They are weak, so that the overlap with the switches turning off moves only femtocoulombs

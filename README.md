@@ -3,7 +3,7 @@
 Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock generator of a motor-control and automotive body chip. A bench reference current sets the ring current through a cascoded PMOS mirror and a 6-bit current DAC, and the ring draws its supply only through that cascoded source. At reset release the start-up logic counts ring edges against a 32 MHz reference, searches the DAC code nearest 512 MHz and holds it, while the IP holds V_control at the calibration reference. A degenerated transconductor on V_control then moves the frequency for a PLL. Every analog block is a hand-written transistor netlist, and the whole circuit calibrates in ngspice with the logic in the loop through d_cosim and Verilator. The core is drawn in Magic and simulated from its extracted netlist, and every other block is a schematic. A Python model, fitted at each corner from block runs, gives frequency against code, V_control, supply and temperature, and estimates period jitter from .noise. The start-up logic has a self-checking bench around the model, a reset test in Icarus, and a run through the stock OpenROAD flow. doc/datasheet.rst is the IP's datasheet, and signoff/pending lists every open item.
 
 ```
- VCAL --[preset follower]--> VCTRL while hold is high, 1 pF on VCTRL
+ VCAL --[preset followers]--> VCTRL while hold is high, 1 pF on VCTRL
  VCTRL ---[Gm pair]--+      +--[replica pair, both on VCAL]   (hold selects which pair gets the tails)
  VCAL  --------------+------+
                      | I_fine into x_in
@@ -19,7 +19,7 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 
 | Block | File | Contents |
 |---|---|---|
-| bias | netlist/bias.sp | NMOS sinks from the iref pin (wide-swing cascoded where there is room), PMOS mirror input (11 DAC units and their cascode), VBC and VBD diodes, the V_control pair and its replica on VCAL with the tails steered by hold, and the follower that presets V_control to VCAL while hold is high |
+| bias | netlist/bias.sp | NMOS sinks from the iref pin (wide-swing cascoded where there is room), PMOS mirror input (11 DAC units and their cascode), VBC and VBD diodes, the V_control pair and its replica on VCAL with the tails steered by hold, and the two followers that preset V_control to VCAL while hold is high (20 uA, and a 240 uA boost that runs only then) |
 | dac | netlist/dac.sp | PMOS unit sources on VBP (a base of 36 units and groups of 1 to 32), a dump cascode per group into VSS, and code buffers that turn either the group cascode (gate to VBC) or the dump (gate to VBD) on, the new one before the old one turns off |
 | core | netlist/core.sp, layout/core.tcl | group cascodes into VRING, 16 pF VRING decoupling, seven current-fed stages with 35 fF MIM loads, drawn from the kit's device generators |
 | restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, each edge started by an NMOS on one phase, with enables delayed from clk |
@@ -67,9 +67,12 @@ Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` o
 | fine_tune_up, own (%) | at least 5 | 7.29 | 7.52 | 6.95 | met |
 | fine_tune_down, own (%) | at least 5 | 6.98 | 7.02 | 6.84 | met |
 | fine_hold_step, own (%) | -0.3 to 0.3 | 0.002 | 0.002 | 0.002 | met |
-| fine_leak, own (pA into vctrl, hold low) | at most 1000 | 1.3 | 1.9 | 21.9 | met |
-| preset_overshoot, own (%) | at most 10 | 0.0 | 0.0 | 0.0 | met |
-| preset_offset, own (mV) | -5 to 5 | -0.69 | -0.45 | -1.11 | met |
+| fine_leak, own (pA into vctrl, hold low), fine bench of this revision | at most 1000 | 2.6 | 3.6 | 25.1 | met |
+| preset_overshoot, own (%), preset bench of this revision | at most 10 | 5.2 | 3.5 | 6.2 | met |
+| preset_offset, own (mV), preset bench of this revision | -5 to 5 | -1.89 | -1.11 | -2.11 | met |
+| preset_settle_low, own (mV, largest allowed filter from 0 V), preset bench of this revision | -10 to 10 | -5.67 | -5.30 | -6.12 | met |
+| preset_settle_high, own (mV, largest allowed filter from vdd), preset bench of this revision | -10 to 10 | 1.99 | 1.89 | 3.09 | met |
+| preset_filter_overshoot, own (%), preset bench of this revision | at most 10 | 0.06 | 0.06 | 0.06 | met |
 | dac_step_min_mc, dac_step_max_mc, 8 samples at tt | 0.5 to 1.5 | 0.77 to 1.35 | | | met |
 | fine rows, 8 samples at tt (%) | as above | hold -0.108 to 0.003, tuning 6.66 to 7.38 | | | met |
 | model_agree (%) | at most 1 | 0.003 | 0.025 | 0.011 | met |
@@ -84,7 +87,7 @@ Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` o
 | flow_setup_fast, flow_hold_fast (ns, ff_n40C_1v95 and ff_100C_1v95, 5 % derate) | at least 0 | 0.807, 0.180 | | | met |
 | flow_setup_slow_cold, flow_hold_slow_cold, own (ns, ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.171, 0.435 | | | met |
 
-The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 8.5, 7.4 and 10.5 mV below vcal, and it steps by 1.9, 2.4 and 1.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk is 53.8, 52.4 and 56.7 %, and it moves by 0.62, 0.44 and 0.87 points for 100 mV of vdd. The preset's tail keeps its 20 uA after release, so idd includes it. `make -j8 crossings` runs the startup, fine, preset, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges, and the design notes hold the table. The rising edge misses supply_step at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %), which signoff/pending lists. Every other row holds at every crossing.
+The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 8.5, 7.4 and 10.5 mV below vcal, and it steps by 1.9, 2.4 and 1.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk is 53.8, 52.4 and 56.7 %, and it moves by 0.62, 0.44 and 0.87 points for 100 mV of vdd. The preset's hold follower keeps its 20 uA tail after release, so idd includes it, and its boost (240 uA, datasheet, V_control preset) runs only while hold is high. The preset and fine_leak rows above come from `signoff sim` runs of this revision, after the boost was added, and not from the CI run. The calibrate bench of this revision at tt gives 508.46 MHz at code 33, idd 1.110 mA, vctrl 3.7 mV below vcal over the read and a 9.0 mV step at release, and `make calibrate-filter-large` (the largest allowed loop filter, discharged to 0 V) gives 508.29 MHz, 6.2 mV below vcal and a 1.7 mV step. `make -j8 crossings` runs the startup, fine, preset, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges, and the design notes hold the table. The rising edge misses supply_step at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %), which signoff/pending lists. Every other row holds at every crossing.
 
 ### Drawn core
 
@@ -193,6 +196,10 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 The whole circuit calibrating at typical, with its frequency printed:
 
     make calibrate
+
+The same with the largest loop filter that the datasheet allows, discharged to 0 V (about 15 minutes):
+
+    make calibrate-filter-large
 
 The drawn core (GDS and .mag under build/layout) and its plot (doc/core_layout.png):
 
