@@ -4,7 +4,7 @@ diocal vctrl preset: small steps of vcal on a bare pin, and the largest allowed 
 
 * schedule
 * the bare pin's steps are small against the drive's tail, so the response shows its loop and not its slew.
-* The filter copies hold hold high for the search alone (61.5 reference cycles), with no reset time counted
+* The filter copies keep hold high for the search alone (61.5 reference cycles), with no reset time counted
 .param t_up=200n t_down=400n t_end=600n vstep=10m
 .param t_filter_up=200n t_filter_down=1200n t_release=1920n t_settle=2220n t_stop=2320n
 .param vdig=vdd
