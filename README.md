@@ -87,7 +87,7 @@ Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` o
 | flow_setup_fast, flow_hold_fast (ns, ff_n40C_1v95 and ff_100C_1v95, 5 % derate) | at least 0 | 0.807, 0.180 | | | met |
 | flow_setup_slow_cold, flow_hold_slow_cold, own (ns, ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.171, 0.435 | | | met |
 
-The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 8.5, 7.4 and 10.5 mV below vcal, and it steps by 1.9, 2.4 and 1.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk is 53.8, 52.4 and 56.7 %, and it moves by 0.62, 0.44 and 0.87 points for 100 mV of vdd. The preset's hold follower keeps its 20 uA tail after release, so idd includes it, and its boost (240 uA, datasheet, V_control preset) runs only while hold is high. The preset and fine_leak rows above come from `signoff sim` runs of this revision, after the boost was added, and not from the CI run. The calibrate bench of this revision at tt gives 508.46 MHz at code 33, idd 1.110 mA, vctrl 3.7 mV below vcal over the read and a 9.0 mV step at release. Its search measured code 32 in the last window where the CI run measured 34, a one-count difference at code 33, so the read after done carries the DAC's settling from below (509.22 MHz from 40 to 73 ns after done, against 508.91 MHz in the CI revision rerun at tt), and and `make calibrate-filter-large` (the largest allowed loop filter, discharged to 0 V) gives 508.29 MHz, 6.2 mV below vcal and a 1.7 mV step. `make -j8 crossings` runs the startup, fine, preset, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges, and the design notes hold the table. The rising edge misses supply_step at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %), which signoff/pending lists. Every other row holds at every crossing.
+The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 8.5, 7.4 and 10.5 mV below vcal, and it steps by 1.9, 2.4 and 1.4 mV when hold falls (CI run, before the preset's boost, datasheet, V_control preset). The duty cycle of clk is 53.8, 52.4 and 56.7 %, and it moves by 0.62, 0.44 and 0.87 points for 100 mV of vdd. The preset's hold follower keeps its 20 uA tail after release, so idd includes it, and its boost (240 uA, datasheet, V_control preset) runs only while hold is high. The preset and fine_leak rows above come from `signoff sim` runs of this revision, after the boost was added, and not from the CI run. The calibrate bench of this revision at tt gives 508.46 MHz at code 33, idd 1.110 mA, vctrl 3.7 mV below vcal over the read and a 9.0 mV step at release. Its search measured code 32 in the last window where the CI run measured 34, a one-count difference at code 33, so the read after done carries the DAC's settling from below (509.22 MHz from 40 to 73 ns after done, against 508.91 MHz in the previous revision rerun at tt), and `make calibrate-filter-large` (the largest allowed loop filter, discharged to 0 V) gives 508.29 MHz, 6.2 mV below vcal and a 1.7 mV step. `make -j8 crossings` runs the startup, fine, preset, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges, and the design notes hold the table. The rising edge misses supply_step at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %), which signoff/pending lists. Every other row holds at every crossing.
 
 ### Drawn core
 
