@@ -29,6 +29,15 @@ xd4 vss d4 x4 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=16 ad=9.28 as=10.4 pd=6
 xd5 vss d5 x5 vdd sky130_fd_pr__pfet_01v8 w=128 l=0.25 nf=32 ad=18.6 as=19.7 pd=137 ps=146
 xd6 vss d6 x6 vdd sky130_fd_pr__pfet_01v8 w=256 l=0.25 nf=64 ad=37.1 as=38.3 pd=275 ps=283
 
+* charge sink on x0, the base group's source node, which is always on
+* a vdd step lifts x0 with vbc, and the base sources pay for these capacitors out of their current into vring.
+* the mim alone takes back at once the charge that the group cascodes' drains, gate overlaps and wiring couple
+* from vdd into vring. through its resistor the larger mim takes it back over about 30 ns, against the extra
+* current that the sources give while vbp lags vdd
+xcx0 x0 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.46 pF
+xrx0 x0 x0s vss sky130_fd_pr__res_high_po w=0.35 l=18 $ about 20 kohm
+xcx0s x0s vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ about 1.5 pF
+
 * wire estimates on the source drains
 cw0 x0 vss 20f
 cw1 x1 vss 3f
