@@ -382,9 +382,9 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      - %
      - model
 
-Every row of the specification is met at every corner, and the thinnest margin is the supply step at ss_cold (0.91 % on the rising edge against 1 %). At the crossing of ss, -40 C and 1.62 V with low R and C the rising edge misses the supply step (1.045 %, falling edge 0.965 %), and every other row holds at every crossing of the ranges (``make crossings``, extracted core).
+Every row of the specification is met at every corner. In the CI run the thinnest margin was the supply step at ss_cold (0.91 % on the rising edge against 1 %), and at the crossing of ss, -40 C and 1.62 V with low R and C the rising edge missed it (1.045 %, falling edge 0.965 %, ``make crossings``, extracted core). A capacitor network on x0, added after the CI run, brings the supply step to 0.571 % at ss_cold and 0.579 % at that crossing, on the rising edge (calibrate bench, extracted core, see Supply step). Every other row holds at every crossing of the ranges.
 
-Sources: CI is ``signoff run signoff/diocal.toml`` on a clean clone of revision 339614e (later commits change only documents, signoff/pending, the plot script diocal/plots.py (which CI does not run) and the preset bench's hold source, now on vdig, which equals vdd at the three corners (preset bench at tt after the change: the same figures)), which simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The model figures in this table come from the CI run's model bench. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On this revision the model bench picks the same codes and gives the same Kvco within 0.1 MHz/V and the same drift within 0.01 % (CI run). The model is fitted to block runs with the same netlists, and it agrees with a run of the whole circuit at the model's code within 0.03 % at every corner.
+Sources: CI is ``signoff run signoff/diocal.toml`` on a clean clone of revision 339614e (later commits change only documents, signoff/pending, the plot script diocal/plots.py (which CI does not run) and the preset bench's hold source, now on vdig, which equals vdd at the three corners (preset bench at tt after the change: the same figures), except the x0 network of the DAC named under Supply step), which simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The model figures in this table come from the CI run's model bench. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On this revision the model bench picks the same codes and gives the same Kvco within 0.1 MHz/V and the same drift within 0.01 % (CI run). The model is fitted to block runs with the same netlists, and it agrees with a run of the whole circuit at the model's code within 0.03 % at every corner.
 
 Frequency against code
 ----------------------
@@ -413,6 +413,8 @@ Supply step
 .. image:: supply_step.png
 
 The period of each cycle on either edge of clk around the first 100 mV step of vdd (1 ns edges, 1.62 to 1.72 V and back 60 ns later) at ss_cold, against the mean period of that edge before the step (calibrate bench, extracted core, the CI run's waveform, plotted by ``python3 -m diocal.plots``). The step up moves the period by at most 0.70 % on both edges, and the step back by 0.90 % on the rising and 0.89 % on the falling edge. The bench steps vdd up and back four times, so that its eight edges land at spread phases of the ring, and the largest deviation over all of them is 0.91 %, on the rising edge. Both edges follow the ring, which sees the step mainly through the lag of VBP behind vdd and through the charge that the cascodes' drain junctions put on VRING, and it recovers with the bias's time constants of some tens of nanoseconds. The restorer adds up to about 0.1 % on the rising edge.
+
+A capacitor network on x0 in the DAC, added after the CI run, now takes both back. A 0.46 pF MIM from x0 to VSS takes the coupled charge out of the base group's current within the edge, and a 1.5 pF MIM behind 20 kohm takes back the sources' extra current over about 30 ns. The calibrate bench then gives 0.571 % on the rising and 0.361 % on the falling edge at ss_cold (extracted core), and the plot above is from the CI run before the network. At tt and at the fast corners the network takes back slightly more than the step puts in, and the frequency moves against the step by up to 0.35 % (fixed-code runs in the design notes, Supply-step shares).
 
 Period jitter
 -------------

@@ -245,6 +245,154 @@ These runs were made on the revision with 45 fF stage MIMs, before the core was 
 
 The two halves of each 80 ns read window agree within 0.001 %. The same runs at tt and ff_hot were not made. On that revision the calibrate bench of the time gave 0.46 and 0.44 %/V and 0.62 and 0.56 % there, and the settled bench of the final revision gives 0.45 and 0.40 %/V and 0.65 and 0.62 % with the extracted core (CI run).
 
+Supply-step shares
+------------------
+
+These runs isolate the supply step from the calibration. A fixed-code scratch deck of the whole circuit (extracted core, other blocks schematic) holds the calibrated code with hold low and V_control at 0.9 V through the calibrate bench's loop filter, settles for 400 ns and then applies the calibrate bench's eight 100 mV supply edges (1 ns, same pitch and chirp). Each step window is read with the step functions of diocal.measure on both edges of clk and on the rising crossings of pha at the middle of its swing, which gives the ring's own share without the restorer. The plateau is the mean period deviation from 10 to 20 ns after steps 2 to 8.
+
+.. list-table:: Largest time step and the peak single-period deviation, fixed-code scratch runs before the x0 network, extracted core
+   :header-rows: 1
+
+   * - Corner, code
+     - Largest time step
+     - pha (%)
+     - clk rise (%)
+     - clk fall (%)
+   * - ss_cold, 45
+     - 25 ps
+     - 0.906
+     - 0.933
+     - 0.898
+   * - ss_cold, 45
+     - 10 ps
+     - 0.897
+     - 0.895
+     - 0.885
+   * - ss_cold, 45
+     - 2 ps
+     - not run
+     - not run
+     - not run
+   * - ss, -40 C, 1.62 V, R and C low, 36
+     - 25 ps
+     - 0.977
+     - 1.014
+     - 0.975
+   * - ss, -40 C, 1.62 V, R and C low, 36
+     - 10 ps
+     - 0.975
+     - 0.969
+     - 0.967
+   * - ss, -40 C, 1.62 V, R and C low, 36
+     - 2 ps
+     - 0.979
+     - 0.966
+     - 0.969
+
+The ring phase has converged at 25 ps. The rising edge of clk reads up to 0.05 % high at 25 ps, because the restorer's rise spans only a few time steps, and 10 ps brings it within 0.003 % of the 2 ps figure. The calibrate bench's 25 ps therefore resolves the ring and the falling edge to about 0.01 % and the rising edge to about 0.05 %, on the high side. The miss of 1.045 % at the crossing was real: the converged figure of the same windows is 0.97 %.
+
+Each run below removes one mechanism with an ideal element of the scratch deck only (ss, -40 C, 1.62 V with low R and C, code 36, 25 ps).
+
+.. list-table:: Shares of the supply step at the crossing, fixed-code scratch runs before the x0 network
+   :header-rows: 1
+
+   * - Removed
+     - pha (%)
+     - clk rise (%)
+     - clk fall (%)
+     - Plateau (%)
+   * - nothing
+     - 0.977
+     - 1.014
+     - 0.975
+     - 0.90
+   * - VBP lag (1 uF from VBP to VDD)
+     - 0.808
+     - 0.849
+     - 0.725
+     - 0.24
+   * - VBC and VBD lag (1 uF from each to VDD)
+     - 0.925
+     - 0.967
+     - 0.920
+     - 0.85
+   * - reference kick (1 uF from nbot to VSS)
+     - 0.908
+     - 0.862
+     - 0.850
+     - 0.53
+   * - charge into VRING (400 fF from x0 to VSS)
+     - 0.840
+     - 0.848
+     - 0.843
+     - 0.79
+   * - reference kick and charge into VRING
+     - 0.428
+     - 0.544
+     - 0.433
+     - 0.41
+   * - group cascode wells held at 1.62 V
+     - 1.685
+     - 1.688
+     - 1.694
+     - 1.63
+
+At ss_cold (code 45) the same runs give 0.629, 0.621 and 0.587 % with VBP held, 0.716, 0.741 and 0.711 % with nbot held, and 0.838, 0.868 and 0.833 % with 400 fF on x0 (pha, rise, fall).
+
+The step has two parts of about the same height, one after the other. The first is charge coupled into VRING. The group cascodes' drain junctions and gate overlaps, and the extracted wiring between VRING and x0 to x6, the cascode gates, VBC and the well strap, all follow VDD, and they lift VRING by 2.4 mV within the edge (about 40 fC). The ring spends that charge within about 10 ns, and the frequency rises by 0.85 to 0.95 % over the first 6 ns. The second is the VBP lag. VBP falls behind VDD by 0.39 mV at once and by 0.46 mV after 10 ns, and it recovers over about 40 ns. The unit sources turn that into about 0.9 % more current, which holds the plateau from 6 to 20 ns. Holding VBP takes the plateau to 0.24 %, but the peak stays at 0.81 % on the ring phase, because the first part remains. Holding VBC and VBD takes 0.05 % off.
+
+The part of the VBP lag that grows over the first 10 ns comes from the reference. nbot rises by 1.06 mV at the step and recovers within about 10 ns. The kick is taken to come through the drain-gate charge of the sinks whose drains follow VDD (the mirror input's cascode on VBP, the VBD cascode and the VBC sink), which was not split further. The reference diode passes that charge on, and the mirror input sink copies it four times over into VBP. With nbot held, 0.31 mV of lag is left at once and 0.21 mV at 10 ns.
+
+Holding the cascode wells at the corner supply made the step worse. With the well still, the cascodes' threshold follows the step through the body effect, so x0 rose by 78 mV instead of 97 mV and the unit sources gained 22 mV of drop. A well on a filtered supply would turn the same effect into a tail as long as the filter's time constant, and wells on the cascodes' own sources would gain nothing, because x0 to x6 follow VDD with VBC. Neither was built.
+
+Both parts are now taken back at x0, the source node of the base group, which is always on and which a step lifts by 96 to 97 mV with VBC. The base sources must charge any capacitance from x0 to VSS, so that charge comes out of their current into VRING. A 0.46 pF MIM (15 um square) takes back about 45 fC within the edge, against the charge coupled into VRING. A 1.5 pF MIM (27.4 um square) behind a 20 kohm res_high_po (0.35 by 18 um) takes back about 145 fC over about 30 ns, against the sources' extra current while VBP lags. The network carries no DC current, so pushing, idd and the DAC levels are unchanged, and a code change reaches it only through VBC. The sizes were found with ideal elements first (400 fF, and 1.5 pF behind 20 kohm: 0.295, 0.547 and 0.288 % at the crossing). A direct capacitor alone of 700 fF or 1 pF only turned the first part into a dip and left the plateau (0.806 and 0.766 % on pha).
+
+.. list-table:: Peak single-period deviation with the x0 network, fixed-code scratch runs, 25 ps, extracted core
+   :header-rows: 1
+
+   * - Corner, code
+     - pha (%)
+     - clk rise (%)
+     - clk fall (%)
+   * - ss_cold, 45
+     - 0.332
+     - 0.563
+     - 0.334
+   * - ss, -40 C, 1.62 V, R and C low, 36
+     - 0.288
+     - 0.555
+     - 0.291
+   * - tt, 33
+     - 0.256
+     - 0.421
+     - 0.428
+   * - ff_hot, 23
+     - 0.376
+     - 0.490
+     - 0.591
+   * - ff, 125 C, 1.62 V, 27
+     - 0.298
+     - 0.597
+     - 0.582
+   * - ff, -40 C, 1.98 V, 31
+     - 0.370
+     - 0.418
+     - 0.482
+   * - ss, 125 C, 1.62 V, 35
+     - 0.174
+     - 0.517
+     - 0.475
+   * - sf, -40 C, 1.98 V, 39
+     - 0.221
+     - 0.379
+     - 0.295
+
+At ss, -40 C and 1.62 V the network leaves about 0.25 % of the plateau from 20 to 45 ns. At tt and at the fast corners it takes back more than the step puts in, and the frequency moves against the step by 0.25 to 0.35 % for 10 to 20 ns. The clock edges read up to 0.3 % more than the ring phase at some step phases, which is the restorer's own share.
+
+The calibrate bench with the network gives 0.571 % on the rising edge and 0.361 % on the falling edge at ss_cold, and 0.579 % and 0.305 % at ss, -40 C, 1.62 V with low R and C (``signoff sim signoff/diocal.toml calibrate --corner ss_cold`` and ``signoff sim crossings/diocal_crossings.toml calibrate --corner ss_cold_lowrc``, extracted core, other blocks schematic). The other figures of both runs agree with the runs before the network to the digits that the CI run and the crossings table give (511.58 MHz, 7.52 and 6.70 % of tuning and 1.03 %/V of pushing at ss_cold, 509.92 against 509.94 MHz at the crossing).
+
+A low-pass filter on the mirror input sink's gate attacked the reference kick at its source, and it failed the start-up row. With 120 kohm (res_high_po, 0.35 by 110 um) and 2.1 pF between nbot and the sink's bottom gate, the crossing gave 0.500, 0.576 and 0.507 %, but the startup bench at ss_cold saw no clock within 200 ns of the ramp's end. The sink's gate lagged nbot by 54 mV as the ramp ended, so the sink could not pull VBP down from VDD in time. An NMOS (0.84/0.15) across the resistor while hold is high did not help, because at ss_cold it conducts only once VDD stands about 0.9 V above nbot, and a wider switch would kick the filtered gate when hold falls.
+
 Failures and fixes
 ------------------
 
@@ -305,7 +453,7 @@ The rising edge missed the supply step at ss, -40 C with low R and C
         - not run
         - 1.011, 0.970
 
-   A pull_n that follows VDD made the rise worse, so the lag of pull_n behind a step offsets part of the pull-up's gain in drive, and more capacitance from pull_n to VSS takes more of the rise's share off. More MIM on VBP takes little off the plateau and costs start-up time and fine-path bandwidth: with 16 pF the ring started 67.3 ns after the supply at ss_cold against 28.4 ns, and the fine path's bandwidth at tt fell from 8.14 to 5.56 MHz (startup bench and model bench). 12.8 pF on VBP with 40 fF on pull_n then gave 1.011 % on the rising edge at this crossing, but at the crossings at 125 C and 1.62 V the first period after each step grew: 1.085 % on the falling edge at ss and 1.146 % on the rising edge at ff (``make crossings``), against 0.58 to 0.81 % with 10 fF and 0.60 to 0.85 % with 20 fF there (scratch runs). That cause was not traced beyond the MIM's size. The design keeps 12.8 pF on VBP and 20 fF on pull_n, which gives 0.912 % and 0.893 % at ss_cold and 1.045 % and 0.965 % at this crossing (scratch runs of the landed netlists). The rising edge at ss, -40 C, 1.62 V with low R and C therefore still misses the 1 % row by 0.045 %, after the attempts above, and stands in signoff/pending. The source of the plateau was not separated at the crossing.
+   A pull_n that follows VDD made the rise worse, so the lag of pull_n behind a step offsets part of the pull-up's gain in drive, and more capacitance from pull_n to VSS takes more of the rise's share off. More MIM on VBP takes little off the plateau and costs start-up time and fine-path bandwidth: with 16 pF the ring started 67.3 ns after the supply at ss_cold against 28.4 ns, and the fine path's bandwidth at tt fell from 8.14 to 5.56 MHz (startup bench and model bench). 12.8 pF on VBP with 40 fF on pull_n then gave 1.011 % on the rising edge at this crossing, but at the crossings at 125 C and 1.62 V the first period after each step grew: 1.085 % on the falling edge at ss and 1.146 % on the rising edge at ff (``make crossings``), against 0.58 to 0.81 % with 10 fF and 0.60 to 0.85 % with 20 fF there (scratch runs). That cause was not traced beyond the MIM's size. The design keeps 12.8 pF on VBP and 20 fF on pull_n, which gives 0.912 % and 0.893 % at ss_cold and 1.045 % and 0.965 % at this crossing (scratch runs of the landed netlists). The rising edge at ss, -40 C, 1.62 V with low R and C therefore still missed the 1 % row by 0.045 % after the attempts above. The section Supply-step shares separates the plateau and closes the miss with a capacitor network on x0.
 
 Restorer load on two ring nodes
    The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal.
@@ -374,7 +522,7 @@ Supply-step tail
         - With 0.15 um cascodes, drain-induced barrier lowering let the source nodes follow only 90 % of the step. The 10 mV left on a source raised its current by 0.35 % through its output conductance, and its gate-drain charge made up part of the VBP lag.
         - Holding the base group's source node at its level took 14 % off the VBP lag and a third off that group's current change.
 
-   The charge that VBP lacks after a step (about 9 fC per 100 mV at tt) comes from the sink drain and wires (18 %), the mirror input's drain node (13 %) and the sources' drains (about 40 %). The rest was not traced. The cascodes went to 0.25 um, which keeps the source nodes within 1.5 mV of the step, VBP got 9.6 pF of MIM instead of 3.2 pF, and VRING 16 pF instead of 8 pF. With these the step was 0.55 % at tt and 0.83 % at ss_cold (calibrate bench, schematic), before the start-up note below doubled the mirror input branch. The VBP lag is still the largest share (0.44 to 0.48 mV at ss_cold), so more MIM on VBP is the next lever, at the cost of start-up and fine-path speed.
+   The charge that VBP lacks after a step (about 9 fC per 100 mV at tt) comes from the sink drain and wires (18 %), the mirror input's drain node (13 %) and the sources' drains (about 40 %). The rest was not traced. The cascodes went to 0.25 um, which keeps the source nodes within 1.5 mV of the step, VBP got 9.6 pF of MIM instead of 3.2 pF, and VRING 16 pF instead of 8 pF. With these the step was 0.55 % at tt and 0.83 % at ss_cold (calibrate bench, schematic), before the start-up note below doubled the mirror input branch. The VBP lag is still the largest share (0.44 to 0.48 mV at ss_cold). The section Supply-step shares takes its effect back at x0 instead of adding MIM on VBP.
 
 The ring started late from a supply ramp
    With 9.6 pF of MIM on VBP, a 40 uA mirror input sink and a 10 uA VBD sink, the startup bench gave 96 ns at tt and no clock at all within 200 ns at ss_cold. While VDD ramps at 1.62 V/us, VBP and VBD follow it through their decaps, and a sink must carry the displacement current (about 37 uA for VBP) before it can pull its node down. The reference current ramps with the supply, so the 40 uA sink won only at the end of the ramp, and VBP then took about 200 ns to reach its level with the unit sources still off. The mirror input sink was doubled to 80 uA, the tails and the V_control pair with it (40 kohm degeneration), and the mirror input went to 11 units wide to keep the 8 uA unit. The VBD sink went to 20 uA. At ss_cold VBP now reaches its level during the ramp and the ring runs before the ramp ends (startup scratch run, schematic).
@@ -384,7 +532,7 @@ The ring started late from a supply ramp
 Crossings
 ---------
 
-Each block's short benches (startup, fine, preset, dac) and the whole calibration were run at the eight crossings of the specification's ranges, with ``make -j8 crossings`` (``signoff sim crossings/diocal_crossings.toml BENCH --corner NAME``, extracted core, other blocks schematic) on the landed netlists. The preset bench's runs come from the revision before the restorer's last change, which the preset bench does not include. The supply step is read on both edges. It misses on the rising edge at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %, falling edge 0.965 %), which signoff/pending lists, and the attempts are in the section The rising edge missed the supply step at ss, -40 C with low R and C. Every other row holds at every crossing. The loop filter on vctrl starts at 0.3 V in the calibrations, and nothing but the IP drives it before the calibrated read has closed.
+Each block's short benches (startup, fine, preset, dac) and the whole calibration were run at the eight crossings of the specification's ranges, with ``make -j8 crossings`` (``signoff sim crossings/diocal_crossings.toml BENCH --corner NAME``, extracted core, other blocks schematic) on the landed netlists. The preset bench's runs come from the revision before the restorer's last change, which the preset bench does not include. The supply step is read on both edges. It missed on the rising edge at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %, falling edge 0.965 %), and the table keeps those runs. The x0 network of the section Supply-step shares brings that crossing to 0.579 % and 0.305 % (calibrate bench), and the other crossings' supply step was checked only in fixed-code scratch runs. Every other row holds at every crossing. The loop filter on vctrl starts at 0.3 V in the calibrations, and nothing but the IP drives it before the calibrated read has closed.
 
 .. list-table:: Crossings, extracted core
    :header-rows: 1

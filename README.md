@@ -46,7 +46,7 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 ## Results
 
-Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` on a clean clone), whose later commits change only documents, signoff/pending, the plot script diocal/plots.py (which CI does not run) and the preset bench's hold source, now on vdig, which equals vdd at the three corners (preset bench at tt after the change: the same figures). The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise.
+Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` on a clean clone), whose later commits change only documents, signoff/pending, the plot script diocal/plots.py (which CI does not run) and the preset bench's hold source, now on vdig, which equals vdd at the three corners (preset bench at tt after the change: the same figures). A later commit also adds a capacitor network on x0 in the DAC against the supply step, whose figures follow the table. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -84,7 +84,9 @@ Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` o
 | flow_setup_fast, flow_hold_fast (ns, ff_n40C_1v95 and ff_100C_1v95, 5 % derate) | at least 0 | 0.807, 0.180 | | | met |
 | flow_setup_slow_cold, flow_hold_slow_cold, own (ns, ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.171, 0.435 | | | met |
 
-The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 8.5, 7.4 and 10.5 mV below vcal, and it steps by 1.9, 2.4 and 1.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk is 53.8, 52.4 and 56.7 %, and it moves by 0.62, 0.44 and 0.87 points for 100 mV of vdd. The preset's tail keeps its 20 uA after release, so idd includes it. `make -j8 crossings` runs the startup, fine, preset, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges, and the design notes hold the table. The rising edge misses supply_step at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %), which signoff/pending lists. Every other row holds at every crossing.
+The capacitor network on x0 (design notes, Supply-step shares) takes back the charge that a supply step couples into VRING and the extra current of the unit sources while VBP lags. With it the calibrate bench gives supply_step of 0.571 % (rising) and 0.361 % (falling) at ss_cold, and the network carries no DC current, so the other rows of those runs are unchanged (extracted core, runs outside CI named in the design notes).
+
+The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 8.5, 7.4 and 10.5 mV below vcal, and it steps by 1.9, 2.4 and 1.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk is 53.8, 52.4 and 56.7 %, and it moves by 0.62, 0.44 and 0.87 points for 100 mV of vdd. The preset's tail keeps its 20 uA after release, so idd includes it. `make -j8 crossings` runs the startup, fine, preset, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges, and the design notes hold the table. The rising edge missed supply_step at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %). With the x0 network that crossing gives 0.579 % and 0.305 % (calibrate bench). Every other row holds at every crossing.
 
 ### Drawn core
 
