@@ -382,7 +382,7 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      - %
      - model
 
-Every row of the specification is met at every corner. In the CI run the thinnest margin was the supply step at ss_cold (0.91 % on the rising edge against 1 %), and at the crossing of ss, -40 C and 1.62 V with low R and C the rising edge missed it (1.045 %, falling edge 0.965 %, ``make crossings``, extracted core). A capacitor network on x0, added after the CI run, brings the supply step to 0.571 % at ss_cold and 0.579 % at that crossing, on the rising edge (calibrate bench, extracted core, see Supply step). Every other row holds at every crossing of the ranges.
+Every row of the specification is met at every corner. In the CI run the thinnest margin was the supply step at ss_cold (0.91 % on the rising edge against 1 %), and at the crossing of ss, -40 C and 1.62 V with low R and C the rising edge missed it (1.045 %, falling edge 0.965 %, ``make crossings``, extracted core). A capacitor network on x0, added after the CI run, brings the supply step on the worse edge to 0.440, 0.571 and 0.563 % at tt, ss_cold and ff_hot and to 0.579 % at that crossing (calibrate bench, extracted core, see Supply step). Every other row holds at every crossing of the ranges.
 
 Sources: CI is ``signoff run signoff/diocal.toml`` on a clean clone of revision 339614e (later commits change only documents, signoff/pending, the plot script diocal/plots.py (which CI does not run) and the preset bench's hold source, now on vdig, which equals vdd at the three corners (preset bench at tt after the change: the same figures), except the x0 network of the DAC named under Supply step), which simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The model figures in this table come from the CI run's model bench. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On this revision the model bench picks the same codes and gives the same Kvco within 0.1 MHz/V and the same drift within 0.01 % (CI run). The model is fitted to block runs with the same netlists, and it agrees with a run of the whole circuit at the model's code within 0.03 % at every corner.
 

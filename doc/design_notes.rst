@@ -389,9 +389,9 @@ Both parts are now taken back at x0, the source node of the base group, which is
 
 At ss, -40 C and 1.62 V the network leaves about 0.25 % of the plateau from 20 to 45 ns. At tt and at the fast corners it takes back more than the step puts in, and the frequency moves against the step by 0.25 to 0.35 % for 10 to 20 ns. The clock edges read up to 0.3 % more than the ring phase at some step phases, which is the restorer's own share.
 
-The calibrate bench with the network gives 0.571 % on the rising edge and 0.361 % on the falling edge at ss_cold, and 0.579 % and 0.305 % at ss, -40 C, 1.62 V with low R and C (``signoff sim signoff/diocal.toml calibrate --corner ss_cold`` and ``signoff sim crossings/diocal_crossings.toml calibrate --corner ss_cold_lowrc``, extracted core, other blocks schematic). The other figures of both runs agree with the runs before the network to the digits that the CI run and the crossings table give (511.58 MHz, 7.52 and 6.70 % of tuning and 1.03 %/V of pushing at ss_cold, 509.92 against 509.94 MHz at the crossing).
+The calibrate bench with the network gives 0.341 % on the rising edge and 0.440 % on the falling edge at tt, 0.571 % and 0.361 % at ss_cold, 0.374 % and 0.563 % at ff_hot, and 0.579 % and 0.305 % at ss, -40 C, 1.62 V with low R and C (``signoff sim signoff/diocal.toml calibrate --corner CORNER`` and ``signoff sim crossings/diocal_crossings.toml calibrate --corner ss_cold_lowrc``, extracted core, other blocks schematic). The other figures of these runs agree with the runs before the network to the digits that the CI run and the crossings table give (for example 511.58 MHz, 7.52 and 6.70 % of tuning and 1.03 %/V of pushing at ss_cold, 1.107 mA of idd and 0.63 %/V at tt, 510.26 against 510.28 MHz at ff_hot and 509.92 against 509.94 MHz at the crossing).
 
-The network's capacitance must be charged through the base sources when the ring starts, and the startup bench at ss_cold gives 23.3 ns against 18.6 ns in the CI run (``signoff sim signoff/diocal.toml startup --corner ss_cold``). The dac bench at ss_cold gives the same steps (0.84 to 1.21 nominal steps) and span (262.5 to 598.8 MHz) as the CI run, with settle_steps of 0.087. A V_control step moves x0 only through the base group's current, by about 0.5 mV for 1 % of current, so the network should take about 1 fC from such a step and leave the fine path's bandwidth as it was. The model bench and the fine bench were not run with the network.
+The network's capacitance must be charged through the base sources when the ring starts, and the startup bench at ss_cold gives 23.3 ns against 18.6 ns in the CI run (``signoff sim signoff/diocal.toml startup --corner ss_cold``). The dac bench at ss_cold gives the same steps (0.84 to 1.21 nominal steps) and span (262.5 to 598.8 MHz) as the CI run, with settle_steps of 0.087. A V_control step moves x0 only through the base group's current, by about 0.5 mV for 1 % of current, so the network takes little from it. The model bench at tt gives a fine-path bandwidth of 6.07 MHz against 6.10 MHz, 1.94 ps of jitter and the same code and tuning (``signoff sim signoff/diocal.toml model --corner tt``). Its noise run shows thermal noise from the new res_high_po (xdac.xrx0), which the bench's own check of poly resistors does not list. The fine bench was not run with the network.
 
 A low-pass filter on the mirror input sink's gate attacked the reference kick at its source, and it failed the start-up row. With 120 kohm (res_high_po, 0.35 by 110 um) and 2.1 pF between nbot and the sink's bottom gate, the crossing gave 0.500, 0.576 and 0.507 %, but the startup bench at ss_cold saw no clock within 200 ns of the ramp's end. The sink's gate lagged nbot by 54 mV as the ramp ended, so the sink could not pull VBP down from VDD in time. An NMOS (0.84/0.15) across the resistor while hold is high did not help, because at ss_cold it conducts only once VDD stands about 0.9 V above nbot, and a wider switch would kick the filtered gate when hold falls.
 

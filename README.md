@@ -84,7 +84,7 @@ Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` o
 | flow_setup_fast, flow_hold_fast (ns, ff_n40C_1v95 and ff_100C_1v95, 5 % derate) | at least 0 | 0.807, 0.180 | | | met |
 | flow_setup_slow_cold, flow_hold_slow_cold, own (ns, ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.171, 0.435 | | | met |
 
-The capacitor network on x0 (design notes, Supply-step shares) takes back the charge that a supply step couples into VRING and the extra current of the unit sources while VBP lags. With it the calibrate bench gives supply_step of 0.571 % (rising) and 0.361 % (falling) at ss_cold, and the network carries no DC current, so the other rows of those runs are unchanged (extracted core, runs outside CI named in the design notes).
+The capacitor network on x0 (design notes, Supply-step shares) takes back the charge that a supply step couples into VRING and the extra current of the unit sources while VBP lags. With it the calibrate bench gives supply_step of 0.341 % (rising) and 0.440 % (falling) at tt, 0.571 % and 0.361 % at ss_cold, and 0.374 % and 0.563 % at ff_hot, and the network carries no DC current, so the other rows of those runs are unchanged (extracted core, runs outside CI named in the design notes).
 
 The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 8.5, 7.4 and 10.5 mV below vcal, and it steps by 1.9, 2.4 and 1.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk is 53.8, 52.4 and 56.7 %, and it moves by 0.62, 0.44 and 0.87 points for 100 mV of vdd. The preset's tail keeps its 20 uA after release, so idd includes it. `make -j8 crossings` runs the startup, fine, preset, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges, and the design notes hold the table. The rising edge missed supply_step at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %). With the x0 network that crossing gives 0.579 % and 0.305 % (calibrate bench). Every other row holds at every crossing.
 
