@@ -43,7 +43,7 @@ The DAC was first sized from these runs, with a unit of 8.8 uA. The output stack
 Output stack headroom
 ---------------------
 
-Each unit source and its group cascode share the voltage between VDD and VRING, and every sink in the bias stands between its node and VSS. The figures below come from the headroom bench on the schematic. `make headroom` runs bench/headroom.sp at the three sign-off corners and the eight crossings. The deck searches the code nearest 512 MHz as the logic does (or takes code_fixed), holds it, and reads each stacked current device's |Vds| - |Vdsat| averaged over the last 40 ns of a 400 ns transient. A transient is used because a failed operating point would silently become a transient with metastable latches. A switched-off group's cascode and a switched-on group's dump have no saturation to keep, so the table shows the leak of the off cascodes into VRING instead. Each row is the smallest margin of its devices.
+Each unit source and its group cascode share the voltage between VDD and VRING, and every sink in the bias stands between its node and VSS. The figures below come from the headroom bench on the schematic. `make headroom` runs bench/headroom.sp at the three sign-off corners and the eight crossings. The deck searches the code nearest 512 MHz as the logic does (or takes code_fixed), holds it, and reads each stacked current device's ``|Vds| - |Vdsat|`` averaged over the last 40 ns of a 400 ns transient. A transient is used because a failed operating point would silently become a transient with metastable latches. A switched-off group's cascode and a switched-on group's dump have no saturation to keep, so the table shows the leak of the off cascodes into VRING instead. Each row is the smallest margin of its devices.
 
 .. list-table:: Margin over saturation (mV), schematic, at the code that the extracted core calibrates to
    :header-rows: 1
@@ -467,7 +467,7 @@ Search error from whole-edge counts
    Each window counts whole ring edges, so each of the two bracketing counts can be one count off. The logic then keeps the farther code when the two counts lie within about one count of 128, for example 127 and 129 with 512 MHz between codes 16 and 17, where the lower code wins the tie. A self-checking Icarus run of the logic against an event model (2,000 random ring laws, a scratch run outside the project made before the logic bench was built) found the farther code kept in 18 % of cases and a worst error of 1.52 % of 512 MHz. An ideal search with the same one-count resolution gives 18.9 % and 1.55 %, so the error belongs to the counting and not to the logic. The plan's estimate of half a step and one count (about 1.5 %) holds within that. The read of each count after its window closes is timed in the flow (section The logic missed setup at the slow corner).
 
 The logic missed setup at the slow corner
-   The stock flow (bench flow) times the ring clock at 1.2 ns and a count's read half a reference period (15.6 ns) after its gate closes, with the kit's ss_100C_1v60 Liberty and a 5 % derate. The first logic missed setup there by 3.64 ns, for two reasons. Its counters were nine ripple stages, which took 9.6 ns from the ring clock to the sticky top bit before 4.3 ns of read logic, and its first stage toggled through an XOR that took the gate as an enable, 1.42 ns against 1.2 ns. A toggle through an inverter alone fits (0.14 ns of slack in a scratch OpenSTA run), so the gate was moved from the toggle to the stage's clock. Each counter is now a two-stage ripple prescaler and seven upper bits counted synchronously on its second stage, which settle within three flop delays of the last ring edge. With the clock gate drawn as a latch and an AND gate, the latch alone took 0.84 ns in the 0.6 ns low phase, and the worst slack was -1.52 ns. With the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1, which the flow takes through its stock OPENROAD_CLKGATE map while the simulations use rtl/diocal_clock_gate.sv) the read paths met, and only the gate's own setup missed, by 0.14 ns, because the clock tree reaches the gate 0.27 ns before the synchroniser that drives it. The synchroniser's second stage then lost its reset, since a flop without one switches about 0.18 ns sooner, and every flow row was met with 0.05 ns of setup slack at the slow corner (``signoff sim signoff/diocal.toml flow``, routed). A review then timed the same routed logic with the kit's ss_n40C_1v60 Liberty, because the logic calibrates at -40 C too and the slow cells are slower there at 1.6 V. The read of a count into the bracket decision missed its 10 ns bound by 0.63 ns, and the paths at the ring rate missed by up to 0.05 ns at 1.2 ns. The bracket decision now compares the last window's count with two bounds that the odd window's count c sets when it is read (128 - |c - 128| and 128 + |c - 128|), in place of two distances and their comparison. The flow builds the first prescaler stage as one kit flop whose inverted output feeds its input, so its toggle carries none of the stage's load. The flow now times ss_n40C_1v60 as well, with the ring clock at 1.5 ns, because the slowest ring tops out at 598.5 MHz (code 63 at ss_cold, dac bench), and the gate and clear crossings are bound to one ring period there. In the CI run every flow row is met, with 0.035 ns of setup slack at ss_100C_1v60 and 0.010 ns at ss_n40C_1v60. The logic bench and the reset test pass with the new counters and decision.
+   The stock flow (bench flow) times the ring clock at 1.2 ns and a count's read half a reference period (15.6 ns) after its gate closes, with the kit's ss_100C_1v60 Liberty and a 5 % derate. The first logic missed setup there by 3.64 ns, for two reasons. Its counters were nine ripple stages, which took 9.6 ns from the ring clock to the sticky top bit before 4.3 ns of read logic, and its first stage toggled through an XOR that took the gate as an enable, 1.42 ns against 1.2 ns. A toggle through an inverter alone fits (0.14 ns of slack in a scratch OpenSTA run), so the gate was moved from the toggle to the stage's clock. Each counter is now a two-stage ripple prescaler and seven upper bits counted synchronously on its second stage, which settle within three flop delays of the last ring edge. With the clock gate drawn as a latch and an AND gate, the latch alone took 0.84 ns in the 0.6 ns low phase, and the worst slack was -1.52 ns. With the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1, which the flow takes through its stock OPENROAD_CLKGATE map while the simulations use rtl/diocal_clock_gate.sv) the read paths met, and only the gate's own setup missed, by 0.14 ns, because the clock tree reaches the gate 0.27 ns before the synchroniser that drives it. The synchroniser's second stage then lost its reset, since a flop without one switches about 0.18 ns sooner, and every flow row was met with 0.05 ns of setup slack at the slow corner (``signoff sim signoff/diocal.toml flow``, routed). A review then timed the same routed logic with the kit's ss_n40C_1v60 Liberty, because the logic calibrates at -40 C too and the slow cells are slower there at 1.6 V. The read of a count into the bracket decision missed its 10 ns bound by 0.63 ns, and the paths at the ring rate missed by up to 0.05 ns at 1.2 ns. The bracket decision now compares the last window's count with two bounds that the odd window's count c sets when it is read (``128 - |c - 128|`` and ``128 + |c - 128|``), in place of two distances and their comparison. The flow builds the first prescaler stage as one kit flop whose inverted output feeds its input, so its toggle carries none of the stage's load. The flow now times ss_n40C_1v60 as well, with the ring clock at 1.5 ns, because the slowest ring tops out at 598.5 MHz (code 63 at ss_cold, dac bench), and the gate and clear crossings are bound to one ring period there. In the CI run every flow row is met, with 0.035 ns of setup slack at ss_100C_1v60 and 0.010 ns at ss_n40C_1v60. The logic bench and the reset test pass with the new counters and decision.
 
 The reference watchdog missed timing at the ring rate
    The first watchdog counted ring periods since the last reference edge in a seven-bit binary counter on clk_ring. In the flow it missed setup by 1.38 ns at ss_100C_1v60 and by 1.46 ns at ss_n40C_1v60, because a reset flop's clock-to-output delay (0.86 ns) and the carry chain do not fit in a 1.2 ns ring period. The watchdog now runs on a half-rate clock from a toggle flop built like the first prescaler stage, and a six-bit LFSR counts 32 half-rate periods, so its next state is one XOR deep. The half-rate flops then missed removal by up to 1.06 ns against the half-rate edge of the ring edge that releases their reset. That edge never comes, because the same reset holds the divider, and the check is waived in the constraints. The divider's own clear then missed removal by 0.09 ns at ss_n40C_1v60 (0.75 ns of removal time). Releasing it from the falling ring edge missed recovery by 0.15 ns instead. The divider is now released at any phase, and a second reset synchroniser on falling half-rate edges releases the watchdog, so that a divider that starts an edge early or late reaches only that synchroniser.
