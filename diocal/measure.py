@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-USAGE = "usage: python3 -m diocal.measure {calibrate,core,dac,fine,preset,startup} [--dir DIR]"
+USAGE = "usage: python3 -m diocal.measure {calibrate,core,coupling,dac,fine,preset,startup} [--dir DIR]"
 
 MIN_SWING = 0.1
 GLITCH = 2e-9
@@ -605,6 +605,54 @@ def preset(folder):
     }
 
 
+# coupling
+
+COUPLING_SCHEDULE = ["t_quiet", "t_aggressor", "t_end"]
+# a period is counted as moved beyond this deviation from the quiet period, in percent
+MOVED_PCT = 0.1
+QUIET_PERIODS = 16
+COUPLED_PERIODS = 32
+
+
+def coupling(folder):
+    schedule = read_schedule(folder, COUPLING_SCHEDULE)
+    require_order(schedule, COUPLING_SCHEDULE)
+    wave = read_waveform(folder / "coupling.txt", ["time", "clk", "vdd"])
+    t = wave["time"]
+    require_time(t, schedule["t_end"], "t_end")
+    start, switched, end = (schedule[name] for name in COUPLING_SCHEDULE)
+
+    figures = {}
+    for name, edges in both_edges(wave).items():
+        quiet = window_edges(edges, start, switched, QUIET_PERIODS, f"the quiet window's {name} edges")
+        coupled = window_edges(edges, switched, end, COUPLED_PERIODS, f"the coupled window's {name} edges")
+        deviation = np.abs(np.diff(coupled) / np.mean(np.diff(quiet)) - 1) * 100
+        figures[f"dev_{name}_pct"] = deviation.max()
+        figures[f"moved_{name}_pct"] = np.mean(deviation > MOVED_PCT) * 100
+    figures["dev_pct"] = max(figures["dev_rise_pct"], figures["dev_fall_pct"])
+
+    # steady running before the aggressor starts, against the supply at each sample
+    quiet = (t >= start) & (t <= switched)
+    above = np.max(wave["clk"][quiet] - wave["vdd"][quiet])
+    below = -np.min(wave["clk"][quiet])
+    figures["overshoot_mv"] = max(above, below) * 1e3
+    figures["overshoot_high_mv"] = above * 1e3
+    figures["overshoot_low_mv"] = below * 1e3
+    return figures
+
+
+def window_edges(edges, start, end, periods, what):
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < periods + 1:
+        fail(f"{what} number {inside.size}, at least {periods + 1} are needed")
+    period = np.diff(inside)
+    long = np.flatnonzero(period > LONG_PERIOD * np.median(period))
+    if long.size or end - inside[-1] > LONG_PERIOD * np.median(period):
+        when = inside[long[0]] if long.size else inside[-1]
+        fail(f"{what} stop for more than {LONG_PERIOD:g} periods from {when:.6g} s")
+    return inside
+
+
 # startup
 
 def startup(folder):
@@ -642,7 +690,7 @@ def full_swing_edges(t, x, low, high):
 
 # command line
 
-BENCHES = {"calibrate": calibrate, "core": core, "dac": dac, "fine": fine, "preset": preset, "startup": startup}
+BENCHES = {"calibrate": calibrate, "core": core, "coupling": coupling, "dac": dac, "fine": fine, "preset": preset, "startup": startup}
 
 
 

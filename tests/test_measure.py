@@ -452,3 +452,67 @@ def test_core_log_without_schedule_fails(tmp_path):
     folder = copy_case(tmp_path, "core")
     edit_log(folder, "schedule t_final", "t_final")
     check_failure(run("core", folder), "t_final")
+
+
+# coupling
+
+def test_coupling_known_answer():
+    want = make_cases.coupling_case()["expected"]
+    # a 6 ps shift of one rising edge moves two 2 ns periods by 0.3 %, -12 ps on a falling edge by 0.6 %,
+    # and the 1 ps and -3 ps shifts are below and above the 0.1 % mark
+    assert [want["dev_rise_pct"], want["dev_fall_pct"], want["dev_pct"]] == pytest.approx([0.3, 0.6, 0.6])
+    assert [want["moved_rise_pct"], want["moved_fall_pct"]] == pytest.approx([200 / 34, 400 / 34])
+    assert [want["overshoot_mv"], want["overshoot_high_mv"], want["overshoot_low_mv"]] == pytest.approx([20, 12, 20])
+    check(figures(run("coupling", CASES / "coupling")), want)
+
+
+def test_coupling_scales_with_the_shift(tmp_path):
+    case = make_cases.coupling_case(rise_shifts={3: 12.0}, fall_shifts={5: -24.0})
+    got = figures(run("coupling", case_folder(tmp_path, case)))
+    assert [got["dev_rise_pct"], got["dev_fall_pct"]] == pytest.approx([0.6, 1.2], abs=1e-4)
+
+
+# a shift on one edge shows on that edge alone
+def test_coupling_swapped_edges(tmp_path):
+    case = make_cases.coupling_case(rise_shifts=make_cases.COUPLING_FALL_SHIFTS,
+                                    fall_shifts=make_cases.COUPLING_RISE_SHIFTS)
+    got = figures(run("coupling", case_folder(tmp_path, case)))
+    assert [got["dev_rise_pct"], got["dev_fall_pct"]] == pytest.approx([0.6, 0.3], abs=1e-4)
+    assert [got["moved_rise_pct"], got["moved_fall_pct"]] == pytest.approx([400 / 34, 200 / 34], abs=1e-4)
+
+
+@pytest.mark.parametrize("shifts, worst", [({3: 4.0, 20: 10.0}, 0.5), ({3: 10.0, 20: 4.0}, 0.5)])
+def test_coupling_worst_period_order(tmp_path, shifts, worst):
+    case = make_cases.coupling_case(rise_shifts=shifts, fall_shifts={})
+    got = figures(run("coupling", case_folder(tmp_path, case)))
+    assert [got["dev_rise_pct"], got["dev_fall_pct"], got["dev_pct"]] == pytest.approx([worst, 0, worst], abs=1e-4)
+
+
+@pytest.mark.parametrize("overshoot", [(0.025, 0.010), (0.010, 0.025)])
+def test_coupling_overshoot_order(tmp_path, overshoot):
+    case = make_cases.coupling_case(overshoot=overshoot)
+    check(figures(run("coupling", case_folder(tmp_path, case))), case["expected"])
+    assert case["expected"]["overshoot_mv"] == pytest.approx(25)
+
+
+@pytest.mark.parametrize("damage, word", [
+    (lambda folder: (folder / "coupling.txt").unlink(), "not found"),
+    (lambda folder: cut_mid_row(folder / "coupling.txt"), "truncated"),
+    (lambda folder: edit_fields(folder / "coupling.txt", 30, lambda fields: replace(fields, 1, "0.9x")), "line 31"),
+    (lambda folder: edit_log(folder, "t_aggressor", "t_aggresor"), "t_aggressor"),
+    (lambda folder: edit_log(folder, "t_end 1.15E-07", "t_end 2E-07"), "ends at"),
+    (lambda folder: edit_log(folder, "t_quiet 5E-09", "t_quiet 5E-08"), "t_aggressor"),
+    (lambda folder: edit_log(folder, "t_quiet 5E-09", "t_quiet 2E-08"), "quiet window"),
+])
+def test_coupling_bad_input_fails(tmp_path, damage, word):
+    folder = copy_case(tmp_path, "coupling")
+    damage(folder)
+    check_failure(run("coupling", folder), word)
+
+
+def test_coupling_clock_that_stops_fails(tmp_path):
+    case = make_cases.coupling_case()
+    times, values = case["signals"]["clk"]
+    late = times > 112 * NS
+    case["signals"]["clk"] = (np.append(times[~late], 112 * NS), np.append(values[~late], 0.0))
+    check_failure(run("coupling", case_folder(tmp_path, case)), "stop")

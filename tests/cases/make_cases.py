@@ -439,7 +439,67 @@ def core_case(pulses=START_PULSES):
     return dict(startup_case(pulses), bench="core")
 
 
-CASES = {"calibrate": calibrate_case, "core": core_case, "dac": dac_case, "fine": fine_case, "preset": preset_case,
+# clock with an aggressor coupled onto it
+
+# edge shifts in ps after t_aggressor, by edge number within the coupled window
+COUPLING_RISE_SHIFTS = {3: 6.0, 9: 1.0}
+COUPLING_FALL_SHIFTS = {5: -12.0, 11: -3.0}
+# clk above vdd and below vss in the quiet window, in V, and a larger spike after it that is not read
+COUPLING_OVERSHOOT = (0.012, 0.020)
+
+
+def shifted(edges, start, shifts):
+    edges = edges.copy()
+    coupled = np.flatnonzero(edges >= start)
+    for k, shift in shifts.items():
+        edges[coupled[k]] += shift * 1e-12
+    return edges
+
+
+def coupling_case(rise_shifts=COUPLING_RISE_SHIFTS, fall_shifts=COUPLING_FALL_SHIFTS, overshoot=COUPLING_OVERSHOOT,
+                  period=2 * NS):
+    schedule = {"t_quiet": 5 * NS, "t_aggressor": 45 * NS, "t_end": 115 * NS}
+    stop = schedule["t_end"] + 0.5 * NS
+    timed = np.arange(1.3 * NS, stop, period)
+    rises = shifted(timed, schedule["t_aggressor"], rise_shifts)
+    falls = shifted(timed + 0.55 * period, schedule["t_aggressor"], fall_shifts)
+    falls = falls[falls < stop]
+    times = np.sort(np.concatenate((rises, falls)))
+    clk_times, clk_values = transitions(times, HIGH * (np.arange(times.size + 1) % 2))
+
+    # short flat-topped spikes in the quiet window (high phase, then low phase) and one after it
+    above, below = overshoot
+    spikes = [(rises[6] + 0.3 * period, HIGH + above), (falls[8] + 0.2 * period, -below),
+              (rises[40] + 0.3 * period, HIGH + 0.05)]
+    for when, level in spikes:
+        when = snap(when)
+        keep = (clk_times < when - 60e-12) | (clk_times > when + 60e-12)
+        clk_times = np.concatenate((clk_times[keep], snap(when + np.array([-60e-12, -20e-12, 20e-12, 60e-12]))))
+        base = HIGH if level > HIGH / 2 else 0.0
+        clk_values = np.concatenate((clk_values[keep], [base, level, level, base]))
+        order = np.argsort(clk_times)
+        clk_times, clk_values = clk_times[order], clk_values[order]
+
+    def deviations(edges, shifts):
+        coupled = edges[(edges >= schedule["t_aggressor"]) & (edges <= schedule["t_end"])]
+        return np.abs(np.diff(coupled) / period - 1) * 100
+
+    rise, fall = deviations(rises, rise_shifts), deviations(falls, fall_shifts)
+    expected = {
+        "dev_rise_pct": rise.max(),
+        "moved_rise_pct": np.mean(rise > 0.1) * 100,
+        "dev_fall_pct": fall.max(),
+        "moved_fall_pct": np.mean(fall > 0.1) * 100,
+        "dev_pct": max(rise.max(), fall.max()),
+        "overshoot_mv": max(above, below) * 1e3,
+        "overshoot_high_mv": above * 1e3,
+        "overshoot_low_mv": below * 1e3,
+    }
+    signals = {"clk": (clk_times, clk_values), "vdd": pwl([(0, HIGH), (stop, HIGH)])}
+    return {"bench": "coupling", "stop": stop, "signals": signals, "schedule": schedule, "expected": expected}
+
+
+CASES = {"calibrate": calibrate_case, "core": core_case, "coupling": coupling_case, "dac": dac_case, "fine": fine_case, "preset": preset_case,
          "startup": startup_case}
 
 
