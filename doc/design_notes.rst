@@ -307,8 +307,97 @@ The rising edge missed the supply step at ss, -40 C with low R and C
 
    A pull_n that follows VDD made the rise worse, so the lag of pull_n behind a step offsets part of the pull-up's gain in drive, and more capacitance from pull_n to VSS takes more of the rise's share off. More MIM on VBP takes little off the plateau and costs start-up time and fine-path bandwidth: with 16 pF the ring started 67.3 ns after the supply at ss_cold against 28.4 ns, and the fine path's bandwidth at tt fell from 8.14 to 5.56 MHz (startup bench and model bench). 12.8 pF on VBP with 40 fF on pull_n then gave 1.011 % on the rising edge at this crossing, but at the crossings at 125 C and 1.62 V the first period after each step grew: 1.085 % on the falling edge at ss and 1.146 % on the rising edge at ff (``make crossings``), against 0.58 to 0.81 % with 10 fF and 0.60 to 0.85 % with 20 fF there (scratch runs). That cause was not traced beyond the MIM's size. The design keeps 12.8 pF on VBP and 20 fF on pull_n, which gives 0.912 % and 0.893 % at ss_cold and 1.045 % and 0.965 % at this crossing (scratch runs of the landed netlists). The rising edge at ss, -40 C, 1.62 V with low R and C therefore still misses the 1 % row by 0.045 %, after the attempts above, and stands in signoff/pending. The source of the plateau was not separated at the crossing.
 
+The clock was held only by keepers between its edges
+   Once xreset had lifted pull_n and clk_late had turned xdown_enable off, the two-edge restorer held clk through two 0.42/1 keepers alone, about 50 kohm at ss_cold against some 50 fF. Charge coupled onto clk stayed there until the next edge, and the channel charge of the drivers that turned off left clk 75 mV above VDD and 95 mV below VSS at tt, and 47 and 104 mV at ss_cold, on every cycle (coupling bench, design review cases 38 and 39). The coupling bench (bench/coupling.sp) measures this. It runs the whole circuit at code 45, which puts the ring at 512 MHz at ss_cold, where the restorer is slowest, and above it at tt and ff_hot, with hold low and V_control at 0.9 V. It reads the quiet period of each edge and the overshoot from 100 to 200 ns, and then drives a kit buf_2 on vdig with a 97.3 MHz square (100 ps edges) that is coupled onto clk through 5 fF (deck parameter c_couple) until 500 ns. For each edge it prints the worst single period against the quiet period and the share of periods moved by more than 0.1 %. A run takes about 2 CPU minutes.
+
+   Two holders now drive clk between its edges. A 4/0.15 PMOS (xhigh) holds it high from two inverter delays after the rise until pha falls, a ring stage before phb starts the fall. Its gate (hold_n) is a NAND of pha and delay2, whose pha input is a 0.42/0.3 PMOS, so that xhigh fades out while phb rises and stays weak against the NAND's pull-down while pha sits at 1.1 V against 1.98 V at ff_hot. A 5/0.15 NMOS (xlow) on pull_n, in series with a 10/0.15 NMOS on clk_n, holds clk low from one delay after the fall until pha pulls pull_n down, so it gives way together with xpull turning on. Both edges are still started by one NMOS on a ring phase, and neither timed path gained a stage on VDD. The keepers went. pha now carries xarm at 2.24/0.15 with the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, the gate area of xdown's 3.5/0.15 on phb.
+
+   .. list-table:: Coupling bench, 5 fF, worst period and moved share on each edge, overshoot (extracted core, other blocks schematic)
+      :header-rows: 1
+
+      * - Run
+        - Corner
+        - Rise worst, moved (%)
+        - Fall worst, moved (%)
+        - Overshoot (mV)
+      * - Landed restorer
+        - tt
+        - 0.32, 20.9
+        - 1.09, 16.3
+        - 95
+      * - Landed restorer
+        - ss_cold
+        - 0.28, 18.4
+        - 0.76, 15.0
+        - 104
+      * - Landed restorer
+        - ff_hot
+        - 0.44, 17.7
+        - 1.53, 18.1
+        - 70
+      * - Holders
+        - tt
+        - 0.38, 5.8
+        - 0.96, 11.1
+        - 22
+      * - Holders
+        - ss_cold
+        - 0.26, 9.2
+        - 0.57, 9.2
+        - 48
+      * - Holders
+        - ff_hot
+        - 0.48, 5.2
+        - 1.40, 12.5
+        - 22
+      * - Static kit inv_4 from 200 ps ramps
+        - tt
+        - 1.05, 9.9
+        - 0.58, 8.1
+        - 37
+      * - Static kit inv_4 from 200 ps ramps
+        - ss_cold
+        - 1.67, 17.6
+        - 0.62, 10.5
+        - 47
+      * - Static kit inv_4 from 200 ps ramps
+        - ff_hot
+        - 1.03, 7.3
+        - 0.67, 6.3
+        - 27
+
+   A statically driven clock still moves when an aggressor edge lands on one of its own edges, by an amount that its edge rate sets. The reference rows come from scratch decks with the bench's load and aggressor, in which a kit inv_4 on VDD drives clk from a pulse with 200 ps ramps, about the 10 to 90 % times of pha (125 to 200 ps), at each corner's quiet period. Its rise (138 to 225 ps, 10 to 90 %) brackets the restorer's fall (165 to 210 ps). The rows take the reference's worst edge and corner, 1.7 % for the worst period and 18 % for the moved share, on each edge of clk. The landed restorer fails the moved share on its rising edge at tt and ss_cold and on its falling edge at ff_hot, because a charge left on clk between the edges moves the next edge. Its worst periods pass at 5 fF. Through 20 fF (``--at c_couple=20f``, ss_cold) it gives 0.96 and 3.04 % worst on the rising and falling edge with 47 and 49 % of periods moved, and the holders give 0.98 and 2.39 % with 45 and 46 %, so at that coupling most periods move on either design, since the aggressor's charge no longer drains before the next edge through a holder of this size. With the holders the moved share falls from 18 to 21 % to 5 to 9 % on the rising edge, and from 15 to 18 % to 9 to 13 % on the falling edge. What is left on the falling edge comes from aggressor edges within about 350 ps before the fall, while phb and xdown pull clk down slowly and xhigh fades out (ff_hot, read against the aggressor's edge times).
+
+   On the way there, three versions failed. A latch set after the rise and cleared by phb through a third NMOS released xhigh 126 ps after phb's mid-swing at tt and delayed the fall by 100 ps, and a 4 um holder overpowered a 3.5 um xdown until it let go. With the NAND's pha input at 0.42/0.15, hold_n rose within 60 ps of pha falling, and clk rose 42 mV above VDD at ff_hot, as xhigh's channel charge and phb's rise through xdown's gate-drain capacitance reached it before xdown conducted. A 2 um xreset, meant to lift pull_n before xhigh lets go, made the rise follow a 100 mV step by 7.5 ps at ss_cold against 0.8 ps at 1 um (settled delay from pha to clk in a fixed-code scratch deck with eight 100 mV steps, code 45). The landed restorer gives 2.6 ps on the rise and 6.4 ps on the fall in the same deck, the holders 0.8 ps and 0.95 ps.
+
+   .. list-table:: Calibrate bench with the holders (extracted core, other blocks schematic)
+      :header-rows: 1
+
+      * - Corner
+        - step_dev_rise_pct, step_dev_fall_pct
+        - Duty cycle (%)
+        - idd (mA)
+      * - tt
+        - 0.661, 0.666
+        - 49.5
+        - 1.133
+      * - ss_cold
+        - 0.905, 0.892
+        - 49.9
+        - 1.109
+      * - ff_hot
+        - 0.607, 0.657
+        - 49.3
+        - 1.190
+
+   The CI run of the landed restorer gave 0.72 and 0.66 % at tt, 0.91 and 0.89 % at ss_cold and 0.86 and 0.62 % at ff_hot, so the falling edge at ff_hot reads 0.037 % more. In the fixed-code step deck at ff_hot (code 45, 100 mV down) the settled delay from phb to the falling edge moves by 5.6 ps with the holders against 8.6 ps landed, and from pha to the rising edge by 1.2 ps against 4.7 ps, so that difference was not traced to a settled shift of the restorer. The duty cycle fell from 52 to 57 % to about 50 %, because the rise now starts later (249 ps from pha to clk at ff_hot, code 63, against 144 ps). The crossing at ss, -40 C, 1.62 V with low R and C was not run with the holders. The startup bench gives 23.8 ns at tt, 21.9 ns at ss_cold and 21.3 ns at ff_hot.
+
+   Fixed-code scratch runs at the two ends of the range (probe decks, extracted core) give these margins. At ff_hot, code 63 (742 MHz), clk_late rises 396 ps after phb has fallen through 0.4 V, and falls 53 ps before pha rises through 0.4 V. At ss_cold, code 0 (262 MHz), the same margins are 745 ps and 576 ps. hold_n reaches mid-swing 50 ps (ff_hot, code 63) and 163 ps (ss_cold, code 0) after phb has risen through 0.4 V, so xhigh is half off when xdown starts to conduct and is off before clk reaches mid-swing (181 and 341 ps after phb). pull_n reaches VDD - 0.4 V 177 ps after phb's 0.4 V crossing at ff_hot, code 63, and 287 ps before it at ss_cold, code 0. xreset is the landed 1 um device.
+
+   clk still dips 48 mV below VSS at ss_cold, where the rise starts: pull_n's fall reaches clk through xpull's gate-drain capacitance, and xlow's channel charge lands on clk as its gate falls, before xpull conducts. A 10 um xlow took 2.5 mV off and delayed the rise by 20 ps, because its own channel charge doubled. An inverter from pull_n with a 1 um MIM onto clk changed nothing, since it switches after the dip, and an NMOS that grounds xdown's tail while clk is low changed nothing either (probe decks at ss_cold). The row clk_overshoot therefore stands in signoff/pending at ss_cold.
+
 Restorer load on two ring nodes
-   The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal.
+   The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal. That estimate was made for one 3.5/0.15 input on each node. With the holders, pha carries xarm (2.24/0.15) and the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, whose gate area equals xdown's 3.5/0.15 on phb, and every one of their drains swings. The load was not estimated again.
 
 Pushing at the corners
    With the sinks cascoded, DC sweeps of VDD from 1.62 to 1.98 V with VRING held put the ring current's pushing at 1.4 %/V at tt (code 35), 2.8 %/V at ss_cold (code 50) and 2.0 %/V at ff_hot (code 22). At ss_cold the unit source and its cascode share about 0.29 V between 1.62 V and VRING (1.33 V), so both sit at the edge of saturation. At ff_hot the same sweep with every group on gives 1.2 %/V, so the rest comes from the switched-off groups, whose 0.15 um cascodes leak at 125 C with a drain-induced barrier lowering that follows VDD. Longer switched cascodes (0.25 and 0.35 um) cut that leakage but raise the on-groups' gate-source voltage, which pushed their sources toward triode and made tt and ss_cold worse (2.6 and 5.1 %/V at 0.25 um). At ss_cold the mirror input sink is also short of drop: VBP sits at 0.35 V and the sink's cascode has 86 mV across it (DC operating point, schematic). The three notes that follow close these faults.

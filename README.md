@@ -22,7 +22,7 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 | bias | netlist/bias.sp | NMOS sinks from the iref pin (wide-swing cascoded where there is room), PMOS mirror input (11 DAC units and their cascode), VBC and VBD diodes, the V_control pair and its replica on VCAL with the tails steered by hold, and the follower that presets V_control to VCAL while hold is high |
 | dac | netlist/dac.sp | PMOS unit sources on VBP (a base of 36 units and groups of 1 to 32), a dump cascode per group into VSS, and code buffers that turn either the group cascode (gate to VBC) or the dump (gate to VBD) on, the new one before the old one turns off |
 | core | netlist/core.sp, layout/core.tcl | group cascodes into VRING, 16 pF VRING decoupling, seven current-fed stages with 35 fF MIM loads, drawn from the kit's device generators |
-| restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, each edge started by an NMOS on one phase, with enables delayed from clk |
+| restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, each edge started by an NMOS on one phase, with enables delayed from clk and a holder on clk between its edges |
 | decap | netlist/decap.sp | MIM to VDD: 12.8 pF from VBP (beside about 14 pF of source gates), 12.8 pF from VBC and 4.8 pF from VBD |
 | top | netlist/diocal.sp | the five blocks and the kit buffers at the logic boundary; the benches include it |
 | logic | rtl/diocal_cal.sv, rtl/diocal_clock_gate.sv, rtl/diocal_toggle.sv | reset synchroniser, gate, counters (a gated two-stage ripple prescaler and synchronous upper bits), binary search, bracket decision, hold, reference watchdog |
@@ -47,6 +47,8 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 ## Results
 
 Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` on a clean clone), whose later commits change only documents, signoff/pending, the plot script diocal/plots.py (which CI does not run) and the preset bench's hold source, now on vdig, which equals vdd at the three corners (preset bench at tt after the change: the same figures). The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise.
+
+The restorer's holders, the coupling bench and its rows (coupling_dev_rise, coupling_dev_fall, coupling_moved_rise, coupling_moved_fall and clk_overshoot) came after that run and have no CI figures yet. Their scratch figures, and the calibrate and startup figures with the holders, are in the design notes (The clock was held only by keepers between its edges). clk_overshoot misses at ss_cold (48 mV against 30 mV) and stands in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
