@@ -310,7 +310,7 @@ The rising edge missed the supply step at ss, -40 C with low R and C
 The clock was held only by keepers between its edges
    Once xreset had lifted pull_n and clk_late had turned xdown_enable off, the two-edge restorer held clk through two 0.42/1 keepers alone, about 50 kohm at ss_cold against some 50 fF. Charge coupled onto clk stayed there until the next edge, and the channel charge of the drivers that turned off left clk 75 mV above VDD and 95 mV below VSS at tt, and 47 and 104 mV at ss_cold, on every cycle (coupling bench, design review cases 38 and 39). The coupling bench (bench/coupling.sp) measures this. It runs the whole circuit at code 45, which puts the ring at 512 MHz at ss_cold, where the restorer is slowest, and above it at tt and ff_hot, with hold low and V_control at 0.9 V. It reads the quiet period of each edge and the overshoot from 100 to 200 ns, and then drives a kit buf_2 on vdig with a 97.3 MHz square (100 ps edges) that is coupled onto clk through 5 fF (deck parameter c_couple) until 500 ns. For each edge it prints the worst single period against the quiet period and the share of periods moved by more than 0.1 %. A run takes about 2 CPU minutes.
 
-   Two holders now drive clk between its edges. A 4/0.15 PMOS (xhigh) holds it high from two inverter delays after the rise until pha falls, a ring stage before phb starts the fall. Its gate (hold_n) is a NAND of pha and delay2, whose pha input is a 0.42/0.3 PMOS, so that xhigh fades out while phb rises and stays weak against the NAND's pull-down while pha sits at 1.1 V against 1.98 V at ff_hot. A 5/0.15 NMOS (xlow) on pull_n, in series with a 10/0.15 NMOS on clk_n, holds clk low from one delay after the fall until pha pulls pull_n down, so it gives way together with xpull turning on. Both edges are still started by one NMOS on a ring phase, and neither timed path gained a stage on VDD. The keepers went. pha now carries xarm at 2.24/0.15 with the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, the gate area of xdown's 3.5/0.15 on phb.
+   Two holders now drive clk between its edges. A 4/0.15 PMOS (xhigh) holds it high from two inverter delays after the rise until pha falls, a ring stage before phb starts the fall. Its gate (hold_n) is a NAND of pha and delay2 whose pha input is a long 0.42/0.3 PMOS. That PMOS lifts hold_n slowly, so xhigh fades out while phb rises, and it is weak against the NAND's pull-down while pha sits at 1.1 V against 1.98 V at ff_hot. A 5/0.15 NMOS (xlow) on pull_n, in series with a 10/0.15 NMOS on clk_n, holds clk low from one delay after the fall until pha pulls pull_n down, so it gives way together with xpull turning on. Both edges are still started by one NMOS on a ring phase, and neither timed path gained a stage on VDD. The keepers went. pha now carries xarm at 2.24/0.15 with the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, the gate area of xdown's 3.5/0.15 on phb.
 
    .. list-table:: Coupling bench, 5 fF, worst period and moved share on each edge, overshoot (extracted core, other blocks schematic)
       :header-rows: 1
@@ -366,7 +366,7 @@ The clock was held only by keepers between its edges
         - 0.67, 6.3
         - 27
 
-   A statically driven clock still moves when an aggressor edge lands on one of its own edges, by an amount that its edge rate sets. The reference rows come from scratch decks with the bench's load and aggressor, in which a kit inv_4 on VDD drives clk from a pulse with 200 ps ramps, about the 10 to 90 % times of pha (125 to 200 ps), at each corner's quiet period. Its rise (138 to 225 ps, 10 to 90 %) brackets the restorer's fall (165 to 210 ps). The rows take the reference's worst edge and corner, 1.7 % for the worst period and 18 % for the moved share, on each edge of clk. The landed restorer fails the moved share on its rising edge at tt and ss_cold and on its falling edge at ff_hot, because a charge left on clk between the edges moves the next edge. Its worst periods pass at 5 fF. Through 20 fF (``--at c_couple=20f``, ss_cold) it gives 0.96 and 3.04 % worst on the rising and falling edge with 47 and 49 % of periods moved, and the holders give 0.98 and 2.39 % with 45 and 46 %, so at that coupling most periods move on either design, since the aggressor's charge no longer drains before the next edge through a holder of this size. With the holders the moved share falls from 18 to 21 % to 5 to 9 % on the rising edge, and from 15 to 18 % to 9 to 13 % on the falling edge. What is left on the falling edge comes from aggressor edges within about 350 ps before the fall, while phb and xdown pull clk down slowly and xhigh fades out (ff_hot, read against the aggressor's edge times).
+   A statically driven clock still moves when an aggressor edge lands on one of its own edges, by an amount that its edge rate sets. The reference rows come from scratch decks with the bench's load and aggressor, in which a kit inv_4 on VDD drives clk from a pulse with 200 ps ramps, about the 10 to 90 % times of pha (125 to 200 ps), at each corner's quiet period. Its rise (138 to 225 ps, 10 to 90 %) brackets the restorer's fall (165 to 210 ps). The rows take the reference's worst edge and corner, 1.7 % for the worst period and 18 % for the moved share, on each edge of clk. The landed restorer fails the moved share on its rising edge at tt and ss_cold and on its falling edge at ff_hot, because a charge left on clk between the edges moves the next edge. Its worst periods pass at 5 fF. Through 20 fF (``--at c_couple=20f``, ss_cold) it gives 0.96 and 3.04 % worst on the rising and falling edge with 47 and 49 % of periods moved, and the holders give 0.98 and 2.39 % with 45 and 46 %, so at that coupling most periods move on either design. With the holders the moved share falls from 18 to 21 % to 5 to 9 % on the rising edge, and from 15 to 18 % to 9 to 13 % on the falling edge. What is left on the falling edge comes from aggressor edges within about 350 ps before the fall, while phb and xdown pull clk down slowly and xhigh fades out (ff_hot, read against the aggressor's edge times).
 
    On the way there, three versions failed. A latch set after the rise and cleared by phb through a third NMOS released xhigh 126 ps after phb's mid-swing at tt and delayed the fall by 100 ps, and a 4 um holder overpowered a 3.5 um xdown until it let go. With the NAND's pha input at 0.42/0.15, hold_n rose within 60 ps of pha falling, and clk rose 42 mV above VDD at ff_hot, as xhigh's channel charge and phb's rise through xdown's gate-drain capacitance reached it before xdown conducted. A 2 um xreset, meant to lift pull_n before xhigh lets go, made the rise follow a 100 mV step by 7.5 ps at ss_cold against 0.8 ps at 1 um (settled delay from pha to clk in a fixed-code scratch deck with eight 100 mV steps, code 45). The landed restorer gives 2.6 ps on the rise and 6.4 ps on the fall in the same deck, the holders 0.8 ps and 0.95 ps.
 
