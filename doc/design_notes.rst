@@ -308,7 +308,7 @@ The rising edge missed the supply step at ss, -40 C with low R and C
    A pull_n that follows VDD made the rise worse, so the lag of pull_n behind a step offsets part of the pull-up's gain in drive, and more capacitance from pull_n to VSS takes more of the rise's share off. More MIM on VBP takes little off the plateau and costs start-up time and fine-path bandwidth: with 16 pF the ring started 67.3 ns after the supply at ss_cold against 28.4 ns, and the fine path's bandwidth at tt fell from 8.14 to 5.56 MHz (startup bench and model bench). 12.8 pF on VBP with 40 fF on pull_n then gave 1.011 % on the rising edge at this crossing, but at the crossings at 125 C and 1.62 V the first period after each step grew: 1.085 % on the falling edge at ss and 1.146 % on the rising edge at ff (``make crossings``), against 0.58 to 0.81 % with 10 fF and 0.60 to 0.85 % with 20 fF there (scratch runs). That cause was not traced beyond the MIM's size. The design keeps 12.8 pF on VBP and 20 fF on pull_n, which gives 0.912 % and 0.893 % at ss_cold and 1.045 % and 0.965 % at this crossing (scratch runs of the landed netlists). The rising edge at ss, -40 C, 1.62 V with low R and C therefore still misses the 1 % row by 0.045 %, after the attempts above, and stands in signoff/pending. The source of the plateau was not separated at the crossing.
 
 The clock was held only by keepers between its edges
-   Once xreset had lifted pull_n and clk_late had turned xdown_enable off, the two-edge restorer held clk through two 0.42/1 keepers alone, about 50 kohm at ss_cold against some 50 fF. Charge coupled onto clk stayed there until the next edge, and the channel charge of the drivers that turned off left clk 75 mV above VDD and 95 mV below VSS at tt, and 47 and 104 mV at ss_cold, on every cycle (coupling bench, design review cases 38 and 39). The coupling bench (bench/coupling.sp) measures this. It runs the whole circuit at code 45, which puts the ring at 512 MHz at ss_cold, where the restorer is slowest, and above it at tt and ff_hot, with hold low and V_control at 0.9 V. It reads the quiet period of each edge and the overshoot from 100 to 200 ns, and then drives a kit buf_2 on vdig with a 97.3 MHz square (100 ps edges) that is coupled onto clk through 5 fF (deck parameter c_couple) until 500 ns. For each edge it prints the worst single period against the quiet period and the share of periods moved by more than 0.1 %. A run takes about 2 CPU minutes.
+   Once xreset had lifted pull_n and clk_late had turned xdown_enable off, the two-edge restorer held clk through two 0.42/1 keepers alone, about 50 kohm at ss_cold against some 50 fF. Charge coupled onto clk stayed there until the next edge, and the channel charge of the drivers that turned off left clk 75 mV above VDD and 95 mV below VSS at tt, and 47 and 104 mV at ss_cold, on every cycle (coupling bench, design review cases 38 and 39). The coupling bench (bench/coupling.sp) measures this. It runs the whole circuit at code 45, which puts the ring at 512 MHz at ss_cold, where the restorer is slowest, and above it at tt and ff_hot, with hold low and V_control at 0.9 V. It reads the quiet period of each edge and the overshoot from 100 to 200 ns, and then drives a kit buf_2 on vdig with a 97.3 MHz square (100 ps edges) that is coupled onto clk through 5 fF (deck parameter c_couple) until 500 ns. For each edge it prints the worst single period against the quiet period and the share of periods moved by more than 0.1 %. A run takes about 2 CPU minutes. The two halves of the quiet window agree within 0.0025 % on either edge at the three corners, and its single periods scatter by at most 0.013 % (rms), well under the 0.1 % mark.
 
    Two holders now drive clk between its edges. A 4/0.15 PMOS (xhigh) holds it high from two inverter delays after the rise until pha falls, a ring stage before phb starts the fall. Its gate (hold_n) is a NAND of pha and delay2 whose pha input is a long 0.42/0.3 PMOS. That PMOS lifts hold_n slowly, so xhigh fades out while phb rises, and it is weak against the NAND's pull-down while pha sits at 1.1 V against 1.98 V at ff_hot. A 5/0.15 NMOS (xlow) on pull_n, in series with a 10/0.15 NMOS on clk_n, holds clk low from one delay after the fall until pha pulls pull_n down, so it gives way together with xpull turning on. Both edges are still started by one NMOS on a ring phase, and neither timed path gained a stage on VDD. The keepers went. pha now carries xarm at 2.24/0.15 with the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, the gate area of xdown's 3.5/0.15 on phb.
 
