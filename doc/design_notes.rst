@@ -390,7 +390,7 @@ The clock was held only by keepers between its edges
         - 49.3
         - 1.190
 
-   The CI run of the landed restorer gave 0.72 and 0.66 % at tt, 0.91 and 0.89 % at ss_cold and 0.86 and 0.62 % at ff_hot, so the falling edge at ff_hot reads 0.037 % more. In the fixed-code step deck at ff_hot (code 45, 100 mV down) the settled delay from phb to the falling edge moves by 5.6 ps with the holders against 8.6 ps landed, and from pha to the rising edge by 1.2 ps against 4.7 ps, so that difference was not traced to a settled shift of the restorer. The duty cycle fell from 52 to 57 % to about 50 %, because the rise now starts later (249 ps from pha to clk at ff_hot, code 63, against 144 ps). The crossing at ss, -40 C, 1.62 V with low R and C was not run with the holders. The startup bench gives 23.8 ns at tt, 21.9 ns at ss_cold and 21.3 ns at ff_hot.
+   The CI run of the landed restorer gave 0.72 and 0.66 % at tt, 0.91 and 0.89 % at ss_cold and 0.86 and 0.62 % at ff_hot, so the falling edge at ff_hot reads 0.037 % more. In the fixed-code step deck at ff_hot (code 45, 100 mV down) the settled delay from phb to the falling edge moves by 5.6 ps with the holders against 8.6 ps landed, and from pha to the rising edge by 1.2 ps against 4.7 ps, so that difference was not traced to a settled shift of the restorer. The duty cycle fell from 52 to 57 % to about 50 %, because the rise now starts later (249 ps from pha to clk at ff_hot, code 63, against 144 ps). At the crossing of ss, -40 C and 1.62 V with low R and C (``signoff sim crossings/diocal_crossings.toml calibrate --corner ss_cold_lowrc``, scratch run) the holders give 0.988 % on the rising edge and 1.009 % on the falling edge, against 1.045 % and 0.965 % landed. The rising edge now meets the 1 % row there and the falling edge misses it by 0.009 %, which signoff/pending lists. The other crossings were not run with the holders. The startup bench gives 23.8 ns at tt, 21.9 ns at ss_cold and 21.3 ns at ff_hot.
 
    Fixed-code scratch runs at the two ends of the range (probe decks, extracted core) give these margins. At ff_hot, code 63 (742 MHz), clk_late rises 396 ps after phb has fallen through 0.4 V, and falls 53 ps before pha rises through 0.4 V. At ss_cold, code 0 (262 MHz), the same margins are 745 ps and 576 ps. hold_n reaches mid-swing 50 ps (ff_hot, code 63) and 163 ps (ss_cold, code 0) after phb has risen through 0.4 V, so xhigh is half off when xdown starts to conduct and is off before clk reaches mid-swing (181 and 341 ps after phb). pull_n reaches VDD - 0.4 V 177 ps after phb's 0.4 V crossing at ff_hot, code 63, and 287 ps before it at ss_cold, code 0. xreset is the landed 1 um device.
 
