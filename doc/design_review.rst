@@ -215,3 +215,28 @@ The change to a current-steering DAC (a dump cascode per group, so that every un
      - low
      - Accepted. A tail pulled to VDD at release kicked vcal by 87 mV and vctrl by 5.9 mV in the built circuit, so the tail keeps its current, and the kick is 34 to 55 mV (calibrate bench, CI run). With a 100 kohm vcal source at tt, vctrl reads 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm.
      - Row cal_freq, and a calibration at tt with ``--at vcal_r=100k`` (513.34 MHz, scratch run).
+   * - 38
+     - clk was held only by 0.42/1 keepers for most of each half period, about 50 kohm at ss_cold against some 50 fF, so charge coupled from neighbouring logic stayed on clk until the next edge. At ss_cold, code 45, a 97 MHz logic square with 100 ps edges coupled through 5 fF moved single periods of the falling edge by up to 0.74 % and 14 % of all periods by more than 0.1 %, and through 20 fF by 3.1 %.
+     - high
+     - Two holders replace the keepers. A 4/0.15 PMOS holds clk high from two inverter delays after the rise until pha falls, one ring stage before phb starts the fall, and an NMOS stack gated by pull_n and clk_n holds it low from the fall until pha pulls pull_n down. Both edges are still started by one NMOS on a ring phase, with no stage on VDD added to either timed path. The rows' limits come from a static kit inverter driving the same load from ring-like ramps, which is moved as well when an aggressor edge lands on its own edge (design notes, The clock was held only by keepers between its edges).
+     - The project's own rows coupling_dev_rise, coupling_dev_fall, coupling_moved_rise and coupling_moved_fall (coupling bench) at every corner, and ``make crossings``. The planted fault holder_through_fall.patch (the high holder left on through the fall) is caught by coupling_dev_fall. The landed restorer fails the share rows and the overshoot row in the same bench (design notes).
+   * - 39
+     - clk left the rails on every edge, 85, 54 and 74 mV above VDD and 100, 115 and 52 mV below VSS at tt, ss_cold and ff_hot in the CI waveforms, because the drivers' channel charge landed on an undriven node. At ff_hot the chip's clock buffer saw 2.05 V on its gate.
+     - medium
+     - The holders of case 38 take that charge, so clk is driven when the drivers turn off.
+     - The project's own row clk_overshoot (coupling bench, quiet window), at most 30 mV at every corner.
+   * - 40
+     - The preset sourced and sank at most 20 uA. With a loop filter inside the datasheet's old rule (5 kohm in series with 90 pF, 5 pF across) at tt, vctrl reached only 0.754 V from 0.3 V before release, and the frequency fell 4.1 % after it. From 0 V it fell 6.8 %, and at ss_cold from 1.8 V it rose 6.8 %.
+     - high
+     - A boost follower with a 240 uA tail runs beside the preset's follower while hold is high, and after release its tail gate is at VSS and its two output switches are held off with a reverse gate drive. The datasheet bounds the loop filter by R2 C2 at most 0.3 us and C1 + C2 at most 110 pF, because even a perfect drive leaves 12.6 mV of the series branch from 0 V at 0.45 us.
+     - The project's own rows preset_settle_low and preset_settle_high (the largest allowed filter from 0 V and from VDD, within 10 mV after release) and preset_filter_overshoot (preset bench), preset_overshoot with the bare pin, fine_leak (fine bench), and ``make calibrate-filter-large``.
+   * - 41
+     - The supply-step margin at ss_cold (0.91 % against 1 %) lay inside the bench's resolution, and the rising edge missed at the crossing of ss, -40 C and 1.62 V with low R and C (1.045 %). Most of the deviation was a plateau of the ring itself whose source had not been separated.
+     - medium
+     - The step windows were rerun with a largest time step of 25, 10 and 2 ps at ss_cold and at the crossing. The ring phase and the falling edge have converged at 25 ps, the rising edge reads up to 0.05 % high, and the miss at the crossing converges to 0.97 %. Diagnostic runs split the step into charge coupled into VRING within the edge and the lag of VBP behind VDD. A 0.46 pF MIM on x0, and 1.5 pF behind 20 kohm, take both back out of the base group's current (design notes, Supply-step shares).
+     - Row supply_step on both edges at every corner, and ``make crossings``.
+   * - 42
+     - A comment in the start-up logic claimed that the watchdog samples clk_ref at least four times per half period. At the slowest ring (131 MHz half rate) it is about twice, which the edge detector still catches.
+     - low
+     - The comment was corrected.
+     - The logic bench's lost-reference cases in row logic_bench.
