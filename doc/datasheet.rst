@@ -125,6 +125,13 @@ Operating conditions
      - one sky130_fd_sc_hd__clkbuf_4 input and 20 fF
      -
      -
+   * - rst_n low time
+     - 100
+     -
+     -
+     - ns
+
+rst_n must stay low for at least 100 ns, the time that every bench gives it. When hold rises, the preset's boost tail gate is connected to the reference's gate node and takes charge from it, which disturbs the bias for about 90 ns at ss_cold, and a shorter reset would open the first window of the search on that disturbance.
 
 The figures below were simulated with iref from a source of 5 Mohm and 0.5 pF, vcal through 10 kohm, vctrl on a loop filter that nothing but the IP drives during the calibration (and through 10 kohm in the fine bench), and clk_ref and rst_n from kit buffers with 1 ns edges.
 
