@@ -544,7 +544,95 @@ The clock was held only by keepers between its edges
 
    Fixed-code scratch runs at the two ends of the range (probe decks, extracted core) give these margins. At ff_hot, code 63 (742 MHz), clk_late rises 396 ps after phb has fallen through 0.4 V, and falls 53 ps before pha rises through 0.4 V. At ss_cold, code 0 (262 MHz), the same margins are 745 ps and 576 ps. hold_n reaches mid-swing 50 ps (ff_hot, code 63) and 163 ps (ss_cold, code 0) after phb has risen through 0.4 V, so xhigh is half off when xdown starts to conduct and is off before clk reaches mid-swing (181 and 341 ps after phb). pull_n reaches VDD - 0.4 V 177 ps after phb's 0.4 V crossing at ff_hot, code 63, and 287 ps before it at ss_cold, code 0. xreset is the landed 1 um device.
 
-   clk still dips 48 mV below VSS at ss_cold, where the rise starts: pull_n's fall reaches clk through xpull's gate-drain capacitance, and xlow's channel charge lands on clk as its gate falls, before xpull conducts. A 10 um xlow took 2.5 mV off and delayed the rise by 20 ps, because its own channel charge doubled. An inverter from pull_n with a 1 um MIM onto clk changed nothing, since it switches after the dip, and an NMOS that grounds xdown's tail while clk is low changed nothing either (probe decks at ss_cold). The row clk_overshoot therefore stands in signoff/pending at ss_cold.
+   With the holders as first built, clk still dipped 48 mV below VSS at ss_cold as the rise started. A fixed-code probe deck (the coupling bench's circuit at code 45 without the aggressor, ss_cold, extracted core) shows where it comes from. xreset lifts pull_n only to 1.42 V before pha rises, and pull_n then falls to about 0.8 V before xpull conducts. Over those 100 ps clk falls from -10 to -45 mV, through xpull's gate-drain capacitance and xlow's channel charge while xlow's own gate falls. phb falls at the same time, and xdown, whose drain was clk and whose tail floated while clk_late was low, gave up its channel and overlap charge to clk as well. A 10 um xlow took 2.5 mV off and delayed the rise by 20 ps, because its own channel charge doubled. An inverter from pull_n with a 1 um MIM onto clk changed nothing, since it switches after the dip, and an NMOS that grounds xdown's tail while clk is low changed nothing either (probe decks at ss_cold).
+
+   xdown now sits below xdown_enable, so the enable cuts xdown off clk while clk is low and phb's fall reaches only fall_tail. The enable then drops its own channel charge on clk when clk_late falls at the end of the fall. An NMOS of 5.25/0.15 with its source and drain on clk and its gate on delay3, which rises an inverter delay before clk_late falls, takes that charge back. It is three quarters of the enable and not half, because it acts that inverter delay early. pha keeps xarm at 2.24/0.15, and phb still carries xdown's 3.5/0.15, now with fall_tail as its swinging drain.
+
+   .. list-table:: Coupling bench, 5 fF, attempts on the dip (extracted core, other blocks schematic)
+      :header-rows: 1
+
+      * - Change from the holders
+        - Corner
+        - Rise worst, moved (%)
+        - Fall worst, moved (%)
+        - Overshoot (mV)
+      * - 0.74/0.15 NMOS from pha onto clk (source and drain on clk)
+        - ss_cold
+        - 0.34, 9.2
+        - 0.65, 7.8
+        - 45.8
+      * - xarm 1.5 um
+        - ss_cold
+        - 0.40, 13.8
+        - 0.71, 9.8
+        - 33.7
+      * - xarm 1.5 um, 0.74 um from pha onto clk
+        - ss_cold
+        - 0.46, 10.5
+        - 0.43, 10.5
+        - 32.7
+      * - xarm 1.24 um, 1 um from pha onto clk
+        - ss_cold
+        - 0.47, 17.1
+        - 0.60, 14.4
+        - 26.2
+      * - xarm 1.24 um, 1 um from pha onto clk
+        - ff_hot
+        - 0.73, 10.4
+        - 1.33, 21.2
+        - 14.9
+      * - xarm 1 um, 1.24 um from pha onto clk
+        - ss_cold
+        - 0.57, 22.9
+        - 0.78, 24.2
+        - 20.0
+      * - xdown below its enable
+        - ss_cold
+        - 0.33, 7.2
+        - 0.66, 7.8
+        - 34.0
+      * - xdown below its enable
+        - ff_hot
+        - 0.43, 5.7
+        - 1.47, 11.5
+        - 35.8
+      * - xdown below its enable, 3.5 um on delay3
+        - ss_cold
+        - 0.34, 7.9
+        - 0.68, 7.8
+        - 28.1
+      * - xdown below its enable, 3.5 um on delay3
+        - ff_hot
+        - 0.44, 6.3
+        - 1.37, 10.9
+        - 25.4
+      * - xdown below its enable, 3.5 um on delay3, xarm 1.5 um, 0.74 um from pha onto clk
+        - ss_cold
+        - 0.39, 12.4
+        - 0.64, 8.5
+        - 21.5
+      * - xdown below its enable, 3.5 um on delay3, xarm 1.5 um, 0.74 um from pha onto clk
+        - ff_hot
+        - 0.44, 5.7
+        - 1.35, 16.1
+        - 25.1
+      * - xdown below its enable, 5.25 um on delay3 (landed)
+        - tt
+        - 0.35, 7.0
+        - 1.00, 10.5
+        - 14.4
+      * - xdown below its enable, 5.25 um on delay3 (landed)
+        - ss_cold
+        - 0.30, 8.6
+        - 0.69, 7.8
+        - 24.4
+      * - xdown below its enable, 5.25 um on delay3 (landed)
+        - ff_hot
+        - 0.37, 6.8
+        - 1.43, 10.4
+        - 20.7
+
+   An NMOS from pha onto clk pushes clk up as pha rises, but the ring's phases swing only to VRING (1.29 V at ss_cold), so it forms little channel, and its gate area must come out of xarm to keep pha's load equal to phb's. Most of what those rows gained came from the smaller xarm, which slows pull_n's fall, and that delays the rise and raised the moved shares (21.2 % on the falling edge at ff_hot with 1.24 um). Moving xdown below its enable took 13.5 mV off at ss_cold but added a 36 mV dip at the end of the fall at ff_hot, as the enable turned off with clk low, which the dummy on delay3 takes back. The landed restorer meets clk_overshoot with 5.6 mV of margin at ss_cold, and every coupling row with at least 0.27 % and 7.6 % of margin (ff_hot, falling edge).
 
 Restorer load on two ring nodes
    The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal. That estimate was made for one 3.5/0.15 input on each node. With the holders, pha carries xarm (2.24/0.15) and the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, whose gate area equals xdown's 3.5/0.15 on phb, and every one of their drains swings. The load was not estimated again.

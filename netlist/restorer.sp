@@ -9,8 +9,9 @@
 * before phb starts the fall.
 
 * fall from phb
-xdown clk phb fall_tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ drain on clk, the input that the core's 4.6/0.15 dummies match
-xdown_enable fall_tail clk_late vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.2 $ twice xdown, so its vdd-driven resistance takes little of the fall
+xdown fall_tail phb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ the input that the core's 4.6/0.15 dummies match. below the enable, so phb's fall as the rise starts reaches fall_tail and not clk
+xdown_enable clk clk_late fall_tail vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.2 $ twice xdown, so its vdd-driven resistance takes little of the fall
+xdummy clk delay3 clk vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.15 nf=1 ad=1.52 as=1.52 pd=11.1 ps=11.1 $ takes back the channel charge that xdown_enable drops on clk as clk_late falls. delay3 rises an inverter delay earlier, so it is 3/4 of the enable rather than half
 
 * rise from pha
 xarm pull_n pha rise_tail vss sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 nf=1 ad=0.65 as=0.65 pd=5.06 ps=5.06 $ with xgate_n1 and xgate_p1, the gate area of the 3.5/0.15 input on phb
