@@ -616,23 +616,40 @@ The clock was held only by keepers between its edges
         - 0.44, 5.7
         - 1.35, 16.1
         - 25.1
-      * - xdown below its enable, 5.25 um on delay3 (landed)
+      * - xdown below its enable, 5.25 um on delay3
         - tt
         - 0.35, 7.0
         - 1.00, 10.5
         - 14.4
-      * - xdown below its enable, 5.25 um on delay3 (landed)
+      * - xdown below its enable, 5.25 um on delay3
         - ss_cold
         - 0.30, 8.6
         - 0.69, 7.8
         - 24.4
-      * - xdown below its enable, 5.25 um on delay3 (landed)
+      * - xdown below its enable, 5.25 um on delay3
         - ff_hot
         - 0.37, 6.8
         - 1.43, 10.4
         - 20.7
+      * - The same with the faster clk_late fall (landed)
+        - tt
+        - 0.31, 7.6
+        - 0.99, 10.5
+        - 20.0
+      * - The same with the faster clk_late fall (landed)
+        - ss_cold
+        - 0.32, 9.9
+        - 0.68, 8.5
+        - 28.2
+      * - The same with the faster clk_late fall (landed)
+        - ff_hot
+        - 0.36, 6.3
+        - 1.43, 10.9
+        - 24.9
 
-   An NMOS from pha onto clk pushes clk up as pha rises, but the ring's phases swing only to VRING (1.29 V at ss_cold), so it forms little channel, and its gate area must come out of xarm to keep pha's load equal to phb's. Most of what those rows gained came from the smaller xarm, which slows pull_n's fall, and that delays the rise and raised the moved shares (21.2 % on the falling edge at ff_hot with 1.24 um). Moving xdown below its enable took 13.5 mV off at ss_cold but added a 36 mV dip at the end of the fall at ff_hot, as the enable turned off with clk low, which the dummy on delay3 takes back. The landed restorer meets clk_overshoot with 5.6 mV of margin at ss_cold, and every coupling row with at least 0.27 % and 7.6 % of margin (ff_hot, falling edge).
+   An NMOS from pha onto clk pushes clk up as pha rises, but the ring's phases swing only to VRING (1.29 V at ss_cold), so it forms little channel, and its gate area must come out of xarm to keep pha's load equal to phb's. Most of what those rows gained came from the smaller xarm, which slows pull_n's fall, and that delays the rise and raised the moved shares (21.2 % on the falling edge at ff_hot with 1.24 um). Moving xdown below its enable took 13.5 mV off at ss_cold but added a 36 mV dip at the end of the fall at ff_hot, as the enable turned off with clk low, which the dummy on delay3 takes back.
+
+   The dummy's load on delay3 and the slower fall through the enable (phb to clk's mid-swing in 205 ps against 181 ps) made clk_late fall only 3 ps before pha rises through 0.4 V at ff_hot, code 63 (probe deck, 742.5 MHz). xdelay2n is now 0.84 um, xdelay3p 2.52 um and xdelay4n 1.26 um, which bring that margin to 61 ps against 53 ps before the change. clk_late then rises 431 ps after phb has fallen through 0.4 V there (396 ps before). At ss_cold, code 0 (262.5 MHz) the two margins are MARGIN_SS0. The faster clk_late fall gave back 3.8 mV at ss_cold, and clk_overshoot is met at every corner, at ss_cold by 1.8 mV. The dip left at ss_cold still comes at the start of the rise, about 100 ps before clk's mid-swing. Every coupling row keeps at least 0.27 % and 7.1 % of margin (ff_hot, falling edge).
 
 Restorer load on two ring nodes
    The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal. That estimate was made for one 3.5/0.15 input on each node. With the holders, pha carries xarm (2.24/0.15) and the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, whose gate area equals xdown's 3.5/0.15 on phb, and every one of their drains swings. The load was not estimated again.
