@@ -544,7 +544,7 @@ The clock was held only by keepers between its edges
 
    Fixed-code scratch runs at the two ends of the range (probe decks, extracted core) give these margins. At ff_hot, code 63 (742 MHz), clk_late rises 396 ps after phb has fallen through 0.4 V, and falls 53 ps before pha rises through 0.4 V. At ss_cold, code 0 (262 MHz), the same margins are 745 ps and 576 ps. hold_n reaches mid-swing 50 ps (ff_hot, code 63) and 163 ps (ss_cold, code 0) after phb has risen through 0.4 V, so xhigh is half off when xdown starts to conduct and is off before clk reaches mid-swing (181 and 341 ps after phb). pull_n reaches VDD - 0.4 V 177 ps after phb's 0.4 V crossing at ff_hot, code 63, and 287 ps before it at ss_cold, code 0. xreset is the landed 1 um device.
 
-   With the holders as first built, clk still dipped 48 mV below VSS at ss_cold as the rise started. A fixed-code probe deck (the coupling bench's circuit at code 45 without the aggressor, ss_cold, extracted core) shows where it comes from. xreset lifts pull_n only to 1.42 V before pha rises, and pull_n then falls to about 0.8 V before xpull conducts. Over those 100 ps clk falls from -10 to -45 mV, through xpull's gate-drain capacitance and xlow's channel charge while xlow's own gate falls. phb falls at the same time, and xdown, whose drain was clk and whose tail floated while clk_late was low, gave up its channel and overlap charge to clk as well. A 10 um xlow took 2.5 mV off and delayed the rise by 20 ps, because its own channel charge doubled. An inverter from pull_n with a 1 um MIM onto clk changed nothing, since it switches after the dip, and an NMOS that grounds xdown's tail while clk is low changed nothing either (probe decks at ss_cold).
+   With the holders as first built, clk still dipped 48 mV below VSS at ss_cold as the rise started. A fixed-code probe deck (the coupling bench's circuit at code 45 without the aggressor, ss_cold, extracted core) shows where it comes from. xreset lifts pull_n only to 1.41 V before pha rises, and pull_n then falls to 0.71 V before xpull conducts. Over those 100 ps clk falls from -12 to -47.5 mV, through xpull's gate-drain capacitance and xlow's channel charge while xlow's own gate falls. phb falls at the same time, and xdown, whose drain was clk and whose tail floated while clk_late was low, gave up its channel and overlap charge to clk as well. A 10 um xlow took 2.5 mV off and delayed the rise by 20 ps, because its own channel charge doubled. An inverter from pull_n with a 1 um MIM onto clk changed nothing, since it switches after the dip, and an NMOS that grounds xdown's tail while clk is low changed nothing either (probe decks at ss_cold).
 
    xdown now sits below xdown_enable, so the enable cuts xdown off clk while clk is low and phb's fall reaches only fall_tail. The enable then drops its own channel charge on clk when clk_late falls at the end of the fall. An NMOS of 5.25/0.15 with its source and drain on clk and its gate on delay3, which rises an inverter delay before clk_late falls, takes that charge back. It is three quarters of the enable and not half, because it acts that inverter delay early. pha keeps xarm at 2.24/0.15, and phb still carries xdown's 3.5/0.15, now with fall_tail as its swinging drain.
 
@@ -649,10 +649,38 @@ The clock was held only by keepers between its edges
 
    An NMOS from pha onto clk pushes clk up as pha rises, but the ring's phases swing only to VRING (1.29 V at ss_cold), so it forms little channel, and its gate area must come out of xarm to keep pha's load equal to phb's. Most of what those rows gained came from the smaller xarm, which slows pull_n's fall, and that delays the rise and raised the moved shares (21.2 % on the falling edge at ff_hot with 1.24 um). Moving xdown below its enable took 13.5 mV off at ss_cold but added a 36 mV dip at the end of the fall at ff_hot, as the enable turned off with clk low, which the dummy on delay3 takes back.
 
-   The dummy's load on delay3 and the slower fall through the enable (phb to clk's mid-swing in 205 ps against 181 ps) made clk_late fall only 3 ps before pha rises through 0.4 V at ff_hot, code 63 (probe deck, 742.5 MHz). xdelay2n is now 0.84 um, xdelay3p 2.52 um and xdelay4n 1.26 um, which bring that margin to 61 ps against 53 ps before the change. clk_late then rises 431 ps after phb has fallen through 0.4 V there (396 ps before). At ss_cold, code 0 (262.5 MHz) the two margins are MARGIN_SS0. The faster clk_late fall gave back 3.8 mV at ss_cold, and clk_overshoot is met at every corner, at ss_cold by 1.8 mV. The dip left at ss_cold still comes at the start of the rise, about 100 ps before clk's mid-swing. Every coupling row keeps at least 0.27 % and 7.1 % of margin (ff_hot, falling edge).
+   The dummy's load on delay3 and the slower fall through the enable (phb to clk's mid-swing in 205 ps against 181 ps) made clk_late fall only 3 ps before pha rises through 0.4 V at ff_hot, code 63 (probe deck, 742.5 MHz). xdelay2n is now 0.84 um, xdelay3p 2.52 um and xdelay4n 1.26 um, which bring that margin to 61 ps against 53 ps before the change. clk_late then rises 431 ps after phb has fallen through 0.4 V there (396 ps before). At ss_cold, code 0 (262.5 MHz) the two margins are 818 and 620 ps, against 744 and 575 ps before. The faster clk_late fall gave back 3.8 mV at ss_cold, and clk_overshoot is met at every corner, at ss_cold by 1.8 mV. The dip left at ss_cold still comes at the start of the rise, about 100 ps before clk's mid-swing. Every coupling row keeps at least 0.27 % and 7.1 % of margin (ff_hot, falling edge).
+
+   .. list-table:: Coupling bench at the crossings, landed netlist (crossings configuration, extracted core, other blocks schematic, scratch runs)
+      :header-rows: 1
+
+      * - Crossing
+        - Rise worst, moved (%)
+        - Fall worst, moved (%)
+        - Overshoot (mV)
+      * - ss, -40 C, 1.62 V, low R and C
+        - 0.30, 10.1
+        - 0.50, 12.6
+        - 29.1
+      * - ss, 125 C, 1.62 V
+        - 0.43, 15.6
+        - 1.06, 25.7
+        - 26.8
+      * - fs, -40 C, 1.62 V
+        - 0.37, 8.8
+        - 0.97, 9.9
+        - 18.9
+      * - ff, -40 C, 1.98 V
+        - 0.28, 6.2
+        - 1.00, 12.9
+        - 19.3
+
+   clk_overshoot holds at these crossings, by 0.9 mV at ss, -40 C with low R and C. At ss, 125 C, 1.62 V the falling edge moves in 25.7 % of periods against the 18 % row. The holders before this change gave 23.4 % there, with 34.9 mV of overshoot (scratch run), so that miss predates the change and signoff/pending lists it. The other crossings were not run on the coupling bench.
+
+   A calibrate run at ss_cold with xdown below its enable and the 5.25 um dummy, but without the faster clk_late fall, gives 0.662 % on the rising edge and 0.294 % on the falling edge for supply_step, a duty cycle of 50.2 % and 1.126 mA (scratch run, with the x0 network). The landed netlist was not run on the calibrate bench, and neither netlist was run on it at tt or ff_hot. The startup bench gives 37.6 ns at ss_cold with the landed netlist, the same as the holders before this change with the x0 network (scratch runs), so the 21.9 ns above predates that network.
 
 Restorer load on two ring nodes
-   The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal. That estimate was made for one 3.5/0.15 input on each node. With the holders, pha carries xarm (2.24/0.15) and the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, whose gate area equals xdown's 3.5/0.15 on phb, and every one of their drains swings. The load was not estimated again.
+   The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal. That estimate was made for one 3.5/0.15 input on each node. With the holders, pha carries xarm (2.24/0.15) and the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, whose gate area equals xdown's 3.5/0.15 on phb, and every one of their drains swings. xdown's drain is now fall_tail, below xdown_enable, which follows clk down during the fall. The load was not estimated again.
 
 Pushing at the corners
    With the sinks cascoded, DC sweeps of VDD from 1.62 to 1.98 V with VRING held put the ring current's pushing at 1.4 %/V at tt (code 35), 2.8 %/V at ss_cold (code 50) and 2.0 %/V at ff_hot (code 22). At ss_cold the unit source and its cascode share about 0.29 V between 1.62 V and VRING (1.33 V), so both sit at the edge of saturation. At ff_hot the same sweep with every group on gives 1.2 %/V, so the rest comes from the switched-off groups, whose 0.15 um cascodes leak at 125 C with a drain-induced barrier lowering that follows VDD. Longer switched cascodes (0.25 and 0.35 um) cut that leakage but raise the on-groups' gate-source voltage, which pushed their sources toward triode and made tt and ss_cold worse (2.6 and 5.1 %/V at 0.25 um). At ss_cold the mirror input sink is also short of drop: VBP sits at 0.35 V and the sink's cascode has 86 mV across it (DC operating point, schematic). The three notes that follow close these faults.
