@@ -20,9 +20,9 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 | Block | File | Contents |
 |---|---|---|
 | bias | netlist/bias.sp | NMOS sinks from the iref pin (wide-swing cascoded where there is room), PMOS mirror input (11 DAC units and their cascode), VBC and VBD diodes, the V_control pair and its replica on VCAL with the tails steered by hold, and the two followers that preset V_control to VCAL while hold is high (20 uA, and a 240 uA boost that runs only then) |
-| dac | netlist/dac.sp | PMOS unit sources on VBP (a base of 36 units and groups of 1 to 32), a dump cascode per group into VSS, and code buffers that turn either the group cascode (gate to VBC) or the dump (gate to VBD) on, the new one before the old one turns off |
+| dac | netlist/dac.sp | PMOS unit sources on VBP (a base of 36 units and groups of 1 to 32), a dump cascode per group into VSS, code buffers that turn either the group cascode (gate to VBC) or the dump (gate to VBD) on, the new one before the old one turns off, and a MIM network on the base group's source node that takes back a supply step's charge |
 | core | netlist/core.sp, layout/core.tcl | group cascodes into VRING, 16 pF VRING decoupling, seven current-fed stages with 35 fF MIM loads, drawn from the kit's device generators |
-| restorer | netlist/restorer.sp | cross-coupled level restorer from two adjacent ring phases to a full-swing clock, each edge started by an NMOS on one phase, with enables delayed from clk and a holder on clk between its edges |
+| restorer | netlist/restorer.sp | level restorer from two adjacent ring phases to a full-swing clock, each edge started by an NMOS on one phase, with enables delayed from clk, and a holder that drives clk high or low between its edges |
 | decap | netlist/decap.sp | MIM to VDD: 12.8 pF from VBP (beside about 14 pF of source gates), 12.8 pF from VBC and 4.8 pF from VBD |
 | top | netlist/diocal.sp | the five blocks and the kit buffers at the logic boundary; the benches include it |
 | logic | rtl/diocal_cal.sv, rtl/diocal_clock_gate.sv, rtl/diocal_toggle.sv | reset synchroniser, gate, counters (a gated two-stage ripple prescaler and synchronous upper bits), binary search, bracket decision, hold, reference watchdog |
