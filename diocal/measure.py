@@ -717,14 +717,19 @@ def coupling(folder):
         figures[f"moved_{name}_pct"] = np.mean(deviation > MOVED_PCT) * 100
     figures["dev_pct"] = max(figures["dev_rise_pct"], figures["dev_fall_pct"])
 
-    # steady running before the aggressor starts, against the supply at each sample
-    quiet = (t >= start) & (t <= switched)
-    above = np.max(wave["clk"][quiet] - wave["vdd"][quiet])
-    below = -np.min(wave["clk"][quiet])
-    figures["overshoot_mv"] = max(above, below) * 1e3
-    figures["overshoot_high_mv"] = above * 1e3
-    figures["overshoot_low_mv"] = below * 1e3
+    # steady running before the aggressor starts, then the coupled window, against the supply at each sample
+    for name, first, last in (("overshoot", start, switched), ("excursion", switched, end)):
+        above, below = beyond_rails(wave, (t >= first) & (t <= last))
+        figures[f"{name}_mv"] = max(above, below) * 1e3
+        figures[f"{name}_high_mv"] = above * 1e3
+        figures[f"{name}_low_mv"] = below * 1e3
     return figures
+
+
+def beyond_rails(wave, inside):
+    above = np.max(wave["clk"][inside] - wave["vdd"][inside])
+    below = -np.min(wave["clk"][inside])
+    return above, below
 
 
 def window_edges(edges, start, end, periods, what):

@@ -13,7 +13,7 @@ xdown clk phb fall_tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 a
 xdown_enable fall_tail clk_late vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.2 $ twice xdown, so its vdd-driven resistance takes little of the fall
 
 * rise from pha
-xarm pull_n pha rise_tail vss sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 nf=1 ad=0.65 as=0.65 pd=5.06 ps=5.06 $ with xgate_n1 and xgate_p1, the gate area of the 3.5/0.15 input on phb
+xarm pull_n pha rise_tail vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ with xgate_n1 and xgate_p1, the gate area of the 3.5/0.15 input on phb
 xarm_enable rise_tail delay3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.2 $ wide, so xarm's source stays near vss while it discharges pull_n
 xpull clk pull_n vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.92 pd=19.2 ps=28.7 $ wide enough that clk crosses mid-swing while pull_n is still falling
 xramp pull_n vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF: pull_n lags a vdd step, which offsets part of xpull's gain in drive, and the rise spans several 25 ps time steps. 40 fF made the enables late at 125 C and 1.62 V
@@ -23,16 +23,20 @@ xhold_high pull_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 
 * holders
 xhigh clk hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ drains the charge that xpull leaves on clk as it turns off, and what couples onto clk while it is high
 xlow clk pull_n low_tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2 $ holds clk low until pha pulls pull_n down. its gate falls with xpull's, so it gives way as the rise starts
-xlow_enable low_tail clk_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.2 $ off while clk is high, when xreset lifts pull_n. wide, so xlow sets the stack's strength
+xlow_enable low_tail low_enable vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.2 $ off while clk is high, when xreset lifts pull_n. wide, so xlow sets the stack's strength
 
 * xhigh's gate: low from two delays after the rise while pha stays high
-xgate_p1 hold_n pha vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts hold_n as pha falls. long, so that xhigh fades out as phb rises, and weak while pha sits at 1.1 V against 1.98 V at ff_hot
+xgate_p1 hold_n pha vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts hold_n as pha falls. at l = 0.3 xhigh was fully on through the fall at ss_cold, at 0.15 off before phb rose at ff_hot
 xgate_p2 hold_n delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps xhigh off while clk is low
 xgate_n1 hold_n pha gate_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xgate_n2 gate_tail delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ turns xhigh on two inverter delays after clk rises, past mid-swing
 
+* xlow_enable's own inverter, which keeps its 10 um gate off the enable chain
+xlow_drive_n low_enable clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on clk
+xlow_drive_p low_enable clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos
+
 * enable delay
-xdelay1n clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on clk. also drives xlow_enable
+xdelay1n clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on clk
 xdelay1p clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos for a mid-rail threshold
 xdelay2n delay2 clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xdelay2p delay2 clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos
@@ -50,5 +54,6 @@ cdelay2 delay2 vss 1f $ wire estimate
 cdelay3 delay3 vss 1f $ wire estimate
 cclk_late clk_late vss 1f $ wire estimate
 chold_n hold_n vss 1f $ wire estimate
+clow_enable low_enable vss 1f $ wire estimate
 
 .ends

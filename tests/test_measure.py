@@ -612,6 +612,7 @@ def test_coupling_known_answer():
     assert [want["dev_rise_pct"], want["dev_fall_pct"], want["dev_pct"]] == pytest.approx([0.3, 0.6, 0.6])
     assert [want["moved_rise_pct"], want["moved_fall_pct"]] == pytest.approx([200 / 34, 400 / 34])
     assert [want["overshoot_mv"], want["overshoot_high_mv"], want["overshoot_low_mv"]] == pytest.approx([20, 12, 20])
+    assert [want["excursion_mv"], want["excursion_high_mv"], want["excursion_low_mv"]] == pytest.approx([80, 50, 80])
     check(figures(run("coupling", CASES / "coupling")), want)
 
 
@@ -644,10 +645,29 @@ def test_coupling_overshoot_order(tmp_path, overshoot):
     assert case["expected"]["overshoot_mv"] == pytest.approx(25)
 
 
+# the coupled window's spikes stay out of the steady figure, and the quiet window's out of the excursion
+@pytest.mark.parametrize("excursion", [(0.090, 0.040), (0.040, 0.090)])
+def test_coupling_excursion_order(tmp_path, excursion):
+    case = make_cases.coupling_case(excursion=excursion)
+    got = figures(run("coupling", case_folder(tmp_path, case)))
+    check(got, case["expected"])
+    assert [got["excursion_mv"], got["overshoot_mv"]] == pytest.approx([90, 20], abs=1e-3)
+
+
+def test_coupling_excursion_against_the_supply(tmp_path):
+    case = make_cases.coupling_case(excursion=(0.060, 0.010))
+    high = make_cases.HIGH
+    case["signals"]["vdd"] = make_cases.pwl([(0, high), (case["stop"], high + 0.030)])
+    got = figures(run("coupling", case_folder(tmp_path, case)))
+    # vdd has risen by about 21 mV at the spike
+    assert 35 < got["excursion_high_mv"] < 45
+
+
 @pytest.mark.parametrize("damage, word", [
     (lambda folder: (folder / "coupling.txt").unlink(), "not found"),
     (lambda folder: cut_mid_row(folder / "coupling.txt"), "truncated"),
     (lambda folder: edit_fields(folder / "coupling.txt", 30, lambda fields: replace(fields, 1, "0.9x")), "line 31"),
+    (lambda folder: edit_fields(folder / "coupling.txt", -3, lambda fields: fields[:2]), "line"),
     (lambda folder: edit_log(folder, "t_aggressor", "t_aggresor"), "t_aggressor"),
     (lambda folder: edit_log(folder, "t_end 1.15E-07", "t_end 2E-07"), "ends at"),
     (lambda folder: edit_log(folder, "t_quiet 5E-09", "t_quiet 5E-08"), "t_aggressor"),

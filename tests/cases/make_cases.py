@@ -479,8 +479,9 @@ def core_case(pulses=START_PULSES):
 # edge shifts in ps after t_aggressor, by edge number within the coupled window
 COUPLING_RISE_SHIFTS = {3: 6.0, 9: 1.0}
 COUPLING_FALL_SHIFTS = {5: -12.0, 11: -3.0}
-# clk above vdd and below vss in the quiet window, in V, and a larger spike after it that is not read
+# clk above vdd and below vss in V, in the quiet window and in the coupled window
 COUPLING_OVERSHOOT = (0.012, 0.020)
+COUPLING_EXCURSION = (0.050, 0.080)
 
 
 def shifted(edges, start, shifts):
@@ -492,7 +493,7 @@ def shifted(edges, start, shifts):
 
 
 def coupling_case(rise_shifts=COUPLING_RISE_SHIFTS, fall_shifts=COUPLING_FALL_SHIFTS, overshoot=COUPLING_OVERSHOOT,
-                  period=2 * NS):
+                  excursion=COUPLING_EXCURSION, period=2 * NS):
     schedule = {"t_quiet": 5 * NS, "t_aggressor": 45 * NS, "t_end": 115 * NS}
     stop = schedule["t_end"] + 0.5 * NS
     timed = np.arange(1.3 * NS, stop, period)
@@ -502,10 +503,11 @@ def coupling_case(rise_shifts=COUPLING_RISE_SHIFTS, fall_shifts=COUPLING_FALL_SH
     times = np.sort(np.concatenate((rises, falls)))
     clk_times, clk_values = transitions(times, HIGH * (np.arange(times.size + 1) % 2))
 
-    # short flat-topped spikes in the quiet window (high phase, then low phase) and one after it
+    # short flat-topped spikes in the quiet window and in the coupled window, each in a high and a low phase
     above, below = overshoot
+    coupled_above, coupled_below = excursion
     spikes = [(rises[6] + 0.3 * period, HIGH + above), (falls[8] + 0.2 * period, -below),
-              (rises[40] + 0.3 * period, HIGH + 0.05)]
+              (rises[40] + 0.3 * period, HIGH + coupled_above), (falls[30] + 0.2 * period, -coupled_below)]
     for when, level in spikes:
         when = snap(when)
         keep = (clk_times < when - 60e-12) | (clk_times > when + 60e-12)
@@ -529,6 +531,9 @@ def coupling_case(rise_shifts=COUPLING_RISE_SHIFTS, fall_shifts=COUPLING_FALL_SH
         "overshoot_mv": max(above, below) * 1e3,
         "overshoot_high_mv": above * 1e3,
         "overshoot_low_mv": below * 1e3,
+        "excursion_mv": max(coupled_above, coupled_below) * 1e3,
+        "excursion_high_mv": coupled_above * 1e3,
+        "excursion_low_mv": coupled_below * 1e3,
     }
     signals = {"clk": (clk_times, clk_values), "vdd": pwl([(0, HIGH), (stop, HIGH)])}
     return {"bench": "coupling", "stop": stop, "signals": signals, "schedule": schedule, "expected": expected}
