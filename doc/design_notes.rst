@@ -460,7 +460,7 @@ The rising edge missed the supply step at ss, -40 C with low R and C
 The clock was held only by keepers between its edges
    Once xreset had lifted pull_n and clk_late had turned xdown_enable off, the two-edge restorer held clk through two 0.42/1 keepers alone, about 50 kohm at ss_cold against some 50 fF. Charge coupled onto clk stayed there until the next edge, and the channel charge of the drivers that turned off left clk 75 mV above VDD and 95 mV below VSS at tt, and 47 and 104 mV at ss_cold, on every cycle (coupling bench, design review cases 38 and 39). The coupling bench (bench/coupling.sp) measures this. It runs the whole circuit at code 45, which puts the ring at 512 MHz at ss_cold, where the restorer is slowest, and above it at tt and ff_hot, with hold low and V_control at 0.9 V. It reads the quiet period of each edge and the overshoot from 100 to 200 ns, and then drives a kit buf_2 on vdig with a 97.3 MHz square (100 ps edges) that is coupled onto clk through 5 fF (deck parameter c_couple) until 500 ns. For each edge it prints the worst single period against the quiet period and the share of periods moved by more than 0.1 %. A run takes about 2 CPU minutes. The two halves of the quiet window agree within 0.0025 % on either edge at the three corners, and its single periods scatter by at most 0.013 % (rms), well under the 0.1 % mark.
 
-   Two holders now drive clk between its edges. A 4/0.15 PMOS (xhigh) holds it high from two inverter delays after the rise until pha falls, a ring stage before phb starts the fall. Its gate (hold_n) is a NAND of pha and delay2 whose pha input is a long 0.42/0.3 PMOS. That PMOS lifts hold_n slowly, so xhigh fades out while phb rises, and it is weak against the NAND's pull-down while pha sits at 1.1 V against 1.98 V at ff_hot. A 5/0.15 NMOS (xlow) on pull_n, in series with a 10/0.15 NMOS on clk_n, holds clk low from one delay after the fall until pha pulls pull_n down, so it gives way together with xpull turning on. Both edges are still started by one NMOS on a ring phase, and neither timed path gained a stage on VDD. The keepers went. pha now carries xarm at 2.24/0.15 with the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, the gate area of xdown's 3.5/0.15 on phb.
+   Two holders now drive clk between its edges. A 4/0.15 PMOS (xhigh) holds it high from two inverter delays after the rise until pha falls, a ring stage before phb starts the fall. Its gate (hold_n) is a NAND of pha and delay2. A 5/0.15 NMOS (xlow) on pull_n, in series with a 10/0.15 NMOS (xlow_enable) that an inverter from clk drives, holds clk low from one delay after the fall until pha pulls pull_n down, so it gives way together with xpull turning on. Both edges are still started by one NMOS on a ring phase, and neither timed path gained a stage on VDD. The keepers went. pha carries xarm at 2.52/0.15 with the NAND's 0.42/0.15 NMOS and 0.42/0.2 PMOS, the gate area of xdown's 3.5/0.15 on phb. The first sizes (xarm 2.24/0.15, a 0.42/0.3 PMOS, xlow_enable on clk_n) made both edges slow, as the next section describes, and the table below and the margins further on come from them.
 
    .. list-table:: Coupling bench, 5 fF, worst period and moved share on each edge, overshoot (extracted core, other blocks schematic)
       :header-rows: 1
@@ -546,8 +546,172 @@ The clock was held only by keepers between its edges
 
    clk still dips 48 mV below VSS at ss_cold, where the rise starts: pull_n's fall reaches clk through xpull's gate-drain capacitance, and xlow's channel charge lands on clk as its gate falls, before xpull conducts. A 10 um xlow took 2.5 mV off and delayed the rise by 20 ps, because its own channel charge doubled. An inverter from pull_n with a 1 um MIM onto clk changed nothing, since it switches after the dip, and an NMOS that grounds xdown's tail while clk is low changed nothing either (probe decks at ss_cold). The row clk_overshoot therefore stands in signoff/pending at ss_cold.
 
+The holders slowed both edges
+   A review at the worst corners found three faults in the first sizes of the holders. At ss_cold the NAND's 0.42/0.3 PMOS on pha lifted hold_n so slowly that xhigh was still fully on (hold_n 0.52 to 0.60 V) when clk's fall crossed mid-swing, at codes 45 and 63. The delay from phb to the fall grew from 140 to 156 ps, and +100 mV on VDD shortened it by 5.6 ps where the landed restorer lengthened it by 2.7 ps. The rise from pha took 268 ps against 208 ps landed and moved 5.3 ps for +100 mV against 0.5 ps. At code 63, ss_cold, the rise was armed (delay3 at mid-swing) only 31 ps before pha crossed mid-swing.
+
+   The slow rise came mostly from xarm, which had gone from 3.5 to 2.24 um to leave gate area on pha for the NAND. A 2 um xlow instead of 5 um, which takes less than half of the fight against xpull and of the load on pull_n, moved the rise by 3 ps only. The fixes are these:
+
+   - The NAND's pha PMOS is 0.42/0.2. hold_n now sits at 0.90 V when the fall crosses mid-swing at ss_cold, code 45, so xhigh has 0.72 V of gate drive left instead of 1.03 V.
+   - xarm is 2.52/0.15. With the NAND's 0.42/0.15 NMOS and 0.42/0.2 PMOS it keeps the gate area on pha at 0.525 um2, that of xdown's 3.5/0.15 on phb, so the drawn core's dummies still match.
+   - xlow_enable takes its gate from its own minimum inverter on clk. The first delay inverter (clk_n) drives only the chain again, so every enable switches earlier after an edge.
+
+   Neither timed path gained a stage. The delays come from fixed-code scratch decks of the coupling bench (extracted core, other blocks schematic, no aggressor for the supply shift), each read at mid-swing of the ring phase and of clk.
+
+   .. list-table:: Restorer delays and supply shift, ss_cold, code 45 (scratch decks, extracted core, other blocks schematic)
+      :header-rows: 1
+
+      * - Restorer
+        - phb to fall (ps)
+        - Shift for +100 mV (ps)
+        - pha to rise (ps)
+        - Shift for +100 mV (ps)
+      * - Landed, without holders
+        - 140.3
+        - +2.7
+        - 208.1
+        - +0.5
+      * - First holders
+        - 155.6
+        - -5.6
+        - 268.4
+        - +5.3
+      * - Holders now
+        - 144.1
+        - +0.6
+        - 245.3
+        - +7.5
+
+   The fall is back to the landed restorer's delay and supply shift. The rise is 23 ps faster than with the first holders but still 37 ps slower than landed, and it moves 7.5 ps for +100 mV, because xlow's gate (pull_n) is referred to VSS while xpull's drive is referred to VDD. At higher VDD xlow holds on longer against xpull. That part of the review's second finding is not mended. At ff_hot, code 45, the rise takes 250 ps (first holders 275 ps, landed 170 ps) and the fall 173 ps.
+
+   The lighter chain arms both edges earlier. These margins come from fixed-code scratch decks with the aggressor (extracted core, other blocks schematic).
+
+   .. list-table:: Arming margins (scratch decks, extracted core, other blocks schematic)
+      :header-rows: 1
+
+      * - Corner, code
+        - Rise armed before pha (ps)
+        - Fall armed before phb (ps)
+        - clk_late rises after phb falls (ps)
+        - hold_n at the fall's mid-swing (V)
+      * - ss_cold, 63 (first holders)
+        - 31
+        - 209
+        - 626
+        - 0.52 to 0.58
+      * - ss_cold, 63
+        - 289
+        - 393
+        - 444
+        - 0.73
+      * - ff_hot, 63 (first holders)
+        - 114
+        - 241
+        - 414
+        - 1.64 to 1.76
+      * - ff_hot, 63
+        - 243
+        - 350
+        - 303
+        - 1.81 to 1.89
+      * - ss_cold, 0 (first holders)
+        - 729
+        - 1136
+        - 774
+        - 1.30 to 1.40
+      * - ss_cold, 0
+        - 976
+        - 1333
+        - 578
+        - 1.57
+
+   The earlier release of xhigh costs overshoot. phb's rise reaches clk through xdown's gate-drain capacitance before xdown conducts, and with xhigh fading sooner, clk rises 31.5 mV above VDD at ff_hot, code 45, against 22.5 mV with the first holders (coupling bench, CI settings, own run). The dip below VSS at ss_cold grew from 47.5 to 53.5 mV, because the wider xarm pulls pull_n down faster. Row clk_overshoot now misses at ss_cold and ff_hot, and signoff/pending lists both.
+
+   On the way there, five versions failed (scratch decks at code 45):
+
+   - A 0.84/0.15 PMOS on pha, with the same gate area as 0.42/0.3, released xhigh before phb rose. clk then left the rails by 55 and 64 mV in the quiet window at ss_cold, and by 122 and 104 mV in the coupled window.
+   - A 0.42/0.15 PMOS with a 2.66 um xarm gave a 143.6 ps fall and a 239 ps rise at ss_cold, but 45.5 mV above VDD at ff_hot in the quiet window and 148 mV in the coupled window.
+   - A 0.42/0.25 PMOS with a 2.38 um xarm left hold_n at 0.67 V at the fall's mid-swing at ss_cold, with a 147.7 ps fall.
+   - A 0.42/0.15 PMOS keeper gated by delay3, meant to take phb's charge through the fall, moved the fall at ff_hot to 197 ps and its worst coupled period to 1.99 %.
+   - xlow gated from pull_n through two inverters with a high threshold, so that it lets go before xpull conducts, cut the dip at the rise to 12 mV at ss_cold but slowed the rise to 281 ps at ss_cold and 273 ps at ff_hot, and clk rose 44 mV above VDD at ff_hot.
+
+   The coupling rows for worst period and moved share do not tell the restorer with holders from the one without: the landed restorer passes both worst-period rows at every corner and the moved shares at ss_cold. Row coupling_excursion reads what the holders change, the largest excursion of clk above VDD or below VSS from the aggressor's start to the end of the bench. Its limit is what a static kit inv_4 gives on the bench's load, driven from 200 ps ramps as for the other coupling rows (scratch decks), which is 160 mV at tt, 142 mV at ss_cold and 145 mV at ff_hot. The landed restorer gives 235, 217 and 226 mV and fails it.
+
+   .. list-table:: Coupling bench with the holders now, 5 fF (extracted core, other blocks schematic)
+      :header-rows: 1
+
+      * - Run
+        - Corner, code
+        - Rise worst, moved (%)
+        - Fall worst, moved (%)
+        - Overshoot (mV)
+        - Excursion (mV)
+      * - Coupling bench, own run
+        - tt, 45
+        - 0.37, 7.0
+        - 1.03, 10.5
+        - 24.3
+        - 97.0
+      * - Coupling bench, own run
+        - ss_cold, 45
+        - 0.23, 9.9
+        - 0.72, 11.1
+        - 53.5
+        - 111.8
+      * - Coupling bench, own run
+        - ff_hot, 45
+        - 0.40, 4.2
+        - 1.44, 14.0
+        - 31.5
+        - 107.1
+      * - Scratch deck
+        - ss_cold, 0
+        - 0.21, 7.7
+        - 0.67, 21.8
+        - 31.6
+        - 160.6
+      * - Scratch deck, first holders
+        - ss_cold, 0
+        - 0.20, 7.8
+        - 0.70, 25.6
+        - 27.9
+        - 110.7
+      * - Scratch deck, landed restorer
+        - ss_cold, 0
+        - 0.16, 15.4
+        - 0.68, 53.8
+        - 78.7
+        - 214.6
+      * - Scratch deck
+        - ss_cold, 63
+        - 0.30, 8.4
+        - 0.66, 10.1
+        - 63.4
+        - 133.6
+      * - Scratch deck, first holders
+        - ss_cold, 63
+        - 0.31, 7.3
+        - 0.79, 15.1
+        - 65.1
+        - 136.0
+      * - Scratch deck
+        - ff_hot, 63
+        - 0.49, 4.5
+        - 1.38, 11.7
+        - 29.4
+        - 95.9
+      * - Scratch deck, first holders
+        - ff_hot, 63
+        - 0.53, 5.9
+        - 1.37, 11.3
+        - 15.5
+        - 61.8
+
+   At code 45 the first holders gave 69 mV of excursion at ss_cold and 56 mV at ff_hot, so the earlier release of xhigh gave back part of what they took. At code 0, ss_cold, an aggressor edge that lands while phb rises and xhigh has half let go (hold_n 1.19 V) lifts clk 160.6 mV above VDD, at the limit, and 21.8 % of the falling-edge periods move. The bench runs at code 45 only, so neither is a row.
+
+   TAIL_PLACEHOLDER
+
 Restorer load on two ring nodes
-   The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal. That estimate was made for one 3.5/0.15 input on each node. With the holders, pha carries xarm (2.24/0.15) and the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, whose gate area equals xdown's 3.5/0.15 on phb, and every one of their drains swings. The load was not estimated again.
+   The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal. That estimate was made for one 3.5/0.15 input on each node. With the holders, pha carries xarm (2.52/0.15) and the NAND's 0.42/0.15 NMOS and 0.42/0.2 PMOS, whose gate area equals xdown's 3.5/0.15 on phb, and every one of their drains swings. The load was not estimated again.
 
 Pushing at the corners
    With the sinks cascoded, DC sweeps of VDD from 1.62 to 1.98 V with VRING held put the ring current's pushing at 1.4 %/V at tt (code 35), 2.8 %/V at ss_cold (code 50) and 2.0 %/V at ff_hot (code 22). At ss_cold the unit source and its cascode share about 0.29 V between 1.62 V and VRING (1.33 V), so both sit at the edge of saturation. At ff_hot the same sweep with every group on gives 1.2 %/V, so the rest comes from the switched-off groups, whose 0.15 um cascodes leak at 125 C with a drain-induced barrier lowering that follows VDD. Longer switched cascodes (0.25 and 0.35 um) cut that leakage but raise the on-groups' gate-source voltage, which pushed their sources toward triode and made tt and ss_cold worse (2.6 and 5.1 %/V at 0.25 um). At ss_cold the mirror input sink is also short of drop: VBP sits at 0.35 V and the sink's cascode has 86 mV across it (DC operating point, schematic). The three notes that follow close these faults.

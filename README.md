@@ -48,7 +48,7 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` on a clean clone), whose later commits change only documents, signoff/pending, the plot script diocal/plots.py (which CI does not run) and the preset bench's hold source, now on vdig, which equals vdd at the three corners (preset bench at tt after the change: the same figures). A later commit also adds a capacitor network on x0 in the DAC against the supply step, whose figures follow the table. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise.
 
-The restorer's holders, the coupling bench and its rows (coupling_dev_rise, coupling_dev_fall, coupling_moved_rise, coupling_moved_fall and clk_overshoot) came after that run and have no CI figures yet. Their scratch figures, and the calibrate and startup figures with the holders, are in the design notes (The clock was held only by keepers between its edges). clk_overshoot misses at ss_cold (48 mV against 30 mV) and stands in signoff/pending. With the holders, supply_step at ss, -40 C, 1.62 V with low R and C reads 0.988 % on the rising edge and 1.009 % on the falling edge (scratch calibrate run), so the pending miss there moved to the falling edge.
+The restorer's holders, the coupling bench and its rows (coupling_dev_rise, coupling_dev_fall, coupling_moved_rise, coupling_moved_fall, clk_overshoot and coupling_excursion) came after that run and have no CI figures yet. Their figures, and the calibrate and startup figures with the holders, are in the design notes (The clock was held only by keepers between its edges, and The holders slowed both edges). clk_overshoot misses at ss_cold (53.5 mV against 30 mV) and at ff_hot (31.5 mV) and stands in signoff/pending. With the first sizes of the holders, supply_step at ss, -40 C, 1.62 V with low R and C reads 0.988 % on the rising edge and 1.009 % on the falling edge (scratch calibrate run), so the pending miss there moved to the falling edge.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
