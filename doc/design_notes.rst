@@ -549,7 +549,7 @@ The clock was held only by keepers between its edges
 The holders slowed both edges
    A review at the worst corners found three faults in the first sizes of the holders. At ss_cold the NAND's 0.42/0.3 PMOS on pha lifted hold_n so slowly that xhigh was still fully on (hold_n 0.52 to 0.60 V) when clk's fall crossed mid-swing, at codes 45 and 63. The delay from phb to the fall grew from 140 to 156 ps, and +100 mV on VDD shortened it by 5.6 ps where the landed restorer lengthened it by 2.7 ps. The rise from pha took 268 ps against 208 ps landed and moved 5.3 ps for +100 mV against 0.5 ps. At code 63, ss_cold, the rise was armed (delay3 at mid-swing) only 31 ps before pha crossed mid-swing.
 
-   The slow rise came mostly from xarm, which had gone from 3.5 to 2.24 um to leave gate area on pha for the NAND. A 2 um xlow instead of 5 um, which takes less than half of the fight against xpull and of the load on pull_n, moved the rise by 3 ps only. The fixes are these:
+   The slow rise came mostly from xarm, which had gone from 3.5 to 2.24 um to leave gate area on pha for the NAND. A 2 um xlow instead of 5 um, with less than half the gate load on pull_n, moved the rise by 3 ps only. The fixes are these:
 
    - The NAND's pha PMOS is 0.42/0.2. hold_n now sits at 0.90 V when the fall crosses mid-swing at ss_cold, code 45, so xhigh has 0.72 V of gate drive left instead of 1.03 V.
    - xarm is 2.52/0.15. With the NAND's 0.42/0.15 NMOS and 0.42/0.2 PMOS it keeps the gate area on pha at 0.525 um2, that of xdown's 3.5/0.15 on phb, so the drawn core's dummies still match.
@@ -581,7 +581,7 @@ The holders slowed both edges
         - 245.3
         - +7.5
 
-   The fall is back to the landed restorer's delay and supply shift. The rise is 23 ps faster than with the first holders but still 37 ps slower than landed, and it moves 7.5 ps for +100 mV, because xlow's gate (pull_n) is referred to VSS while xpull's drive is referred to VDD. At higher VDD xlow holds on longer against xpull. That part of the review's second finding is not mended. At ff_hot, code 45, the rise takes 250 ps (first holders 275 ps, landed 170 ps) and the fall 173 ps.
+   The fall is back to the landed restorer's delay and supply shift. The rise is 23 ps faster than with the first holders but still 37 ps slower than landed, and it moves 7.5 ps for +100 mV, because xlow's gate (pull_n) is referred to VSS while xpull's drive is referred to VDD. At higher VDD xlow holds on longer against xpull. A 2/0.15 xlow with a 4/0.15 xlow_enable took the shift to 4.6 ps and the rise to 242 ps in the same decks, but it was not carried further, so it was not run on the coupling bench. That part of the review's second finding is not mended. At ff_hot, code 45, the rise takes 250 ps (first holders 275 ps, landed 170 ps) and the fall 173 ps.
 
    The lighter chain arms both edges earlier. These margins come from fixed-code scratch decks with the aggressor (extracted core, other blocks schematic).
 
@@ -708,7 +708,32 @@ The holders slowed both edges
 
    At code 45 the first holders gave 69 mV of excursion at ss_cold and 56 mV at ff_hot, so the earlier release of xhigh gave back part of what they took. At code 0, ss_cold, an aggressor edge that lands while phb rises and xhigh has half let go (hold_n 1.19 V) lifts clk 160.6 mV above VDD, at the limit, and 21.8 % of the falling-edge periods move. The bench runs at code 45 only, so neither is a row.
 
-   TAIL_PLACEHOLDER
+   The fixed-code step deck at ss_cold (code 45, hold low, the calibrate bench's eight 100 mV supply steps, 25 ps largest time step, read with the step functions of diocal.measure, extracted core, other blocks schematic, scratch runs) shows the cost of the rise's supply shift:
+
+   .. list-table:: Fixed-code supply steps, ss_cold, code 45 (scratch runs)
+      :header-rows: 1
+
+      * - Restorer
+        - Worst period, rising edge (%)
+        - Worst period, falling edge (%)
+        - pha (%)
+        - Settled delay shift for 100 mV up, rise and fall (ps)
+      * - First holders
+        - 0.835
+        - 0.310
+        - 0.312
+        - +2.9, -0.75
+      * - Holders now
+        - 0.936
+        - 0.311
+        - 0.312
+        - +5.3, +4.9
+
+   The settled shifts in this deck are read at a fixed threshold, so the fall now shows the 5 ps that clk needs to fall 100 mV further, which the first holders' fight had cancelled. The falling edge still deviates no more than the ring phase. The rising edge has 0.064 % left to the 1 % row of supply_step at ss_cold in this deck, against 0.165 % with the first holders, and the calibrate bench was not run with the new sizes.
+
+   The startup bench gives 37.7 ns at ss_cold and 23.7 ns at ff_hot (own runs), against 21.9 and 21.3 ns with the first holders. At ss_cold the first full-swing edge of clk comes 25.6 ns later and the edges then follow at the same spacing, and the cause was not traced. The planted fault holder_through_fall.patch was rewritten for the new netlist lines. On a patched copy the coupling bench misses coupling_dev_fall at ff_hot (1.86 %) and meets it at tt (1.56 %), where the first sizes gave 1.88 and 1.84 %. With the fault clk no longer falls below 1.08 V at tt and 1.52 V at ff_hot, which no coupling row reads as such.
+
+   Not run with the new sizes: the calibrate bench, ``make crossings`` (so the pending supply-step entry at ss, -40 C, 1.62 V with low R and C still comes from the first sizes), the coupling bench at the crossings and the core bench. The restorer's load on pha was not estimated again.
 
 Restorer load on two ring nodes
    The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal. That estimate was made for one 3.5/0.15 input on each node. With the holders, pha carries xarm (2.52/0.15) and the NAND's 0.42/0.15 NMOS and 0.42/0.2 PMOS, whose gate area equals xdown's 3.5/0.15 on phb, and every one of their drains swings. The load was not estimated again.
