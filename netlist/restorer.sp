@@ -5,7 +5,7 @@
 * the enables switch three and four inverter delays after each clk edge. they must switch after phb has
 * fallen (tightest at code 0, ss_cold) and before the next edge starts (tightest at code 63, ff_hot).
 * between the edges xhigh and the xlow stack hold clk, so charge coupled onto it drains within about 100 ps.
-* xlow lets go as pha pulls pull_n down, in step with xpull turning on. xhigh lets go as pha falls, a ring stage
+* xlow lets go as pha pulls pull_n down, shortly after xpull turns on. xhigh lets go as pha falls, a ring stage
 * before phb starts the fall.
 
 * fall from phb
@@ -22,7 +22,7 @@ xhold_high pull_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 
 
 * holders
 xhigh clk hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ drains the charge that xpull leaves on clk as it turns off, and what couples onto clk while it is high
-xlow clk pull_n low_tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2 $ holds clk low until pha pulls pull_n down. its gate falls with xpull's, so it gives way as the rise starts
+xlow clk pull_n low_tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2 $ holds clk low until pha pulls pull_n down. it lets go only after xpull conducts, so the rise fights it, more at high vdd
 xlow_enable low_tail low_enable vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.2 $ off while clk is high, when xreset lifts pull_n. wide, so xlow sets the stack's strength
 
 * xhigh's gate: low from two delays after the rise while pha stays high
