@@ -460,7 +460,7 @@ The rising edge missed the supply step at ss, -40 C with low R and C
 The clock was held only by keepers between its edges
    Once xreset had lifted pull_n and clk_late had turned xdown_enable off, the two-edge restorer held clk through two 0.42/1 keepers alone, about 50 kohm at ss_cold against some 50 fF. Charge coupled onto clk stayed there until the next edge, and the channel charge of the drivers that turned off left clk 75 mV above VDD and 95 mV below VSS at tt, and 47 and 104 mV at ss_cold, on every cycle (coupling bench, design review cases 38 and 39). The coupling bench (bench/coupling.sp) measures this. It runs the whole circuit at code 45, which puts the ring at 512 MHz at ss_cold, where the restorer is slowest, and above it at tt and ff_hot, with hold low and V_control at 0.9 V. It reads the quiet period of each edge and the overshoot from 100 to 200 ns, and then drives a kit buf_2 on vdig with a 97.3 MHz square (100 ps edges) that is coupled onto clk through 5 fF (deck parameter c_couple) until 500 ns. For each edge it prints the worst single period against the quiet period and the share of periods moved by more than 0.1 %. A run takes about 2 CPU minutes. The two halves of the quiet window agree within 0.0025 % on either edge at the three corners, and its single periods scatter by at most 0.013 % (rms), well under the 0.1 % mark.
 
-   Two holders now drive clk between its edges. A 4/0.15 PMOS (xhigh) holds it high from two inverter delays after the rise until pha falls, a ring stage before phb starts the fall. Its gate (hold_n) is a NAND of pha and delay2. A 5/0.15 NMOS (xlow) on pull_n, in series with a 10/0.15 NMOS (xlow_enable) that an inverter from clk drives, holds clk low from one delay after the fall until pha pulls pull_n down, so it gives way together with xpull turning on. Both edges are still started by one NMOS on a ring phase, and neither timed path gained a stage on VDD. The keepers went. pha carries xarm at 2.52/0.15 with the NAND's 0.42/0.15 NMOS and 0.42/0.2 PMOS, the gate area of xdown's 3.5/0.15 on phb. The first sizes (xarm 2.24/0.15, a 0.42/0.3 PMOS, xlow_enable on clk_n) made both edges slow, as the next section describes, and the table below and the margins further on come from them.
+   Two holders now drive clk between its edges. A 4/0.15 PMOS (xhigh) holds it high from two inverter delays after the rise until pha falls, a ring stage before phb starts the fall. Its gate (hold_n) is a NAND of pha and delay2. A 5/0.15 NMOS (xlow) on pull_n, in series with a 10/0.15 NMOS (xlow_enable) that an inverter from clk drives, holds clk low from one delay after the fall until pha pulls pull_n down, so it gives way together with xpull turning on. Both edges are still started by one NMOS on a ring phase, and neither timed path gained a stage on VDD. The keepers went. pha carries xarm at 2.52/0.15 with the NAND's 0.42/0.15 NMOS and 0.42/0.2 PMOS, the gate area of xdown's 3.5/0.15 on phb. The first sizes (xarm 2.24/0.15, a 0.42/0.3 PMOS, xlow_enable on clk_n) made both edges slow, as the entry The holders slowed both edges describes, and the table below and the margins further on come from them.
 
    .. list-table:: Coupling bench, 5 fF, worst period and moved share on each edge, overshoot (extracted core, other blocks schematic)
       :header-rows: 1
@@ -547,7 +547,7 @@ The clock was held only by keepers between its edges
    clk still dips 48 mV below VSS at ss_cold, where the rise starts: pull_n's fall reaches clk through xpull's gate-drain capacitance, and xlow's channel charge lands on clk as its gate falls, before xpull conducts. A 10 um xlow took 2.5 mV off and delayed the rise by 20 ps, because its own channel charge doubled. An inverter from pull_n with a 1 um MIM onto clk changed nothing, since it switches after the dip, and an NMOS that grounds xdown's tail while clk is low changed nothing either (probe decks at ss_cold). The row clk_overshoot therefore stands in signoff/pending at ss_cold.
 
 The holders slowed both edges
-   A review at the worst corners found three faults in the first sizes of the holders. At ss_cold the NAND's 0.42/0.3 PMOS on pha lifted hold_n so slowly that xhigh was still fully on (hold_n 0.52 to 0.60 V) when clk's fall crossed mid-swing, at codes 45 and 63. The delay from phb to the fall grew from 140 to 156 ps, and +100 mV on VDD shortened it by 5.6 ps where the landed restorer lengthened it by 2.7 ps. The rise from pha took 268 ps against 208 ps landed and moved 5.3 ps for +100 mV against 0.5 ps. At code 63, ss_cold, the rise was armed (delay3 at mid-swing) only 31 ps before pha crossed mid-swing.
+   A review at the worst corners found three faults in the first sizes of the holders. At ss_cold the NAND's 0.42/0.3 PMOS on pha lifted hold_n so slowly that xhigh was still fully on (hold_n 0.52 to 0.60 V) when clk's fall crossed mid-swing, at codes 45 and 63. The delay from phb to the fall grew from 140 to 156 ps, and +100 mV on VDD shortened it by 5.6 ps where the landed restorer lengthened it by 2.7 ps. The rise from pha took 268 ps against 208 ps landed and moved 5.3 ps for +100 mV against 0.5 ps (fixed-code scratch decks at code 45, extracted core, other blocks schematic). At code 63, ss_cold, the rise was armed (delay3 at mid-swing) only 31 ps before pha crossed mid-swing.
 
    The slow rise came mostly from xarm, which had gone from 3.5 to 2.24 um to leave gate area on pha for the NAND. A 2 um xlow instead of 5 um, with less than half the gate load on pull_n, moved the rise by 3 ps only. The fixes are these:
 
@@ -624,7 +624,7 @@ The holders slowed both edges
         - 578
         - 1.57
 
-   The earlier release of xhigh costs overshoot. phb's rise reaches clk through xdown's gate-drain capacitance before xdown conducts, and with xhigh fading sooner, clk rises 31.5 mV above VDD at ff_hot, code 45, against 22.5 mV with the first holders (coupling bench, CI settings, own run). The dip below VSS at ss_cold grew from 47.5 to 53.5 mV, because the wider xarm pulls pull_n down faster. Row clk_overshoot now misses at ss_cold and ff_hot, and signoff/pending lists both.
+   The earlier release of xhigh costs overshoot. phb's rise reaches clk through xdown's gate-drain capacitance before xdown conducts, and with xhigh fading sooner, clk rises 31.5 mV above VDD at ff_hot, code 45, against 22.5 mV with the first holders (coupling bench, extracted core, other blocks schematic). The dip below VSS at ss_cold grew from 47.5 to 53.5 mV, because the wider xarm pulls pull_n down faster. Row clk_overshoot now misses at ss_cold and ff_hot, and signoff/pending lists both.
 
    On the way there, five versions failed (scratch decks at code 45):
 
@@ -645,19 +645,19 @@ The holders slowed both edges
         - Fall worst, moved (%)
         - Overshoot (mV)
         - Excursion (mV)
-      * - Coupling bench, own run
+      * - Coupling bench
         - tt, 45
         - 0.37, 7.0
         - 1.03, 10.5
         - 24.3
         - 97.0
-      * - Coupling bench, own run
+      * - Coupling bench
         - ss_cold, 45
         - 0.23, 9.9
         - 0.72, 11.1
         - 53.5
         - 111.8
-      * - Coupling bench, own run
+      * - Coupling bench
         - ff_hot, 45
         - 0.40, 4.2
         - 1.44, 14.0
@@ -731,7 +731,7 @@ The holders slowed both edges
 
    The settled shifts in this deck are read at a fixed threshold, so the fall now shows the 5 ps that clk needs to fall 100 mV further, which the first holders' fight had cancelled. The falling edge still deviates no more than the ring phase. The rising edge has 0.064 % left to the 1 % row of supply_step at ss_cold in this deck, against 0.165 % with the first holders, and the calibrate bench was not run with the new sizes.
 
-   The startup bench gives 37.7 ns at ss_cold and 23.7 ns at ff_hot (own runs), against 21.9 and 21.3 ns with the first holders. At ss_cold the first full-swing edge of clk comes 25.6 ns later and the edges then follow at the same spacing, and the cause was not traced. The planted fault holder_through_fall.patch was rewritten for the new netlist lines. On a patched copy the coupling bench misses coupling_dev_fall at ff_hot (1.86 %) and meets it at tt (1.56 %), where the first sizes gave 1.88 and 1.84 %. With the fault clk no longer falls below 1.08 V at tt and 1.52 V at ff_hot, which no coupling row reads as such.
+   The startup bench gives 37.7 ns at ss_cold and 23.7 ns at ff_hot, against 21.9 and 21.3 ns with the first holders. At ss_cold the first full-swing edge of clk comes 25.6 ns later and the edges then follow at the same spacing, and the cause was not traced. The planted fault holder_through_fall.patch was rewritten for the new netlist lines. On a patched copy the coupling bench misses coupling_dev_fall at ff_hot (1.86 %) and meets it at tt (1.56 %), where the first sizes gave 1.88 and 1.84 %. With the fault clk no longer falls below 1.08 V at tt and 1.52 V at ff_hot, which no coupling row reads as such.
 
    Not run with the new sizes: the calibrate bench, ``make crossings`` (so the pending supply-step entry at ss, -40 C, 1.62 V with low R and C still comes from the first sizes), the coupling bench at the crossings and the core bench. The restorer's load on pha was not estimated again.
 
