@@ -729,11 +729,11 @@ The holders slowed both edges
         - 0.312
         - +5.3, +4.9
 
-   The settled shifts in this deck are read at a fixed threshold, so the fall now shows the 5 ps that clk needs to fall 100 mV further, which the first holders' fight had cancelled. The falling edge still deviates no more than the ring phase. The rising edge has 0.064 % left to the 1 % row of supply_step at ss_cold in this deck, against 0.165 % with the first holders, and the calibrate bench was not run with the new sizes.
+   The settled shifts in this deck are read at a fixed threshold, so the fall now shows the 5 ps that clk needs to fall 100 mV further, which the first holders' fight had cancelled. The falling edge still deviates no more than the ring phase. The rising edge has 0.064 % left to the 1 % row of supply_step at ss_cold in this deck, against 0.165 % with the first holders. The calibrate bench at ss_cold (extracted core, other blocks schematic) confirms it: supply_step reads 0.969 % on the rising edge and 0.303 % on the falling edge with the new sizes, against 0.714 % and 0.328 % with the first sizes on the same tree, so the rising edge meets the 1 % row by 0.031 % only. The rise's supply shift must come down before the margin can be trusted.
 
    The startup bench gives 37.7 ns at ss_cold and 23.7 ns at ff_hot, against 21.9 and 21.3 ns with the first holders. At ss_cold the first full-swing edge of clk comes 25.6 ns later and the edges then follow at the same spacing, and the cause was not traced. The planted fault holder_through_fall.patch was rewritten for the new netlist lines. On a patched copy the coupling bench misses coupling_dev_fall at ff_hot (1.86 %) and meets it at tt (1.56 %), where the first sizes gave 1.88 and 1.84 %. With the fault clk no longer falls below 1.08 V at tt and 1.52 V at ff_hot, which no coupling row reads as such.
 
-   Not run with the new sizes: the calibrate bench, ``make crossings`` (so the pending supply-step entry at ss, -40 C, 1.62 V with low R and C still comes from the first sizes), the coupling bench at the crossings and the core bench. The restorer's load on pha was not estimated again.
+   Not run with the new sizes: the calibrate bench at tt and ff_hot, ``make crossings`` (so the pending supply-step entry at ss, -40 C, 1.62 V with low R and C still comes from the first sizes), the coupling bench at the crossings and the core bench. The restorer's load on pha was not estimated again.
 
 Restorer load on two ring nodes
    The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal. That estimate was made for one 3.5/0.15 input on each node. With the holders, pha carries xarm (2.52/0.15) and the NAND's 0.42/0.15 NMOS and 0.42/0.2 PMOS, whose gate area equals xdown's 3.5/0.15 on phb, and every one of their drains swings. The load was not estimated again.
