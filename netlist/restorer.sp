@@ -23,8 +23,8 @@ xhold_high pull_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 
 
 * holders
 xhigh clk hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ drains the charge that xpull leaves on clk as it turns off, and what couples onto clk while it is high
-xlow clk pull_n low_tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2 $ holds clk low until pha pulls pull_n down. its gate falls with xpull's, so it gives way as the rise starts
-xlow_enable low_tail clk_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.2 $ off while clk is high, when xreset lifts pull_n. wide, so xlow sets the stack's strength
+xlow clk pull_n low_tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds clk low until pha pulls pull_n down. it lets go only after xpull conducts, so it is small: at 5 um the rise's fight with it moved the rising edge by up to 1.0 % under a 100 mV step at ss_cold
+xlow_enable low_tail low_enable vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2 $ off while clk is high, when xreset lifts pull_n. twice xlow, so xlow sets the stack's strength
 
 * xhigh's gate: low from two delays after the rise while pha stays high
 xgate_p1 hold_n pha vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts hold_n as pha falls. long, so that xhigh fades out as phb rises, and weak while pha sits at 1.1 V against 1.98 V at ff_hot
@@ -32,15 +32,20 @@ xgate_p2 hold_n delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 xgate_n1 hold_n pha gate_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xgate_n2 gate_tail delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ turns xhigh on two inverter delays after clk rises, past mid-swing
 
+* xlow_enable's own inverter, which keeps its gate off the enable chain. on clk_n it slowed the chain, so the rise
+* was armed only 31 ps before pha at code 63, ss_cold, and at 125 C and 1.62 V the top codes ran alternating periods
+xlow_drive_n low_enable clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on clk
+xlow_drive_p low_enable clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos
+
 * enable delay
-xdelay1n clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on clk. also drives xlow_enable
+xdelay1n clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on clk
 xdelay1p clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos for a mid-rail threshold
-xdelay2n delay2 clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ wide, with xdelay3p and xdelay4n, so that clk_late falls in time at ff_hot, code 63 despite xdummy's load on delay3 and the slower fall through the enable
-xdelay2p delay2 clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as wide as the nmos, so that delay2 falls early
+xdelay2n delay2 clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xdelay2p delay2 clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos
 xdelay3n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives xarm_enable, xreset and the last stage
-xdelay3p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ three times the nmos, for clk_late's fall
-xdelay4n clk_late delay3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ drives xdown_enable alone. wide for clk_late's fall
-xdelay4p clk_late delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ keeps clk_late's rise where it was
+xdelay3p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the nmos
+xdelay4n clk_late delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives xdown_enable alone
+xdelay4p clk_late delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the nmos
 
 * wiring
 cpull_n pull_n vss 1.5f $ wire estimate
@@ -50,6 +55,7 @@ cclk_n clk_n vss 1f $ wire estimate
 cdelay2 delay2 vss 1f $ wire estimate
 cdelay3 delay3 vss 1f $ wire estimate
 cclk_late clk_late vss 1f $ wire estimate
+clow_enable low_enable vss 1f $ wire estimate
 chold_n hold_n vss 1f $ wire estimate
 
 .ends
