@@ -5,7 +5,7 @@
 * the enables switch three and four inverter delays after each clk edge. they must switch after phb has
 * fallen (tightest at code 0, ss_cold) and before the next edge starts (tightest at code 63, ff_hot).
 * between the edges xhigh and the xlow stack hold clk, so charge coupled onto it drains within about 100 ps.
-* xlow lets go as pha pulls pull_n down, in step with xpull turning on. xhigh lets go as pha falls, a ring stage
+* xlow lets go as pha pulls pull_n down, shortly after xpull turns on. xhigh lets go as pha falls, a ring stage
 * before phb starts the fall.
 
 * fall from phb
