@@ -63,7 +63,7 @@ calibrate-filter-large: logic layout
 # run with -j, one ngspice thread per run. a row missed at a crossing makes signoff sim exit 1,
 # so the figures are kept and read, not the exit status.
 CROSSING_CORNERS = ff_hot_low ss_hot_low ff_cold_high ss_cold_lowrc ff_hot_highrc sf_cold_high fs_cold_low tt_vdig_low
-CROSSING_BENCHES = startup fine preset coupling dac calibrate
+CROSSING_BENCHES = calibrate dac startup fine preset coupling
 CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)-$(corner).out))
 
 crossings: logic layout $(CROSSING_RUNS)

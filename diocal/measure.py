@@ -723,6 +723,10 @@ def coupling(folder):
         figures[f"{name}_mv"] = max(above, below) * 1e3
         figures[f"{name}_high_mv"] = above * 1e3
         figures[f"{name}_low_mv"] = below * 1e3
+
+    # the quiet window's swing, from the lowest to the highest sample, against the mean supply
+    quiet = (t >= start) & (t <= switched)
+    figures["swing_pct"] = np.ptp(wave["clk"][quiet]) / np.mean(wave["vdd"][quiet]) * 100
     return figures
 
 

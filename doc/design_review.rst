@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading it against the specification with the kit's model files at hand. Each finding below names the case that fails, how severe it is, the fix that the design carries, and the bench or row that shows it. A second reading of the plan added cases 10 and 11. Cases 12 to 22 come from a review of the first complete circuit, which read its netlists, its pending list and its waveforms and ran each block's benches at the corners and the crossings. Cases 23 to 26 come from the review of the current-steering DAC. Cases 27 to 29 come from a review of the start-up logic's new counters and of the model, which worked their sequences and timing by hand and in scratch Icarus, OpenSTA and ngspice runs. Cases 30 to 32 come from a review of the signed-off design, which found three places where a bench did part of the IP's job. The V_control preset and the restorer that mend cases 30 and 31 change the architecture, so they were reviewed before they were built, by working the preset's headroom, offset, stability, charge injection and leakage, and both restorer edges under a step, at the worst corners in scratch ngspice runs. Cases 33 to 37 are its findings. That review found no fault in the preset's stability (62 to 86 degrees of phase margin from the bare pin to a full loop filter, at ss_cold and ff_hot), in its leakage or in its charge injection. Rows are the specification's unless they are marked as the project's own.
+The plan was reviewed before any design work, by reading it against the specification with the kit's model files at hand. Each finding below names the case that fails, how severe it is, the fix that the design carries, and the bench or row that shows it. A second reading of the plan added cases 10 and 11. Cases 12 to 22 come from a review of the first complete circuit, which read its netlists, its pending list and its waveforms and ran each block's benches at the corners and the crossings. Cases 23 to 26 come from the review of the current-steering DAC. Cases 27 to 29 come from a review of the start-up logic's new counters and of the model, which worked their sequences and timing by hand and in scratch Icarus, OpenSTA and ngspice runs. Cases 30 to 32 come from a review of the signed-off design, which found three places where a bench did part of the IP's job. The V_control preset and the restorer that mend cases 30 and 31 change the architecture, so they were reviewed before they were built, by working the preset's headroom, offset, stability, charge injection and leakage, and both restorer edges under a step, at the worst corners in scratch ngspice runs. Cases 33 to 37 are its findings. That review found no fault in the preset's stability (62 to 86 degrees of phase margin from the bare pin to a full loop filter, at ss_cold and ff_hot), in its leakage or in its charge injection. Cases 38 to 42 come from a review of the landed preset, restorer and watchdog, checked in runs of the landed netlists with the extracted core. The holders on clk, the preset's boost and the capacitor network on x0 that mend them were read as proposals, and their first cuts run at the worst corners, by a reviewer who had no part in them, before they landed. Cases 43 to 49 are its findings. That review found no fault in the boost with the largest allowed filter from 0 V at ss_cold (5.3 mV below vcal after release), at the filter's bounds with only the IP's own 1 pF as C1 (5.5 mV), in the leakage into vctrl at ff_hot (25.1 pA), or in the supply step at the low-RC crossing (0.670 and 0.281 % on the first cut). Rows are the specification's unless they are marked as the project's own.
 
 Findings
 --------
@@ -240,3 +240,38 @@ The change to a current-steering DAC (a dump cascode per group, so that every un
      - low
      - The comment was corrected.
      - The logic bench's lost-reference cases in row logic_bench.
+   * - 43
+     - The high holder was still fully on while clk fell at ss_cold (its gate at 0.56 to 0.60 V as the fall crossed mid-swing, code 45), so the fall took 158 ps from phb against 143 ps and moved by -5.6 ps for a static 100 mV more on VDD, against +2.7 ps before the holders.
+     - high
+     - A shorter pha input of the holder's gate (0.42/0.2) released the holder in time (144 ps, +0.6 ps), but phb's rise then lifted clk 31 mV above VDD at ff_hot, and it was not kept. The holder still overlaps the start of the fall at ss_cold. The falling edge deviates by 0.31 % after a 100 mV step at ss_cold (fixed-code scratch run), so the overlap costs no row.
+     - Row supply_step (falling edge) at every corner and ``make crossings``, and the project's own row coupling_dev_fall.
+   * - 44
+     - The rising edge was slower and about ten times more supply dependent than before the holders (pha to clk 268 ps against 208 ps at ss_cold, +5.3 ps against +0.5 ps for 100 mV), because the low holder is fully on as pha rises and fights the pull-up.
+     - medium
+     - The low holder went from 5/0.15 to 3/0.15 (with a 6/0.15 enable), which holds the rising edge's deviation after a 100 mV step at ss_cold to 0.78 % in a fixed-code scratch run, against 0.92 to 1.01 % at 5 um. At 2/0.15 it gave 0.72 %, but clk then dipped 29.8 mV below VSS at ff_hot, at the overshoot row's limit.
+     - Row supply_step (rising edge) at every corner and ``make crossings``.
+   * - 45
+     - The rise was armed only 31 ps before pha at code 63 at ss_cold, because the delay chain's first inverter also drove the low holder's 10 um enable. At ss, 125 C and 1.62 V the top codes then ran alternating periods (1530 and 1590 ps at code 62), and the dac bench's smallest step fell to 0.54 nominal steps there.
+     - high
+     - The low holder's enable has its own minimum inverter from clk, so the chain carries only its own stages. At that crossing the smallest step is then 0.81 nominal steps with settled reads (scratch run with the enable on its own inverter), and at code 63 at ff_hot successive periods differ by 0.3 ps on average.
+     - Rows dac_step_min and dac_step_max at every corner, and the dac bench in ``make crossings``.
+   * - 46
+     - Most of the coupling deviation that remains comes from aggressor edges that land during clk's own edges, whose fall takes up to 280 ps at ss_cold (90 to 10 %) and which no holder can shorten: through 10 fF at ss_cold the falling edge moves by 1.27 % and 40 % of periods move by more than 0.1 %.
+     - medium
+     - Accepted. Both edges are started by one NMOS on a ring phase so that they follow the ring and not VDD, and a faster edge needs a stage on VDD in the timed path. A static kit inverter that drives the same load with edges of the same rate is moved as much (design notes, The clock was held only by keepers between its edges), and the datasheet gives the coupling figures.
+     - The project's own rows coupling_dev_rise, coupling_dev_fall, coupling_moved_rise and coupling_moved_fall.
+   * - 47
+     - The coupling rows did not tell the restorer with keepers from the one with holders: the former passed both worst-period rows and, at ss_cold, both moved-share rows.
+     - medium
+     - The coupling bench also prints clk's largest excursion beyond the rails while the aggressor runs. A static kit inverter on the same load gives at most 160 mV, the restorer with keepers 217 to 235 mV, and the holders about 100 mV.
+     - The project's own row coupling_excursion, at most 160 mV at every corner.
+   * - 48
+     - With the first holders clk still dipped 47.5 mV below VSS at ss_cold as each rise started (65 mV at code 63), through the pull-up's gate-drain capacitance, the low holder's channel charge, and xdown's charge while its drain sat on clk.
+     - medium
+     - xdown sits below its enable, so phb's fall as the rise starts reaches the node between them and not clk, and a 5.25/0.15 NMOS on delay3 with source and drain on clk takes back the enable's channel charge as clk_late falls.
+     - The project's own row clk_overshoot, at most 30 mV at every corner.
+   * - 49
+     - When hold rises, the boost's discharged tail gate (120/1) is connected to the reference's gate node, which falls from 0.749 to 0.605 V at ss_cold, lifts VBP by 32 mV and takes about 90 ns to recover. A reset shorter than about 35 ns would open the first window of the search on that disturbance.
+     - medium
+     - The datasheet requires rst_n low for at least 100 ns, the time that every bench gives it.
+     - Rows cal_freq and cal_cycles, with the calibrate bench's 100 ns reset.

@@ -603,6 +603,8 @@ def test_calibrate_read_needs_the_read(tmp_path):
     keep = 2 + sum(time < 0.9 * cal_end for time in times)
     (folder / "calibrate.txt").write_text("".join(lines[:keep]))
     check_failure(run("calibrate_read", folder), "before t_end")
+
+
 # coupling
 
 def test_coupling_known_answer():
@@ -613,7 +615,17 @@ def test_coupling_known_answer():
     assert [want["moved_rise_pct"], want["moved_fall_pct"]] == pytest.approx([200 / 34, 400 / 34])
     assert [want["overshoot_mv"], want["overshoot_high_mv"], want["overshoot_low_mv"]] == pytest.approx([20, 12, 20])
     assert [want["excursion_mv"], want["excursion_high_mv"], want["excursion_low_mv"]] == pytest.approx([80, 50, 80])
+    assert want["swing_pct"] == pytest.approx(1.832 / 1.8 * 100)
     check(figures(run("coupling", CASES / "coupling")), want)
+
+
+def test_coupling_swing_that_stops_short(tmp_path):
+    # a clock that falls only to 0.9 V swings about half the supply, and never leaves the lower rail
+    case = make_cases.coupling_case(low=0.9)
+    got = figures(run("coupling", case_folder(tmp_path, case)))
+    assert got["swing_pct"] == pytest.approx((1.8 + 0.012 - 0.9 + 0.020) / 1.8 * 100, abs=1e-3)
+    assert got["overshoot_low_mv"] == pytest.approx(-880, abs=1e-2)
+    check(got, case["expected"])
 
 
 def test_coupling_scales_with_the_shift(tmp_path):

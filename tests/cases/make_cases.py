@@ -493,7 +493,7 @@ def shifted(edges, start, shifts):
 
 
 def coupling_case(rise_shifts=COUPLING_RISE_SHIFTS, fall_shifts=COUPLING_FALL_SHIFTS, overshoot=COUPLING_OVERSHOOT,
-                  excursion=COUPLING_EXCURSION, period=2 * NS):
+                  excursion=COUPLING_EXCURSION, period=2 * NS, low=0.0):
     schedule = {"t_quiet": 5 * NS, "t_aggressor": 45 * NS, "t_end": 115 * NS}
     stop = schedule["t_end"] + 0.5 * NS
     timed = np.arange(1.3 * NS, stop, period)
@@ -501,18 +501,18 @@ def coupling_case(rise_shifts=COUPLING_RISE_SHIFTS, fall_shifts=COUPLING_FALL_SH
     falls = shifted(timed + 0.55 * period, schedule["t_aggressor"], fall_shifts)
     falls = falls[falls < stop]
     times = np.sort(np.concatenate((rises, falls)))
-    clk_times, clk_values = transitions(times, HIGH * (np.arange(times.size + 1) % 2))
+    clk_times, clk_values = transitions(times, low + (HIGH - low) * (np.arange(times.size + 1) % 2))
 
     # short flat-topped spikes in the quiet window and in the coupled window, each in a high and a low phase
     above, below = overshoot
     coupled_above, coupled_below = excursion
-    spikes = [(rises[6] + 0.3 * period, HIGH + above), (falls[8] + 0.2 * period, -below),
-              (rises[40] + 0.3 * period, HIGH + coupled_above), (falls[30] + 0.2 * period, -coupled_below)]
+    spikes = [(rises[6] + 0.3 * period, HIGH + above), (falls[8] + 0.2 * period, low - below),
+              (rises[40] + 0.3 * period, HIGH + coupled_above), (falls[30] + 0.2 * period, low - coupled_below)]
     for when, level in spikes:
         when = snap(when)
         keep = (clk_times < when - 60e-12) | (clk_times > when + 60e-12)
         clk_times = np.concatenate((clk_times[keep], snap(when + np.array([-60e-12, -20e-12, 20e-12, 60e-12]))))
-        base = HIGH if level > HIGH / 2 else 0.0
+        base = HIGH if level > HIGH / 2 else low
         clk_values = np.concatenate((clk_values[keep], [base, level, level, base]))
         order = np.argsort(clk_times)
         clk_times, clk_values = clk_times[order], clk_values[order]
@@ -528,12 +528,13 @@ def coupling_case(rise_shifts=COUPLING_RISE_SHIFTS, fall_shifts=COUPLING_FALL_SH
         "dev_fall_pct": fall.max(),
         "moved_fall_pct": np.mean(fall > 0.1) * 100,
         "dev_pct": max(rise.max(), fall.max()),
-        "overshoot_mv": max(above, below) * 1e3,
+        "overshoot_mv": max(above, below - low) * 1e3,
         "overshoot_high_mv": above * 1e3,
-        "overshoot_low_mv": below * 1e3,
-        "excursion_mv": max(coupled_above, coupled_below) * 1e3,
+        "overshoot_low_mv": (below - low) * 1e3,
+        "excursion_mv": max(coupled_above, coupled_below - low) * 1e3,
         "excursion_high_mv": coupled_above * 1e3,
-        "excursion_low_mv": coupled_below * 1e3,
+        "excursion_low_mv": (coupled_below - low) * 1e3,
+        "swing_pct": (HIGH + above - low + below) / HIGH * 100,
     }
     signals = {"clk": (clk_times, clk_values), "vdd": pwl([(0, HIGH), (stop, HIGH)])}
     return {"bench": "coupling", "stop": stop, "signals": signals, "schedule": schedule, "expected": expected}
