@@ -460,7 +460,7 @@ The rising edge missed the supply step at ss, -40 C with low R and C
 The clock was held only by keepers between its edges
    Once xreset had lifted pull_n and clk_late had turned xdown_enable off, the two-edge restorer held clk through two 0.42/1 keepers alone, about 50 kohm at ss_cold against some 50 fF. Charge coupled onto clk stayed there until the next edge, and the channel charge of the drivers that turned off left clk 75 mV above VDD and 95 mV below VSS at tt, and 47 and 104 mV at ss_cold, on every cycle (coupling bench, design review cases 38 and 39). The coupling bench (bench/coupling.sp) measures this. It runs the whole circuit at code 45, which puts the ring at 512 MHz at ss_cold, where the restorer is slowest, and above it at tt and ff_hot, with hold low and V_control at 0.9 V. It reads the quiet period of each edge and the overshoot from 100 to 200 ns, and then drives a kit buf_2 on vdig with a 97.3 MHz square (100 ps edges) that is coupled onto clk through 5 fF (deck parameter c_couple) until 500 ns. For each edge it prints the worst single period against the quiet period and the share of periods moved by more than 0.1 %. A run takes about 2 CPU minutes. The two halves of the quiet window agree within 0.0025 % on either edge at the three corners, and its single periods scatter by at most 0.013 % (rms), well under the 0.1 % mark.
 
-   Two holders now drive clk between its edges. A 4/0.15 PMOS (xhigh) holds it high from two inverter delays after the rise until pha falls, a ring stage before phb starts the fall. Its gate (hold_n) is a NAND of pha and delay2. A 5/0.15 NMOS (xlow) on pull_n, in series with a 10/0.15 NMOS (xlow_enable) that an inverter from clk drives, holds clk low from one delay after the fall until pha pulls pull_n down, so it gives way together with xpull turning on. Both edges are still started by one NMOS on a ring phase, and neither timed path gained a stage on VDD. The keepers went. pha carries xarm at 2.52/0.15 with the NAND's 0.42/0.15 NMOS and 0.42/0.2 PMOS, the gate area of xdown's 3.5/0.15 on phb. The first sizes (xarm 2.24/0.15, a 0.42/0.3 PMOS, xlow_enable on clk_n) made both edges slow, as the entry The holders slowed both edges describes, and the table below and the margins further on come from them.
+   Two holders now drive clk between its edges. A 4/0.15 PMOS (xhigh) holds it high from two inverter delays after the rise until pha falls, a ring stage before phb starts the fall. Its gate (hold_n) is a NAND of pha and delay2 whose pha input is a long 0.42/0.3 PMOS. A 3/0.15 NMOS (xlow) on pull_n, in series with a 6/0.15 NMOS (xlow_enable) that its own minimum inverter drives from clk, holds clk low from one delay after the fall until pha pulls pull_n down. Both edges are still started by one NMOS on a ring phase, and neither timed path gained a stage on VDD. The keepers went. pha carries xarm at 2.24/0.15 with the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, the gate area of xdown's 3.5/0.15 on phb. The table below comes from the first sizes (xlow 5/0.15 with a 10/0.15 enable on clk_n, xdown above its enable), and the entries The holders slowed both edges and The clock dipped below VSS as the rise started give the changes since and their figures.
 
    .. list-table:: Coupling bench, 5 fF, worst period and moved share on each edge, overshoot (extracted core, other blocks schematic)
       :header-rows: 1
@@ -631,17 +631,17 @@ The clock was held only by keepers between its edges
         - 0.37, 6.8
         - 1.43, 10.4
         - 20.7
-      * - The same with the faster clk_late fall (landed)
+      * - The same with the faster clk_late fall (not kept)
         - tt
         - 0.31, 7.6
         - 0.99, 10.5
         - 20.0
-      * - The same with the faster clk_late fall (landed)
+      * - The same with the faster clk_late fall (not kept)
         - ss_cold
         - 0.32, 9.9
         - 0.68, 8.5
         - 28.2
-      * - The same with the faster clk_late fall (landed)
+      * - The same with the faster clk_late fall (not kept)
         - ff_hot
         - 0.36, 6.3
         - 1.43, 10.9
@@ -651,7 +651,7 @@ The clock was held only by keepers between its edges
 
    The dummy's load on delay3 and the slower fall through the enable (phb to clk's mid-swing in 205 ps against 181 ps) made clk_late fall only 3 ps before pha rises through 0.4 V at ff_hot, code 63 (probe deck, 742.5 MHz). xdelay2n is now 0.84 um, xdelay3p 2.52 um and xdelay4n 1.26 um, which bring that margin to 61 ps against 53 ps before the change. clk_late then rises 431 ps after phb has fallen through 0.4 V there (396 ps before). At ss_cold, code 0 (262.5 MHz) the two margins are 818 and 620 ps, against 744 and 575 ps before. The faster clk_late fall gave back 3.8 mV at ss_cold, and clk_overshoot is met at every corner, at ss_cold by 1.8 mV. The dip left at ss_cold still comes at the start of the rise, about 100 ps before clk's mid-swing. Every coupling row keeps at least 0.27 % and 7.1 % of margin (ff_hot, falling edge).
 
-   .. list-table:: Coupling bench at the crossings, landed netlist (crossings configuration, extracted core, other blocks schematic, scratch runs)
+   .. list-table:: Coupling bench at the crossings, with the faster clk_late fall (crossings configuration, extracted core, other blocks schematic, scratch runs)
       :header-rows: 1
 
       * - Crossing
@@ -677,12 +677,12 @@ The clock was held only by keepers between its edges
 
    clk_overshoot holds at these crossings, by 0.9 mV at ss, -40 C with low R and C. At ss, 125 C, 1.62 V the falling edge moves in 25.7 % of periods against the 18 % row. The holders before this change gave 23.4 % there, with 34.9 mV of overshoot (scratch run), so that miss predates the change and signoff/pending lists it. The other crossings were not run on the coupling bench.
 
-   A calibrate run at ss_cold with xdown below its enable and the 5.25 um dummy, but without the faster clk_late fall, gives 0.662 % on the rising edge and 0.294 % on the falling edge for supply_step, a duty cycle of 50.2 % and 1.126 mA (scratch run, with the x0 network). The landed netlist was not run on the calibrate bench, and neither netlist was run on it at tt or ff_hot. The startup bench gives 37.6 ns at ss_cold with the landed netlist, the same as the holders before this change with the x0 network (scratch runs), so the 21.9 ns above predates that network.
+   A calibrate run at ss_cold with xdown below its enable and the 5.25 um dummy, but without the faster clk_late fall, gives 0.662 % on the rising edge and 0.294 % on the falling edge for supply_step, a duty cycle of 50.2 % and 1.126 mA (scratch run, with the x0 network). The netlist with the faster clk_late fall was not run on the calibrate bench. The startup bench gives 37.6 ns at ss_cold with it, the same as the holders before this change with the x0 network (scratch runs), so the 21.9 ns above predates that network.
 
 The holders slowed both edges
    A review at the worst corners found three faults in the first sizes of the holders. At ss_cold the NAND's 0.42/0.3 PMOS on pha lifted hold_n so slowly that xhigh was still fully on (hold_n 0.52 to 0.60 V) when clk's fall crossed mid-swing, at codes 45 and 63. The delay from phb to the fall grew from 140 to 156 ps, and +100 mV on VDD shortened it by 5.6 ps where the landed restorer lengthened it by 2.7 ps. The rise from pha took 268 ps against 208 ps landed and moved 5.3 ps for +100 mV against 0.5 ps (fixed-code scratch decks at code 45, extracted core, other blocks schematic). At code 63, ss_cold, the rise was armed (delay3 at mid-swing) only 31 ps before pha crossed mid-swing.
 
-   The slow rise came mostly from xarm, which had gone from 3.5 to 2.24 um to leave gate area on pha for the NAND. A 2 um xlow instead of 5 um, with less than half the gate load on pull_n, moved the rise by 3 ps only. The fixes are these:
+   The slow rise came mostly from xarm, which had gone from 3.5 to 2.24 um to leave gate area on pha for the NAND. A 2 um xlow instead of 5 um, with less than half the gate load on pull_n, moved the rise by 3 ps only. The first fixes tried were these, and the entry The holders' final sizes says which were kept:
 
    - The NAND's pha PMOS is 0.42/0.2. hold_n now sits at 0.90 V when the fall crosses mid-swing at ss_cold, code 45, so xhigh has 0.72 V of gate drive left instead of 1.03 V.
    - xarm is 2.52/0.15. With the NAND's 0.42/0.15 NMOS and 0.42/0.2 PMOS it keeps the gate area on pha at 0.525 um2, that of xdown's 3.5/0.15 on phb, so the drawn core's dummies still match.
@@ -708,7 +708,7 @@ The holders slowed both edges
         - -5.6
         - 268.4
         - +5.3
-      * - Holders now
+      * - 0.42/0.2 NAND PMOS, 2.52 um xarm (not kept)
         - 144.1
         - +0.6
         - 245.3
@@ -856,7 +856,7 @@ The holders slowed both edges
         - 0.310
         - 0.312
         - +2.9, -0.75
-      * - Holders now
+      * - 0.42/0.2 NAND PMOS, 2.52 um xarm (not kept)
         - 0.936
         - 0.311
         - 0.312
@@ -868,9 +868,41 @@ The holders slowed both edges
 
    Not run with the new sizes: the calibrate bench at tt and ff_hot, ``make crossings`` (so the pending supply-step entry at ss, -40 C, 1.62 V with low R and C still comes from the first sizes), the coupling bench at the crossings and the core bench. The restorer's load on pha was not estimated again.
 
+The holders' final sizes
+   The two sets of changes above were made side by side and then joined. Together they gave the rising edge 1.01 to 1.13 % of deviation under the supply steps at ss_cold, because the low holder still fought the pull-up. The sizes kept were chosen with the fixed-code step deck at ss_cold (code 45, the calibrate bench's eight 100 mV steps, 25 ps largest time step, with the x0 network) and the coupling bench, each variant a scratch run of the whole circuit (extracted core, other blocks schematic). Every variant has xdown below its enable with the 5.25 um dummy on delay3.
+
+   .. list-table:: Variants of the joined holders (scratch runs)
+      :header-rows: 1
+
+      * - Variant
+        - Step, rising edge, ss_cold (%)
+        - Overshoot ss_cold, ff_hot (mV)
+      * - Faster clk_late fall, xlow 5/0.15 with its enable on clk_n
+        - 1.013
+        - 28.2, 24.9
+      * - The same, xlow_enable on its own inverter
+        - 1.127
+        - 27.6, 19.2
+      * - The same with the 0.42/0.2 NAND PMOS and 2.52 um xarm
+        - 1.017
+        - 28.7, 30.8
+      * - That, with xlow 2/0.15 and a 4/0.15 enable
+        - 0.853
+        - 27.1, 38.3
+      * - First delay chain, xlow_enable on its own inverter, xlow 5/0.15
+        - 0.924
+        - 27.2, 17.9
+      * - The same with xlow 2/0.15 and a 4/0.15 enable
+        - 0.717
+        - 25.8, 29.8
+      * - The same with xlow 3/0.15 and a 6/0.15 enable (kept)
+        - 0.780
+        - 26.2, 23.6
+
+   The kept restorer has the first delay chain (the faster clk_late fall is not needed once xlow_enable has its own inverter, because clk_n then drives the chain alone), xlow 3/0.15 on a 6/0.15 enable, and the NAND's 0.42/0.3 PMOS with xarm at 2.24/0.15. The 0.42/0.2 PMOS released the high holder in time at ss_cold, but with it phb's rise lifted clk 30.8 mV above VDD at ff_hot, so the high holder still overlaps the start of the fall at ss_cold (design review case 43), which costs the falling edge nothing measurable under the supply steps (0.306 % against 0.306 % on pha). At ff_hot, code 63 the clock runs at a steady period with the kept sizes (successive periods differ by 0.3 ps on average, fixed-code scratch run), where the first holders ran alternating periods at the top codes at ss, 125 C, 1.62 V. The planted fault holder_through_fall.patch leaves clk at 0.97 V in its low phase at tt, so it is aimed at the row clk_swing (46 % of VDD at tt, against at least 95 %).
+
 Restorer load on two ring nodes
    The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal. That estimate was made for one 3.5/0.15 input on each node. With the holders, pha carries xarm (2.24/0.15) and the NAND's 0.42/0.15 NMOS and 0.42/0.3 PMOS, whose gate area equals xdown's 3.5/0.15 on phb, and every one of their drains swings. xdown's drain is now fall_tail, below xdown_enable, which follows clk down during the fall. The load was not estimated again.
-   The restorer's inputs load pha and phb by about 5.4 fF each at tt, 1.3 to 1.6 fF of it Miller charge from the swinging drain. The core puts a 4.6/0.15 NMOS with its drain on VSS on each of the other five nodes, which takes the same charge, so that the seven stages stay equal. That estimate was made for one 3.5/0.15 input on each node. With the holders, pha carries xarm (2.52/0.15) and the NAND's 0.42/0.15 NMOS and 0.42/0.2 PMOS, whose gate area equals xdown's 3.5/0.15 on phb, and every one of their drains swings. The load was not estimated again.
 
 Pushing at the corners
    With the sinks cascoded, DC sweeps of VDD from 1.62 to 1.98 V with VRING held put the ring current's pushing at 1.4 %/V at tt (code 35), 2.8 %/V at ss_cold (code 50) and 2.0 %/V at ff_hot (code 22). At ss_cold the unit source and its cascode share about 0.29 V between 1.62 V and VRING (1.33 V), so both sit at the edge of saturation. At ff_hot the same sweep with every group on gives 1.2 %/V, so the rest comes from the switched-off groups, whose 0.15 um cascodes leak at 125 C with a drain-induced barrier lowering that follows VDD. Longer switched cascodes (0.25 and 0.35 um) cut that leakage but raise the on-groups' gate-source voltage, which pushed their sources toward triode and made tt and ss_cold worse (2.6 and 5.1 %/V at 0.25 um). At ss_cold the mirror input sink is also short of drop: VBP sits at 0.35 V and the sink's cascode has 86 mV across it (DC operating point, schematic). The three notes that follow close these faults.
