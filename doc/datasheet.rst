@@ -294,6 +294,15 @@ A watchdog on the ring clock watches clk_ref. It samples clk_ref at half the rin
 
 During a search, ref_lost resets the reference side of the logic asynchronously, as rst_n low does, because a stopped clk_ref cannot clock it. The code returns to 32, hold stays high (the fine path stays on its replica pair and the frequency is that of vctrl = 0.9 V) and done stays low. When clk_ref returns, ref_lost falls within six ring periods of its first edge, and the search restarts from code 32 through the reset synchroniser, as after a reset release. rst_n does not need to be asserted. After done, the held code, hold and done do not move. ref_lost still rises as a flag for the chip and falls when clk_ref returns. rst_n low clears ref_lost. A ring that never starts leaves the watchdog without a clock, so ref_lost then stays low.
 
+Clock output
+------------
+
+Each edge of clk is started by one NMOS on a ring phase: pha pulls the pull-up's gate down for the rise, and phb pulls clk down for the fall, each through an enable that the restorer's own delay chain switches three or four inverter delays after the previous edge. No stage on vdd lies in either timed path, so both edges follow the ring and not the supply. Between its edges clk is driven by a holder. A 4/0.15 PMOS holds it high from two inverter delays after the rise until pha falls, a ring stage before the fall, and a 3/0.15 NMOS stack holds it low from the fall until pha starts the next rise. Charge that neighbouring logic couples onto clk therefore drains within about 100 ps, and the drivers' own channel charge does not leave clk beyond the rails.
+
+A logic net coupled onto clk still moves an edge when its own edge lands during one of clk's edges, which take up to 280 ps at ss_cold (90 to 10 %). A static kit inverter that drives the same load with edges of the same rate is moved as much. The coupling bench runs the whole circuit at code 45 with a kit buf_2 on vdig driven by a 97.3 MHz square with 100 ps edges and coupled onto clk through 5 fF, and compares each single period with the quiet clock's.
+
+CLOCK_TABLE
+
 Electrical characteristics
 --------------------------
 

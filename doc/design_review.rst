@@ -253,7 +253,7 @@ The change to a current-steering DAC (a dump cascode per group, so that every un
    * - 45
      - The rise was armed only 31 ps before pha at code 63 at ss_cold, because the delay chain's first inverter also drove the low holder's 10 um enable. At ss, 125 C and 1.62 V the top codes then ran alternating periods (1530 and 1590 ps at code 62), and the dac bench's smallest step fell to 0.54 nominal steps there.
      - high
-     - The low holder's enable has its own minimum inverter from clk, so the chain carries only its own stages. At that crossing the smallest step is then 0.81 nominal steps with settled reads (scratch run with the enable on its own inverter), and at code 63 at ff_hot successive periods differ by 0.3 ps on average.
+     - The low holder's enable has its own minimum inverter from clk, so the chain carries only its own stages. At that crossing the smallest step is then 0.81 nominal steps, and the two halves of every read window agree within 0.10 nominal steps (dac bench, ``make crossings``). At code 63 at ff_hot successive periods differ by 0.3 ps on average (fixed-code scratch run).
      - Rows dac_step_min and dac_step_max at every corner, and the dac bench in ``make crossings``.
    * - 46
      - Most of the coupling deviation that remains comes from aggressor edges that land during clk's own edges, whose fall takes up to 280 ps at ss_cold (90 to 10 %) and which no holder can shorten: through 10 fF at ss_cold the falling edge moves by 1.27 % and 40 % of periods move by more than 0.1 %.
