@@ -990,7 +990,7 @@ The ring started late from a supply ramp
 Crossings
 ---------
 
-Each block's short benches (startup, fine, preset, dac) and the whole calibration were run at the eight crossings of the specification's ranges, with ``make -j8 crossings`` (``signoff sim crossings/diocal_crossings.toml BENCH --corner NAME``, extracted core, other blocks schematic) on the landed netlists. The preset bench's runs come from the revision before the restorer's last change, which the preset bench does not include. The supply step is read on both edges. It missed on the rising edge at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %, falling edge 0.965 %), and the table keeps those runs. The x0 network of the section Supply-step shares brings that crossing to 0.579 % and 0.305 % (calibrate bench), and the other crossings' supply step was checked only in fixed-code scratch runs. Every other row holds at every crossing. The loop filter on vctrl starts at 0.3 V in the calibrations, and nothing but the IP drives it before the calibrated read has closed.
+Each block's short benches (startup, fine, preset, coupling, dac) and the whole calibration were run at the eight crossings of the specification's ranges, with ``make -j8 crossings`` (``signoff sim crossings/diocal_crossings.toml BENCH --corner NAME``, extracted core, other blocks schematic) on the revision that CI then ran. The 48 runs took about 45 minutes on 8 cores. The supply step and the coupling figures are read on both edges of clk. Every row holds at every crossing. The supply step on the worse edge is at most 0.75 % (ff, 125 C, 1.98 V with high R and C), and the thinnest margin is clk_overshoot at ss, -40 C, 1.62 V with low R and C, 28.7 mV against 30 mV. The loop filter on vctrl starts at 0.3 V in the calibrations, and nothing but the IP drives it before the calibrated read has closed.
 
 .. list-table:: Crossings, extracted core
    :header-rows: 1
@@ -1001,7 +1001,10 @@ Each block's short benches (startup, fine, preset, dac) and the whole calibratio
      - DAC steps
      - fine tune up / down (%)
      - vctrl leakage (pA)
-     - preset offset (mV)
+     - preset offset, settle low / high (mV)
+     - coupling worst rise / fall (%)
+     - coupling moved rise / fall (%)
+     - overshoot, excursion (mV)
      - cal_freq (MHz, code)
      - tune up / down (%)
      - pushing (%/V)
@@ -1009,170 +1012,135 @@ Each block's short benches (startup, fine, preset, dac) and the whole calibratio
      - duty (%)
      - vctrl over the read (mV)
    * - ff, 125 C, 1.62 V
-     - 23.2
+     - 23.7
      - 334 to 713
-     - 0.83 to 1.22
+     - 0.83 to 1.23
      - 6.56 / 6.76
-     - 21.5
-     - -1.26
-     - 512.73 (27)
-     - 6.87 / 6.61
-     - 0.49
-     - 0.85 / 0.60
-     - 53.2
-     - -10.5
+     - 31.1
+     - -1.33, -5.8 / 2.2
+     - 0.39 / 1.22
+     - 7.6 / 11.4
+     - 18.1, 62
+     - 513.04 (27)
+     - 6.86 / 6.64
+     - 0.40
+     - 0.66 / 0.44
+     - 50.0
+     - -3.3
    * - ss, 125 C, 1.62 V
-     - 26.8
-     - 304 to 644
+     - 24.7
+     - 304 to 645
      - 0.81 to 1.26
-     - 6.51 / 6.48
-     - 31.7
-     - -0.91
-     - 509.26 (35)
-     - 6.42 / 6.49
-     - 0.59
-     - 0.71 / 0.60
-     - 52.9
-     - -10.0
+     - 6.52 / 6.48
+     - 18.9
+     - 0.16, -4.5 / 3.8
+     - 0.44 / 1.08
+     - 12.0 / 11.4
+     - 18.8, 64
+     - 514.20 (36)
+     - 6.54 / 6.39
+     - 0.62
+     - 0.72 / 0.27
+     - 50.1
+     - -3.0
    * - ff, -40 C, 1.98 V
-     - 25.8
+     - 24.3
      - 305 to 700
      - 0.88 to 1.16
      - 7.99 / 7.48
-     - 1.4
-     - -0.61
-     - 512.18 (31)
-     - 8.19 / 7.32
-     - 0.69
-     - 0.87 / 0.76
-     - 54.9
-     - -7.9
+     - 4.0
+     - -3.02, -6.3 / 1.2
+     - 0.39 / 0.96
+     - 4.5 / 9.0
+     - 19.9, 67
+     - 512.42 (31)
+     - 8.18 / 7.33
+     - 0.59
+     - 0.47 / 0.47
+     - 52.4
+     - -3.4
    * - ss, -40 C, 1.62 V, R and C low
-     - 25.3
-     - 287 to 654
-     - 0.85 to 1.18
-     - 7.87 / 7.13
-     - 1.4
-     - -0.44
-     - 509.94 (36)
-     - 7.90 / 6.98
-     - 1.14
-     - 1.04 / 0.96
-     - 52.9
-     - -8.0
+     - 26.3
+     - 288 to 655
+     - 0.82 to 1.18
+     - 7.88 / 7.13
+     - 2.8
+     - -1.11, -5.3 / 1.9
+     - 0.31 / 0.74
+     - 9.5 / 12.0
+     - 28.7, 94
+     - 510.34 (36)
+     - 7.92 / 6.99
+     - 1.00
+     - 0.69 / 0.30
+     - 50.8
+     - -5.6
    * - ff, 125 C, 1.98 V, R and C high
-     - 24.0
+     - 24.3
      - 320 to 684
      - 0.83 to 1.25
      - 6.18 / 6.72
-     - 22.0
-     - -1.12
-     - 509.72 (30)
-     - 6.29 / 6.67
-     - 0.43
-     - 0.70 / 0.48
-     - 55.8
-     - -10.2
-   * - sf, -40 C, 1.98 V
-     - 28.8
-     - 276 to 641
-     - 0.83 to 1.18
-     - 8.16 / 7.67
-     - 1.4
-     - -0.66
-     - 512.05 (39)
-     - 8.25 / 7.42
-     - 1.18
-     - 0.85 / 0.82
-     - 54.5
-     - -8.0
-   * - fs, -40 C, 1.62 V
      - 25.7
-     - 296 to 667
-     - 0.87 to 1.17
-     - 7.60 / 6.88
-     - 1.4
-     - -0.38
-     - 509.60 (34)
-     - 7.68 / 6.78
-     - 0.68
-     - 0.84 / 0.77
-     - 52.4
-     - -7.6
-   * - tt, 27 C, VDD 1.98 V, VDIG 1.62 V
-     - 26.5
-     - 304 to 669
-     - 0.85 to 1.20
-     - 7.30 / 6.98
-     - 1.3
-     - -0.66
-     - 510.07 (33)
-     - 7.26 / 7.00
-     - 0.62
-     - 0.71 / 0.63
-     - 54.8
-     - -8.7
-
-
-The preset with its boost was run again at the eight crossings (``signoff sim crossings/diocal_crossings.toml preset --corner NAME``, bias and decoupling schematic), and every preset row holds at each of them. The preset and leakage columns of the table above belong to the hold follower alone, and the fine bench and the calibration were not rerun at the crossings with the boost.
-
-.. list-table:: Preset at the crossings, with the boost
-   :header-rows: 1
-
-   * - Crossing
-     - offset (mV)
-     - overshoot, bare pin (%)
-     - overshoot, largest filter (%)
-     - settled from 0 V (mV)
-     - settled from vdd (mV)
-   * - ff, 125 C, 1.62 V
-     - -1.33
-     - 6.5
-     - 0.07
-     - -5.8
-     - 2.2
-   * - ss, 125 C, 1.62 V
-     - 0.16
-     - 6.8
-     - 0.08
-     - -4.5
-     - 3.8
-   * - ff, -40 C, 1.98 V
-     - -3.02
-     - 3.5
-     - 0.04
-     - -6.3
-     - 1.2
-   * - ss, -40 C, 1.62 V, R and C low
-     - -1.11
-     - 2.7
-     - 0.06
-     - -5.3
-     - 1.9
-   * - ff, 125 C, 1.98 V, R and C high
-     - -2.13
-     - 6.4
-     - 0.06
-     - -6.2
-     - 3.1
+     - -2.13, -6.2 / 3.1
+     - 0.47 / 1.30
+     - 7.3 / 10.2
+     - 23.4, 105
+     - 509.82 (30)
+     - 6.28 / 6.68
+     - 0.36
+     - 0.75 / 0.68
+     - 51.3
+     - -2.9
    * - sf, -40 C, 1.98 V
-     - -3.52
-     - 4.0
-     - 0.04
-     - -6.8
-     - 0.8
+     - 20.5
+     - 276 to 641
+     - 0.83 to 1.20
+     - 8.17 / 7.68
+     - 3.8
+     - -3.52, -6.8 / 0.8
+     - 0.23 / 0.76
+     - 6.7 / 11.0
+     - 18.3, 71
+     - 512.26 (39)
+     - 8.24 / 7.42
+     - 1.00
+     - 0.42 / 0.30
+     - 52.6
+     - -4.8
    * - fs, -40 C, 1.62 V
-     - -0.10
-     - 2.8
-     - 0.06
-     - -4.2
+     - 28.6
+     - 296 to 667
+     - 0.86 to 1.17
+     - 7.60 / 6.88
      - 2.9
+     - -0.10, -4.2 / 2.9
+     - 0.37 / 0.98
+     - 10.6 / 11.7
+     - 21.3, 80
+     - 510.20 (34)
+     - 7.62 / 6.81
+     - 0.53
+     - 0.71 / 0.46
+     - 49.5
+     - -3.1
    * - tt, 27 C, VDD 1.98 V, VDIG 1.62 V
-     - -2.13
-     - 5.1
-     - 0.05
-     - -5.7
-     - 2.5
+     - 23.9
+     - 304 to 669
+     - 0.85 to 1.21
+     - 7.30 / 6.99
+     - 3.7
+     - -2.13, -5.7 / 2.5
+     - 0.26 / 0.88
+     - 8.2 / 10.5
+     - 21.9, 70
+     - 509.01 (33)
+     - 7.51 / 6.78
+     - 0.50
+     - 0.51 / 0.53
+     - 52.0
+     - -3.9
+
+
 
 Settled reads
 -------------
