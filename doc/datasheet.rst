@@ -259,7 +259,7 @@ The filter is C1 from vctrl to vss beside R2 in series with C2. The drive holds 
    * - C1 + C2, the charge (C1 + C2) times the swing
      - at most 110 pF, 119 pC from vdd at 1.98 V and 99 pC from 0 V
 
-The largest allowed filter, 10 pF beside 3 kohm in series with 100 pF, settles within 6.1 mV of vcal from 0 V and from vdd at tt, ss_cold and ff_hot (preset bench, own rows preset_settle_low and preset_settle_high, within +-10 mV), and the pin is within 10 mV of vcal 0.80 to 1.06 us after the start. Filters at the corners of the bounds stay closer (scratch runs with 1.92 us of hold, bias and decoupling schematic): 5 pF through 60 kohm with no C1 from 1.98 V at ff_hot settles 1.8 mV above vcal, 100 pF beside 30 kohm in series with 10 pF from 0 V at ss_cold 1.4 mV below, and 110 pF through 1 kohm 2.0 mV below from 1.98 V at ff_hot and 1.0 mV below from 0 V at ss_cold. With 10 pF beside 2 kohm in series with 150 pF (R2 C2 0.3 us, 160 pF) the error from 1.98 V at ff_hot reached 9.7 mV (scratch run, before the change to the boost's tail at release), which sets the charge bound with some margin. ``make calibrate-filter-large`` runs the whole calibration at tt with the largest allowed filter discharged to 0 V. In that run the calibration keeps code 33 and reads 508.29 MHz, vctrl sits 2.4 mV below vcal just before release, steps by 1.7 mV at release and reads 6.2 mV below vcal over the calibrated read, and idd is 1.110 mA (calibrate bench, extracted core). The calibrate bench's own filter (0.6 us) lies outside the bound. By the residue above it settles about 18 mV below vcal from 0.3 V, but the calibrated read closes 83 ns after done, before the pin has relaxed, and sees -3.7 mV at tt. A longer reset before the search gives the branch more time.
+The largest allowed filter, 10 pF beside 3 kohm in series with 100 pF, settles within 6.1 mV of vcal from 0 V and from vdd at tt, ss_cold and ff_hot (preset bench, own rows preset_settle_low and preset_settle_high, within +-10 mV), and the pin is within 10 mV of vcal 0.80 to 1.06 us after the start. Filters at the corners of the bounds stay closer (scratch runs with 1.92 us of hold, bias and decoupling schematic): 5 pF through 60 kohm with no C1 from 1.98 V at ff_hot settles 1.8 mV above vcal, 100 pF beside 30 kohm in series with 10 pF from 0 V at ss_cold 1.4 mV below, and 110 pF through 1 kohm 2.0 mV below from 1.98 V at ff_hot and 1.0 mV below from 0 V at ss_cold. With 10 pF beside 2 kohm in series with 150 pF (R2 C2 0.3 us, 160 pF) the error from 1.98 V at ff_hot reached 9.7 mV (scratch run, before the change to the boost's tail at release), which sets the charge bound with some margin. ``make calibrate-filter-large`` runs the calibration at tt, until the calibrated read closes, with the largest allowed filter discharged to 0 V. In a run of the whole calibrate bench with that filter (a scratch run of the revision before the holders) the calibration keeps code 33 and reads 508.29 MHz, vctrl sits 2.4 mV below vcal just before release, steps by 1.7 mV at release and reads 6.2 mV below vcal over the calibrated read, and idd is 1.110 mA (calibrate bench, extracted core). The calibrate bench's own filter (0.6 us) lies outside the bound. By the residue above it settles about 18 mV below vcal from 0.3 V, but the calibrated read closes 83 ns after done, before the pin has relaxed, and sees -3.7 mV at tt. A longer reset before the search gives the branch more time.
 
 vcal draws no DC current, since it drives only gates (the fine pair, its replica and the two followers). At release the followers' diode nodes rise to vdd and the boost's tail node moves to the hold follower's tail, which kicks vcal through the pairs' gate capacitance by 52 to 70 mV for a few nanoseconds (preset bench, 10 kohm source) and by 73 mV in the calibrate bench at tt, and vcal settles through its source impedance. The hold follower alone gave 34 to 55 mV (calibrate bench, CI run). With a 100 kohm source at tt, vctrl read 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm (calibrate bench at tt with ``--at vcal_r=100k`` and without it, scratch runs on the revision before the restorer change and before the boost).
 
@@ -499,17 +499,17 @@ Area
    * - Decoupling (VBP, VBC, VBD), estimated
      - 23361
      - netlist/decap.sp
-   * - DAC sources, dumps and code buffers, estimated
-     - 5416
+   * - DAC sources, dumps, code buffers and the x0 network, estimated
+     - 6946
      - netlist/dac.sp
    * - Bias with the V_control preset and its boost, estimated
      - 2634
      - netlist/bias.sp
    * - Restorer, estimated
-     - 70
+     - 83
      - netlist/restorer.sp
    * - Analog part, estimated
-     - 44947
+     - 46490
      -
    * - Start-up logic, routed
      - 10873

@@ -257,7 +257,7 @@ The whole of `bash .ci/run` on a clean clone of revision 339614e, whose later co
 | planted faults: dac, model, fine, logic | 3, 3, 3 and 1 | 12.3, 6.6, 5.8 and under 0.1 |
 | total | | about 175 |
 
-`make -j8 crossings` (40 runs, about 25 minutes on 8 cores) and `make -j2 headroom` are outside CI.
+`make -j8 crossings` (48 runs of the calibrate, dac, startup, fine, preset and coupling benches, about 45 minutes on 8 cores) and `make -j2 headroom` are outside CI.
 
 ## Documents
 
