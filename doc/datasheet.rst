@@ -192,57 +192,57 @@ When hold falls, the output gates of both followers are pulled to vdd and vss, t
      - -1.11
      - -2.11
      - mV
-     - preset bench
+     - preset bench, CI
    * - Overshoot on a 10 mV step of vcal, nothing on the pin
      - 5.2
      - 3.5
      - 6.2
      - %
-     - preset bench
+     - preset bench, CI
    * - Overshoot on a 10 mV step of vcal, largest allowed filter
      - 0.06
      - 0.06
      - 0.06
      - %
-     - preset bench
+     - preset bench, CI
    * - Largest allowed filter from 0 V: vctrl against vcal once settled after release
      - -5.7
      - -5.3
      - -6.1
      - mV
-     - preset bench
+     - preset bench, CI
    * - Largest allowed filter from vdd: vctrl against vcal once settled after release
      - 2.0
      - 1.9
      - 3.1
      - mV
-     - preset bench
+     - preset bench, CI
    * - vctrl against vcal just before release, bench filter from 0.3 V
      - -2.1
      - not run
      - not run
      - mV
-     - calibrate bench, extracted core
+     - calibrate bench, extracted core, scratch run of an earlier revision
    * - vctrl step at hold release (charge injection), bench filter
      - 9.0
-     - not run
-     - not run
+     - 5.0
+     - 9.4
      - mV
-     - calibrate bench, extracted core
+     - calibrate bench, extracted core, CI
    * - vctrl against vcal over the calibrated read, bench filter from 0.3 V
-     - -3.7
-     - not run
-     - not run
+     - -3.8
+     - -5.5
+     - -3.3
      - mV
-     - calibrate bench, extracted core
+     - calibrate bench, extracted core, CI
    * - Current into vctrl with hold low, largest over 0.3 to 1.5 V
      - 2.6
-     - 3.6
+     - 3.5
      - 25.1
      - pA
-     - fine bench, extracted core
+     - fine bench, extracted core, CI
 
-The figures come from runs of this revision with ``signoff sim``, not from the CI run. The preset bench simulates the bias and decoupling from their schematics, and the fine and calibrate benches the core from its extraction and every other block from its schematic, and the calibrate figures at ss_cold and ff_hot were not rerun after the boost was added. The preset bench drives each copy of the bias from its own 10 kohm vcal source and releases hold 1.92 us after time zero, the search alone, with no reset time counted. Its settling figure is vctrl against vcal averaged from 300 to 400 ns after release, when the filter has shared its charge. The calibrate bench's filter is 60 kohm in series with 10 pF, and 1 pF across, charged to 0.3 V at time zero (1.5 V in ``make calibrate-vctrl-high``). Its step at release is the line through vctrl from 3 to 8 ns after done, taken back to done, against vctrl from 3 to 1 ns before it, so that the filter's own relaxation is not counted. The step comes from the channel charge of the boost's output switches and from the boost's tail node, which rises to the hold follower's tail and couples through the vctrl device's gate, together about 18 fC on the pin's 2 pF. It is 1.9 mV with the hold follower alone (CI run). Shared over the bench filter's 12 pF it is about 1.5 mV, and over the largest allowed filter about 0.2 mV. The current with hold low comes from the held-off output devices and switches, and a PLL's charge pump of some microamperes cancels 25 pA with a static phase error of a few ppm of a reference period.
+CI is the CI run of revision 7942380 (Electrical characteristics, Sources). The source and sink currents come from scratch operating points, and vctrl just before release from a scratch calibrate run at tt of the revision before the holders; neither was rerun at ss_cold or ff_hot. The preset bench simulates the bias and decoupling from their schematics, and the fine and calibrate benches the core from its extraction and every other block from its schematic. The preset bench drives each copy of the bias from its own 10 kohm vcal source and releases hold 1.92 us after time zero, the search alone, with no reset time counted. Its settling figure is vctrl against vcal averaged from 300 to 400 ns after release, when the filter has shared its charge. The calibrate bench's filter is 60 kohm in series with 10 pF, and 1 pF across, charged to 0.3 V at time zero (1.5 V in ``make calibrate-vctrl-high``). Its step at release is the line through vctrl from 3 to 8 ns after done, taken back to done, against vctrl from 3 to 1 ns before it, so that the filter's own relaxation is not counted. The step comes from the channel charge of the boost's output switches and from the boost's tail node, which rises to the hold follower's tail and couples through the vctrl device's gate, together about 18 fC on the pin's 2 pF. It was 1.9 mV with the hold follower alone (CI run of revision 339614e, before the boost). Shared over the bench filter's 12 pF it is about 1.5 mV, and over the largest allowed filter about 0.2 mV. The current with hold low comes from the held-off output devices and switches, and a PLL's charge pump of some microamperes cancels 25 pA with a static phase error of a few ppm of a reference period.
 
 Allowed loop filter
 ~~~~~~~~~~~~~~~~~~~
@@ -259,9 +259,9 @@ The filter is C1 from vctrl to vss beside R2 in series with C2. The drive holds 
    * - C1 + C2, the charge (C1 + C2) times the swing
      - at most 110 pF, 119 pC from vdd at 1.98 V and 99 pC from 0 V
 
-The largest allowed filter, 10 pF beside 3 kohm in series with 100 pF, settles within 6.1 mV of vcal from 0 V and from vdd at tt, ss_cold and ff_hot (preset bench, own rows preset_settle_low and preset_settle_high, within +-10 mV), and the pin is within 10 mV of vcal 0.80 to 1.06 us after the start. Filters at the corners of the bounds stay closer (scratch runs with 1.92 us of hold, bias and decoupling schematic): 5 pF through 60 kohm with no C1 from 1.98 V at ff_hot settles 1.8 mV above vcal, 100 pF beside 30 kohm in series with 10 pF from 0 V at ss_cold 1.4 mV below, and 110 pF through 1 kohm 2.0 mV below from 1.98 V at ff_hot and 1.0 mV below from 0 V at ss_cold. With 10 pF beside 2 kohm in series with 150 pF (R2 C2 0.3 us, 160 pF) the error from 1.98 V at ff_hot reached 9.7 mV (scratch run, before the change to the boost's tail at release), which sets the charge bound with some margin. ``make calibrate-filter-large`` runs the calibration at tt, until the calibrated read closes, with the largest allowed filter discharged to 0 V. In a run of the whole calibrate bench with that filter (a scratch run of the revision before the holders) the calibration keeps code 33 and reads 508.29 MHz, vctrl sits 2.4 mV below vcal just before release, steps by 1.7 mV at release and reads 6.2 mV below vcal over the calibrated read, and idd is 1.110 mA (calibrate bench, extracted core). The calibrate bench's own filter (0.6 us) lies outside the bound. By the residue above it settles about 18 mV below vcal from 0.3 V, but the calibrated read closes 83 ns after done, before the pin has relaxed, and sees -3.7 mV at tt. A longer reset before the search gives the branch more time.
+The largest allowed filter, 10 pF beside 3 kohm in series with 100 pF, settles within 6.1 mV of vcal from 0 V and from vdd at tt, ss_cold and ff_hot (preset bench, own rows preset_settle_low and preset_settle_high, within +-10 mV), and the pin is within 10 mV of vcal 0.80 to 1.06 us after the start. Filters at the corners of the bounds stay closer (scratch runs with 1.92 us of hold, bias and decoupling schematic): 5 pF through 60 kohm with no C1 from 1.98 V at ff_hot settles 1.8 mV above vcal, 100 pF beside 30 kohm in series with 10 pF from 0 V at ss_cold 1.4 mV below, and 110 pF through 1 kohm 2.0 mV below from 1.98 V at ff_hot and 1.0 mV below from 0 V at ss_cold. With 10 pF beside 2 kohm in series with 150 pF (R2 C2 0.3 us, 160 pF) the error from 1.98 V at ff_hot reached 9.7 mV (scratch run, before the change to the boost's tail at release), which sets the charge bound with some margin. ``make calibrate-filter-large`` runs the calibration at tt, until the calibrated read closes, with the largest allowed filter discharged to 0 V. In a run of the whole calibrate bench with that filter (a scratch run of the revision before the holders) the calibration keeps code 33 and reads 508.29 MHz, vctrl sits 2.4 mV below vcal just before release, steps by 1.7 mV at release and reads 6.2 mV below vcal over the calibrated read, and idd is 1.110 mA (calibrate bench, extracted core). The calibrate bench's own filter (0.6 us) lies outside the bound. By the residue above it settles about 18 mV below vcal from 0.3 V, but the calibrated read closes 83 ns after done, before the pin has relaxed, and sees -3.8 mV at tt (CI). A longer reset before the search gives the branch more time.
 
-vcal draws no DC current, since it drives only gates (the fine pair, its replica and the two followers). At release the followers' diode nodes rise to vdd and the boost's tail node moves to the hold follower's tail, which kicks vcal through the pairs' gate capacitance by 52 to 70 mV for a few nanoseconds (preset bench, 10 kohm source) and by 73 mV in the calibrate bench at tt, and vcal settles through its source impedance. The hold follower alone gave 34 to 55 mV (calibrate bench, CI run). With a 100 kohm source at tt, vctrl read 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm (calibrate bench at tt with ``--at vcal_r=100k`` and without it, scratch runs on the revision before the restorer change and before the boost).
+vcal draws no DC current, since it drives only gates (the fine pair, its replica and the two followers). At release the followers' diode nodes rise to vdd and the boost's tail node moves to the hold follower's tail, which kicks vcal through the pairs' gate capacitance by 52 to 70 mV for a few nanoseconds (preset bench, 10 kohm source) and by 73 mV in the calibrate bench at tt, and vcal settles through its source impedance. The hold follower alone gave 34 to 55 mV (calibrate bench, CI run of revision 339614e, before the boost). With a 100 kohm source at tt, vctrl read 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm (calibrate bench at tt with ``--at vcal_r=100k`` and without it, scratch runs on the revision before the restorer change and before the boost).
 
 Lost reference
 --------------
@@ -301,7 +301,84 @@ Each edge of clk is started by one NMOS on a ring phase: pha pulls the pull-up's
 
 A logic net coupled onto clk still moves an edge when its own edge lands during one of clk's edges, which take up to 280 ps at ss_cold (90 to 10 %). A static kit inverter that drives the same load with edges of the same rate is moved as much. The coupling bench runs the whole circuit at code 45 with a kit buf_2 on vdig driven by a 97.3 MHz square with 100 ps edges and coupled onto clk through 5 fF, and compares each single period with the quiet clock's.
 
-CLOCK_TABLE
+.. list-table:: Clock output, whole circuit, extracted core
+   :header-rows: 1
+   :widths: 44 9 9 9 8 21
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Source
+   * - Worst single period on the rising edge with the logic net coupled, against the quiet period
+     - 0.35
+     - 0.32
+     - 0.48
+     - %
+     - coupling bench, CI
+   * - Worst single period on the falling edge with the logic net coupled
+     - 0.89
+     - 0.69
+     - 1.42
+     - %
+     - coupling bench, CI
+   * - Periods moved by more than 0.1 %, rising edge
+     - 7.0
+     - 9.9
+     - 7.3
+     - %
+     - coupling bench, CI
+   * - Periods moved by more than 0.1 %, falling edge
+     - 9.3
+     - 11.8
+     - 13.5
+     - %
+     - coupling bench, CI
+   * - clk beyond vdd or vss in steady running, the larger
+     - 19.7
+     - 26.2
+     - 23.6
+     - mV
+     - coupling bench, CI
+   * - clk beyond vdd or vss while the logic net switches, the larger
+     - 72.2
+     - 66.3
+     - 97.5
+     - mV
+     - coupling bench, CI
+   * - Swing of clk, lowest to highest sample, in % of vdd
+     - 101.9
+     - 102.4
+     - 102.3
+     - %
+     - coupling bench, CI
+   * - Duty cycle of clk (high time), calibrated
+     - 51.0
+     - 50.5
+     - 52.5
+     - %
+     - calibrate bench, CI
+   * - Change of the duty cycle for 100 mV of vdd
+     - 0.53
+     - 0.25
+     - 0.59
+     - points
+     - calibrate bench, CI
+   * - Largest period deviation after a 100 mV vdd step, rising edge
+     - 0.45
+     - 0.81
+     - 0.58
+     - %
+     - calibrate bench, CI
+   * - Largest period deviation after a 100 mV vdd step, falling edge
+     - 0.46
+     - 0.33
+     - 0.72
+     - %
+     - calibrate bench, CI
+
+The limits of the own coupling rows (at most 1.7 % for a single period and 18 % of periods moved, on each edge) and of clk_overshoot (30 mV) come from a static kit inv_4 that drives the same load from 200 ps ramps, which the coupling bench's aggressor moves by up to 1.67 % and 17.6 % at ss_cold and leaves up to 47 mV beyond the rails (scratch decks, design notes). The coupling bench runs code 45 at every corner, which puts the ring at 512 MHz at ss_cold and above it at tt and ff_hot, so its figures at tt and ff_hot are taken above 512 MHz. The duty cycle and the supply steps are read from the calibrate bench at the calibrated code.
 
 Electrical characteristics
 --------------------------
@@ -319,9 +396,9 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      - Unit
      - Source
    * - Calibrated frequency
-     - 509.53
-     - 509.53
-     - 511.58
+     - 509.96
+     - 509.96
+     - 511.99
      - MHz
      - calibrate bench, extracted core, CI
    * - Calibration time, rst_n to done
@@ -337,15 +414,15 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      -
      - calibrate bench, extracted core, CI
    * - Frequency at code 0
-     - 262.5
+     - 262.6
      - 303.9
      - 348.3
      - MHz
      - dac bench, extracted core, CI
    * - Frequency at code 63
-     - 598.8
-     - 668.0
-     - 742.7
+     - 599.3
+     - 668.3
+     - 743.0
      - MHz
      - dac bench, extracted core, CI
    * - Mean code step (tt), in % of 512 MHz
@@ -355,99 +432,106 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      - %
      - dac bench, extracted core, CI
    * - Smallest and largest code step, in mean steps
-     - 0.84
+     - 0.83
      -
      - 1.21
      -
      - dac bench, extracted core, CI
+   * - Smallest and largest code step, 8 mismatch samples at tt, in mean steps
+     - 0.81
+     -
+     - 1.31
+     -
+     - dac bench, extracted core, CI
    * - Frequency rise at vctrl = 1.5 V
-     - 7.03
-     - 7.25
-     - 7.52
+     - 7.02
+     - 7.24
+     - 7.55
      - %
      - calibrate bench, extracted core, CI
    * - Frequency fall at vctrl = 0.3 V
-     - 6.70
-     - 6.99
-     - 6.99
+     - 6.71
+     - 7.04
+     - 7.04
      - %
      - calibrate bench, extracted core, CI
    * - Kvco at vctrl = 0.9 V
      - 74.7
-     - 77.3
-     - 81.1
+     - 77.4
+     - 81.2
      - MHz/V
-     - model
+     - model, CI
    * - Fine-path bandwidth, vctrl through 10 kohm to ring current
-     - 5.79
-     - 6.10
-     - 6.31
+     - 5.68
+     - 5.95
+     - 6.12
      - MHz
-     - model (ac run of the bias and DAC)
+     - model (ac run of the bias and DAC), CI
    * - Static supply pushing, 1.62 to 1.98 V
-     - 0.59
-     - 0.63
-     - 1.03
+     - 0.49
+     - 0.51
+     - 0.90
      - %/V
      - calibrate bench, extracted core, CI
    * - Largest period deviation after a 100 mV vdd step, 1 ns edges, the worse of the two edges
-     - 0.72
-     - 0.72
-     - 0.91
+     - 0.46
+     - 0.46
+     - 0.81
      - %
      - calibrate bench, extracted core, CI
    * - Largest period deviation after a 100 mV vdd step, rising edge
-     - 0.72
-     - 0.72
-     - 0.91
+     - 0.45
+     - 0.45
+     - 0.81
      - %
      - calibrate bench, extracted core, CI
    * - Largest period deviation after a 100 mV vdd step, falling edge
-     - 0.62
-     - 0.66
-     - 0.89
+     - 0.33
+     - 0.46
+     - 0.72
      - %
      - calibrate bench, extracted core, CI
    * - Change of the duty cycle for 100 mV of vdd
-     - 0.44
-     - 0.62
-     - 0.87
+     - 0.25
+     - 0.53
+     - 0.59
      - points
      - calibrate bench, extracted core, CI
    * - Duty cycle of clk
-     - 52.4
-     - 53.8
-     - 56.7
+     - 50.5
+     - 51.0
+     - 52.5
      - %
      - calibrate bench, extracted core, CI
    * - Analog supply current (tt only)
      -
-     - 1.107
+     - 1.153
      -
      - mA
      - calibrate bench, extracted core, CI
    * - Start-up, supply final to the 8th clock edge, code 0
-     - 18.6
-     - 24.5
-     - 21.0
+     - 23.6
+     - 24.1
+     - 37.8
      - ns
      - startup bench, extracted core, CI
    * - Period jitter, rms (an estimate)
-     - 1.81
-     - 1.94
-     - 2.07
+     - 1.80
+     - 1.92
+     - 2.05
      - ps
-     - model, from .noise
+     - model, from .noise, CI
    * - Frequency drift over -40 to 125 C after a 27 C calibration
-     - 2.41
+     - 2.40
      - 2.97
      - 2.97
      - %
-     - model
+     - model, CI
 
-Every row of the specification is met at every corner. In the CI run the thinnest margin was the supply step at ss_cold (0.91 % on the rising edge against 1 %), and at the crossing of ss, -40 C and 1.62 V with low R and C the rising edge missed it (1.045 %, falling edge 0.965 %, ``make crossings``, extracted core). A capacitor network on x0, added after the CI run, brings the supply step on the worse edge to 0.440, 0.571 and 0.563 % at tt, ss_cold and ff_hot and to 0.579 % at that crossing (calibrate bench, extracted core, see Supply step). Every other row holds at every crossing of the ranges.
+Every row of the specification is met at every corner, in the CI run and at the eight crossings of the ranges (``make crossings``, design notes, Crossings). In the CI run the thinnest margin of a locked row is the supply step at ss_cold, 0.81 % on the rising edge against 1 %, and idd at tt, 1.153 mA against 1.2 mA. At the crossings the supply step reads at most 0.75 % on the worse edge.
 
-Sources: CI is ``signoff run signoff/diocal.toml`` on a clean clone of revision 339614e (later commits change only documents, signoff/pending, the plot script diocal/plots.py (which CI does not run) and the preset bench's hold source, now on vdig, which equals vdd at the three corners (preset bench at tt after the change: the same figures), except the x0 network of the DAC named under Supply step), which simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The model figures in this table come from the CI run's model bench. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On this revision the model bench picks the same codes and gives the same Kvco within 0.1 MHz/V and the same drift within 0.01 % (CI run). The model is fitted to block runs with the same netlists, and it agrees with a run of the whole circuit at the model's code within 0.03 % at every corner.
+Sources: CI is ``bash .ci/run`` on a clean clone of revision 7942380 with an empty HOME, whose ``signoff run signoff/diocal.toml`` simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. Later commits change only documents. The model figures in this table come from the CI run's model bench, whose fit uses block runs with the same netlists, and which agrees with a run of the whole circuit at the model's code within 0.03 % at every corner. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On revision 7942380 the model bench picks the same codes as those records.
+
 
 Frequency against code
 ----------------------
@@ -475,14 +559,12 @@ Supply step
 
 .. image:: supply_step.png
 
-The period of each cycle on either edge of clk around the first 100 mV step of vdd (1 ns edges, 1.62 to 1.72 V and back 60 ns later) at ss_cold, against the mean period of that edge before the step (calibrate bench, extracted core, the CI run's waveform, plotted by ``python3 -m diocal.plots``). The step up moves the period by at most 0.70 % on both edges, and the step back by 0.90 % on the rising and 0.89 % on the falling edge. The bench steps vdd up and back four times, so that its eight edges land at spread phases of the ring, and the largest deviation over all of them is 0.91 %, on the rising edge. Both edges follow the ring, which sees the step mainly through the lag of VBP behind vdd and through the charge that the cascodes' drain junctions put on VRING, and it recovers with the bias's time constants of some tens of nanoseconds. The restorer adds up to about 0.1 % on the rising edge.
-
-A capacitor network on x0 in the DAC, added after the CI run, now takes both back. A 0.46 pF MIM from x0 to VSS takes the coupled charge out of the base group's current within the edge, and a 1.5 pF MIM behind 20 kohm takes back the sources' extra current over about 30 ns. The calibrate bench then gives 0.571 % on the rising and 0.361 % on the falling edge at ss_cold (extracted core), and the plot above is from the CI run before the network. At tt and at the fast corners the network takes back slightly more than the step puts in, and the frequency moves against the step by up to 0.35 % (fixed-code runs in the design notes, Supply-step shares).
+The period of each cycle on either edge of clk around the first 100 mV step of vdd (1 ns edges, 1.62 to 1.72 V and back 60 ns later) at ss_cold, against the mean period of that edge before the step (calibrate bench, extracted core, the waveform of the CI run of revision 7942380, plotted by ``python3 -m diocal.plots``). The step up moves the period by at most 0.43 % on the rising edge and 0.24 % on the falling edge, and the step back by 0.81 % and 0.31 %. The bench steps vdd up and back four times, so that its eight edges land at spread phases of the ring, and the largest deviation over all of them is 0.81 %, on the rising edge. Both edges follow the ring, which sees the step mainly through the lag of VBP behind vdd and through the charge that the cascodes' drain junctions put on VRING. A capacitor network on x0 in the DAC takes both back: a 0.46 pF MIM from x0 to VSS takes the coupled charge out of the base group's current within the edge, and a 1.5 pF MIM behind 20 kohm takes back the sources' extra current over about 30 ns. The rising edge reads more than the falling edge because the restorer's rise still shifts with vdd (design notes, The holders' final sizes), and the bench's 25 ps time step reads it 0.04 to 0.05 % high against 2 ps (design notes, Supply-step shares). After the first period the network takes back slightly more than the step puts in, and from 10 to 50 ns the period moves against the step by up to about 0.25 % (plot).
 
 Period jitter
 -------------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from two .noise runs, made by the model bench at each corner. The first takes the noise of the ring current at the selected code from the bias and the DAC (the reference sinks, the mirror, the unit sources, the fine path and its poly resistors), weights its spectrum by one period's averaging and carries it to period jitter through the ring's df/dI. Flicker noise is counted down to 1 kHz, which stands for an observation of 1 ms. The second takes the white noise current of a ring node at the ring's DC equilibrium, where every stage sits at its switching point, scales it to the mean ring current, which gives each node its charge over two stage delays, and integrates it over that time for each of the 14 transitions of a period. Charging with twice the current over one stage delay would give half the stage figure, so the larger is kept. The estimate is 1.84 to 2.09 ps rms, of which 1.22 to 1.35 ps comes from the ring current and 1.25 to 1.70 ps from the stages. The restorer's own noise is not included. The same runs show thermal noise from each of the three res_high_po resistors of the bias.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from two .noise runs, made by the model bench at each corner. The first takes the noise of the ring current at the selected code from the bias and the DAC (the reference sinks, the mirror, the unit sources, the fine path and its poly resistors), weights its spectrum by one period's averaging and carries it to period jitter through the ring's df/dI. Flicker noise is counted down to 1 kHz, which stands for an observation of 1 ms. The second takes the white noise current of a ring node at the ring's DC equilibrium, where every stage sits at its switching point, scales it to the mean ring current, which gives each node its charge over two stage delays, and integrates it over that time for each of the 14 transitions of a period. Charging with twice the current over one stage delay would give half the stage figure, so the larger is kept. The estimate is 1.80 to 2.05 ps rms, of which 1.16 to 1.30 ps comes from the ring current and 1.25 to 1.70 ps from the stages (model bench, CI run of revision 7942380). The restorer's own noise is not included. The same runs show thermal noise from each of the three res_high_po resistors of the bias.
 
 Area
 ----

@@ -46,41 +46,48 @@ The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst
 
 ## Results
 
-Figures from the CI run of revision 339614e (`signoff run signoff/diocal.toml` on a clean clone), whose later commits change only documents, signoff/pending, the plot script diocal/plots.py (which CI does not run) and the preset bench's hold source, now on vdig, which equals vdd at the three corners (preset bench at tt after the change: the same figures). A later commit also adds a capacitor network on x0 in the DAC against the supply step, whose figures follow the table. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise.
-
-The restorer's holders, the coupling bench and its rows (coupling_dev_rise, coupling_dev_fall, coupling_moved_rise, coupling_moved_fall and clk_overshoot) came after that run and have no CI figures yet. Their scratch figures, and the calibrate and startup figures with the holders, are in the design notes (The clock was held only by keepers between its edges). With xdown below its enable and a dummy that takes back the enable's channel charge, clk_overshoot reads 20.0, 28.2 and 24.9 mV at tt, ss_cold and ff_hot against 30 mV (scratch coupling runs). With the holders, supply_step at ss, -40 C, 1.62 V with low R and C reads 0.988 % on the rising edge and 1.009 % on the falling edge (scratch calibrate run), so the pending miss there moved to the falling edge.
+Figures from the CI run of revision 7942380 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations). Later commits change only documents. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The coupling bench runs the whole circuit at code 45 with a kit buf_2 on vdig, driven by a 97.3 MHz square with 100 ps edges, coupled onto clk through 5 fF. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise. Rows marked own are the project's, in signoff/diocal.toml, and are not locked.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| cal_freq, cal_freq_typ (MHz), from the undriven loop filter | 496.64 to 527.36 | 509.53 | 511.58 | 510.28 | met |
+| cal_freq, cal_freq_typ (MHz), from the undriven loop filter | 496.64 to 527.36 | 509.96 | 511.99 | 510.37 | met |
 | cal_cycles (reference cycles) | at most 64 | 61.63 | 61.63 | 61.63 | met |
-| tune_up (%) | at least 5 | 7.25 | 7.52 | 7.03 | met |
-| tune_down (%) | at least 5 | 6.99 | 6.70 | 6.99 | met |
-| pushing (%/V) | -2 to 2 | 0.63 | 1.03 | 0.59 | met |
-| supply_step (%), the worse edge | at most 1 | 0.72 | 0.91 | 0.86 | met |
-| supply_step, rising and falling edge (%) | | 0.72, 0.66 | 0.91, 0.89 | 0.86, 0.62 | |
-| idd (mA) | at most 1.2 | 1.107 | | | met |
-| dac_step_min (nominal steps) | at least 0.5 | 0.84 | 0.84 | 0.84 | met |
-| dac_step_max (nominal steps) | at most 1.5 | 1.20 | 1.20 | 1.21 | met |
+| tune_up (%) | at least 5 | 7.24 | 7.55 | 7.02 | met |
+| tune_down (%) | at least 5 | 7.04 | 6.71 | 7.01 | met |
+| pushing (%/V) | -2 to 2 | 0.51 | 0.90 | 0.49 | met |
+| supply_step (%), the worse edge | at most 1 | 0.46 | 0.81 | 0.72 | met |
+| supply_step, rising and falling edge (%) | | 0.45, 0.46 | 0.81, 0.33 | 0.58, 0.72 | |
+| idd (mA) | at most 1.2 | 1.153 | | | met |
+| dac_step_min (nominal steps) | at least 0.5 | 0.85 | 0.84 | 0.83 | met |
+| dac_step_max (nominal steps) | at most 1.5 | 1.20 | 1.21 | 1.21 | met |
+| dac_step_min_mc, dac_step_max_mc, 8 samples at tt | 0.5 to 1.5 | 0.81 to 1.31 | | | met |
 | dac_lsb (%) | 1 to 2 | 1.13 | | | met |
-| startup (ns) | at most 100 | 24.5 | 18.6 | 21.0 | met |
-| dac_reach_top, own (MHz at code 63) | at least 563.2 | 668.0 | 598.8 | 742.7 | met |
-| dac_reach_bottom, own (MHz at code 0) | at most 460.8 | 303.9 | 262.5 | 348.3 | met |
-| fine_tune_up, own (%) | at least 5 | 7.29 | 7.52 | 6.95 | met |
-| fine_tune_down, own (%) | at least 5 | 6.98 | 7.02 | 6.84 | met |
+| startup (ns) | at most 100 | 24.1 | 37.8 | 23.6 | met |
+| dac_reach_top, own (MHz at code 63) | at least 563.2 | 668.3 | 599.3 | 743.0 | met |
+| dac_reach_bottom, own (MHz at code 0) | at most 460.8 | 303.9 | 262.6 | 348.3 | met |
+| dac_current_step_min, dac_current_step_max, own (nominal current steps, dc) | 0.5 to 1.5 | 1.00 to 1.00 | 1.00 to 1.01 | 0.99 to 1.00 | met |
+| dac_current_step_min_mc, dac_current_step_max_mc, own, 8 samples at tt | 0.5 to 1.5 | 0.77 to 1.22 | | | met |
+| fine_tune_up, own (%) | at least 5 | 7.30 | 7.53 | 6.95 | met |
+| fine_tune_down, own (%) | at least 5 | 6.98 | 7.03 | 6.84 | met |
 | fine_hold_step, own (%) | -0.3 to 0.3 | 0.002 | 0.002 | 0.002 | met |
-| fine_leak, own (pA into vctrl, hold low), fine bench of this revision | at most 1000 | 2.6 | 3.6 | 25.1 | met |
-| preset_overshoot, own (%), preset bench of this revision | at most 10 | 5.2 | 3.5 | 6.2 | met |
-| preset_offset, own (mV), preset bench of this revision | -5 to 5 | -1.89 | -1.11 | -2.11 | met |
-| preset_settle_low, own (mV, largest allowed filter from 0 V), preset bench of this revision | -10 to 10 | -5.67 | -5.30 | -6.12 | met |
-| preset_settle_high, own (mV, largest allowed filter from vdd), preset bench of this revision | -10 to 10 | 1.99 | 1.89 | 3.09 | met |
-| preset_filter_overshoot, own (%), preset bench of this revision | at most 10 | 0.06 | 0.06 | 0.06 | met |
-| dac_step_min_mc, dac_step_max_mc, 8 samples at tt | 0.5 to 1.5 | 0.77 to 1.35 | | | met |
-| fine rows, 8 samples at tt (%) | as above | hold -0.108 to 0.003, tuning 6.66 to 7.38 | | | met |
-| model_agree (%) | at most 1 | 0.003 | 0.025 | 0.011 | met |
-| jitter, stretch (ps rms, an estimate from .noise) | at most 3 | 1.94 | 1.81 | 2.07 | met |
-| drift, stretch (%) | at most 5 | 2.97 | 2.41 | 2.85 | met |
-| model_tune_up, own (%) | at least 5 | 7.28 | 7.40 | 7.07 | met |
+| fine rows, own, 8 samples at tt (%) | as above | hold -0.109 to 0.003, up 7.12 to 7.38, down 6.68 to 7.14 | | | met |
+| fine_leak, own (pA into vctrl, hold low) | at most 1000 | 2.6 | 3.5 | 25.1 | met |
+| preset_overshoot, own (%, 10 mV step of vcal, nothing on the pin) | at most 10 | 5.2 | 3.5 | 6.2 | met |
+| preset_offset, own (mV) | -5 to 5 | -1.89 | -1.11 | -2.11 | met |
+| preset_settle_low, own (mV, largest allowed filter from 0 V) | -10 to 10 | -5.67 | -5.30 | -6.12 | met |
+| preset_settle_high, own (mV, largest allowed filter from vdd) | -10 to 10 | 1.99 | 1.89 | 3.09 | met |
+| preset_filter_overshoot, own (%, largest allowed filter) | at most 10 | 0.06 | 0.06 | 0.06 | met |
+| coupling_dev_rise, own (%, worst single period) | at most 1.7 | 0.35 | 0.32 | 0.48 | met |
+| coupling_dev_fall, own (%, worst single period) | at most 1.7 | 0.89 | 0.69 | 1.42 | met |
+| coupling_moved_rise, own (% of periods moved by more than 0.1 %) | at most 18 | 7.0 | 9.9 | 7.3 | met |
+| coupling_moved_fall, own (% of periods moved by more than 0.1 %) | at most 18 | 9.3 | 11.8 | 13.5 | met |
+| clk_overshoot, own (mV beyond the rails, steady running) | at most 30 | 19.7 | 26.2 | 23.6 | met |
+| clk_swing, own (% of vdd) | at least 95 | 101.9 | 102.4 | 102.3 | met |
+| coupling_excursion, own (mV beyond the rails while the logic net switches) | at most 160 | 72.2 | 66.3 | 97.5 | met |
+| model_agree (%) | at most 1 | 0.005 | 0.024 | 0.015 | met |
+| jitter, stretch (ps rms, an estimate from .noise) | at most 3 | 1.92 | 1.80 | 2.05 | met |
+| drift, stretch (%) | at most 5 | 2.97 | 2.40 | 2.85 | met |
+| model_tune_up, own (%) | at least 5 | 7.28 | 7.41 | 7.07 | met |
 | model_tune_down, own (%) | at least 5 | 6.96 | 6.91 | 6.94 | met |
 | logic_bench (failures) | at most 0 | 0 | | | met |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | met |
@@ -89,15 +96,13 @@ The restorer's holders, the coupling bench and its rows (coupling_dev_rise, coup
 | flow_setup_fast, flow_hold_fast (ns, ff_n40C_1v95 and ff_100C_1v95, 5 % derate) | at least 0 | 0.807, 0.180 | | | met |
 | flow_setup_slow_cold, flow_hold_slow_cold, own (ns, ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.171, 0.435 | | | met |
 
-The capacitor network on x0 (design notes, Supply-step shares) takes back the charge that a supply step couples into VRING and the extra current of the unit sources while VBP lags. With it the calibrate bench gives supply_step of 0.341 % (rising) and 0.440 % (falling) at tt, 0.571 % and 0.361 % at ss_cold, and 0.374 % and 0.563 % at ff_hot, and the network carries no DC current, so the other rows of those runs are unchanged (extracted core, runs outside CI named in the design notes).
+The coupling limits come from a static kit inverter (inv_4) driving the same load through the same coupling, which the design notes give together with the restorer that held clk only by keepers (The clock was held only by keepers between its edges). In the same bench that restorer moved 15.0 to 20.9 % of the periods on each edge by more than 0.1 %, against the limit of 18 %, and left clk 70 to 104 mV beyond the rails. The supply step is read on both edges of clk. Its thinnest margin is the rising edge at ss_cold, 0.81 % against 1 %, just above the 0.8 % that the design aims at. The bench's largest time step of 25 ps reads the rising edge 0.04 to 0.05 % high against 2 ps, and the ring phase and the falling edge within about 0.01 % (design notes, Supply-step shares, fixed-code runs before the x0 network); the CI figure was not rerun at 2 ps.
 
-The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 8.5, 7.4 and 10.5 mV below vcal, and it steps by 1.9, 2.4 and 1.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk is 53.8, 52.4 and 56.7 %, and it moves by 0.62, 0.44 and 0.87 points for 100 mV of vdd. The preset's tail keeps its 20 uA after release, so idd includes it. `make -j8 crossings` runs the startup, fine, preset, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges, and the design notes hold the table. The rising edge missed supply_step at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %). With the x0 network that crossing gives 0.579 % and 0.305 % (calibrate bench). Every other row holds at every crossing.
-
-The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 8.5, 7.4 and 10.5 mV below vcal, and it steps by 1.9, 2.4 and 1.4 mV when hold falls (CI run, before the preset's boost, datasheet, V_control preset). The duty cycle of clk is 53.8, 52.4 and 56.7 %, and it moves by 0.62, 0.44 and 0.87 points for 100 mV of vdd. The preset's hold follower keeps its 20 uA tail after release, so idd includes it, and its boost (240 uA, datasheet, V_control preset) runs only while hold is high. The preset and fine_leak rows above come from `signoff sim` runs of this revision, after the boost was added, and not from the CI run. The calibrate bench of this revision at tt gives 508.46 MHz at code 33, idd 1.110 mA, vctrl 3.7 mV below vcal over the read and a 9.0 mV step at release. Its search measured code 32 in the last window where the CI run measured 34, a one-count difference at code 33, so the read after done carries the DAC's settling from below (509.22 MHz from 40 to 73 ns after done, against 508.91 MHz in the previous revision rerun at tt), and `make calibrate-filter-large` (the largest allowed loop filter, discharged to 0 V) gives 508.29 MHz, 6.2 mV below vcal and a 1.7 mV step. `make -j8 crossings` runs the startup, fine, preset, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges, and the design notes hold the table. The rising edge misses supply_step at ss, -40 C and 1.62 V with low R and C (1.045 % against 1 %), which signoff/pending lists. Every other row holds at every crossing.
+The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V, and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 3.8, 5.5 and 3.3 mV below vcal, and it steps by 9.0, 5.0 and 9.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk is 51.0, 50.5 and 52.5 %, and it moves by 0.53, 0.25 and 0.59 points for 100 mV of vdd. The preset's hold follower keeps its 20 uA tail after release, so idd includes it, and its boost (240 uA) runs only while hold is high. `make calibrate-filter-large` runs the whole calibration with the largest allowed loop filter, discharged to 0 V; its figures are in the datasheet (Allowed loop filter). `make -j8 crossings` runs the startup, fine, preset, coupling, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges on this revision, and the design notes hold the table (Crossings). Every row holds at every crossing, the supply step on the worse edge reads at most 0.75 %, and the thinnest margin there is clk_overshoot at ss, -40 C, 1.62 V with low R and C (28.7 mV against 30 mV).
 
 ### Drawn core
 
-The core (group cascodes, VRING MIM array, seven stages with their MIM loads) is drawn by layout/core.tcl from the kit's device generators and measures 158.8 by 84.8 um (doc/core_layout.png). In the same CI run its own configuration, signoff/diocal_core.toml, passes DRC, LVS and core_start (47.5, 76.9 and 25.2 ns at tt, ss_cold and ff_hot against 100 ns, extracted), and its planted fault (one stage MIM drawn 3.95 um square instead of 4.2 um) is caught by LVS.
+The core (group cascodes, VRING MIM array, seven stages with their MIM loads) is drawn by layout/core.tcl from the kit's device generators and measures 158.8 by 84.8 um (doc/core_layout.png). In the same CI run its own configuration, signoff/diocal_core.toml, passes DRC, LVS and core_start (47.0, 76.0 and 25.2 ns at tt, ss_cold and ff_hot against 100 ns, extracted), and its planted fault (one stage MIM drawn 3.95 um square instead of 4.2 um) is caught by LVS.
 
 Wiring per node, from `signoff extract signoff/diocal_core.toml core` (capacitance only) on the final drawing:
 
@@ -109,22 +114,22 @@ Wiring per node, from `signoff extract signoff/diocal_core.toml core` (capacitan
 | n7 | 21.1 | 10 |
 | vring | 1020 | 30 |
 
-With 45 fF stage MIMs, an intermediate revision ran 17 % slower from the extracted core than from the schematic (dac bench at tt: 281 to 619 MHz against 340 to 746 MHz), because the MIM is only about a third of a ring node. The stage MIM was therefore sized on the extracted core, at 35 fF. On this revision the extracted core runs 18 % slower than the schematic at tt (dac bench: 303.1 to 667.2 MHz in the CI run against 371.6 to 812.3 MHz with `--schematic`).
+With 45 fF stage MIMs, an intermediate revision ran 17 % slower from the extracted core than from the schematic (dac bench at tt: 281 to 619 MHz against 340 to 746 MHz), because the MIM is only about a third of a ring node. The stage MIM was therefore sized on the extracted core, at 35 fF. The extracted core runs about 18 % slower than the schematic at tt (dac bench: 303.9 to 668.3 MHz in the CI run, against 371.6 to 812.3 MHz with `--schematic` in a scratch run of an earlier revision, before the holders and the x0 network).
 
 ### Model
 
-diocal/model.py gives the frequency as f = I / (7 C V_RING), with the ring current I from the DAC's group currents and the fine path's ratio, and V_RING and C as fitted functions of I. The model bench (diocal/model_bench.py) fits it at each corner from block runs with the same netlists, the drawn core included: DC runs of the bias and DAC into the core's group cascodes at ten codes, a V_control sweep and an ac run of the fine path, and a staircase of seven currents through the core with the restorer as its load. Each runs at the corner's supply over -40, 27 and 125 C and at the corner's temperature over 1.62, 1.8 and 1.98 V. The bench then picks the code with the logic's own search on the model's counts and runs the whole circuit at that code. Figures from the CI run of this revision (model; the whole-circuit check with the extracted core):
+diocal/model.py gives the frequency as f = I / (7 C V_RING), with the ring current I from the DAC's group currents and the fine path's ratio, and V_RING and C as fitted functions of I. The model bench (diocal/model_bench.py) fits it at each corner from block runs with the same netlists, the drawn core included: DC runs of the bias and DAC into the core's group cascodes at ten codes, a V_control sweep and an ac run of the fine path, and a staircase of seven currents through the core with the restorer as its load. Each runs at the corner's supply over -40, 27 and 125 C and at the corner's temperature over 1.62, 1.8 and 1.98 V. The bench then picks the code with the logic's own search on the model's counts and runs the whole circuit at that code. Figures from the CI run of revision 7942380 (model; the whole-circuit check with the extracted core):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | model's code | 33 | 45 | 23 |
-| model against transistors at that code (%) | 0.003 | 0.025 | 0.011 |
-| Kvco at 0.9 V (MHz/V) | 77.3 | 81.1 | 74.7 |
-| fine-path bandwidth, V_control through 10 kohm to ring current (MHz) | 6.10 | 6.31 | 5.79 |
-| period jitter, an estimate: ring current, stages, total (ps rms) | 1.24, 1.48, 1.94 | 1.31, 1.25, 1.81 | 1.18, 1.70, 2.07 |
-| drift over -40 to 125 C after a 27 C calibration (%) | 2.97 | 2.41 | 2.85 |
+| model against transistors at that code (%) | 0.005 | 0.024 | 0.015 |
+| Kvco at 0.9 V (MHz/V) | 77.4 | 81.2 | 74.7 |
+| fine-path bandwidth, V_control through 10 kohm to ring current (MHz) | 5.95 | 6.12 | 5.68 |
+| period jitter, an estimate: ring current, stages, total (ps rms) | 1.22, 1.48, 1.92 | 1.30, 1.25, 1.80 | 1.16, 1.70, 2.05 |
+| drift over -40 to 125 C after a 27 C calibration (%) | 2.97 | 2.40 | 2.85 |
 
-The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The datasheet (Period jitter) gives the method, and the same noise run shows thermal noise from each of the three res_high_po resistors. `make -j3 records` writes the records too long for CI from the model at the three corners (records/, with their generator `python3 -m diocal.records`): frequency against every code with its steps and integral error, frequency and Kvco against V_control, and frequency against temperature. The planted fault tests/faults/fine_tail_width.patch draws the fine path's tail sinks at half their width, and the model's own tuning rows catch it (3.75 to 3.97 % up against at least 5 %, fault pass of the CI run).
+The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The datasheet (Period jitter) gives the method, and the same noise run shows thermal noise from each of the three res_high_po resistors. `make -j3 records` writes the records too long for CI from the model at the three corners (records/, with their generator `python3 -m diocal.records`): frequency against every code with its steps and integral error, frequency and Kvco against V_control, and frequency against temperature. The planted fault tests/faults/fine_tail_width.patch draws the fine path's tail sinks at half their width, and the model's own tuning rows catch it (3.75 to 3.96 % up against at least 5 %, fault pass of the CI run).
 
 ### Start-up logic
 
@@ -150,7 +155,7 @@ The pair 16 and 17 has the lower code measured last, and the pair 17 and 18 has 
 
 The reset test (bench/reset_tb.sv, `python3 -m diocal.logic reset`) holds rst_n low from time zero, with no edge, so every flop starts at X and the reset reaches them only through the running clk_ref. From the second clk_ref edge on, the nine outputs (code[5:0], hold, done, ref_lost) are sampled at every clk_ref edge and at every output change, through eight cycles of reset, the release, the search and 96 cycles in all. A simulation that does not run fails the bench.
 
-Figures from the CI run of this revision (one run each, no corner applies), with records/f_code.csv from `make records` (model).
+Figures from the CI run of revision 7942380 (one run each, no corner applies), with records/f_code.csv from `make records` (model).
 
 | Figure | Row | Limit | Value |
 |---|---|---|---|
@@ -163,7 +168,7 @@ Figures from the CI run of this revision (one run each, no corner applies), with
 | unknown_outputs | logic_reset | at most 0 | 0 |
 | samples | | | 215 |
 
-The largest search error, 0.28 % of 512 MHz, is the tt law's code 33 kept where code 34 is nearer to 512 MHz. At some phases codes 33 and 34 read 127 and 129 counts, a tie that keeps the lower code, or code 33 reads 128. That is the one-count quantisation of the method. The planted fault tests/faults/cal_tie_upper.patch keeps the higher code on a tie. In the CI run's fault pass, on a copy of the project with the patch applied, the bench reports 15 failures: the five pair ties, and ten corner, reset and random cases whose counts tie at their phase.
+The largest search error, 0.28 % of 512 MHz, is the tt law's code 33 kept where code 34 is nearer to 512 MHz. At some phases codes 33 and 34 read 127 and 129 counts, a tie that keeps the lower code, or code 33 reads 128. That is the one-count quantisation of the method. The planted fault tests/faults/cal_tie_upper.patch keeps the higher code on a tie. In the CI run's fault pass, on a copy of the project with the patch applied, the bench reports 16 failures: the five pair ties, and eleven corner, reset, random and reference-return cases whose counts tie at their phase.
 
 ### Logic flow
 
@@ -242,20 +247,24 @@ The tests:
 
 `bash .ci/run` installs what it uses, builds the logic and the drawn core, runs the tests and then `signoff run` on each configuration in signoff/.
 
-The whole of `bash .ci/run` on a clean clone of revision 339614e, whose later commits change only documents, signoff/pending, the plot script diocal/plots.py (which CI does not run) and the preset bench's hold source, now on vdig, which equals vdd at the three corners (preset bench at tt after the change: the same figures) (install, build, tests, and `signoff run` on both configurations) took 1729 s of wall time on 8 cores. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, with signoff/pending empty. The rows took 1191 s and the four planted faults 485 s. The crossing miss on signoff/pending was entered after that run, from `make crossings`, and is not a row of either configuration. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
+The whole of `bash .ci/run` on a clean clone of revision 7942380 with an empty HOME (install, build, tests, and `signoff run` on both configurations) took 2991 s of wall time on 8 cores, against the 25 minutes that the project aims at and the specification's 30. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, with signoff/pending empty. Set-up, build and tests took 69 s, the rows of signoff/diocal.toml 2104 s, its five planted faults 783 s, and signoff/diocal_core.toml 34 s. Two scratch ngspice runs ran beside it for about 13 minutes of its fault pass, so that part reads a little high. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| calibrate | 3 corners | 46.2 |
-| dac | 3 corners and 8 mismatch samples | 69.0 |
-| fine | 3 corners and 8 mismatch samples | 21.9 |
-| startup | 3 corners | 3.6 |
-| preset | 3 corners | 0.2 |
-| model | 3 corners | 6.9 |
-| flow | 1 | 2.9 |
+| calibrate | 3 corners | 69.5 (the longest run 26.3) |
+| dac | 3 corners and 8 mismatch samples | 100.7 |
+| fine | 3 corners and 8 mismatch samples | 52.1 |
+| model | 3 corners | 17.5 |
+| preset | 3 corners | 9.2 |
+| startup | 3 corners | 6.3 |
+| flow | 1 | 5.6 |
+| coupling | 3 corners | 5.4 |
+| dac_current | 3 corners and 8 mismatch samples | 5.0 |
 | logic, reset | 1 each | under 0.1 |
-| planted faults: dac, model, fine, logic | 3, 3, 3 and 1 | 12.3, 6.6, 5.8 and under 0.1 |
-| total | | about 175 |
+| planted faults: model, fine, coupling, dac_current, logic | 3, 3, 3, 3 and 1 | 21.9, 18.9, 7.4, 1.4 and 0.1 |
+| total | | about 321 |
+
+The rows keep eight runs busy for the 35 minutes of the row pass, so the time is set by the total and not by the longest run. The same fine run took 180 s alone on this machine and about 280 s beside seven others. The design notes (CI took 50 minutes) give what was tried to shorten it and why the calibrate bench was not split.
 
 `make -j8 crossings` (48 runs of the calibrate, dac, startup, fine, preset and coupling benches, about 45 minutes on 8 cores) and `make -j2 headroom` are outside CI.
 
