@@ -2,15 +2,41 @@ module diocal_cal (
   input  logic       clk_ring,
   input  logic       clk_ref,
   input  logic       rst_n,
+  input  logic       pd,
+  input  logic       cal_req,
+  input  logic       force_en,
+  input  logic [5:0] force_code,
   output logic [5:0] code,
   output logic       hold,
   output logic       done,
-  output logic       ref_lost
+  output logic       ref_lost,
+  output logic       range_low,
+  output logic       range_high
 );
+
+  // wake-up preset after power-down, in reference cycles after the synchronised pd falls
+  localparam logic [5:0] WAKE = 6'd63;
 
   logic [1:0] reset_sync;
   logic       reset_n;
   logic       reference_clear_n;
+
+  logic [1:0] pd_sync;
+  logic [1:0] force_sync;
+  logic [2:0] request_sync;
+  logic       request_rise;
+  logic       request;
+  logic       serve;
+  logic       pending;
+  logic       stop;
+  logic [5:0] wake;
+
+  logic [5:0] code_search;
+  logic       holding;
+  logic       finished;
+  logic       low_kept;
+  logic       high_kept;
+  logic       odd_below;
 
   logic       started;
   logic       gate_even;
@@ -78,23 +104,80 @@ module diocal_cal (
   // reset synchroniser
   // ref_lost holds the reference side in reset during a search, because the stopped clk_ref
   // cannot clock anything, and the search restarts through this synchroniser once it falls.
-  // The gate cannot glitch, because ref_lost and done never change in the same instant. done
-  // rises only at a reference edge with ref_lost low, ref_lost rises only 64 ring periods after
-  // the last edge, and done falls only while rst_n is low.
-  assign reference_clear_n = rst_n & ~(ref_lost & ~done);
+  // The gate cannot glitch, because ref_lost and finished never change in the same instant.
+  // finished rises only at a reference edge with ref_lost low, ref_lost rises only 64 ring
+  // periods after the last edge, and finished falls only while rst_n is low or just after a
+  // reference edge that saw stop.
+  assign reference_clear_n = rst_n & ~(ref_lost & ~finished);
 
+  // stop holds the synchroniser clear from the next edge on, for power-down and force during
+  // a search and for a served request. It acts synchronously, so that it stays off the 2 ns
+  // paths of ref_lost and rst_n into the clear.
   always_ff @(posedge clk_ref or negedge reference_clear_n)
     if (!reference_clear_n)
+      reset_sync <= 2'b00;
+    else if (stop)
       reset_sync <= 2'b00;
     else
       reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
 
+  // mode inputs
+  // These flops are released by rst_n directly, because behind the first synchroniser stages
+  // each one keeps its reset value at the first edge after the release. The request synchroniser is set in reset, so that a cal_req
+  // held high through the release is not taken for a request.
+  assign request_rise = request_sync[1] & ~request_sync[2];
+  assign serve        = (request | request_rise) & ~pd_sync[1] & ~force_sync[1] & ~stop;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      pd_sync      <= 2'b00;
+      force_sync   <= 2'b00;
+      request_sync <= 3'b111;
+      request      <= 1'b0;
+      pending      <= 1'b0;
+      stop         <= 1'b0;
+      wake         <= 6'd0;
+    end else begin
+      pd_sync      <= {pd_sync[0], pd};
+      force_sync   <= {force_sync[0], force_en};
+      request_sync <= {request_sync[1:0], cal_req};
+
+      // a request is dropped while stop is high, because the search restarts then anyway,
+      // and pending holds until the restart has cleared finished
+      request <= (request | request_rise) & ~stop;
+      pending <= (request | request_rise | (pending & finished)) & ~pd_sync[0];
+      stop    <= ((pd_sync[1] | force_sync[1]) & ~finished) | serve;
+
+      if (pd_sync[1])
+        wake <= finished ? WAKE : 6'd0;
+      else if (serve)
+        wake <= 6'd0;
+      else if (wake != 6'd0)
+        wake <= wake - 6'd1;
+    end
+
+  diocal_cal_outputs outputs (
+    .force_en    (force_en),
+    .force_code  (force_code),
+    .code_search (code_search),
+    .holding     (holding),
+    .finished    (finished),
+    .pending     (pending),
+    .low_kept    (low_kept),
+    .high_kept   (high_kept),
+    .code        (code),
+    .hold        (hold),
+    .done        (done),
+    .range_low   (range_low),
+    .range_high  (range_high)
+  );
+
   // code register over both reference edges
   // each edge owns one half and writes the new code xor the other half, so
   // one flop per bit changes at an update and the output cannot glitch.
-  assign code = code_rise ^ code_fall;
+  assign code_search = code_rise ^ code_fall;
 
   assign event_rise  = odd_seen & ~gate_odd;
   assign event_fall  = even_seen & ~gate_even;
@@ -102,9 +185,9 @@ module diocal_cal (
   assign last_window = step_fall == 2'd3;
   assign start_odd   = event_fall & ~last_window;
 
-  assign next_rise = search(code, {step_rise, 1'b1}, count_odd < 9'd128);
-  assign next_fall = last_window ? nearer(code, count_even, last_odd_code)
-                                 : search(code, {step_fall, 1'b0}, count_even < 9'd128);
+  assign next_rise = search(code_search, {step_rise, 1'b1}, count_odd < 9'd128);
+  assign next_fall = last_window ? nearer(code_search, count_even, last_odd_code)
+                                 : search(code_search, {step_fall, 1'b0}, count_even < 9'd128);
 
   // even windows, rising edge
   always_ff @(posedge clk_ref or negedge reset_n)
@@ -119,6 +202,7 @@ module diocal_cal (
       last_odd_code <= 6'd0;
       near_low      <= 9'd128;
       near_high     <= 9'd128;
+      odd_below     <= 1'b0;
     end else begin
       started  <= 1'b1;
       odd_seen <= gate_odd;
@@ -138,7 +222,8 @@ module diocal_cal (
       if (event_rise) begin
         step_rise     <= step_rise + 2'd1;
         code_rise     <= next_rise ^ code_fall;
-        last_odd_code <= code;
+        last_odd_code <= code_search;
+        odd_below     <= saturated(count_odd) < 9'd128;
         if (saturated(count_odd) < 9'd128) begin
           near_low  <= saturated(count_odd);
           near_high <= 9'd256 - saturated(count_odd);
@@ -158,8 +243,10 @@ module diocal_cal (
       even_seen <= 1'b0;
       step_fall <= 2'd0;
       code_fall <= 6'd0;
-      hold      <= 1'b1;
-      done      <= 1'b0;
+      holding   <= 1'b1;
+      finished  <= 1'b0;
+      low_kept  <= 1'b0;
+      high_kept <= 1'b0;
     end else begin
       even_seen <= gate_even;
 
@@ -177,12 +264,20 @@ module diocal_cal (
 
       if (event_fall) begin
         code_fall <= next_fall ^ code_rise;
+        // range flags
+        // code 0 is only ever measured in the last window. Code 63 is measured in window 5,
+        // and once more in the last window when its count there is below 128, so both
+        // counts must be below 128.
         if (last_window) begin
-          hold <= 1'b0;
-          done <= 1'b1;
+          holding   <= 1'b0;
+          finished  <= 1'b1;
+          low_kept  <= next_fall == 6'd0 && count_even > 9'd128;
+          high_kept <= next_fall == 6'd63 && odd_below && count_even < 9'd128;
         end else begin
           step_fall <= step_fall + 2'd1;
         end
+      end else if (finished) begin
+        holding <= wake != 6'd0;
       end
     end
 
@@ -214,6 +309,34 @@ module diocal_cal (
     .rst_n    (rst_n),
     .ref_lost (ref_lost)
   );
+
+endmodule
+
+// force_en selects force_code without a clock edge, so that it works with clk_ref stopped,
+// and in reset as well. Gated by rst_n, it would let done through for the reset's own delay.
+// pending masks done from a request until the restart has cleared it, so that done does not
+// come back for the reference cycles between the fall of force_en and the restart.
+module diocal_cal_outputs (
+  input  logic       force_en,
+  input  logic [5:0] force_code,
+  input  logic [5:0] code_search,
+  input  logic       holding,
+  input  logic       finished,
+  input  logic       pending,
+  input  logic       low_kept,
+  input  logic       high_kept,
+  output logic [5:0] code,
+  output logic       hold,
+  output logic       done,
+  output logic       range_low,
+  output logic       range_high
+);
+
+  assign code       = force_en ? force_code : code_search;
+  assign hold       = holding | force_en | pending;
+  assign done       = finished & ~force_en & ~pending;
+  assign range_low  = low_kept & ~force_en & ~pending;
+  assign range_high = high_kept & ~force_en & ~pending;
 
 endmodule
 
