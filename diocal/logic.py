@@ -1,3 +1,4 @@
+import bisect
 import csv
 import math
 import os
@@ -50,8 +51,16 @@ RELEASE_SLACK = 6
 CORNER_PHASES = 4
 # same time in the log, which prints to the femtosecond
 SAME_NS = 1e-5
+# reference cycles that a change of pd, cal_req or force_en may take to reach the outputs: the
+# edge's phase, two synchroniser stages, the stop flop and the reset synchroniser's clear
+SYNC_CYCLES = 5
+# reference cycles that a restart adds to a search against the release of rst_n: the input's
+# synchroniser and the one-cycle stop pulse ahead of the reset synchroniser
+RESTART_CYCLES = 4
+WAKE_CYCLES = 64
 
-OUTPUTS = [f"code[{bit}]" for bit in range(CODE_BITS)] + ["hold", "done", "ref_lost"]
+OUTPUTS = [f"code[{bit}]" for bit in range(CODE_BITS)] + ["hold", "done", "ref_lost", "range_low", "range_high"]
+MODE_INPUTS = ("pd", "cal_req", "force_en", "force_code")
 
 
 # law file
@@ -137,8 +146,14 @@ class Case:
     reassert: tuple = None
     # reference cycles after release, stuck level, and reference cycles until it returns
     loss: tuple = None
+    # mode inputs, each as reference cycles after the first release, input and value
+    events: tuple = ()
     expect_code: int = None
     expect_tie: bool = False
+    # range_low and range_high once the last search is done
+    expect_range: tuple = None
+    # searches that run to done
+    expect_searches: int = None
 
     @property
     def seed(self):
@@ -212,7 +227,70 @@ def bench_cases(laws):
         Case("return_middle_low", laws["tt"], loss=(30.4, 0, 12.0)),
         Case("return_last_high", laws["tt"], loss=(58.6, 1, 20.0)),
     ]
-    return cases
+    return cases + mode_cases(laws)
+
+
+def pulse(name, rise, fall, value=1):
+    return ((rise, name, value), (fall, name, 0))
+
+
+def mode_cases(laws):
+    fast = linear_law(540, 4)
+    slow = linear_law(250, 3.5)
+    return [
+        # range flags: 135 counts at code 0, 117.6 at code 63, and 128 exactly at either end
+        Case("range_low_fast", fast, expect_code=0, expect_range=(1, 0)),
+        Case("range_high_slow", slow, expect_code=CODES - 1, expect_range=(0, 1)),
+        Case("range_exact_0", linear_law(512, 4), expect_code=0, expect_range=(0, 0)),
+        Case("range_exact_63", linear_law(512 - 63 * 4, 4), expect_code=CODES - 1, expect_range=(0, 0)),
+
+        # requests during a search, after done, in power-down, under force and under both
+        Case("request_search", laws["tt"], events=pulse("cal_req", 30.3, 34.3), expect_searches=1),
+        Case("request_after_done", fast, events=pulse("cal_req", 80.3, 84.3),
+             expect_range=(1, 0), expect_searches=2),
+        Case("request_in_pd", fast, events=pulse("pd", 75.4, 100.6) + pulse("cal_req", 85.3, 89.3),
+             expect_range=(1, 0), expect_searches=2),
+        Case("request_in_force", fast,
+             events=((75.0, "force_code", 9),) + pulse("force_en", 75.4, 100.6) + pulse("cal_req", 85.3, 89.3),
+             expect_range=(1, 0), expect_searches=2),
+        Case("request_in_pd_force", laws["tt"],
+             events=pulse("pd", 75.4, 105.7) + ((78.0, "force_code", 50),) + pulse("force_en", 80.2, 95.5)
+             + pulse("cal_req", 85.3, 89.3), expect_searches=2),
+
+        # force during a search, after done, and with no reference clock
+        Case("force_search", laws["tt"], events=((20.0, "force_code", 45),) + pulse("force_en", 25.4, 45.6),
+             expect_searches=1),
+        Case("force_after_done", fast, events=((79.0, "force_code", 21),) + pulse("force_en", 80.4, 100.6),
+             expect_range=(1, 0), expect_searches=1),
+        Case("force_no_reference", laws["tt"], reference=False,
+             events=((30.0, "force_code", 50), (55.1, "force_code", 13)) + pulse("force_en", 40.2, 70.5),
+             expect_searches=0),
+        Case("force_lost_after_done", laws["tt"], loss=(80.4, 1, None),
+             events=((99.0, "force_code", 7),) + pulse("force_en", 100.3, 120.6), expect_searches=1),
+
+        # power-down during a search and after done, alone and with force
+        Case("pd_search", laws["tt"], events=pulse("pd", 30.4, 50.7), expect_searches=1),
+        Case("pd_after_done", laws["tt"], events=pulse("pd", 80.4, 100.7), expect_searches=1),
+        Case("pd_force_search", laws["tt"],
+             events=((19.0, "force_code", 45),) + pulse("force_en", 20.2, 40.6) + pulse("pd", 30.4, 50.8),
+             expect_searches=1),
+        Case("pd_force_after_done", slow,
+             events=pulse("pd", 80.4, 100.5) + ((89.0, "force_code", 3),) + pulse("force_en", 90.2, 110.3),
+             expect_range=(0, 1), expect_searches=1),
+
+        # rst_n low in power-down, under force and with a request kept
+        Case("reset_in_pd", fast, reassert=(90.3, 3.2), events=pulse("pd", 80.4, 110.6),
+             expect_range=(1, 0), expect_searches=2),
+        Case("reset_in_force", fast, reassert=(90.3, 3.2),
+             events=((79.0, "force_code", 13),) + pulse("force_en", 80.4, 110.6),
+             expect_range=(1, 0), expect_searches=2),
+        Case("reset_request_kept", fast, reassert=(90.3, 3.2),
+             events=pulse("pd", 75.4, 110.6) + pulse("cal_req", 80.3, 84.3),
+             expect_range=(1, 0), expect_searches=2),
+        # a cal_req that rises in reset and stays high past the release is no request
+        Case("reset_request_held", laws["tt"], reassert=(90.3, 3.2), events=pulse("cal_req", 91.0, 100.0),
+             expect_searches=2),
+    ]
 
 
 # simulation
@@ -269,6 +347,15 @@ def run_case(case, program, folder):
             plusargs.append(f"+return={lose + length * REFERENCE_NS:.6f}")
             last_release = lose + (length + 1) * REFERENCE_NS
     stop = last_release + (DONE_CYCLES + HOLD_CYCLES + 1) * REFERENCE_NS
+
+    if case.events:
+        events_path = folder / f"{case.name}.events"
+        events = sorted(case.events, key=lambda event: event[0])
+        events_path.write_text("".join(f"{release + after * REFERENCE_NS:.6f} {name} {value}\n"
+                                       for after, name, value in events))
+        plusargs.append(f"+events={events_path.name}")
+        last_event = release + events[-1][0] * REFERENCE_NS
+        stop = max(stop, last_event + (DONE_CYCLES + RESTART_CYCLES + HOLD_CYCLES + 1) * REFERENCE_NS)
     plusargs.append(f"+stop={stop:.6f}")
 
     simulate(program, folder, plusargs, f"case {case.name}")
@@ -290,11 +377,17 @@ class Log:
     stops: list = field(default_factory=list)
     resumes: list = field(default_factory=list)
     lost: list = field(default_factory=list)
+    range: list = field(default_factory=list)
+    drives: list = field(default_factory=list)
+    reference: list = field(default_factory=list)
+    request: list = field(default_factory=list)
+    sleeps: list = field(default_factory=list)
     end: float = None
 
 
-LOG_FIELDS = {"release": 2, "assert": 2, "reset": 6, "read": 6, "code": 3, "hold": 3, "done": 3,
-              "unknown": 3, "stop": 3, "resume": 2, "lost": 4, "end": 2}
+LOG_FIELDS = {"release": 2, "assert": 2, "reset": 9, "read": 6, "code": 3, "hold": 3, "done": 3,
+              "unknown": 3, "stop": 3, "resume": 2, "lost": 4, "range": 4, "drive": 4, "reference": 3,
+              "request": 3, "sleep": 3, "end": 2}
 
 
 def value(text):
@@ -335,8 +428,16 @@ def read_log(path):
                 if edge not in ("rise", "fall"):
                     raise ValueError(edge)
                 log.reads.append((time, edge, *(value(text) for text in fields[3:])))
-            elif kind in ("code", "hold", "done"):
+            elif kind in ("code", "hold", "done", "reference", "request"):
                 getattr(log, kind).append((time, value(fields[2])))
+            elif kind == "range":
+                log.range.append((time, (value(fields[2]), value(fields[3]))))
+            elif kind == "drive":
+                if fields[2] not in MODE_INPUTS:
+                    raise ValueError(fields[2])
+                log.drives.append((time, fields[2], int(fields[3])))
+            elif kind == "sleep":
+                log.sleeps.append((time, int(fields[2])))
             elif kind == "reset":
                 log.resets.append((time, *(value(text) for text in fields[2:])))
             elif kind == "release":
@@ -360,6 +461,8 @@ def read_log(path):
         fail(f"{path.name} has no end line, the simulation stopped early")
     if not log.releases:
         fail(f"{path.name} has no reset release")
+    if not log.range:
+        fail(f"{path.name} holds no range flags")
     return log
 
 
@@ -381,10 +484,22 @@ class Result:
     problems: list = field(default_factory=list)
     code: int = None
     reference_code: int = None
+    range: tuple = None
     done_cycles: float = None
 
 
+def range_flags(code, windows):
+    # every count that the bracket windows measured at the kept code
+    counts = [min(count, FULL_COUNT) for window_code, count in windows[-2:] if window_code == code]
+    low = code == 0 and bool(counts) and all(count > TARGET_COUNT for count in counts)
+    high = code == CODES - 1 and bool(counts) and all(count < TARGET_COUNT for count in counts)
+    return int(low), int(high)
+
+
 def check_case(case, log):
+    if case.events:
+        return check_modes(case, log)
+
     result = Result(case)
     problems = result.problems
     start = log.releases[-1]
@@ -393,14 +508,12 @@ def check_case(case, log):
         problems.append(f"{what} unknown at {time:.3f} ns while the ring runs")
     if case.reassert and (len(log.releases) != 2 or len(log.resets) != 1):
         problems.append("the log does not hold the second reset")
-    for time, code, hold, done, lost in log.resets:
-        if (code, hold, done, lost) != (START_CODE, 1, 0, 0):
-            problems.append(f"code {code}, hold {hold}, done {done} and ref_lost {lost} 1 ns after rst_n falls "
-                            f"at {time - 1:.3f} ns")
+    check_resets(log, problems)
 
     start = check_watchdog(case, log, start, problems)
     if start is None:
         result.code = level_at(log.code, log.end)
+        check_range_still(log, log.releases[-1], log.end, problems)
         return result
 
     code_changes = [(time, code) for time, code in log.code if time > start + SAME_NS]
@@ -415,6 +528,7 @@ def check_case(case, log):
         if code_changes or hold_changes or done_changes or reads:
             problems.append("the outputs move or a window is read with no reference clock")
         result.code = level_at(log.code, log.end)
+        check_range_still(log, start, log.end, problems)
         return result
 
     # done, hold and the held code
@@ -435,18 +549,64 @@ def check_case(case, log):
     if any(time > t_done + SAME_NS for time, _ in code_changes):
         problems.append("the code moves after done")
     result.code = level_at(log.code, log.end)
-
-    # windows as the search reads them
     if any(time > t_done + SAME_NS for time, *_ in reads):
         problems.append("a window is read after done")
-    reads = [read for read in reads if read[0] <= t_done + SAME_NS]
+
+    found = check_windows(case, log, start, t_done, problems)
+    if found is None:
+        return result
+    windows, result.reference_code = found
+    if result.code != result.reference_code:
+        problems.append(f"code {result.code}, the reference search gives {result.reference_code}")
+    if case.expect_code is not None and result.code != case.expect_code:
+        problems.append(f"code {result.code}, the case is built for {case.expect_code}")
+
+    # range flags, clear through the search and set from done on
+    result.range = range_flags(result.reference_code, windows)
+    check_range_still(log, start, t_done - SAME_NS, problems)
+    flags = [(time, flags) for time, flags in log.range if time > t_done + SAME_NS]
+    if flags or level_at(log.range, t_done) != result.range:
+        problems.append(f"range_low and range_high are {level_at(log.range, log.end)} after done, "
+                        f"the reference gives {result.range}")
+    check_expected_range(case, result, problems)
+    return result
+
+
+def check_resets(log, problems):
+    # force_en selects force_code in reset too
+    force = [(time, level) for time, name, level in log.drives if name == "force_en"]
+    force_code = [(time, level) for time, name, level in log.drives if name == "force_code"]
+    for time, *levels in log.resets:
+        code = level_at(force_code, time) if level_at(force, time) else START_CODE
+        if tuple(levels) != (code, 1, 0, 0, 0, 0, 0):
+            problems.append(f"code, hold, done, ref_lost, range_low, range_high and the kept request are "
+                            f"{tuple(levels)} 1 ns after rst_n falls at {time - 1:.3f} ns")
+
+
+def check_range_still(log, start, end, problems):
+    # range flags clear from start to end
+    levels = [level_at(log.range, start)] + [flags for time, flags in log.range if start + SAME_NS < time <= end]
+    if any(flags != (0, 0) for flags in levels):
+        problems.append(f"range_low or range_high is set between {start:.3f} and {end:.3f} ns")
+
+
+def check_expected_range(case, result, problems):
+    if case.expect_range is not None and result.range != tuple(case.expect_range):
+        problems.append(f"range flags {result.range}, the case is built for {tuple(case.expect_range)}")
+
+
+def check_windows(case, log, start, t_done, problems):
+    # the windows that a search from start read up to done, against the law and the reference
+    # search, or None when they cannot be checked
+    reads = [read for read in log.reads if start + SAME_NS < read[0] <= t_done + SAME_NS]
+    code_changes = [(time, code) for time, code in log.code if start + SAME_NS < time <= t_done + SAME_NS]
     read_times = [read[0] for read in reads]
     for time, code in code_changes:
         if not any(abs(time - read) <= SAME_NS for read in read_times):
             problems.append(f"the code changes to {code} at {time:.3f} ns, between two window reads")
     if len(reads) != WINDOWS:
         problems.append(f"{len(reads)} window reads before done, {WINDOWS} expected")
-        return result
+        return None
     if abs(read_times[-1] - t_done) > SAME_NS:
         problems.append("done does not rise at the last window read")
 
@@ -460,7 +620,7 @@ def check_case(case, log):
         problems.append(f"the kept count moves from {windows[-2][1]} to {reads[-1][4]} before the bracket decision")
     if any(count is None or code is None for code, count in windows):
         problems.append("a window has an unknown code or count")
-        return result
+        return None
 
     # counts against the law
     law = case.law if case.ring else np.zeros(CODES)
@@ -479,15 +639,11 @@ def check_case(case, log):
             mismatch.append(f"window {index} measures code {window_code}, the search measures {code}")
         return count
 
-    result.reference_code = reference_search(measure)
+    reference_code = reference_search(measure)
     problems += mismatch
-    if result.code != result.reference_code:
-        problems.append(f"code {result.code}, the reference search gives {result.reference_code}")
-    if case.expect_code is not None and result.code != case.expect_code:
-        problems.append(f"code {result.code}, the case is built for {case.expect_code}")
     if case.expect_tie and distance(windows[-1][1]) != distance(windows[-2][1]):
         problems.append(f"the bracket counts {windows[-2][1]} and {windows[-1][1]} do not tie")
-    return result
+    return windows, reference_code
 
 
 def check_watchdog(case, log, start, problems):
@@ -545,6 +701,246 @@ def check_watchdog(case, log, start, problems):
         problems.append(f"ref_lost falls {t_found - log.resumes[0]:.3f} ns after the reference returns, "
                         f"more than {RETURN_SLACK} ring periods")
     return t_found
+
+
+# modes
+
+@dataclass
+class Search:
+    start: float
+    trigger: str
+    done: float = None
+    stopped: float = None
+    code: int = None
+    range: tuple = None
+
+
+@dataclass
+class Segment:
+    # outputs expected from start on, any level for None, with the outputs of the segment
+    # before still allowed until settle
+    start: float
+    settle: float
+    what: str
+    expect: dict
+
+
+def check_modes(case, log):
+    result = Result(case)
+    problems = result.problems
+
+    for time, what in log.unknown:
+        problems.append(f"{what} unknown at {time:.3f} ns while the ring runs")
+    if case.reassert and (len(log.releases) != 2 or len(log.resets) != 1):
+        problems.append("the log does not hold the second reset")
+    if len(log.drives) != len(case.events):
+        problems.append(f"the log holds {len(log.drives)} of the case's {len(case.events)} input changes")
+    check_resets(log, problems)
+    check_watchdog(case, log, log.releases[-1], problems)
+
+    segments, searches = mode_model(case, log, problems)
+    check_outputs(log, segments, problems)
+    check_sleep(log, problems)
+
+    # each search runs to done unless something stops it, and reads windows only while it runs
+    for search in searches:
+        if search.done is None and search.stopped is None:
+            problems.append(f"done never rises after the search from {search.start:.3f} ns")
+    for read in log.reads:
+        if not any(search.start - SAME_NS <= read[0] <= search_end(search, log) for search in searches):
+            problems.append(f"a window is read at {read[0]:.3f} ns while no search runs")
+            break
+
+    finished = [search for search in searches if search.done is not None]
+    if case.expect_searches is not None and len(finished) != case.expect_searches:
+        problems.append(f"{len(finished)} searches run to done, the case is built for {case.expect_searches}")
+    result.code = level_at(log.code, log.end)
+    if finished:
+        last = finished[-1]
+        result.reference_code, result.range = last.code, last.range
+        released = [search.done - search.start for search in finished if search.trigger == "rst_n"]
+        if released:
+            result.done_cycles = max(released) / REFERENCE_NS
+        if case.expect_code is not None and last.code != case.expect_code:
+            problems.append(f"code {last.code}, the case is built for {case.expect_code}")
+        check_expected_range(case, result, problems)
+    return result
+
+
+def search_end(search, log):
+    if search.done is not None:
+        return search.done + SAME_NS
+    if search.stopped is not None:
+        return search.stopped + SYNC_CYCLES * REFERENCE_NS
+    return log.end
+
+
+def mode_model(case, log, problems):
+    # the modes as the inputs ask for them, step by step through the input changes and the
+    # searches that the design ran to done
+    changes = [(time, "rst_n", 1) for time in log.releases] + [(time, "rst_n", 0) for time in log.asserts]
+    changes += [(time, name, level) for time, name, level in log.drives]
+    changes += [(time, "done", 1) for time, done in log.done if done == 1]
+    changes.sort(key=lambda change: change[0])
+
+    levels = dict.fromkeys(("rst_n",) + MODE_INPUTS, 0)
+    state = {"mode": "reset", "kept": None, "request": False, "waking": False, "wake": None}
+    searches = []
+
+    def outputs():
+        idle = {"code": START_CODE, "hold": 1, "done": 0, "range": (0, 0)}
+        if levels["force_en"]:
+            return "force", {**idle, "code": levels["force_code"]}
+        if not levels["rst_n"]:
+            return "reset", idle
+        if state["mode"] == "halted":
+            return "halted", idle
+        if state["mode"] == "search":
+            return "search", {**idle, "code": None}
+        code, flags = state["kept"]
+        return "done", {"code": code, "hold": int(state["waking"]), "done": 1, "range": flags}
+
+    def start(time, trigger):
+        stop(time)
+        searches.append(Search(time, trigger))
+        state.update(mode="search", request=False, waking=False, wake=None)
+
+    def stop(time):
+        if state["mode"] == "search":
+            searches[-1].stopped = time
+
+    def reference_runs(time):
+        stopped = log.stops and time >= log.stops[0][0]
+        returned = log.resumes and time >= log.resumes[0]
+        return case.reference and (not stopped or returned)
+
+    def finish(time):
+        search = searches[-1]
+        search.done = time
+        limit = DONE_CYCLES + (0 if search.trigger == "rst_n" else RESTART_CYCLES)
+        if time - search.start > limit * REFERENCE_NS:
+            problems.append(f"done rises {(time - search.start) / REFERENCE_NS:.2f} reference cycles after "
+                            f"the {search.trigger} at {search.start:.3f} ns, more than {limit}")
+        releases = [when for when, level in log.reference if level == 1 and search.start - SAME_NS <= when <= time]
+        found = None
+        if not releases:
+            problems.append(f"the reference side is not released between {search.start:.3f} and {time:.3f} ns")
+        elif len(releases) > 1:
+            problems.append(f"the search from {search.start:.3f} ns restarts {len(releases) - 1} times before done")
+        else:
+            found = check_windows(case, log, releases[-1], time, problems)
+        if found is None:
+            search.code = level_at(log.code, time)
+        else:
+            windows, search.code = found
+            search.range = range_flags(search.code, windows)
+        state.update(mode="done", kept=(search.code, search.range))
+
+    segments = [Segment(0.0, 0.0, *outputs())]
+    pending = list(changes)
+    while pending:
+        time, name, level = pending.pop(0)
+        settle = SAME_NS
+        rising = level and not levels.get(name, 0)
+
+        if name == "done":
+            if state["mode"] != "search" or searches[-1].done is not None:
+                continue
+            finish(time)
+        elif name == "wake":
+            if state["wake"] != level:
+                continue
+            state.update(waking=False, wake=None)
+            settle = SYNC_CYCLES * REFERENCE_NS
+        elif name == "rst_n":
+            if not level and state["request"] and level_at(log.request, time - 2 * SAME_NS) != 1:
+                problems.append(f"the request is not kept when rst_n falls at {time:.3f} ns")
+            levels["rst_n"] = level
+            if not level:
+                stop(time)
+                state.update(mode="reset", kept=None, request=False, waking=False, wake=None)
+            elif levels["pd"] or levels["force_en"] or not reference_runs(time):
+                state["mode"] = "halted"
+            else:
+                start(time, "rst_n")
+        else:
+            levels[name] = level
+            if not levels["rst_n"] or name == "force_code":
+                pass
+            elif name in ("pd", "force_en") and rising:
+                if state["mode"] == "search":
+                    stop(time)
+                    state["mode"] = "halted"
+                    settle = SYNC_CYCLES * REFERENCE_NS
+                if name == "pd" and state["mode"] == "done":
+                    state.update(waking=True, wake=None)
+                    settle = SYNC_CYCLES * REFERENCE_NS
+            elif name in ("pd", "force_en"):
+                if name == "pd" and state["mode"] == "done":
+                    state["wake"] = time
+                    pending.append((time + WAKE_CYCLES * REFERENCE_NS, "wake", time))
+                    pending.sort(key=lambda change: change[0])
+                if not levels["pd"] and not levels["force_en"] and reference_runs(time):
+                    if state["mode"] == "halted" or (state["mode"] == "done" and state["request"]):
+                        start(time, name)
+                        settle = SYNC_CYCLES * REFERENCE_NS
+            elif name == "cal_req" and rising:
+                if levels["pd"] or levels["force_en"]:
+                    state["request"] = state["mode"] == "done"
+                elif state["mode"] in ("search", "done") and reference_runs(time):
+                    start(time, name)
+                    settle = SYNC_CYCLES * REFERENCE_NS
+        segments.append(Segment(time, time + settle, *outputs()))
+    return segments, searches
+
+
+def check_outputs(log, segments, problems):
+    # every logged change and a sample every quarter reference cycle against the model
+    starts = [segment.start for segment in segments]
+    waves = {"code": log.code, "hold": log.hold, "done": log.done, "range": log.range}
+
+    def allowed(time, name):
+        index = bisect.bisect_right(starts, time + SAME_NS) - 1
+        what = segments[index].what
+        levels = {segments[index].expect[name]}
+        for before in range(index, 0, -1):
+            if segments[before].start < time - (SYNC_CYCLES + 1) * REFERENCE_NS:
+                break
+            if time < segments[before].settle:
+                levels.add(segments[before - 1].expect[name])
+        return levels, what
+
+    grid = list(np.arange(1.0, log.end, REFERENCE_NS / 4))
+    grid += [segment.settle + SAME_NS for segment in segments]
+    for name, wave in waves.items():
+        times = [time for time, _ in wave]
+        samples = [(time, level) for time, level in wave if time >= 1.0]
+        samples += [(time, wave[bisect.bisect_right(times, time + SAME_NS) - 1][1]) for time in grid
+                    if times and times[0] <= time + SAME_NS]
+        if not times:
+            problems.append(f"the log holds no {name}")
+            continue
+        for time, level in sorted(samples, key=lambda sample: sample[0]):
+            levels, what = allowed(time, name)
+            if None not in levels and level not in levels:
+                wanted = " or ".join(str(item) for item in sorted(levels, key=str))
+                problems.append(f"{name} is {level} at {time:.3f} ns, {wanted} expected ({what})")
+                break
+
+
+def check_sleep(log, problems):
+    # no ring edge and no change of ref_lost while pd is high
+    pd = [(time, level) for time, name, level in log.drives if name == "pd"]
+    for (rise, high), (fall, low) in zip(pd, pd[1:]):
+        if not (high == 1 and low == 0):
+            continue
+        edges = [count for time, count in log.sleeps if abs(time - fall) <= SAME_NS]
+        if len(edges) != 1:
+            problems.append(f"the log gives no ring edge count for the power-down ending at {fall:.3f} ns")
+        elif edges[0] != 0:
+            problems.append(f"the ring runs {edges[0]} edges in power-down from {rise:.3f} ns")
+        if any(rise < time <= fall for time, *_ in log.lost):
+            problems.append(f"ref_lost changes in power-down from {rise:.3f} ns")
 
 
 def search_error(law, code):
@@ -607,11 +1003,17 @@ def logic_bench(folder):
 
 
 def reset_bench(folder):
+    # a plain pass, and one with pd, cal_req and force_en high through the reset
     program = compile_bench(RESET_BENCH, folder)
-    log_path = folder / "reset.log"
-    log_path.unlink(missing_ok=True)
-    simulate(program, folder, [f"+log={log_path.name}"], "reset test")
-    return read_reset_log(log_path)
+    figures = {}
+    for label, plusargs in (("", []), ("_modes", ["+modes=1"])):
+        log_path = folder / f"reset{label}.log"
+        log_path.unlink(missing_ok=True)
+        simulate(program, folder, [f"+log={log_path.name}", *plusargs], f"reset test{label.replace('_', ' ')}")
+        found = read_reset_log(log_path)
+        figures["unknown_outputs"] = figures.get("unknown_outputs", 0) + found["unknown_outputs"]
+        figures[f"samples{label}"] = found["samples"]
+    return figures
 
 
 def read_reset_log(path):

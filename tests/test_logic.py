@@ -111,7 +111,10 @@ GOOD_LOG = """hold 0.001000 1
 done 0.001000 0
 code 0.001000 32
 lost 0.001000 0 0
+range 0.001000 0 0
+reference 0.001000 0
 release 154.661482
+reference 216.876000 1
 read 500.001000 fall 32 146 0
 code 500.001000 16
 read 765.626000 rise 16 0 125
@@ -171,6 +174,10 @@ def test_late_done_is_a_failure(tmp_path):
     (lambda text: text.replace("rise 16", "both 16"), "cannot read"),
     (lambda text: text + "code 7000.000000 3\n", "follows the end line"),
     (lambda text: text.replace("release 154.661482\n", ""), "no reset release"),
+    (lambda text: text.replace("range 0.001000 0 0\n", ""), "no range flags"),
+    (lambda text: text.replace("range 0.001000 0 0", "range 0.001000 0"), "cannot read"),
+    (lambda text: text.replace("end ", "drive 3000.000000 pdn 1\nend "), "cannot read"),
+    (lambda text: text.replace("end ", "sleep 3000.000000 x\nend "), "cannot read"),
 ])
 def test_bad_log_fails(tmp_path, damage, word):
     with pytest.raises(MeasureError, match=word):
@@ -185,6 +192,7 @@ LOST_LOG = """hold 0.001000 1
 done 0.001000 0
 code 0.001000 32
 lost 0.001000 0 0
+range 0.001000 0 0
 release 154.661482
 read 500.001000 fall 32 146 0
 code 500.001000 16
@@ -198,6 +206,7 @@ RETURN_LOG = """hold 0.001000 1
 done 0.001000 0
 code 0.001000 32
 lost 0.001000 0 0
+range 0.001000 0 0
 release 20.000000
 stop 46.876000 0
 lost 140.000000 1 67
@@ -272,6 +281,7 @@ def test_reset_log_counts_unknown_outputs(tmp_path):
 @pytest.mark.parametrize("damage, word", [
     (lambda text: text[:text.index("end ")], "no end line"),
     (lambda text: text.replace("output done unknown 0 samples 215\n", ""), "done"),
+    (lambda text: text.replace("output range_high unknown 0 samples 215\n", ""), "range_high"),
     (lambda text: text.replace("samples 215", "samples 0"), "no samples"),
     (lambda text: text.replace("hold unknown 1", "hold unknown x"), "cannot read"),
 ])
@@ -286,3 +296,120 @@ def test_missing_simulator_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert logic.main(["reset", "--dir", str(tmp_path)], {}) == 1
     assert "iverilog is not on PATH" in capsys.readouterr().err
+
+
+# range flags
+
+@pytest.mark.parametrize("code, windows, flags", [
+    (0, [(1, 136), (0, 135)], (1, 0)),
+    (0, [(1, 300), (0, 260)], (1, 0)),
+    (0, [(1, 130), (0, 128)], (0, 0)),
+    (0, [(1, 129), (0, 127)], (0, 0)),
+    (63, [(63, 117), (63, 118)], (0, 1)),
+    (63, [(63, 127), (63, 128)], (0, 0)),
+    (63, [(63, 130), (62, 126)], (0, 0)),
+    (20, [(21, 140), (20, 127)], (0, 0)),
+])
+def test_range_flags(code, windows, flags):
+    assert logic.range_flags(code, windows) == flags
+
+
+def test_range_flag_after_done_is_checked(tmp_path):
+    text = GOOD_LOG.replace("done 2093.751000 1\n", "done 2093.751000 1\nrange 2093.751000 1 0\n")
+    result = checked(tmp_path, PAIR_CASE, text)
+    assert any("range_low and range_high" in problem for problem in result.problems), result.problems
+    early = checked(tmp_path, PAIR_CASE, GOOD_LOG.replace("code 1296.876000 18\n", "code 1296.876000 18\nrange 1296.876000 0 1\n"))
+    assert any("is set between" in problem for problem in early.problems), early.problems
+
+
+def test_range_flag_expected_by_the_case(tmp_path):
+    case = logic.Case("pair_16_tie", LAW, expect_code=16, expect_range=(1, 0))
+    result = checked(tmp_path, case, GOOD_LOG)
+    assert any("built for (1, 0)" in problem for problem in result.problems), result.problems
+
+
+# modes
+
+PD_CASE = logic.Case("pd_after_done", LAW, events=logic.pulse("pd", 75.0, 90.0), expect_searches=1)
+PD_LOG = GOOD_LOG.replace("end ", """drive 2500.000000 pd 1
+hold 2580.000000 1
+drive 2968.750000 pd 0
+sleep 2968.750000 0
+hold 5030.000000 0
+end """)
+
+FORCE_CASE = logic.Case("force_after_done", LAW, events=((74.0, "force_code", 21),) + logic.pulse("force_en", 75.0, 90.0),
+                        expect_searches=1)
+FORCE_LOG = GOOD_LOG.replace("end ", """drive 2400.000000 force_code 21
+drive 2500.000000 force_en 1
+code 2500.000000 21
+hold 2500.000000 1
+done 2500.000000 0
+drive 2968.750000 force_en 0
+code 2968.750000 16
+hold 2968.750000 0
+done 2968.750000 1
+end """)
+
+
+def test_modes_check_clean(tmp_path):
+    for case, text in ((PD_CASE, PD_LOG), (FORCE_CASE, FORCE_LOG)):
+        result = checked(tmp_path, case, text)
+        assert result.problems == [], (case.name, result.problems)
+        assert result.reference_code == 16
+        assert result.range == (0, 0)
+        assert result.done_cycles == pytest.approx((2093.751 - 154.661482) / 31.25)
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("hold 5030.000000 0", "hold 4900.000000 0", "hold is 0"),
+    ("hold 5030.000000 0", "hold 5300.000000 0", "hold is 1"),
+    ("hold 2580.000000 1", "hold 2700.000000 1", "hold is 0"),
+    ("sleep 2968.750000 0", "sleep 2968.750000 5", "runs 5 edges"),
+    ("sleep 2968.750000 0\n", "", "no ring edge count"),
+    ("hold 2580.000000 1\n", "hold 2580.000000 1\ndone 2700.000000 0\n", "done is 0"),
+    ("hold 2580.000000 1\n", "hold 2580.000000 1\nlost 2700.000000 1 40\n", "ref_lost changes"),
+    ("drive 2500.000000 pd 1\n", "", "1 of the case's 2 input changes"),
+    ("hold 2580.000000 1\n", "hold 2580.000000 1\nread 2600.000000 fall 16 0 0\n", "no search runs"),
+])
+def test_power_down_check_catches(tmp_path, old, new, word):
+    result = checked(tmp_path, PD_CASE, PD_LOG.replace(old, new))
+    assert any(word in problem for problem in result.problems), result.problems
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("code 2500.000000 21", "code 2500.500000 21", "code is 16"),
+    ("done 2968.750000 1", "done 2990.000000 1", "done is 0"),
+    ("hold 2500.000000 1\n", "hold 2500.000000 1\nhold 2600.000000 0\nhold 2600.000000 1\n", "hold is 0"),
+    ("done 2968.750000 1\n", "done 2968.750000 1\nrange 2968.750000 1 0\n", "range is (1, 0)"),
+])
+def test_force_check_catches(tmp_path, old, new, word):
+    result = checked(tmp_path, FORCE_CASE, FORCE_LOG.replace(old, new))
+    assert any(word in problem for problem in result.problems), result.problems
+
+
+def test_request_restarts_the_search(tmp_path):
+    # a request after done, and a second search whose windows are the first one's, shifted
+    shift = 2570.625
+    second = "".join(
+        " ".join([fields[0], f"{float(fields[1]) + shift:.6f}", *fields[2:]]) + "\n"
+        for fields in (line.split() for line in SEARCH_LINES.splitlines())
+    )
+    text = GOOD_LOG.replace("end ", f"""drive 2600.000000 cal_req 1
+request 2662.500000 1
+done 2662.500000 0
+hold 2662.500000 1
+code 2662.500000 16
+reference 2662.600000 0
+code 2662.600000 32
+drive 2700.000000 cal_req 0
+request 2693.750000 0
+reference 2787.500000 1
+{second}end """).replace("end 6185.911482", "end 9185.911482")
+    case = logic.Case("request_after_done", LAW, events=logic.pulse("cal_req", 78.0, 81.0), expect_searches=2)
+    result = checked(tmp_path, case, text)
+    assert result.problems == [], result.problems
+    missing = checked(tmp_path, case, text.replace("reference 2787.500000 1\n", ""))
+    assert any("not released" in problem for problem in missing.problems), missing.problems
+    late = checked(tmp_path, case, text.replace("done 2662.500000 0", "done 2900.000000 0"))
+    assert any("done is 1" in problem for problem in late.problems), late.problems
