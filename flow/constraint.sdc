@@ -43,11 +43,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
-set_input_delay 0 -clock clk_ref [get_ports rst_n]
+set_input_delay 0 -clock clk_ref [get_ports {rst_n pd cal_req force_en force_code*}]
 
 # The DAC and the fine path take code and hold without a clock, so the outputs only get a
 # loose bound against the reference.
-set reference_outputs [get_ports {code* hold done}]
+set reference_outputs [get_ports {code* hold done range_low range_high}]
 set_output_delay -max 10 -clock clk_ref $reference_outputs
 set_output_delay -min 0 -clock clk_ref $reference_outputs
 
@@ -64,6 +64,19 @@ set_timing_derate -late 1.05
 # The reset synchroniser takes the release of rst_n at any time, so only a loose bound is kept.
 set_max_delay 2 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# pd, cal_req and force_en are quasi-static and enter two-flop synchronisers on clk_ref, so they
+# get the same loose bound.
+set mode_inputs [get_ports {pd cal_req force_en}]
+set_max_delay 2 -from $mode_inputs
+set_false_path -hold -from $mode_inputs
+
+# force_en, gated by rst_n, selects force_code at the outputs without a clock. These paths are
+# bound to 5 ns in the block, as ref_lost is to its output, which with the outputs' 10 ns delay
+# makes 15 ns.
+set forcing [get_ports {rst_n force_en force_code*}]
+set_max_delay 15 -from $forcing -to $reference_outputs
+set_false_path -hold -from $forcing
 
 # The gate enters the ring side through a two-flop synchroniser, and the clear is asynchronous.
 # Both are bound to one ring period from the reference edge, so the clear is released before
