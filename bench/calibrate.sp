@@ -72,22 +72,35 @@ rrst rst_ns rst_na 1k
 xbref clk_refa 0 0 vdig vdig clk_ref sky130_fd_sc_hd__buf_2
 xbrst rst_na 0 0 vdig vdig rst_n sky130_fd_sc_hd__buf_2
 
+* mode inputs held low, the force code on one net
+rpd pd 0 1k
+rcalreq cal_req 0 1k
+rforce force_en 0 1k
+rforcecode force_code 0 1k
+
 * start-up logic in the transient through d_cosim
-abin [rst_n clk_ref clk_logic] [rst_n_d clk_ref_d clk_d] bridge_in
+abin [force_code force_code force_code force_code force_code force_code force_en cal_req pd rst_n clk_ref clk_logic]
++ [force_code5_d force_code4_d force_code3_d force_code2_d force_code1_d force_code0_d force_en_d cal_req_d pd_d
++ rst_n_d clk_ref_d clk_d] bridge_in
 .model bridge_in adc_bridge in_low={0.45*vdig} in_high={0.55*vdig} rise_delay=10p fall_delay=10p
-acal [rst_n_d clk_ref_d clk_d] [ref_lost_d done_d hold_d code5_d code4_d code3_d code2_d code1_d code0_d] diocal_cal
+acal [force_code5_d force_code4_d force_code3_d force_code2_d force_code1_d force_code0_d force_en_d cal_req_d pd_d
++ rst_n_d clk_ref_d clk_d]
++ [range_high_d range_low_d ref_lost_d done_d hold_d code5_d code4_d code3_d code2_d code1_d code0_d] diocal_cal
 .model diocal_cal d_cosim simulation="$ROOT/build/cosim/diocal_cal_cosim.so" delay=100p
-about [ref_lost_d done_d hold_d code5_d code4_d code3_d code2_d code1_d code0_d] [ref_lost done hold code5 code4 code3 code2 code1 code0] bridge_out
+about [range_high_d range_low_d ref_lost_d done_d hold_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [range_high range_low ref_lost done hold code5 code4 code3 code2 code1 code0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2} input_load=1f t_rise=100p t_fall=100p
 
 * device under test
 xdut vdd vdig 0 irefp vcal vctrl code0 code1 code2 code3 code4 code5 hold clk clk_logic diocal
 
-* loads: kit clock buffer and 20 fF on clk, kit buffers on done and ref_lost
+* loads: kit clock buffer and 20 fF on clk, kit buffers on done, ref_lost and the range flags
 xclkload clk 0 0 vload vload clk_out sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 20f
 xdoneload done 0 0 vdig vdig done_out sky130_fd_sc_hd__buf_2
 xlostload ref_lost 0 0 vdig vdig ref_lost_out sky130_fd_sc_hd__buf_2
+xlowload range_low 0 0 vdig vdig range_low_out sky130_fd_sc_hd__buf_2
+xhighload range_high 0 0 vdig vdig range_high_out sky130_fd_sc_hd__buf_2
 
 * ring kick, so that the ring leaves its operating point at once
 .ic v(xdut.xcore.n3)=0
