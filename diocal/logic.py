@@ -837,9 +837,9 @@ def mode_model(case, log, problems):
         state.update(mode="done", kept=(search.code, search.range))
 
     segments = [Segment(0.0, 0.0, *outputs())]
-    pending = list(changes)
-    while pending:
-        time, name, level = pending.pop(0)
+    queue = list(changes)
+    while queue:
+        time, name, level = queue.pop(0)
         settle = SAME_NS
         rising = level and not levels.get(name, 0)
 
@@ -878,8 +878,8 @@ def mode_model(case, log, problems):
             elif name in ("pd", "force_en"):
                 if name == "pd" and state["mode"] == "done":
                     state["wake"] = time
-                    pending.append((time + WAKE_CYCLES * REFERENCE_NS, "wake", time))
-                    pending.sort(key=lambda change: change[0])
+                    queue.append((time + WAKE_CYCLES * REFERENCE_NS, "wake", time))
+                    queue.sort(key=lambda change: change[0])
                 if not levels["pd"] and not levels["force_en"] and reference_runs(time):
                     if state["mode"] == "halted" or (state["mode"] == "done" and state["request"]):
                         start(time, name)
