@@ -71,10 +71,9 @@ set mode_inputs [get_ports {pd cal_req force_en}]
 set_max_delay 2 -from $mode_inputs
 set_false_path -hold -from $mode_inputs
 
-# force_en, gated by rst_n, selects force_code at the outputs without a clock. These paths are
-# bound to 5 ns in the block, as ref_lost is to its output, which with the outputs' 10 ns delay
-# makes 15 ns.
-set forcing [get_ports {rst_n force_en force_code*}]
+# force_en selects force_code at the outputs without a clock. These paths are bound to 5 ns in
+# the block, as ref_lost is to its output, which with the outputs' 10 ns delay makes 15 ns.
+set forcing [get_ports {force_en force_code*}]
 set_max_delay 15 -from $forcing -to $reference_outputs
 set_false_path -hold -from $forcing
 

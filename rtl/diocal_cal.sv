@@ -14,7 +14,9 @@ module diocal_cal (
   output logic       range_high
 );
 
-  // wake-up preset after power-down, in reference cycles after the synchronised pd falls
+  // wake-up preset after power-down
+  // 63 counts behind the synchroniser and the hold flop's half cycle make hold fall 64.5 to
+  // 65.5 reference cycles after pd
   localparam logic [5:0] WAKE = 6'd63;
 
   logic [1:0] reset_sync;
@@ -125,8 +127,9 @@ module diocal_cal (
 
   // mode inputs
   // These flops are released by rst_n directly, because behind the first synchroniser stages
-  // each one keeps its reset value at the first edge after the release. The request synchroniser is set in reset, so that a cal_req
-  // held high through the release is not taken for a request.
+  // each one keeps its reset value at the first edge after the release. The request
+  // synchroniser is set in reset, so that a cal_req held high through the release is not
+  // taken for a request.
   assign request_rise = request_sync[1] & ~request_sync[2];
   assign serve        = (request | request_rise) & ~pd_sync[1] & ~force_sync[1] & ~stop;
 
