@@ -62,6 +62,22 @@ Ports
      - in
      - active low
      - starts a calibration on its rising edge
+   * - pd
+     - in
+     - logic level
+     - power-down request to the logic: code and done are kept and hold is raised (the analog power-down is not built yet, see Modes)
+   * - cal_req
+     - in
+     - logic level
+     - a rising edge starts a new calibration without a reset
+   * - force_en
+     - in
+     - logic level
+     - applies force_code in place of the calibrated code
+   * - force_code[5:0]
+     - in
+     - logic level
+     - the code applied while force_en is high
    * - clk
      - out
      - full swing on vdd
@@ -78,6 +94,14 @@ Ports
      - out
      - logic level
      - high while clk_ref has stopped, from the ring clock's watchdog
+   * - range_low
+     - out
+     - logic level
+     - the kept code is 0 and still ran above 512 MHz
+   * - range_high
+     - out
+     - logic level
+     - the kept code is 63 and still ran below 512 MHz
 
 Operating conditions
 --------------------
@@ -154,7 +178,7 @@ While rst_n is low, the code is 32, hold gives the fine path's tails to the repl
    * - done rises, hold is released
      - 61.5 (61.63 in the calibrate bench, at most 62.49 over the logic bench's phases)
 
-One count is 0.78 % of 512 MHz, so the kept code can lie one count farther from 512 MHz than the best code. Over the logic bench's 53 cases the kept code was never more than 0.28 % of 512 MHz worse than the best one (logic bench). A ring that never starts gives code 63. Asserting rst_n again restarts the search.
+One count is 0.78 % of 512 MHz, so the kept code can lie one count farther from 512 MHz than the best code. Over the logic bench's 74 cases the kept code was never more than 0.28 % of 512 MHz worse than the best one (logic bench, CI run). A ring that never starts gives code 63. Asserting rst_n again restarts the search, and so does a rising edge of cal_req without a reset (Modes).
 
 V_control preset
 ----------------
@@ -230,7 +254,7 @@ When hold falls, the output gates of both followers are pulled to vdd and vss, t
      - mV
      - calibrate bench, extracted core, CI
    * - vctrl against vcal over the calibrated read, bench filter from 0.3 V
-     - -3.8
+     - -3.9
      - -5.5
      - -3.3
      - mV
@@ -242,7 +266,7 @@ When hold falls, the output gates of both followers are pulled to vdd and vss, t
      - pA
      - fine bench, extracted core, CI
 
-CI is the CI run of revision 7942380 (Electrical characteristics, Sources). The source and sink currents come from scratch operating points, and vctrl just before release from a scratch calibrate run at tt of the revision before the holders; neither was rerun at ss_cold or ff_hot. The preset bench simulates the bias and decoupling from their schematics, and the fine and calibrate benches the core from its extraction and every other block from its schematic. The preset bench drives each copy of the bias from its own 10 kohm vcal source and releases hold 1.92 us after time zero, the search alone, with no reset time counted. Its settling figure is vctrl against vcal averaged from 300 to 400 ns after release, when the filter has shared its charge. The calibrate bench's filter is 60 kohm in series with 10 pF, and 1 pF across, charged to 0.3 V at time zero (1.5 V in ``make calibrate-vctrl-high``). Its step at release is the line through vctrl from 3 to 8 ns after done, taken back to done, against vctrl from 3 to 1 ns before it, so that the filter's own relaxation is not counted. The step comes from the channel charge of the boost's output switches and from the boost's tail node, which rises to the hold follower's tail and couples through the vctrl device's gate, together about 18 fC on the pin's 2 pF. It was 1.9 mV with the hold follower alone (CI run of revision 339614e, before the boost). Shared over the bench filter's 12 pF it is about 1.5 mV, and over the largest allowed filter about 0.2 mV. The current with hold low comes from the held-off output devices and switches, and a PLL's charge pump of some microamperes cancels 25 pA with a static phase error of a few ppm of a reference period.
+CI is the CI run of revision 7acc4f5 (Electrical characteristics, Sources). The source and sink currents come from scratch operating points, and vctrl just before release from a scratch calibrate run at tt of the revision before the holders; neither was rerun at ss_cold or ff_hot. The preset bench simulates the bias and decoupling from their schematics, and the fine and calibrate benches the core from its extraction and every other block from its schematic. The preset bench drives each copy of the bias from its own 10 kohm vcal source and releases hold 1.92 us after time zero, the search alone, with no reset time counted. Its settling figure is vctrl against vcal averaged from 300 to 400 ns after release, when the filter has shared its charge. The calibrate bench's filter is 60 kohm in series with 10 pF, and 1 pF across, charged to 0.3 V at time zero (1.5 V in ``make calibrate-vctrl-high``). Its step at release is the line through vctrl from 3 to 8 ns after done, taken back to done, against vctrl from 3 to 1 ns before it, so that the filter's own relaxation is not counted. The step comes from the channel charge of the boost's output switches and from the boost's tail node, which rises to the hold follower's tail and couples through the vctrl device's gate, together about 18 fC on the pin's 2 pF. It was 1.9 mV with the hold follower alone (CI run of revision 339614e, before the boost). Shared over the bench filter's 12 pF it is about 1.5 mV, and over the largest allowed filter about 0.2 mV. The current with hold low comes from the held-off output devices and switches, and a PLL's charge pump of some microamperes cancels 25 pA with a static phase error of a few ppm of a reference period.
 
 Allowed loop filter
 ~~~~~~~~~~~~~~~~~~~
@@ -259,7 +283,7 @@ The filter is C1 from vctrl to vss beside R2 in series with C2. The drive holds 
    * - C1 + C2, the charge (C1 + C2) times the swing
      - at most 110 pF, 119 pC from vdd at 1.98 V and 99 pC from 0 V
 
-The largest allowed filter, 10 pF beside 3 kohm in series with 100 pF, settles within 6.1 mV of vcal from 0 V and from vdd at tt, ss_cold and ff_hot (preset bench, own rows preset_settle_low and preset_settle_high, within +-10 mV), and the pin is within 10 mV of vcal 0.80 to 1.06 us after the start. Filters at the corners of the bounds stay closer (scratch runs with 1.92 us of hold, bias and decoupling schematic): 5 pF through 60 kohm with no C1 from 1.98 V at ff_hot settles 1.8 mV above vcal, 100 pF beside 30 kohm in series with 10 pF from 0 V at ss_cold 1.4 mV below, and 110 pF through 1 kohm 2.0 mV below from 1.98 V at ff_hot and 1.0 mV below from 0 V at ss_cold. With 10 pF beside 2 kohm in series with 150 pF (R2 C2 0.3 us, 160 pF) the error from 1.98 V at ff_hot reached 9.7 mV (scratch run, before the change to the boost's tail at release), which sets the charge bound with some margin. ``make calibrate-filter-large`` runs the calibration at tt, until the calibrated read closes, with the largest allowed filter discharged to 0 V. In a run of the whole calibrate bench with that filter (a scratch run of the revision before the holders) the calibration keeps code 33 and reads 508.29 MHz, vctrl sits 2.4 mV below vcal just before release, steps by 1.7 mV at release and reads 6.2 mV below vcal over the calibrated read, and idd is 1.110 mA (calibrate bench, extracted core). The calibrate bench's own filter (0.6 us) lies outside the bound. By the residue above it settles about 18 mV below vcal from 0.3 V, but the calibrated read closes 83 ns after done, before the pin has relaxed, and sees -3.8 mV at tt (CI). A longer reset before the search gives the branch more time.
+The largest allowed filter, 10 pF beside 3 kohm in series with 100 pF, settles within 6.1 mV of vcal from 0 V and from vdd at tt, ss_cold and ff_hot (preset bench, own rows preset_settle_low and preset_settle_high, within +-10 mV), and the pin is within 10 mV of vcal 0.80 to 1.06 us after the start. Filters at the corners of the bounds stay closer (scratch runs with 1.92 us of hold, bias and decoupling schematic): 5 pF through 60 kohm with no C1 from 1.98 V at ff_hot settles 1.8 mV above vcal, 100 pF beside 30 kohm in series with 10 pF from 0 V at ss_cold 1.4 mV below, and 110 pF through 1 kohm 2.0 mV below from 1.98 V at ff_hot and 1.0 mV below from 0 V at ss_cold. With 10 pF beside 2 kohm in series with 150 pF (R2 C2 0.3 us, 160 pF) the error from 1.98 V at ff_hot reached 9.7 mV (scratch run, before the change to the boost's tail at release), which sets the charge bound with some margin. ``make calibrate-filter-large`` runs the calibration at tt, until the calibrated read closes, with the largest allowed filter discharged to 0 V. In a run of the whole calibrate bench with that filter (a scratch run of the revision before the holders) the calibration keeps code 33 and reads 508.29 MHz, vctrl sits 2.4 mV below vcal just before release, steps by 1.7 mV at release and reads 6.2 mV below vcal over the calibrated read, and idd is 1.110 mA (calibrate bench, extracted core). The calibrate bench's own filter (0.6 us) lies outside the bound. By the residue above it settles about 18 mV below vcal from 0.3 V, but the calibrated read closes 83 ns after done, before the pin has relaxed, and sees -3.9 mV at tt (CI). A longer reset before the search gives the branch more time.
 
 vcal draws no DC current, since it drives only gates (the fine pair, its replica and the two followers). At release the followers' diode nodes rise to vdd and the boost's tail node moves to the hold follower's tail, which kicks vcal through the pairs' gate capacitance by 52 to 70 mV for a few nanoseconds (preset bench, 10 kohm source) and by 73 mV in the calibrate bench at tt, and vcal settles through its source impedance. The hold follower alone gave 34 to 55 mV (calibrate bench, CI run of revision 339614e, before the boost). With a 100 kohm source at tt, vctrl read 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm (calibrate bench at tt with ``--at vcal_r=100k`` and without it, scratch runs on the revision before the restorer change and before the boost).
 
@@ -293,6 +317,66 @@ A watchdog on the ring clock watches clk_ref. It samples clk_ref at half the rin
      - high
 
 During a search, ref_lost resets the reference side of the logic asynchronously, as rst_n low does, because a stopped clk_ref cannot clock it. The code returns to 32, hold stays high (the fine path stays on its replica pair and the frequency is that of vctrl = 0.9 V) and done stays low. When clk_ref returns, ref_lost falls within six ring periods of its first edge, and the search restarts from code 32 through the reset synchroniser, as after a reset release. rst_n does not need to be asserted. After done, the held code, hold and done do not move. ref_lost still rises as a flag for the chip and falls when clk_ref returns. rst_n low clears ref_lost. A ring that never starts leaves the watchdog without a clock, so ref_lost then stays low.
+
+Modes
+-----
+
+The start-up logic serves four modes beside the calibration from reset: power-down, a new calibration on request, a forced code, and the range flags. pd and cal_req pass two-flop synchronisers on clk_ref, so they act only while clk_ref runs. force_en acts on the outputs at once and needs no clk_ref edge, so that a production tester can set a code with no reference. force is a keyword of SystemVerilog, so the input is named force_en.
+
+.. list-table:: Outputs of the start-up logic in each mode (cycles are reference cycles)
+   :header-rows: 1
+
+   * - Mode
+     - code
+     - hold
+     - done
+     - range_low, range_high
+   * - rst_n low (force_en low)
+     - 32
+     - high
+     - low
+     - low
+   * - search
+     - the search's codes
+     - high
+     - low
+     - low
+   * - calibrated
+     - kept code
+     - low
+     - high
+     - from the kept code
+   * - pd high after done
+     - kept code
+     - high from 2.5 to 3.5 cycles after pd rises
+     - high
+     - kept
+   * - after pd falls, done high
+     - kept code
+     - high until 64.5 to 65.5 cycles after pd falls
+     - high
+     - kept
+   * - pd high during a search
+     - 32, the search held in reset
+     - high
+     - low
+     - low
+   * - force_en high
+     - force_code
+     - high
+     - low
+     - low
+   * - cal_req rising, pd and force_en low
+     - 32, then a new search
+     - high within 3 cycles
+     - low within 3 cycles
+     - low
+
+After a power-down the logic keeps hold high for 64 more cycles, about as long as a search, so that the V_control preset brings a loop filter that drooped in sleep back to vcal before the PLL takes over, as after a calibration. The PLL must keep its charge pump off while hold is high. A search interrupted by pd or force_en restarts from code 32 once both are low. A force_en that ends after done returns the kept code, done and range flags at once, and hold falls with it, since the preset has run throughout. A cal_req that arrives while pd or force_en is high is kept and served once both are low. One that arrives while a search is held by pd or force_en is dropped, because that search restarts anyway. A cal_req held high through the release of rst_n is not taken for a request. rst_n low clears every flag and a kept request, and force_en still selects force_code while rst_n is low.
+
+range_low is raised when the kept code is 0 and its count was above 128, so even the slowest code runs above 512 MHz. range_high is raised when the kept code is 63 and both of its counts (the search measures code 63 twice) were below 128. A count of exactly 128 raises neither. The flags are set with done and cleared when a new search starts.
+
+The watchdog runs on the ring clock, so ref_lost keeps its value while the ring is stopped. The analog blocks have no power-down yet: pd reaches the logic only, and the ring keeps running and drawing its supply while pd is high. The analog power-down (every branch off, clk held low with no runt pulse on entry or exit), its bench and the behaviour of the iref, vcal and vctrl pins in power-down are listed as not built in signoff/pending. The logic bench checks each mode and their overlaps against its own model of the logic (README, Start-up logic).
 
 Clock output
 ------------
@@ -366,9 +450,9 @@ A logic net coupled onto clk still moves an edge when its own edge lands during 
      - points
      - calibrate bench, CI
    * - Largest period deviation after a 100 mV vdd step, rising edge
-     - 0.45
-     - 0.81
-     - 0.58
+     - 0.46
+     - 0.80
+     - 0.57
      - %
      - calibrate bench, CI
    * - Largest period deviation after a 100 mV vdd step, falling edge
@@ -476,13 +560,13 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
    * - Largest period deviation after a 100 mV vdd step, 1 ns edges, the worse of the two edges
      - 0.46
      - 0.46
-     - 0.81
+     - 0.80
      - %
      - calibrate bench, extracted core, CI
    * - Largest period deviation after a 100 mV vdd step, rising edge
-     - 0.45
-     - 0.45
-     - 0.81
+     - 0.46
+     - 0.46
+     - 0.80
      - %
      - calibrate bench, extracted core, CI
    * - Largest period deviation after a 100 mV vdd step, falling edge
@@ -528,9 +612,9 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      - %
      - model, CI
 
-Every row of the specification is met at every corner, in the CI run and at the eight crossings of the ranges (``make crossings``, design notes, Crossings). In the CI run the thinnest margin of a locked row is the supply step at ss_cold, 0.81 % on the rising edge against 1 %, and idd at tt, 1.153 mA against 1.2 mA. At the crossings the supply step reads at most 0.75 % on the worse edge.
+Every row of the specification is met at every corner, in the CI run and at the eight crossings of the ranges (``make crossings``, design notes, Crossings). In the CI run the thinnest margin of a locked row is the supply step at ss_cold, 0.80 % on the rising edge against 1 %, and idd at tt, 1.153 mA against 1.2 mA. At the crossings the supply step reads at most 0.75 % on the worse edge.
 
-Sources: CI is ``bash .ci/run`` on a clean clone of revision 7942380 with an empty HOME, whose ``signoff run signoff/diocal.toml`` simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. Later commits change only documents. The model figures in this table come from the CI run's model bench, whose fit uses block runs with the same netlists, and which agrees with a run of the whole circuit at the model's code within 0.03 % at every corner. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On revision 7942380 the model bench picks the same codes as those records.
+Sources: CI is ``bash .ci/run`` on a clean clone of revision 7acc4f5 with an empty HOME, whose ``signoff run signoff/diocal.toml`` simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. Later commits change only documents. The model figures in this table come from the CI run's model bench, whose fit uses block runs with the same netlists, and which agrees with a run of the whole circuit at the model's code within 0.03 % at every corner. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On revision 7acc4f5 the model bench picks the same codes as those records.
 
 
 Frequency against code
@@ -559,12 +643,12 @@ Supply step
 
 .. image:: supply_step.png
 
-The period of each cycle on either edge of clk around the first 100 mV step of vdd (1 ns edges, 1.62 to 1.72 V and back 60 ns later) at ss_cold, against the mean period of that edge before the step (calibrate bench, extracted core, the waveform of the CI run of revision 7942380, plotted by ``python3 -m diocal.plots``). The step up moves the period by at most 0.43 % on the rising edge and 0.24 % on the falling edge, and the step back by 0.81 % and 0.31 %. The bench steps vdd up and back four times, so that its eight edges land at spread phases of the ring, and the largest deviation over all of them is 0.81 %, on the rising edge. Both edges follow the ring, which sees the step mainly through the lag of VBP behind vdd and through the charge that the cascodes' drain junctions put on VRING. A capacitor network on x0 in the DAC takes both back: a 0.46 pF MIM from x0 to VSS takes the coupled charge out of the base group's current within the edge, and a 1.5 pF MIM behind 20 kohm takes back the sources' extra current over about 30 ns. The rising edge reads more than the falling edge because the restorer's rise still shifts with vdd (design notes, The holders' final sizes), and the bench's 25 ps time step reads it 0.04 to 0.05 % high against 2 ps (design notes, Supply-step shares). After the first period the network takes back slightly more than the step puts in, and from 10 to 50 ns the period moves against the step by up to about 0.25 % (plot).
+The period of each cycle on either edge of clk around the first 100 mV step of vdd (1 ns edges, 1.62 to 1.72 V and back 60 ns later) at ss_cold, against the mean period of that edge before the first step (calibrate bench, extracted core, the waveform of the CI run of revision 7acc4f5, plotted by ``python3 -m diocal.plots``). Measured as the row measures it, against the 16 periods before each step, the step up moves the period by at most 0.46 % on the rising edge and 0.26 % on the falling edge, and the step back by 0.80 % and 0.31 %. The bench steps vdd up and back four times, so that its eight edges land at spread phases of the ring, and the largest deviation over all of them is 0.80 %, on the rising edge. Both edges follow the ring, which sees the step mainly through the lag of VBP behind vdd and through the charge that the cascodes' drain junctions put on VRING. A capacitor network on x0 in the DAC takes both back: a 0.46 pF MIM from x0 to VSS takes the coupled charge out of the base group's current within the edge, and a 1.5 pF MIM behind 20 kohm takes back the sources' extra current over about 30 ns. The rising edge reads more than the falling edge because the restorer's rise still shifts with vdd (design notes, The holders' final sizes), and the bench's 25 ps time step reads it 0.04 to 0.05 % high against 2 ps (design notes, Supply-step shares). After the first period the network takes back slightly more than the step puts in, and from 10 to 50 ns the period moves against the step by up to about 0.25 % (plot).
 
 Period jitter
 -------------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from two .noise runs, made by the model bench at each corner. The first takes the noise of the ring current at the selected code from the bias and the DAC (the reference sinks, the mirror, the unit sources, the fine path and its poly resistors), weights its spectrum by one period's averaging and carries it to period jitter through the ring's df/dI. Flicker noise is counted down to 1 kHz, which stands for an observation of 1 ms. The second takes the white noise current of a ring node at the ring's DC equilibrium, where every stage sits at its switching point, scales it to the mean ring current, which gives each node its charge over two stage delays, and integrates it over that time for each of the 14 transitions of a period. Charging with twice the current over one stage delay would give half the stage figure, so the larger is kept. The estimate is 1.80 to 2.05 ps rms, of which 1.16 to 1.30 ps comes from the ring current and 1.25 to 1.70 ps from the stages (model bench, CI run of revision 7942380). The restorer's own noise is not included. The same runs show thermal noise from each of the three res_high_po resistors of the bias.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from two .noise runs, made by the model bench at each corner. The first takes the noise of the ring current at the selected code from the bias and the DAC (the reference sinks, the mirror, the unit sources, the fine path and its poly resistors), weights its spectrum by one period's averaging and carries it to period jitter through the ring's df/dI. Flicker noise is counted down to 1 kHz, which stands for an observation of 1 ms. The second takes the white noise current of a ring node at the ring's DC equilibrium, where every stage sits at its switching point, scales it to the mean ring current, which gives each node its charge over two stage delays, and integrates it over that time for each of the 14 transitions of a period. Charging with twice the current over one stage delay would give half the stage figure, so the larger is kept. The estimate is 1.80 to 2.05 ps rms, of which 1.16 to 1.30 ps comes from the ring current and 1.25 to 1.70 ps from the stages (model bench, CI run of revision 7acc4f5). The restorer's own noise is not included. The same runs show thermal noise from each of the three res_high_po resistors of the bias.
 
 Area
 ----
@@ -594,10 +678,10 @@ Area
      - 46490
      -
    * - Start-up logic, routed
-     - 10873
-     - stock OpenROAD flow, 104.3 by 104.3 um, 478 cells and 4720 um2 of them
+     - 14749
+     - stock OpenROAD flow, 121.4 by 121.4 um, 596 cells and 6556 um2 of them (CI run)
 
-``python3 -m diocal.area 158.8 84.8`` estimates the blocks that are not drawn from their netlists. Each transistor finger counts its gate and one contacted diffusion strip (0.29 um past its length) over its width plus 0.5 um, and each MIM its plate plus 1.34 um of spacing. The sum is then scaled by the drawn core's ratio of layout area to the same count (1.40). The start-up logic's area is its routed die from the stock OpenROAD flow on sky130hd (``signoff sim signoff/diocal.toml flow``), and the IP with its logic comes to about 0.05 mm2.
+``python3 -m diocal.area 158.8 84.8`` estimates the blocks that are not drawn from their netlists. Each transistor finger counts its gate and one contacted diffusion strip (0.29 um past its length) over its width plus 0.5 um, and each MIM its plate plus 1.34 um of spacing. The sum is then scaled by the drawn core's ratio of layout area to the same count (1.40). The start-up logic's area is its routed die from the stock OpenROAD flow on sky130hd (``signoff sim signoff/diocal.toml flow``), and the IP with its logic comes to about 0.06 mm2.
 
 Layout
 ------

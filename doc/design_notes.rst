@@ -987,8 +987,11 @@ The ring started late from a supply ramp
 
    Doubling the branch also doubled the sink's drain and the V_control pair's drains, which sit on VBP and on the mirror input's drain node, and the supply step at ss_cold rose from 0.83 % to 1.16 % (calibrate bench, schematic). The sink's cascode went back to 40 um and the pair to 10 um, which brought the step to 0.62 % at tt and 0.92 % at ss_cold with start-up still inside the ramp (calibrate and startup benches, schematic).
 
-CI took 50 minutes
-   The CI run of revision 7942380 (clean clone, empty HOME, 8 cores) took 2991 s against an aim of 25 minutes, and the CI run of revision 4812e73 had taken 1796 s. The benches' simulation time summed to about 321 minutes, of which the dac bench took 101, the calibrate bench 70 and the fine bench 52 (README, Use). The row pass kept eight runs busy for its 35 minutes, so the total sets the time. Runs are slower beside one another on this machine: the fine bench at tt took 180 s alone and about 280 s in CI, and a startup run took 89 s alone and 272 to 314 s beside a full CI run. The following were tried in scratch runs of the CI decks at tt, and none was taken.
+The forced code reached the search
+   In the first cut of the modes, the search's next-code terms still read the logic's code output, which the force_en select now drives. force_code and force_en then reached the search registers, and the stock flow reported negative slack on those paths (``bash flow/run.sh``, a scratch run, figure not kept). The search now reads its own code (code_search) and only the outputs see the select, and the flow meets every slack (README, Logic flow).
+
+CI ran over its time aim
+   The CI run of revision 7942380 (clean clone, empty HOME, 8 cores) took 2991 s against an aim of 25 minutes, with two scratch ngspice runs beside it for part of its time, and the CI run of revision 7acc4f5 took 2248 s alone. The CI run of revision 4812e73 had taken 1796 s. In the 7acc4f5 run the benches' simulation time summed to about 241 minutes, of which the dac bench took 79, the calibrate bench 54 and the fine bench 35 (README, Use). The row pass kept eight runs busy for most of its 26 minutes, so the total sets the time. Runs are slower beside one another on this machine: the fine bench at tt took 180 s alone and about 280 s in CI, and a startup run took 89 s alone and 272 to 314 s beside a full CI run. The following were tried in scratch runs of the CI decks at tt, and none was taken.
 
    - The calibrate bench was to be split, its tuning, supply-step and pushing windows into a bench of their own at the code that the logic leaves. The rows tune_up, tune_down, pushing, supply_step and idd read the figures calibrate.tune_up_pct, calibrate.tune_down_pct, calibrate.push_pct_per_v, calibrate.step_dev_pct and calibrate.idd_ma in the locked limits, so they must come from a bench named calibrate, and a bench of their own could not feed them. A bench that reran the search beside the first would also add CPU time, and the row pass is bound by the total. ``make calibrate`` stops after the calibrated read instead (targets/diocal_read.toml) and prints the calibrated frequency after about 7 minutes.
    - KLU in place of ngspice's sparse solver gave the same figures to six digits on the fine bench at tt, 194 s against 209 s (both with the .spiceinit that signoff writes, side by side). [spice] options reach every simulation, and KLU breaks .noise, which the model bench's jitter estimate uses, so it was not set.

@@ -11,8 +11,9 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
                                                    |VBP          |VBC,VBD
  code[5:0] --[buffers]--> [dac: base + 6 groups of sources, dumps] --x0..x6--> [core: group cascodes, 7 stages, MIM, VRING decap]
                                                                                | two adjacent phases
- CLK_REF, RST_N --> [start-up logic] <-- clk --[restorer]<---------------------'
-                       |--> code[5:0], hold, done, ref_lost
+ CLK_REF, RST_N, PD, CAL_REQ,
+ FORCE_EN, FORCE_CODE[5:0] --> [start-up logic] <-- clk --[restorer]<----------'
+                       |--> code[5:0], hold, done, ref_lost, range_low, range_high
 ```
 
 ## Blocks
@@ -25,7 +26,7 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 | restorer | netlist/restorer.sp | level restorer from two adjacent ring phases to a full-swing clock, each edge started by an NMOS on one phase, with enables delayed from clk, and a holder that drives clk high or low between its edges |
 | decap | netlist/decap.sp | MIM to VDD: 12.8 pF from VBP (beside about 14 pF of source gates), 12.8 pF from VBC and 4.8 pF from VBD |
 | top | netlist/diocal.sp | the five blocks and the kit buffers at the logic boundary; the benches include it |
-| logic | rtl/diocal_cal.sv, rtl/diocal_clock_gate.sv, rtl/diocal_toggle.sv | reset synchroniser, gate, counters (a gated two-stage ripple prescaler and synchronous upper bits), binary search, bracket decision, hold, reference watchdog |
+| logic | rtl/diocal_cal.sv, rtl/diocal_clock_gate.sv, rtl/diocal_toggle.sv | reset synchroniser, gate, counters (a gated two-stage ripple prescaler and synchronous upper bits), binary search, bracket decision, hold, reference watchdog, and the modes (power-down, calibration request, forced code, range flags) |
 
 ## Ports
 
@@ -44,9 +45,11 @@ Diocal is a self-calibrating 512 MHz ring oscillator on SKY130 for the clock gen
 
 The start-up logic (rtl/diocal_cal.sv) takes clk_logic, clk_ref (32 MHz) and rst_n (active low), and drives code0 to code5 and hold. Its done output rises 61.5 reference cycles after rst_n is released, together with the release of hold. Its ref_lost output rises when clk_ref has stopped for 64 ring periods. During a search it holds the search in reset (code 32, hold high) until clk_ref returns, and the search then restarts. After done it is a flag only (datasheet, Lost reference).
 
+The logic also has the chip's modes (datasheet, Modes). pd keeps the code and done, raises hold, and lowers hold 64.5 to 65.5 reference cycles after pd falls, so that V_control is preset again after a sleep. A rising edge of cal_req starts a new search from code 32 without a reset. force_en applies force_code at once, with hold high and done low, and needs no clk_ref edge. range_low and range_high say that the kept code is 0 with a count above 128, or 63 with counts below 128, so that 512 MHz lies outside the DAC's reach. The forcing input is named force_en because force is a keyword of SystemVerilog. The analog blocks have no power-down yet: pd reaches the logic only, and the top level (netlist/diocal.sp) has no pd pin (signoff/pending).
+
 ## Results
 
-Figures from the CI run of revision 7942380 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations). Later commits change only documents. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The coupling bench runs the whole circuit at code 45 with a kit buf_2 on vdig, driven by a 97.3 MHz square with 100 ps edges, coupled onto clk through 5 fF. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise. Rows marked own are the project's, in signoff/diocal.toml, and are not locked.
+Figures from the CI run of revision 7acc4f5 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations). Later commits change only documents. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The coupling bench runs the whole circuit at code 45 with a kit buf_2 on vdig, driven by a 97.3 MHz square with 100 ps edges, coupled onto clk through 5 fF. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise. Rows marked own are the project's, in signoff/diocal.toml, and are not locked.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -55,8 +58,8 @@ Figures from the CI run of revision 7942380 (`bash .ci/run` on a clean clone wit
 | tune_up (%) | at least 5 | 7.24 | 7.55 | 7.02 | met |
 | tune_down (%) | at least 5 | 7.04 | 6.71 | 7.01 | met |
 | pushing (%/V) | -2 to 2 | 0.51 | 0.90 | 0.49 | met |
-| supply_step (%), the worse edge | at most 1 | 0.46 | 0.81 | 0.72 | met |
-| supply_step, rising and falling edge (%) | | 0.45, 0.46 | 0.81, 0.33 | 0.58, 0.72 | |
+| supply_step (%), the worse edge | at most 1 | 0.46 | 0.80 | 0.72 | met |
+| supply_step, rising and falling edge (%) | | 0.46, 0.46 | 0.80, 0.33 | 0.57, 0.72 | |
 | idd (mA) | at most 1.2 | 1.153 | | | met |
 | dac_step_min (nominal steps) | at least 0.5 | 0.85 | 0.84 | 0.83 | met |
 | dac_step_max (nominal steps) | at most 1.5 | 1.20 | 1.21 | 1.21 | met |
@@ -89,16 +92,16 @@ Figures from the CI run of revision 7942380 (`bash .ci/run` on a clean clone wit
 | drift, stretch (%) | at most 5 | 2.97 | 2.40 | 2.85 | met |
 | model_tune_up, own (%) | at least 5 | 7.28 | 7.41 | 7.07 | met |
 | model_tune_down, own (%) | at least 5 | 6.96 | 6.91 | 6.94 | met |
-| logic_bench (failures) | at most 0 | 0 | | | met |
+| logic_bench (failures, 74 cases) | at most 0 | 0 | | | met |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | met |
 | flow_violations (routed logic) | at most 0 | 0 | | | met |
-| flow_setup_slow, flow_hold_slow (ns, ss_100C_1v60, 5 % derate) | at least 0 | 0.037, 0.537 | | | met |
-| flow_setup_fast, flow_hold_fast (ns, ff_n40C_1v95 and ff_100C_1v95, 5 % derate) | at least 0 | 0.807, 0.180 | | | met |
-| flow_setup_slow_cold, flow_hold_slow_cold, own (ns, ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.171, 0.435 | | | met |
+| flow_setup_slow, flow_hold_slow (ns, ss_100C_1v60, 5 % derate) | at least 0 | 0.035, 0.563 | | | met |
+| flow_setup_fast, flow_hold_fast (ns, ff_n40C_1v95 and ff_100C_1v95, 5 % derate) | at least 0 | 0.807, 0.183 | | | met |
+| flow_setup_slow_cold, flow_hold_slow_cold, own (ns, ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.243, 0.458 | | | met |
 
-The coupling limits come from a static kit inverter (inv_4) driving the same load through the same coupling, which the design notes give together with the restorer that held clk only by keepers (The clock was held only by keepers between its edges). In the same bench that restorer moved 15.0 to 20.9 % of the periods on each edge by more than 0.1 %, against the limit of 18 %, and left clk 70 to 104 mV beyond the rails. The supply step is read on both edges of clk. Its thinnest margin is the rising edge at ss_cold, 0.81 % against 1 %, just above the 0.8 % that the design aims at. The bench's largest time step of 25 ps reads the rising edge 0.04 to 0.05 % high against 2 ps, and the ring phase and the falling edge within about 0.01 % (design notes, Supply-step shares, fixed-code runs before the x0 network); the CI figure was not rerun at 2 ps.
+The coupling limits come from a static kit inverter (inv_4) driving the same load through the same coupling, which the design notes give together with the restorer that held clk only by keepers (The clock was held only by keepers between its edges). In the same bench that restorer moved 15.0 to 20.9 % of the periods on each edge by more than 0.1 %, against the limit of 18 %, and left clk 70 to 104 mV beyond the rails. The supply step is read on both edges of clk. Its thinnest margin is the rising edge at ss_cold, 0.804 % against 1 %, just above the 0.8 % that the design aims at. The bench's largest time step of 25 ps reads the rising edge 0.04 to 0.05 % high against 2 ps, and the ring phase and the falling edge within about 0.01 % (design notes, Supply-step shares, fixed-code runs before the x0 network); the CI figure was not rerun at 2 ps.
 
-The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V, and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 3.8, 5.5 and 3.3 mV below vcal, and it steps by 9.0, 5.0 and 9.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk is 51.0, 50.5 and 52.5 %, and it moves by 0.53, 0.25 and 0.59 points for 100 mV of vdd. The preset's hold follower keeps its 20 uA tail after release, so idd includes it, and its boost (240 uA) runs only while hold is high. `make calibrate-filter-large` runs the whole calibration with the largest allowed loop filter, discharged to 0 V; its figures are in the datasheet (Allowed loop filter). `make -j8 crossings` runs the startup, fine, preset, coupling, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges on this revision, and the design notes hold the table (Crossings). Every row holds at every crossing, the supply step on the worse edge reads at most 0.75 %, and the thinnest margin there is clk_overshoot at ss, -40 C, 1.62 V with low R and C (28.7 mV against 30 mV).
+The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V, and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 3.9, 5.5 and 3.3 mV below vcal, and it steps by 9.0, 5.0 and 9.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk is 51.0, 50.5 and 52.5 %, and it moves by 0.53, 0.25 and 0.59 points for 100 mV of vdd. The preset's hold follower keeps its 20 uA tail after release, so idd includes it, and its boost (240 uA) runs only while hold is high. `make calibrate-filter-large` runs the whole calibration with the largest allowed loop filter, discharged to 0 V; its figures are in the datasheet (Allowed loop filter). `make -j8 crossings` runs the startup, fine, preset, coupling, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges on this revision, and the design notes hold the table (Crossings). Every row holds at every crossing, the supply step on the worse edge reads at most 0.75 %, and the thinnest margin there is clk_overshoot at ss, -40 C, 1.62 V with low R and C (28.7 mV against 30 mV).
 
 ### Drawn core
 
@@ -118,7 +121,7 @@ With 45 fF stage MIMs, an intermediate revision ran 17 % slower from the extract
 
 ### Model
 
-diocal/model.py gives the frequency as f = I / (7 C V_RING), with the ring current I from the DAC's group currents and the fine path's ratio, and V_RING and C as fitted functions of I. The model bench (diocal/model_bench.py) fits it at each corner from block runs with the same netlists, the drawn core included: DC runs of the bias and DAC into the core's group cascodes at ten codes, a V_control sweep and an ac run of the fine path, and a staircase of seven currents through the core with the restorer as its load. Each runs at the corner's supply over -40, 27 and 125 C and at the corner's temperature over 1.62, 1.8 and 1.98 V. The bench then picks the code with the logic's own search on the model's counts and runs the whole circuit at that code. Figures from the CI run of revision 7942380 (model; the whole-circuit check with the extracted core):
+diocal/model.py gives the frequency as f = I / (7 C V_RING), with the ring current I from the DAC's group currents and the fine path's ratio, and V_RING and C as fitted functions of I. The model bench (diocal/model_bench.py) fits it at each corner from block runs with the same netlists, the drawn core included: DC runs of the bias and DAC into the core's group cascodes at ten codes, a V_control sweep and an ac run of the fine path, and a staircase of seven currents through the core with the restorer as its load. Each runs at the corner's supply over -40, 27 and 125 C and at the corner's temperature over 1.62, 1.8 and 1.98 V. The bench then picks the code with the logic's own search on the model's counts and runs the whole circuit at that code. Figures from the CI run of revision 7acc4f5 (model; the whole-circuit check with the extracted core):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -135,7 +138,7 @@ The jitter is an estimate from .noise, because ngspice has no periodic noise ana
 
 The logic bench runs rtl/diocal_cal.sv in Icarus (bench/logic_tb.sv, driven by `python3 -m diocal.logic bench`) against a behavioural ring whose frequency at each code comes from a law table. The ring starts at a seeded random phase and a new code sets its period from the ring's next edge on. At every reference edge where the design reads a window, the testbench logs the code and the counts from the design's own counters. The bench then runs its own binary search, bracket and nearer-to-128 rule (the lower code on a tie) on those counts, and checks the design's windows and final code against it.
 
-A case fails when done rises later than 64 reference cycles after the rising edge of rst_n, hold does not fall together with done, the code differs from the reference search, or the code moves between window reads or within 128 reference cycles after done. It also fails when a count is two counts or more away from the law, or, without a reference clock, when done rises or the code leaves 32. The testbench counts ring periods from the last change of clk_ref (or of the release), and ref_lost must rise 64 to 70 ring periods after it (76 after the release without a reference) whenever the reference is missing, and never while it runs. When the reference stops during a search, code 32, hold high and done low must hold from the rise of ref_lost for as long as the reference is missing. When it returns, ref_lost must fall within six ring periods of the first reference edge, and the search from there is checked as a fresh one. The case ends 128 reference cycles after done. A bench that cannot run (iverilog missing, a law file missing or garbled, a compile error, a simulation log without its end line) exits non-zero.
+A case fails when done rises later than 64 reference cycles after the rising edge of rst_n, hold does not fall together with done, the code differs from the reference search, or the code moves between window reads or within 128 reference cycles after done. It also fails when a count is two counts or more away from the law, or, without a reference clock, when done rises or the code leaves 32. The testbench counts ring periods from the last change of clk_ref (or of the release), and ref_lost must rise 64 to 70 ring periods after it (76 after the release without a reference) whenever the reference is missing, and never while it runs. When the reference stops during a search, code 32, hold high and done low must hold from the rise of ref_lost for as long as the reference is missing. When it returns, ref_lost must fall within six ring periods of the first reference edge, and the search from there is checked as a fresh one. The mode cases drive pd, cal_req, force_en and force_code at set times, and the behavioural ring runs no edge while pd is high. The bench steps its own model of the modes through each case's input changes and checks every logged change of an output and a sample every quarter reference cycle, allowing the old or the new value for five reference cycles around a change that passes a synchroniser and none around force_en. Every search that reaches done is checked as above, with done at most 68 reference cycles after the pd, force_en or cal_req change that restarted it, and every case checks range_low and range_high after done. The case ends 128 reference cycles after done. A bench that cannot run (iverilog missing, a law file missing or garbled, a compile error, a simulation log without its end line) exits non-zero.
 
 | Cases | Law | Expected code |
 |---|---|---|
@@ -150,25 +153,35 @@ A case fails when done rises later than 64 reference cycles after the rising edg
 | lost_first, lost_middle, lost_last, each _low and _high | tt, clk_ref stopped low or high from the first edge after 5.3, 30.4 and 57.7 cycles | 32, hold high, done low, ref_lost high |
 | lost_after_done_low, lost_after_done_high | tt, clk_ref stopped from 80.4 cycles | the reference search, held, and ref_lost high |
 | return_middle_low, return_last_high | tt, clk_ref stopped from 30.4 and 58.6 cycles and back 12 and 20 cycles later | the second search, checked as a fresh one |
+| range_low_fast, range_high_slow | fast, slow | 0 with range_low, 63 with range_high |
+| range_exact_0, range_exact_63 | 512 MHz exactly at code 0 (4 MHz steps), or at code 63 | 0 or 63, and neither flag |
+| request_search, request_after_done | tt, fast, cal_req high from 30.3 or 80.3 cycles for 4 cycles | a restarted search, or a second search after done |
+| request_in_pd, request_in_force, request_in_pd_force | fast, fast, tt, cal_req while pd, force_en or both are high | the kept code under the mode, then a second search once both are low |
+| force_search, force_after_done | tt, fast, force_en high from 25.4 or 80.4 cycles for 20 cycles | force_code at once, then a restarted search, or the kept code, done and range flags back |
+| force_no_reference, force_lost_after_done | tt, no clk_ref at all, or clk_ref stopped after done | force_code and a change of it with no clk_ref edge, and the kept code back |
+| pd_search, pd_after_done | tt, pd high from 30.4 or 80.4 cycles for 20 cycles | the ring stopped in pd, ref_lost unchanged, a restarted search, or the kept code and done with hold high until 64.5 to 65.5 cycles after pd falls |
+| pd_force_search, pd_force_after_done | tt, slow, pd and force_en overlapping | as each mode alone |
+| reset_in_pd, reset_in_force, reset_request_kept, reset_request_held | fast, fast, fast, tt, rst_n low for 3.2 cycles from 90.3 cycles in each mode | reset values (force_code under force_en), a kept request cleared, and a cal_req held through the release taken for no request |
 
 The pair 16 and 17 has the lower code measured last, and the pair 17 and 18 has it measured first. The search error of a case is the chosen code's frequency error minus the best code's, in % of 512 MHz. One count is 0.78 % of 512 MHz, so the bracket decision can fall on a code up to one count farther from 512 MHz. That is the method's quantisation, and it is reported as a distribution (logic_cases.csv in the run folder), not as a failure.
 
-The reset test (bench/reset_tb.sv, `python3 -m diocal.logic reset`) holds rst_n low from time zero, with no edge, so every flop starts at X and the reset reaches them only through the running clk_ref. From the second clk_ref edge on, the nine outputs (code[5:0], hold, done, ref_lost) are sampled at every clk_ref edge and at every output change, through eight cycles of reset, the release, the search and 96 cycles in all. A simulation that does not run fails the bench.
+The reset test (bench/reset_tb.sv, `python3 -m diocal.logic reset`) holds rst_n low from time zero, with no edge, so every flop starts at X and the reset reaches them only through the running clk_ref. From the second clk_ref edge on, the eleven outputs (code[5:0], hold, done, ref_lost, range_low, range_high) are sampled at every clk_ref edge and at every output change, through eight cycles of reset, the release, the search and 96 cycles in all, with pd, cal_req and force_en low and force_code at 45. A second pass holds pd, cal_req and force_en high from time zero as well and lets them fall after the release. The unknown outputs of both passes are added up. A simulation that does not run fails the bench.
 
-Figures from the CI run of revision 7942380 (one run each, no corner applies), with records/f_code.csv from `make records` (model).
+Figures from the CI run of revision 7acc4f5 (one run each, no corner applies), with records/f_code.csv from `make records` (model).
 
 | Figure | Row | Limit | Value |
 |---|---|---|---|
 | failures | logic_bench | at most 0 | 0 |
-| cases | | | 53 |
+| cases | | | 74 |
 | done_cycles_max (reference cycles) | | | 62.49 |
 | error_max_pct (%) | | | 0.279 |
 | error_median_pct (%) | | | 0 |
-| error_nonzero (cases) | | | 7 |
+| error_nonzero (cases) | | | 12 |
 | unknown_outputs | logic_reset | at most 0 | 0 |
-| samples | | | 215 |
+| samples, first pass | | | 215 |
+| samples_modes, second pass | | | 216 |
 
-The largest search error, 0.28 % of 512 MHz, is the tt law's code 33 kept where code 34 is nearer to 512 MHz. At some phases codes 33 and 34 read 127 and 129 counts, a tie that keeps the lower code, or code 33 reads 128. That is the one-count quantisation of the method. The planted fault tests/faults/cal_tie_upper.patch keeps the higher code on a tie. In the CI run's fault pass, on a copy of the project with the patch applied, the bench reports 16 failures: the five pair ties, and eleven corner, reset, random and reference-return cases whose counts tie at their phase.
+The largest search error, 0.28 % of 512 MHz, is the tt law's code 33 kept where code 34 is nearer to 512 MHz. At some phases codes 33 and 34 read 127 and 129 counts, a tie that keeps the lower code, or code 33 reads 128. That is the one-count quantisation of the method. The planted fault tests/faults/cal_tie_upper.patch keeps the higher code on a tie. In the CI run's fault pass, on a copy of the project with the patch applied, the bench reports 21 failures of 74 cases: the five pair ties, and sixteen corner, reset, random, reference-return and mode cases whose counts tie at their phase.
 
 ### Logic flow
 
@@ -183,22 +196,24 @@ flow/run.sh takes the start-up logic (rtl/diocal_cal.sv, top diocal_cal) through
 | clk_ref into the watchdog's synchroniser, sampled as data | 2 ns | none |
 | ref_lost into the reference side's reset synchroniser, asynchronous | 2 ns from the watchdog's flop | none |
 | ref_lost to its output | 5 ns from the watchdog's flop | none |
+| pd, cal_req and force_en into their synchronisers on clk_ref | 2 ns | none |
+| force_en and force_code to the outputs, without a clock | 5 ns in the block (15 ns with the outputs' 10 ns) | none |
 
 The route violations add up the detailed router's violations after its last iteration, the antenna check and the kit's KLayout deck on the final GDS (run on one thread). No pulse-width check fails at any corner. The figures come from the routed layout in the CI run of this revision.
 
 | Figure | Limit | Value | Status |
 |---|---|---|---|
 | route_violations | at most 0 | 0 | met |
-| setup_slack_slow_ns (ss_100C_1v60) | at least 0 | 0.037 | met |
-| hold_slack_slow_ns | at least 0 | 0.537 | met |
+| setup_slack_slow_ns (ss_100C_1v60) | at least 0 | 0.035 | met |
+| hold_slack_slow_ns | at least 0 | 0.563 | met |
 | setup_slack_fast_ns | at least 0 | 0.807 | met |
-| hold_slack_fast_ns | at least 0 | 0.180 | met |
-| setup_slack_slow_cold_ns, own (ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.171 | met |
-| hold_slack_slow_cold_ns, own | at least 0 | 0.435 | met |
-| cells | | 510 | |
-| area_um2 (standard cells) | | 5308.8 | |
+| hold_slack_fast_ns | at least 0 | 0.183 | met |
+| setup_slack_slow_cold_ns, own (ss_n40C_1v60, ring at 1.5 ns) | at least 0 | 0.243 | met |
+| hold_slack_slow_cold_ns, own | at least 0 | 0.458 | met |
+| cells | | 596 | |
+| area_um2 (standard cells) | | 6556.3 | |
 
-The slow margins are thin. At ss_100C_1v60 the thinnest path is the clock gate's setup from the last synchroniser stage, because the clock tree reaches the gate about 0.27 ns before that flop. At ss_n40C_1v60 it is a count's read into the bracket decision. The first logic missed setup by 3.64 ns at ss_100C_1v60, and a review then found the read 0.63 ns short at ss_n40C_1v60. The design notes (The logic missed setup at the slow corner) give the causes and the changes to the counters and the decision.
+The slow margins are thin. At ss_100C_1v60 the thinnest path is the clock gate's setup from the last synchroniser stage, because the clock tree reaches the gate about 0.27 ns before that flop. Before the modes were added, the thinnest path at ss_n40C_1v60 was a count's read into the bracket decision, and with them it is the clock gate's setup there too (flow runs of the logic with the modes, outside CI). The paths of force_en and force_code to the outputs have 2.65 ns of slack at ss_n40C_1v60 against their 15 ns bound. The first logic missed setup by 3.64 ns at ss_100C_1v60, and a review then found the read 0.63 ns short at ss_n40C_1v60. The design notes (The logic missed setup at the slow corner) give the causes and the changes to the counters and the decision.
 
 ## Use
 
@@ -247,24 +262,24 @@ The tests:
 
 `bash .ci/run` installs what it uses, builds the logic and the drawn core, runs the tests and then `signoff run` on each configuration in signoff/.
 
-The whole of `bash .ci/run` on a clean clone of revision 7942380 with an empty HOME (install, build, tests, and `signoff run` on both configurations) took 2991 s of wall time on 8 cores, against the 25 minutes that the project aims at and the specification's 30. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, with signoff/pending empty. Set-up, build and tests took 69 s, the rows of signoff/diocal.toml 2104 s, its five planted faults 783 s, and signoff/diocal_core.toml 34 s. Two scratch ngspice runs ran beside it for about 13 minutes of its fault pass, so that part reads a little high. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
+The whole of `bash .ci/run` on a clean clone of revision 7acc4f5 with an empty HOME (install, build, tests, and `signoff run` on both configurations) took 2248 s of wall time on 8 cores, against the 25 minutes that the project aims at and the specification's 30. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, and printed the two open items of signoff/pending. Set-up, build and tests took about 45 s, the rows of signoff/diocal.toml 1563 s, its five planted faults 602 s, and signoff/diocal_core.toml 39 s. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| calibrate | 3 corners | 69.5 (the longest run 26.3) |
-| dac | 3 corners and 8 mismatch samples | 100.7 |
-| fine | 3 corners and 8 mismatch samples | 52.1 |
-| model | 3 corners | 17.5 |
-| preset | 3 corners | 9.2 |
-| startup | 3 corners | 6.3 |
-| flow | 1 | 5.6 |
-| coupling | 3 corners | 5.4 |
-| dac_current | 3 corners and 8 mismatch samples | 5.0 |
-| logic, reset | 1 each | under 0.1 |
-| planted faults: model, fine, coupling, dac_current, logic | 3, 3, 3, 3 and 1 | 21.9, 18.9, 7.4, 1.4 and 0.1 |
-| total | | about 321 |
+| calibrate | 3 corners | 54.3 (the longest run 20.2) |
+| dac | 3 corners and 8 mismatch samples | 78.8 |
+| fine | 3 corners and 8 mismatch samples | 35.0 |
+| model | 3 corners | 11.9 |
+| preset | 3 corners | 7.6 |
+| startup | 3 corners | 6.2 |
+| coupling | 3 corners | 3.9 |
+| flow | 1 | 3.2 |
+| dac_current | 3 corners and 8 mismatch samples | 2.7 |
+| logic, reset | 1 each | 0.1 |
+| planted faults: model, fine, coupling, dac_current, logic | 3, 3, 3, 3 and 1 | 16.6, 14.5, 5.2, 0.9 and 0.1 |
+| total | | about 241 |
 
-The rows keep eight runs busy for the 35 minutes of the row pass, so the time is set by the total and not by the longest run. The same fine run took 180 s alone on this machine and about 280 s beside seven others. The design notes (CI took 50 minutes) give what was tried to shorten it and why the calibrate bench was not split.
+The rows keep eight runs busy for most of the 26 minutes of the row pass, so the time is set by the total and not by the longest run, and the fault pass then waits on the model bench's fault runs (6.8 minutes the longest). Runs are slower beside one another on this machine: the fine bench at tt took 180 s alone and 190 s on average in this run, and the CI run of revision 7942380, with two scratch ngspice runs beside it for part of its time, took 2991 s. The design notes (CI ran over its time aim) give what was tried to shorten it and why the calibrate bench was not split.
 
 `make -j8 crossings` (48 runs of the calibrate, dac, startup, fine, preset and coupling benches, about 45 minutes on 8 cores) and `make -j2 headroom` are outside CI.
 
