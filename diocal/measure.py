@@ -349,14 +349,28 @@ def release_step(t, x, when):
 
 
 def duty(wave, timed, what="the calibrated window"):
-    # the share of each period that clk spends above its threshold
-    crossings = {"rising": falling, "falling": rising}[CLK_EDGE]
-    other = crossings(wave["time"], wave["clk"], threshold(wave["clk"], "clk"))
-    other = other[(other > timed[0]) & (other < timed[-1])]
-    if other.size != timed.size - 1 or np.any(other >= timed[1:]) or np.any(other <= timed[:-1]):
+    # the share of each period that clk spends above the middle of its own swing in the window.
+    # The whole run's threshold would not do, because clk swings to each supply level in turn.
+    t, clk = wave["time"], wave["clk"]
+    inside = (t >= timed[0]) & (t <= timed[-1])
+    level = threshold(clk[inside], f"clk over {what}")
+    ends = {"rising": rising, "falling": falling}[CLK_EDGE](t, clk, level)
+    starts = {"rising": falling, "falling": rising}[CLK_EDGE](t, clk, level)
+
+    # the period bounds again at this level, each the crossing nearest its timed edge
+    if ends.size < 2:
+        fail(f"clk does not cross the middle of its swing over {what}")
+    after = np.clip(np.searchsorted(ends, timed), 1, ends.size - 1)
+    nearer = np.where(np.abs(ends[after] - timed) < np.abs(ends[after - 1] - timed), after, after - 1)
+    bounds = ends[nearer]
+    if np.any(np.abs(bounds - timed) > np.min(np.diff(timed)) / 4):
+        fail(f"clk's edges over {what} move by more than a quarter period between thresholds")
+
+    other = starts[(starts > bounds[0]) & (starts < bounds[-1])]
+    if other.size != bounds.size - 1 or np.any(other >= bounds[1:]) or np.any(other <= bounds[:-1]):
         fail(f"clk does not cross back exactly once in each period of {what}")
-    high = timed[1:] - other if CLK_EDGE == "falling" else other - timed[:-1]
-    return np.sum(high) / (timed[-1] - timed[0])
+    high = bounds[1:] - other if CLK_EDGE == "falling" else other - bounds[:-1]
+    return np.sum(high) / (bounds[-1] - bounds[0])
 
 
 def pushing(wave, clk, schedule):

@@ -697,3 +697,31 @@ def test_coupling_clock_that_stops_fails(tmp_path):
     late = times > 112 * NS
     case["signals"]["clk"] = (np.append(times[~late], 112 * NS), np.append(values[~late], 0.0))
     check_failure(run("coupling", case_folder(tmp_path, case)), "stop")
+
+
+# duty cycle at the middle of clk's own swing
+
+def trapezoid_clock(highs, period=2e-9, ramp=200e-12, high_time=1e-9):
+    points = []
+    for k, high in enumerate(highs):
+        start = k * period
+        points += [(start, 0.0), (start + ramp, high), (start + high_time, high), (start + high_time + ramp, 0.0)]
+    time, level = np.array(points).T
+    return {"time": time, "clk": level}
+
+
+@pytest.mark.parametrize("order", [(1.8, 1.98), (1.98, 1.62)])
+def test_duty_reads_the_middle_of_the_window_swing(order):
+    first, second = order
+    wave = trapezoid_clock([first] * 10 + [second] * 10)
+    edges = measure.clk_edges(wave)
+    for window in (edges[(edges > 1e-9) & (edges < 19e-9)], edges[(edges > 21e-9) & (edges < 39e-9)]):
+        assert measure.duty(wave, window) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_duty_fails_without_a_swing_in_the_window():
+    wave = trapezoid_clock([1.8] * 10)
+    wave["clk"] = np.where(wave["time"] > 8e-9, 0.9, wave["clk"])
+    edges = np.array([9e-9, 11e-9, 13e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.duty(wave, edges)
