@@ -266,7 +266,7 @@ When hold falls, the output gates of both followers are pulled to vdd and vss, t
      - pA
      - fine bench, extracted core, CI
 
-CI is the CI run of revision 7acc4f5 (Electrical characteristics, Sources). The source and sink currents come from scratch operating points, and vctrl just before release from a scratch calibrate run at tt of the revision before the holders; neither was rerun at ss_cold or ff_hot. The preset bench simulates the bias and decoupling from their schematics, and the fine and calibrate benches the core from its extraction and every other block from its schematic. The preset bench drives each copy of the bias from its own 10 kohm vcal source and releases hold 1.92 us after time zero, the search alone, with no reset time counted. Its settling figure is vctrl against vcal averaged from 300 to 400 ns after release, when the filter has shared its charge. The calibrate bench's filter is 60 kohm in series with 10 pF, and 1 pF across, charged to 0.3 V at time zero (1.5 V in ``make calibrate-vctrl-high``). Its step at release is the line through vctrl from 3 to 8 ns after done, taken back to done, against vctrl from 3 to 1 ns before it, so that the filter's own relaxation is not counted. The step comes from the channel charge of the boost's output switches and from the boost's tail node, which rises to the hold follower's tail and couples through the vctrl device's gate, together about 18 fC on the pin's 2 pF. It was 1.9 mV with the hold follower alone (CI run of revision 339614e, before the boost). Shared over the bench filter's 12 pF it is about 1.5 mV, and over the largest allowed filter about 0.2 mV. The current with hold low comes from the held-off output devices and switches, and a PLL's charge pump of some microamperes cancels 25 pA with a static phase error of a few ppm of a reference period.
+CI is the CI run of revision 3f42301 (Electrical characteristics, Sources). The source and sink currents come from scratch operating points, and vctrl just before release from a scratch calibrate run at tt of the revision before the holders; neither was rerun at ss_cold or ff_hot. The preset bench simulates the bias and decoupling from their schematics, and the fine and calibrate benches the core from its extraction and every other block from its schematic. The preset bench drives each copy of the bias from its own 10 kohm vcal source and releases hold 1.92 us after time zero, the search alone, with no reset time counted. Its settling figure is vctrl against vcal averaged from 300 to 400 ns after release, when the filter has shared its charge. The calibrate bench's filter is 60 kohm in series with 10 pF, and 1 pF across, charged to 0.3 V at time zero (1.5 V in ``make calibrate-vctrl-high``). Its step at release is the line through vctrl from 3 to 8 ns after done, taken back to done, against vctrl from 3 to 1 ns before it, so that the filter's own relaxation is not counted. The step comes from the channel charge of the boost's output switches and from the boost's tail node, which rises to the hold follower's tail and couples through the vctrl device's gate, together about 18 fC on the pin's 2 pF. It was 1.9 mV with the hold follower alone (CI run of revision 339614e, before the boost). Shared over the bench filter's 12 pF it is about 1.5 mV, and over the largest allowed filter about 0.2 mV. The current with hold low comes from the held-off output devices and switches, and a PLL's charge pump of some microamperes cancels 25 pA with a static phase error of a few ppm of a reference period.
 
 Allowed loop filter
 ~~~~~~~~~~~~~~~~~~~
@@ -437,16 +437,16 @@ A logic net coupled onto clk still moves an edge when its own edge lands during 
      - 102.3
      - %
      - coupling bench, CI
-   * - Duty cycle of clk (high time), calibrated
-     - 51.0
-     - 50.5
+   * - Duty cycle of clk (high time at the middle of its swing), calibrated
+     - 51.8
+     - 52.0
      - 52.5
      - %
      - calibrate bench, CI
    * - Change of the duty cycle for 100 mV of vdd
-     - 0.53
-     - 0.25
-     - 0.59
+     - 0.04
+     - -0.16
+     - -0.13
      - points
      - calibrate bench, CI
    * - Largest period deviation after a 100 mV vdd step, rising edge
@@ -576,14 +576,14 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      - %
      - calibrate bench, extracted core, CI
    * - Change of the duty cycle for 100 mV of vdd
-     - 0.25
-     - 0.53
-     - 0.59
+     - -0.16
+     - 0.04
+     - 0.04
      - points
      - calibrate bench, extracted core, CI
-   * - Duty cycle of clk
-     - 50.5
-     - 51.0
+   * - Duty cycle of clk, at the middle of its swing
+     - 51.8
+     - 51.8
      - 52.5
      - %
      - calibrate bench, extracted core, CI
@@ -614,7 +614,7 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
 
 Every row of the specification is met at every corner, in the CI run and at the eight crossings of the ranges (``make crossings``, design notes, Crossings). In the CI run the thinnest margin of a locked row is the supply step at ss_cold, 0.80 % on the rising edge against 1 %, and idd at tt, 1.153 mA against 1.2 mA. At the crossings the supply step reads at most 0.75 % on the worse edge.
 
-Sources: CI is ``bash .ci/run`` on a clean clone of revision 7acc4f5 with an empty HOME, whose ``signoff run signoff/diocal.toml`` simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. Later commits change only documents. The model figures in this table come from the CI run's model bench, whose fit uses block runs with the same netlists, and which agrees with a run of the whole circuit at the model's code within 0.03 % at every corner. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On revision 7acc4f5 the model bench picks the same codes as those records.
+Sources: CI is ``bash .ci/run`` on a clean clone of revision 3f42301 with an empty HOME, whose ``signoff run signoff/diocal.toml`` simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. Later commits change only documents. The model figures in this table come from the CI run's model bench, whose fit uses block runs with the same netlists, and which agrees with a run of the whole circuit at the model's code within 0.03 % at every corner. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On revision 3f42301 the model bench picks the same codes as those records.
 
 
 Frequency against code
@@ -643,12 +643,12 @@ Supply step
 
 .. image:: supply_step.png
 
-The period of each cycle on either edge of clk around the first 100 mV step of vdd (1 ns edges, 1.62 to 1.72 V and back 60 ns later) at ss_cold, against the mean period of that edge before the first step (calibrate bench, extracted core, the waveform of the CI run of revision 7acc4f5, plotted by ``python3 -m diocal.plots``). Measured as the row measures it, against the 16 periods before each step, the step up moves the period by at most 0.46 % on the rising edge and 0.26 % on the falling edge, and the step back by 0.80 % and 0.31 %. The bench steps vdd up and back four times, so that its eight edges land at spread phases of the ring, and the largest deviation over all of them is 0.80 %, on the rising edge. Both edges follow the ring, which sees the step mainly through the lag of VBP behind vdd and through the charge that the cascodes' drain junctions put on VRING. A capacitor network on x0 in the DAC takes both back: a 0.46 pF MIM from x0 to VSS takes the coupled charge out of the base group's current within the edge, and a 1.5 pF MIM behind 20 kohm takes back the sources' extra current over about 30 ns. The rising edge reads more than the falling edge because the restorer's rise still shifts with vdd (design notes, The holders' final sizes), and the bench's 25 ps time step reads it 0.04 to 0.05 % high against 2 ps (design notes, Supply-step shares). After the first period the network takes back slightly more than the step puts in, and from 10 to 50 ns the period moves against the step by up to about 0.25 % (plot).
+The period of each cycle on either edge of clk around the first 100 mV step of vdd (1 ns edges, 1.62 to 1.72 V and back 60 ns later) at ss_cold, against the mean period of that edge before the first step (calibrate bench, extracted core, the waveform of the CI run of revision 3f42301, plotted by ``python3 -m diocal.plots``). Measured as the row measures it, against the 16 periods before each step, the step up moves the period by at most 0.46 % on the rising edge and 0.26 % on the falling edge, and the step back by 0.80 % and 0.31 %. The bench steps vdd up and back four times, so that its eight edges land at spread phases of the ring, and the largest deviation over all of them is 0.80 %, on the rising edge. Both edges follow the ring, which sees the step mainly through the lag of VBP behind vdd and through the charge that the cascodes' drain junctions put on VRING. A capacitor network on x0 in the DAC takes both back: a 0.46 pF MIM from x0 to VSS takes the coupled charge out of the base group's current within the edge, and a 1.5 pF MIM behind 20 kohm takes back the sources' extra current over about 30 ns. The rising edge reads more than the falling edge because the restorer's rise still shifts with vdd (design notes, The holders' final sizes), and the bench's 25 ps time step reads it 0.04 to 0.05 % high against 2 ps (design notes, Supply-step shares). After the first period the network takes back slightly more than the step puts in, and from 10 to 50 ns the period moves against the step by up to about 0.25 % (plot).
 
 Period jitter
 -------------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from two .noise runs, made by the model bench at each corner. The first takes the noise of the ring current at the selected code from the bias and the DAC (the reference sinks, the mirror, the unit sources, the fine path and its poly resistors), weights its spectrum by one period's averaging and carries it to period jitter through the ring's df/dI. Flicker noise is counted down to 1 kHz, which stands for an observation of 1 ms. The second takes the white noise current of a ring node at the ring's DC equilibrium, where every stage sits at its switching point, scales it to the mean ring current, which gives each node its charge over two stage delays, and integrates it over that time for each of the 14 transitions of a period. Charging with twice the current over one stage delay would give half the stage figure, so the larger is kept. The estimate is 1.80 to 2.05 ps rms, of which 1.16 to 1.30 ps comes from the ring current and 1.25 to 1.70 ps from the stages (model bench, CI run of revision 7acc4f5). The restorer's own noise is not included. The same runs show thermal noise from each of the three res_high_po resistors of the bias.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from two .noise runs, made by the model bench at each corner. The first takes the noise of the ring current at the selected code from the bias and the DAC (the reference sinks, the mirror, the unit sources, the fine path and its poly resistors), weights its spectrum by one period's averaging and carries it to period jitter through the ring's df/dI. Flicker noise is counted down to 1 kHz, which stands for an observation of 1 ms. The second takes the white noise current of a ring node at the ring's DC equilibrium, where every stage sits at its switching point, scales it to the mean ring current, which gives each node its charge over two stage delays, and integrates it over that time for each of the 14 transitions of a period. Charging with twice the current over one stage delay would give half the stage figure, so the larger is kept. The estimate is 1.80 to 2.05 ps rms, of which 1.16 to 1.30 ps comes from the ring current and 1.25 to 1.70 ps from the stages (model bench, CI run of revision 3f42301). The restorer's own noise is not included. The same runs show thermal noise from each of the three res_high_po resistors of the bias.
 
 Area
 ----

@@ -990,8 +990,11 @@ The ring started late from a supply ramp
 The forced code reached the search
    In the first cut of the modes, the search's next-code terms still read the logic's code output, which the force_en select now drives. force_code and force_en then reached the search registers, and the stock flow reported negative slack on those paths (``bash flow/run.sh``, a scratch run, figure not kept). The search now reads its own code (code_search) and only the outputs see the select, and the flow meets every slack (README, Logic flow).
 
+The duty cycle was read at the whole run's threshold
+   The calibrate bench read the duty cycle of clk at the middle of clk's levels over the whole run, and clk swings to 1.98 V on the pushing level at tt and at ss_cold. The calibrated window at tt was therefore read at 0.98 V on a 1.8 V clock, and at ss_cold at 0.99 V on a 1.62 V clock, and the pushing levels all at one threshold, so that the duty cycle's change with vdd came mostly from where the threshold sat in each swing. ``make calibrate``, which stops before the pushing levels, read 51.79 % at tt against 50.95 % in the CI run of revision 7acc4f5, which showed it. The duty cycle is now read at the middle of clk's own swing in each window (diocal.measure, with a known-answer test of a clock whose swing changes). The CI run of revision 3f42301 gives 51.80, 51.96 and 52.51 % at tt, ss_cold and ff_hot against 50.95, 50.53 and 52.51 %, and a change of 0.04, -0.16 and -0.13 points for 100 mV of vdd against 0.53, 0.25 and 0.59. ff_hot did not move, because its own supply is the run's highest level.
+
 CI ran over its time aim
-   The CI run of revision 7942380 (clean clone, empty HOME, 8 cores) took 2991 s against an aim of 25 minutes, with two scratch ngspice runs beside it for part of its time, and the CI run of revision 7acc4f5 took 2248 s alone. The CI run of revision 4812e73 had taken 1796 s. In the 7acc4f5 run the benches' simulation time summed to about 241 minutes, of which the dac bench took 79, the calibrate bench 54 and the fine bench 35 (README, Use). The row pass kept eight runs busy for most of its 26 minutes, so the total sets the time. Runs are slower beside one another on this machine: the fine bench at tt took 180 s alone and about 280 s in CI, and a startup run took 89 s alone and 272 to 314 s beside a full CI run. The following were tried in scratch runs of the CI decks at tt, and none was taken.
+   The CI run of revision 7942380 (clean clone, empty HOME, 8 cores) took 2991 s against an aim of 25 minutes, with two scratch ngspice runs beside it for part of its time, and the CI runs of revisions 7acc4f5 and 3f42301 took 2248 s and 2081 s alone. The CI run of revision 4812e73 had taken 1796 s. In the 3f42301 run the benches' simulation time summed to about 226 minutes, of which the dac bench took 77, the calibrate bench 54 and the fine bench 31 (README, Use). The row pass kept eight runs busy for most of its 25 minutes, so the total sets the time. Runs are slower beside one another on this machine: the fine bench at tt took 180 s alone and about 280 s in the CI run of revision 7942380 (167 s in that of 3f42301), and a startup run took 89 s alone and 272 to 314 s beside the first of those runs. The following were tried in scratch runs of the CI decks at tt, and none was taken.
 
    - The calibrate bench was to be split, its tuning, supply-step and pushing windows into a bench of their own at the code that the logic leaves. The rows tune_up, tune_down, pushing, supply_step and idd read the figures calibrate.tune_up_pct, calibrate.tune_down_pct, calibrate.push_pct_per_v, calibrate.step_dev_pct and calibrate.idd_ma in the locked limits, so they must come from a bench named calibrate, and a bench of their own could not feed them. A bench that reran the search beside the first would also add CPU time, and the row pass is bound by the total. ``make calibrate`` stops after the calibrated read instead (targets/diocal_read.toml) and prints the calibrated frequency after about 7 minutes.
    - KLU in place of ngspice's sparse solver gave the same figures to six digits on the fine bench at tt, 194 s against 209 s (both with the .spiceinit that signoff writes, side by side). [spice] options reach every simulation, and KLU breaks .noise, which the model bench's jitter estimate uses, so it was not set.

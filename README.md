@@ -49,7 +49,7 @@ The logic also has the chip's modes (datasheet, Modes). pd keeps the code and do
 
 ## Results
 
-Figures from the CI run of revision 7acc4f5 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations). Later commits change only documents. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The coupling bench runs the whole circuit at code 45 with a kit buf_2 on vdig, driven by a 97.3 MHz square with 100 ps edges, coupled onto clk through 5 fF. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise. Rows marked own are the project's, in signoff/diocal.toml, and are not locked.
+Figures from the CI run of revision 3f42301 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations). Later commits change only documents. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The coupling bench runs the whole circuit at code 45 with a kit buf_2 on vdig, driven by a 97.3 MHz square with 100 ps edges, coupled onto clk through 5 fF. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise. Rows marked own are the project's, in signoff/diocal.toml, and are not locked.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -101,7 +101,7 @@ Figures from the CI run of revision 7acc4f5 (`bash .ci/run` on a clean clone wit
 
 The coupling limits come from a static kit inverter (inv_4) driving the same load through the same coupling, which the design notes give together with the restorer that held clk only by keepers (The clock was held only by keepers between its edges). In the same bench that restorer moved 15.0 to 20.9 % of the periods on each edge by more than 0.1 %, against the limit of 18 %, and left clk 70 to 104 mV beyond the rails. The supply step is read on both edges of clk. Its thinnest margin is the rising edge at ss_cold, 0.804 % against 1 %, just above the 0.8 % that the design aims at. The bench's largest time step of 25 ps reads the rising edge 0.04 to 0.05 % high against 2 ps, and the ring phase and the falling edge within about 0.01 % (design notes, Supply-step shares, fixed-code runs before the x0 network); the CI figure was not rerun at 2 ps.
 
-The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V, and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 3.9, 5.5 and 3.3 mV below vcal, and it steps by 9.0, 5.0 and 9.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk is 51.0, 50.5 and 52.5 %, and it moves by 0.53, 0.25 and 0.59 points for 100 mV of vdd. The preset's hold follower keeps its 20 uA tail after release, so idd includes it, and its boost (240 uA) runs only while hold is high. `make calibrate-filter-large` runs the whole calibration with the largest allowed loop filter, discharged to 0 V; its figures are in the datasheet (Allowed loop filter). `make -j8 crossings` runs the startup, fine, preset, coupling, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges on this revision, and the design notes hold the table (Crossings). Every row holds at every crossing, the supply step on the worse edge reads at most 0.75 %, and the thinnest margin there is clk_overshoot at ss, -40 C, 1.62 V with low R and C (28.7 mV against 30 mV).
+The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V, and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 3.9, 5.5 and 3.3 mV below vcal, and it steps by 9.0, 5.0 and 9.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk, read at the middle of its swing, is 51.8, 52.0 and 52.5 %, and it moves by 0.04, -0.16 and -0.13 points for 100 mV of vdd. The preset's hold follower keeps its 20 uA tail after release, so idd includes it, and its boost (240 uA) runs only while hold is high. `make calibrate-filter-large` runs the whole calibration with the largest allowed loop filter, discharged to 0 V; its figures are in the datasheet (Allowed loop filter). `make -j8 crossings` runs the startup, fine, preset, coupling, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges on this revision, and the design notes hold the table (Crossings). Every row holds at every crossing, the supply step on the worse edge reads at most 0.75 %, and the thinnest margin there is clk_overshoot at ss, -40 C, 1.62 V with low R and C (28.7 mV against 30 mV).
 
 ### Drawn core
 
@@ -121,7 +121,7 @@ With 45 fF stage MIMs, an intermediate revision ran 17 % slower from the extract
 
 ### Model
 
-diocal/model.py gives the frequency as f = I / (7 C V_RING), with the ring current I from the DAC's group currents and the fine path's ratio, and V_RING and C as fitted functions of I. The model bench (diocal/model_bench.py) fits it at each corner from block runs with the same netlists, the drawn core included: DC runs of the bias and DAC into the core's group cascodes at ten codes, a V_control sweep and an ac run of the fine path, and a staircase of seven currents through the core with the restorer as its load. Each runs at the corner's supply over -40, 27 and 125 C and at the corner's temperature over 1.62, 1.8 and 1.98 V. The bench then picks the code with the logic's own search on the model's counts and runs the whole circuit at that code. Figures from the CI run of revision 7acc4f5 (model; the whole-circuit check with the extracted core):
+diocal/model.py gives the frequency as f = I / (7 C V_RING), with the ring current I from the DAC's group currents and the fine path's ratio, and V_RING and C as fitted functions of I. The model bench (diocal/model_bench.py) fits it at each corner from block runs with the same netlists, the drawn core included: DC runs of the bias and DAC into the core's group cascodes at ten codes, a V_control sweep and an ac run of the fine path, and a staircase of seven currents through the core with the restorer as its load. Each runs at the corner's supply over -40, 27 and 125 C and at the corner's temperature over 1.62, 1.8 and 1.98 V. The bench then picks the code with the logic's own search on the model's counts and runs the whole circuit at that code. Figures from the CI run of revision 3f42301 (model; the whole-circuit check with the extracted core):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -167,7 +167,7 @@ The pair 16 and 17 has the lower code measured last, and the pair 17 and 18 has 
 
 The reset test (bench/reset_tb.sv, `python3 -m diocal.logic reset`) holds rst_n low from time zero, with no edge, so every flop starts at X and the reset reaches them only through the running clk_ref. From the second clk_ref edge on, the eleven outputs (code[5:0], hold, done, ref_lost, range_low, range_high) are sampled at every clk_ref edge and at every output change, through eight cycles of reset, the release, the search and 96 cycles in all, with pd, cal_req and force_en low and force_code at 45. A second pass holds pd, cal_req and force_en high from time zero as well and lets them fall after the release. The unknown outputs of both passes are added up. A simulation that does not run fails the bench.
 
-Figures from the CI run of revision 7acc4f5 (one run each, no corner applies), with records/f_code.csv from `make records` (model).
+Figures from the CI run of revision 3f42301 (one run each, no corner applies), with records/f_code.csv from `make records` (model).
 
 | Figure | Row | Limit | Value |
 |---|---|---|---|
@@ -262,24 +262,24 @@ The tests:
 
 `bash .ci/run` installs what it uses, builds the logic and the drawn core, runs the tests and then `signoff run` on each configuration in signoff/.
 
-The whole of `bash .ci/run` on a clean clone of revision 7acc4f5 with an empty HOME (install, build, tests, and `signoff run` on both configurations) took 2248 s of wall time on 8 cores, against the 25 minutes that the project aims at and the specification's 30. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, and printed the two open items of signoff/pending. Set-up, build and tests took about 45 s, the rows of signoff/diocal.toml 1563 s, its five planted faults 602 s, and signoff/diocal_core.toml 39 s. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
+The whole of `bash .ci/run` on a clean clone of revision 3f42301 with an empty HOME (install, build, tests, and `signoff run` on both configurations) took 2081 s of wall time on 8 cores, against the 25 minutes that the project aims at and the specification's 30. It ended SIGNOFF PASS for signoff/diocal.toml and for signoff/diocal_core.toml, and printed the two open items of signoff/pending. Set-up, build and tests took 43 s, the rows of signoff/diocal.toml 1472 s, its five planted faults 540 s, and signoff/diocal_core.toml 28 s. The simulation time of each bench in that run, summed over its runs (one ngspice thread each; the flow on two threads), from the times of each run's command and log files:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| calibrate | 3 corners | 54.3 (the longest run 20.2) |
-| dac | 3 corners and 8 mismatch samples | 78.8 |
-| fine | 3 corners and 8 mismatch samples | 35.0 |
-| model | 3 corners | 11.9 |
-| preset | 3 corners | 7.6 |
-| startup | 3 corners | 6.2 |
-| coupling | 3 corners | 3.9 |
-| flow | 1 | 3.2 |
-| dac_current | 3 corners and 8 mismatch samples | 2.7 |
+| calibrate | 3 corners | 54.0 (the longest run 20.8) |
+| dac | 3 corners and 8 mismatch samples | 76.7 |
+| fine | 3 corners and 8 mismatch samples | 30.6 |
+| model | 3 corners | 10.9 |
+| preset | 3 corners | 6.2 |
+| startup | 3 corners | 5.6 |
+| coupling | 3 corners | 3.1 |
+| flow | 1 | 2.9 |
+| dac_current | 3 corners and 8 mismatch samples | 2.5 |
 | logic, reset | 1 each | 0.1 |
-| planted faults: model, fine, coupling, dac_current, logic | 3, 3, 3, 3 and 1 | 16.6, 14.5, 5.2, 0.9 and 0.1 |
-| total | | about 241 |
+| planted faults: model, fine, coupling, dac_current, logic | 3, 3, 3, 3 and 1 | 14.9, 12.5, 4.8, 0.9 and 0.1 |
+| total | | about 226 |
 
-The rows keep eight runs busy for most of the 26 minutes of the row pass, so the time is set by the total and not by the longest run, and the fault pass then waits on the model bench's fault runs (6.8 minutes the longest). Runs are slower beside one another on this machine: the fine bench at tt took 180 s alone and 190 s on average in this run, and the CI run of revision 7942380, with two scratch ngspice runs beside it for part of its time, took 2991 s. The design notes (CI ran over its time aim) give what was tried to shorten it and why the calibrate bench was not split.
+The rows keep eight runs busy for most of the 25 minutes of the row pass, so the time is set by the total and not by the longest run, and the fault pass then waits on the model bench's fault runs (6.0 minutes the longest). The speed of a run on this machine depends on what runs beside it and varies from day to day: the fine bench at tt took 180 s alone and 167 s on average in this run, and a startup run took 89 s alone and 272 to 314 s beside the CI run of revision 7942380 and two scratch runs. The CI runs of revisions 7942380 (with two scratch ngspice runs beside it for part of its time) and 7acc4f5 took 2991 s and 2248 s. The design notes (CI ran over its time aim) give what was tried to shorten it and why the calibrate bench was not split.
 
 `make -j8 crossings` (48 runs of the calibrate, dac, startup, fine, preset and coupling benches, about 45 minutes on 8 cores) and `make -j2 headroom` are outside CI.
 
