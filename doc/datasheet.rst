@@ -614,7 +614,7 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
 
 Every row of the specification is met at every corner, in the CI run and at the eight crossings of the ranges (``make crossings``, design notes, Crossings). In the CI run the thinnest margin of a locked row is the supply step at ss_cold, 0.80 % on the rising edge against 1 %, and idd at tt, 1.153 mA against 1.2 mA. At the crossings the supply step reads at most 0.75 % on the worse edge.
 
-Sources: CI is ``bash .ci/run`` on a clean clone of revision 3f42301 with an empty HOME, whose ``signoff run signoff/diocal.toml`` simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. Later commits change only documents, doc/supply_step.png and signoff/pending. The model figures in this table come from the CI run's model bench, whose fit uses block runs with the same netlists, and which agrees with a run of the whole circuit at the model's code within 0.03 % at every corner. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On revision 3f42301 the model bench picks the same codes as those records.
+Sources: CI is ``bash .ci/run`` on a clean clone of revision 3f42301 with an empty HOME, whose ``signoff run signoff/diocal.toml`` simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. Later commits change only documents and signoff/pending. The model figures in this table come from the CI run's model bench, whose fit uses block runs with the same netlists, and which agrees with a run of the whole circuit at the model's code within 0.03 % at every corner. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On revision 3f42301 the model bench picks the same codes as those records.
 
 
 Frequency against code

@@ -49,7 +49,7 @@ The logic also has the chip's modes (datasheet, Modes). pd keeps the code and do
 
 ## Results
 
-Figures from the CI run of revision 3f42301 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations). Later commits change only documents, doc/supply_step.png and signoff/pending. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The coupling bench runs the whole circuit at code 45 with a kit buf_2 on vdig, driven by a 97.3 MHz square with 100 ps edges, coupled onto clk through 5 fF. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise. Rows marked own are the project's, in signoff/diocal.toml, and are not locked.
+Figures from the CI run of revision 3f42301 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations). Later commits change only documents and signoff/pending. The core is simulated from its extracted layout (capacitance only, with each device's fingers merged), and every other block from its schematic with estimated wire loads. The calibrate bench runs the whole circuit with the logic in the loop from reset release. The coupling bench runs the whole circuit at code 45 with a kit buf_2 on vdig, driven by a 97.3 MHz square with 100 ps edges, coupled onto clk through 5 fF. The model bench fits the model from block runs with the same netlists and checks it against one run of the whole circuit. jitter and drift are stretch rows, which gate nothing, and the jitter figure is an estimate from .noise. Rows marked own are the project's, in signoff/diocal.toml, and are not locked.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
