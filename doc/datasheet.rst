@@ -283,9 +283,9 @@ The filter is C1 from vctrl to vss beside R2 in series with C2. The drive holds 
    * - C1 + C2, the charge (C1 + C2) times the swing
      - at most 110 pF, 119 pC from vdd at 1.98 V and 99 pC from 0 V
 
-The largest allowed filter, 10 pF beside 3 kohm in series with 100 pF, settles within 6.1 mV of vcal from 0 V and from vdd at tt, ss_cold and ff_hot (preset bench, own rows preset_settle_low and preset_settle_high, within +-10 mV), and the pin is within 10 mV of vcal 0.80 to 1.06 us after the start. Filters at the corners of the bounds stay closer (scratch runs with 1.92 us of hold, bias and decoupling schematic): 5 pF through 60 kohm with no C1 from 1.98 V at ff_hot settles 1.8 mV above vcal, 100 pF beside 30 kohm in series with 10 pF from 0 V at ss_cold 1.4 mV below, and 110 pF through 1 kohm 2.0 mV below from 1.98 V at ff_hot and 1.0 mV below from 0 V at ss_cold. With 10 pF beside 2 kohm in series with 150 pF (R2 C2 0.3 us, 160 pF) the error from 1.98 V at ff_hot reached 9.7 mV (scratch run, before the change to the boost's tail at release), which sets the charge bound with some margin. ``make calibrate-filter-large`` runs the calibration at tt, until the calibrated read closes, with the largest allowed filter discharged to 0 V. In a run of the whole calibrate bench with that filter (a scratch run of the revision before the holders) the calibration keeps code 33 and reads 508.29 MHz, vctrl sits 2.4 mV below vcal just before release, steps by 1.7 mV at release and reads 6.2 mV below vcal over the calibrated read, and idd is 1.110 mA (calibrate bench, extracted core). The calibrate bench's own filter (0.6 us) lies outside the bound. By the residue above it settles about 18 mV below vcal from 0.3 V, but the calibrated read closes 83 ns after done, before the pin has relaxed, and sees -3.9 mV at tt (CI). A longer reset before the search gives the branch more time.
+The largest allowed filter, 10 pF beside 3 kohm in series with 100 pF, settles within 6.1 mV of vcal from 0 V and from vdd at tt, ss_cold and ff_hot (preset bench, CI, bias and decoupling schematic, own rows preset_settle_low and preset_settle_high, within +-10 mV), and the pin is within 10 mV of vcal 0.80 to 1.06 us after the start. Filters at the corners of the bounds stay closer (scratch runs with 1.92 us of hold, bias and decoupling schematic): 5 pF through 60 kohm with no C1 from 1.98 V at ff_hot settles 1.8 mV above vcal, 100 pF beside 30 kohm in series with 10 pF from 0 V at ss_cold 1.4 mV below, and 110 pF through 1 kohm 2.0 mV below from 1.98 V at ff_hot and 1.0 mV below from 0 V at ss_cold. With 10 pF beside 2 kohm in series with 150 pF (R2 C2 0.3 us, 160 pF) the error from 1.98 V at ff_hot reached 9.7 mV (scratch run, before the change to the boost's tail at release), which sets the charge bound with some margin. ``make calibrate-filter-large`` runs the calibration at tt, until the calibrated read closes, with the largest allowed filter discharged to 0 V. In a run of the whole calibrate bench with that filter (a scratch run of the revision before the holders) the calibration keeps code 33 and reads 508.29 MHz, vctrl sits 2.4 mV below vcal just before release, steps by 1.7 mV at release and reads 6.2 mV below vcal over the calibrated read, and idd is 1.110 mA (calibrate bench, extracted core). The calibrate bench's own filter (0.6 us) lies outside the bound. By the residue above it settles about 18 mV below vcal from 0.3 V, but the calibrated read closes 83 ns after done, before the pin has relaxed, and sees -3.9 mV at tt (CI). A longer reset before the search gives the branch more time.
 
-vcal draws no DC current, since it drives only gates (the fine pair, its replica and the two followers). At release the followers' diode nodes rise to vdd and the boost's tail node moves to the hold follower's tail, which kicks vcal through the pairs' gate capacitance by 52 to 70 mV for a few nanoseconds (preset bench, 10 kohm source) and by 73 mV in the calibrate bench at tt, and vcal settles through its source impedance. The hold follower alone gave 34 to 55 mV (calibrate bench, CI run of revision 339614e, before the boost). With a 100 kohm source at tt, vctrl read 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm (calibrate bench at tt with ``--at vcal_r=100k`` and without it, scratch runs on the revision before the restorer change and before the boost).
+vcal draws no DC current, since it drives only gates (the fine pair, its replica and the two followers). At release the followers' diode nodes rise to vdd and the boost's tail node moves to the hold follower's tail, which kicks vcal through the pairs' gate capacitance by 52 to 70 mV for a few nanoseconds (preset bench, 10 kohm source) and by 73 mV in a calibrate run at tt of an earlier revision (scratch run), and vcal settles through its source impedance. The hold follower alone gave 34 to 55 mV (calibrate bench, CI run of revision 339614e, before the boost). With a 100 kohm source at tt, vctrl read 16 mV below vcal over the calibrated read, against 8.7 mV with 10 kohm (calibrate bench at tt with ``--at vcal_r=100k`` and without it, scratch runs on the revision before the restorer change and before the boost).
 
 Lost reference
 --------------
@@ -612,7 +612,7 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      - %
      - model, CI
 
-Every row of the specification is met at every corner, in the CI run and at the eight crossings of the ranges (``make crossings``, design notes, Crossings). In the CI run the thinnest margin of a locked row is the supply step at ss_cold, 0.80 % on the rising edge against 1 %, and idd at tt, 1.153 mA against 1.2 mA. At the crossings the supply step reads at most 0.75 % on the worse edge.
+Every row of the specification is met at every corner in the CI run, and at the eight crossings of the ranges (``make crossings`` on revision 209aa03, before the logic's modes, design notes, Crossings). In the CI run the thinnest margin of a locked row is the supply step at ss_cold, 0.80 % on the rising edge against 1 %, and idd at tt, 1.153 mA against 1.2 mA. At the crossings the supply step reads at most 0.75 % on the worse edge.
 
 Sources: CI is ``bash .ci/run`` on a clean clone of revision 3f42301 with an empty HOME, whose ``signoff run signoff/diocal.toml`` simulates the whole circuit in ngspice with the core from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. Later commits change only documents and signoff/pending. The model figures in this table come from the CI run's model bench, whose fit uses block runs with the same netlists, and which agrees with a run of the whole circuit at the model's code within 0.03 % at every corner. The records behind the curves below (records/, ``make records``) were written on the revision before the V_control preset, the two-edge restorer and the 12.8 pF on VBP, and were not regenerated. On revision 3f42301 the model bench picks the same codes as those records.
 

@@ -1006,7 +1006,7 @@ CI ran over its time aim
 Crossings
 ---------
 
-Each block's short benches (startup, fine, preset, coupling, dac) and the whole calibration were run at the eight crossings of the specification's ranges, with ``make -j8 crossings`` (``signoff sim crossings/diocal_crossings.toml BENCH --corner NAME``, extracted core, other blocks schematic) on the revision that CI then ran. The 48 runs took about 45 minutes on 8 cores. The supply step and the coupling figures are read on both edges of clk. Every row holds at every crossing. The supply step on the worse edge is at most 0.75 % (ff, 125 C, 1.98 V with high R and C), and the thinnest margin is clk_overshoot at ss, -40 C, 1.62 V with low R and C, 28.7 mV against 30 mV. The loop filter on vctrl starts at 0.3 V in the calibrations, and nothing but the IP drives it before the calibrated read has closed.
+Each block's short benches (startup, fine, preset, coupling, dac) and the whole calibration were run at the eight crossings of the specification's ranges, with ``make -j8 crossings`` (``signoff sim crossings/diocal_crossings.toml BENCH --corner NAME``, extracted core, other blocks schematic) on the revision that CI then ran (209aa03). The 48 runs took about 45 minutes on 8 cores. They were not rerun after the start-up logic gained its modes, which changed no circuit but tie four more logic inputs low in the calibrate deck. The supply step and the coupling figures are read on both edges of clk. Every row holds at every crossing. The supply step on the worse edge is at most 0.75 % (ff, 125 C, 1.98 V with high R and C), and the thinnest margin is clk_overshoot at ss, -40 C, 1.62 V with low R and C, 28.7 mV against 30 mV. The loop filter on vctrl starts at 0.3 V in the calibrations, and nothing but the IP drives it before the calibrated read has closed.
 
 .. list-table:: Crossings, extracted core
    :header-rows: 1

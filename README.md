@@ -101,7 +101,7 @@ Figures from the CI run of revision 3f42301 (`bash .ci/run` on a clean clone wit
 
 The coupling limits come from a static kit inverter (inv_4) driving the same load through the same coupling, which the design notes give together with the restorer that held clk only by keepers (The clock was held only by keepers between its edges). In the same bench that restorer moved 15.0 to 20.9 % of the periods on each edge by more than 0.1 %, against the limit of 18 %, and left clk 70 to 104 mV beyond the rails. The supply step is read on both edges of clk. Its thinnest margin is the rising edge at ss_cold, 0.804 % against 1 %, just above the 0.8 % that the design aims at. The bench's largest time step of 25 ps reads the rising edge 0.04 to 0.05 % high against 2 ps, and the ring phase and the falling edge within about 0.01 % (design notes, Supply-step shares, fixed-code runs before the x0 network); the CI figure was not rerun at 2 ps.
 
-The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V, and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 3.9, 5.5 and 3.3 mV below vcal, and it steps by 9.0, 5.0 and 9.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk, read at the middle of its swing, is 51.8, 52.0 and 52.5 %, and it moves by 0.04, -0.16 and -0.13 points for 100 mV of vdd. The preset's hold follower keeps its 20 uA tail after release, so idd includes it, and its boost (240 uA) runs only while hold is high. `make calibrate-filter-large` runs the whole calibration with the largest allowed loop filter, discharged to 0 V; its figures are in the datasheet (Allowed loop filter). `make -j8 crossings` runs the startup, fine, preset, coupling, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges on this revision, and the design notes hold the table (Crossings). Every row holds at every crossing, the supply step on the worse edge reads at most 0.75 %, and the thinnest margin there is clk_overshoot at ss, -40 C, 1.62 V with low R and C (28.7 mV against 30 mV).
+The calibration selects code 33 at tt, 45 at ss_cold and 23 at ff_hot. The loop filter on vctrl (60 kohm in series with 10 pF, 1 pF across) starts at 0.3 V, and nothing but the IP drives it until the calibrated read has closed. Over that read vctrl sits 3.9, 5.5 and 3.3 mV below vcal, and it steps by 9.0, 5.0 and 9.4 mV when hold falls (datasheet, V_control preset). The duty cycle of clk, read at the middle of its swing, is 51.8, 52.0 and 52.5 %, and it moves by 0.04, -0.16 and -0.13 points for 100 mV of vdd. The preset's hold follower keeps its 20 uA tail after release, so idd includes it, and its boost (240 uA) runs only while hold is high. `make calibrate-filter-large` runs the whole calibration with the largest allowed loop filter, discharged to 0 V; its figures are in the datasheet (Allowed loop filter). `make -j8 crossings` runs the startup, fine, preset, coupling, dac and calibrate benches at the eight crossings of the supply, temperature, process and passive ranges, and the design notes hold the table (Crossings). That table comes from revision 209aa03, whose circuits CI runs unchanged here. It predates the logic's modes, which tie four more logic inputs low in the calibrate deck and move its figures in the fourth to sixth digit at tt (`make calibrate`), and it was not rerun since. Every row holds at every crossing, the supply step on the worse edge reads at most 0.75 %, and the thinnest margin there is clk_overshoot at ss, -40 C, 1.62 V with low R and C (28.7 mV against 30 mV).
 
 ### Drawn core
 
