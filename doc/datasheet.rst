@@ -149,6 +149,11 @@ Operating conditions
      - one sky130_fd_sc_hd__clkbuf_4 input and 20 fF
      -
      -
+   * - vdd and vdig rise time, from 0 V
+     - 1
+     -
+     -
+     - us
    * - rst_n low time
      - 100
      -
@@ -156,6 +161,8 @@ Operating conditions
      - ns
 
 rst_n must stay low for at least 100 ns, the time that every bench gives it. When hold rises, the preset's boost tail gate is connected to the reference's gate node and takes charge from it, which disturbs the bias for about 90 ns at ss_cold, and a shorter reset would open the first window of the search on that disturbance.
+
+At power-up, vdd and vdig must rise in 1 us or longer, as in the startup bench, and rst_n must stay low for at least 100 ns after they have reached their final value. VBP is decoupled to vdd, so a faster rise carries it up with vdd and the ring starts late. A search released before the ring runs reads a wrong first bit, and a 10 ns rise with rst_n released 100 ns after it calibrates outside +-3 % at ff_hot.
 
 The figures below were simulated with iref from a source of 5 Mohm and 0.5 pF, vcal through 10 kohm, vctrl on a loop filter that nothing but the IP drives during the calibration (and through 10 kohm in the fine bench), and clk_ref and rst_n from kit buffers with 1 ns edges.
 
@@ -178,7 +185,7 @@ While rst_n is low, the code is 32, hold gives the fine path's tails to the repl
    * - done rises, hold is released
      - 61.5 (61.63 in the calibrate bench, at most 62.49 over the logic bench's phases)
 
-One count is 0.78 % of 512 MHz, so the kept code can lie one count farther from 512 MHz than the best code. Over the logic bench's 74 cases the kept code was never more than 0.28 % of 512 MHz worse than the best one (logic bench, CI run). A ring that never starts gives code 63. Asserting rst_n again restarts the search, and so does a rising edge of cal_req without a reset (Modes).
+One count is 0.78 % of 512 MHz. Each window's count can lie up to one count from the ring's own, so the kept code can lie up to about two counts (1.6 % of 512 MHz) farther from 512 MHz than the best code. Over the logic bench's 74 cases the kept code was never more than 0.28 % of 512 MHz worse than the best one (logic bench, CI run). A ring that never starts gives code 63. Asserting rst_n again restarts the search, and so does a rising edge of cal_req without a reset (Modes).
 
 V_control preset
 ----------------
@@ -593,7 +600,7 @@ Minimum, typical and maximum over the three sign-off corners: tt (1.8 V, 27 C, n
      -
      - mA
      - calibrate bench, extracted core, CI
-   * - Start-up, supply final to the 8th clock edge, code 0
+   * - Start-up, supply final to the 8th clock edge, code 0, from a 1 us ramp of vdd, vdig and iref
      - 23.6
      - 24.1
      - 37.8

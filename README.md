@@ -65,7 +65,7 @@ Figures from the CI run of revision 3f42301 (`bash .ci/run` on a clean clone wit
 | dac_step_max (nominal steps) | at most 1.5 | 1.20 | 1.21 | 1.21 | met |
 | dac_step_min_mc, dac_step_max_mc, 8 samples at tt | 0.5 to 1.5 | 0.81 to 1.31 | | | met |
 | dac_lsb (%) | 1 to 2 | 1.13 | | | met |
-| startup (ns) | at most 100 | 24.1 | 37.8 | 23.6 | met |
+| startup (ns), supply final to the 8th clock edge at code 0, from a 1 us ramp of vdd, vdig and iref | at most 100 | 24.1 | 37.8 | 23.6 | met |
 | dac_reach_top, own (MHz at code 63) | at least 563.2 | 668.3 | 599.3 | 743.0 | met |
 | dac_reach_bottom, own (MHz at code 0) | at most 460.8 | 303.9 | 262.6 | 348.3 | met |
 | dac_current_step_min, dac_current_step_max, own (nominal current steps, dc) | 0.5 to 1.5 | 1.00 to 1.00 | 1.00 to 1.01 | 0.99 to 1.00 | met |
@@ -163,7 +163,7 @@ A case fails when done rises later than 64 reference cycles after the rising edg
 | pd_force_search, pd_force_after_done | tt, slow, pd and force_en overlapping | as each mode alone |
 | reset_in_pd, reset_in_force, reset_request_kept, reset_request_held | fast, fast, fast, tt, rst_n low for 3.2 cycles from 90.3 cycles in each mode | reset values (force_code under force_en), a kept request cleared, and a cal_req held through the release taken for no request |
 
-The pair 16 and 17 has the lower code measured last, and the pair 17 and 18 has it measured first. The search error of a case is the chosen code's frequency error minus the best code's, in % of 512 MHz. One count is 0.78 % of 512 MHz, so the bracket decision can fall on a code up to one count farther from 512 MHz. That is the method's quantisation, and it is reported as a distribution (logic_cases.csv in the run folder), not as a failure.
+The pair 16 and 17 has the lower code measured last, and the pair 17 and 18 has it measured first. The search error of a case is the chosen code's frequency error minus the best code's, in % of 512 MHz. One count is 0.78 % of 512 MHz. Each window's count can lie up to one count from the ring's own, so the bracket decision can fall on a code up to about two counts (1.6 % of 512 MHz) farther from 512 MHz than the best code. That is the method's quantisation, and it is reported as a distribution (logic_cases.csv in the run folder), not as a failure.
 
 The reset test (bench/reset_tb.sv, `python3 -m diocal.logic reset`) holds rst_n low from time zero, with no edge, so every flop starts at X and the reset reaches them only through the running clk_ref. From the second clk_ref edge on, the eleven outputs (code[5:0], hold, done, ref_lost, range_low, range_high) are sampled at every clk_ref edge and at every output change, through eight cycles of reset, the release, the search and 96 cycles in all, with pd, cal_req and force_en low and force_code at 45. A second pass holds pd, cal_req and force_en high from time zero as well and lets them fall after the release. The unknown outputs of both passes are added up. A simulation that does not run fails the bench.
 
