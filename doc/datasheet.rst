@@ -162,7 +162,7 @@ Operating conditions
 
 rst_n must stay low for at least 100 ns, the time that every bench gives it. When hold rises, the preset's boost tail gate is connected to the reference's gate node and takes charge from it, which disturbs the bias for about 90 ns at ss_cold, and a shorter reset would open the first window of the search on that disturbance.
 
-At power-up, vdd and vdig must rise in 1 us or longer, as in the startup bench, and rst_n must stay low for at least 100 ns after they have reached their final value. VBP is decoupled to vdd, so a faster rise carries it up with vdd and the ring starts late. A search released before the ring runs reads a wrong first bit, and a 10 ns rise with rst_n released 100 ns after it calibrates outside +-3 % at ff_hot.
+At power-up, vdd and vdig must rise in 1 us or longer, as in the startup bench, and rst_n must stay low for at least 100 ns after they have reached their final value. VBP is decoupled to vdd, so a faster rise carries it up with vdd and the ring starts late. A search released before the ring runs reads a wrong first bit, and a 10 ns rise with rst_n released 100 ns after it calibrates outside +-3 % at ff_hot (scratch run of the whole circuit with the extracted core and the logic in the loop, not kept in the project).
 
 The figures below were simulated with iref from a source of 5 Mohm and 0.5 pF, vcal through 10 kohm, vctrl on a loop filter that nothing but the IP drives during the calibration (and through 10 kohm in the fine bench), and clk_ref and rst_n from kit buffers with 1 ns edges.
 

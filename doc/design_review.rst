@@ -276,7 +276,7 @@ The change to a current-steering DAC (a dump cascode per group, so that every un
      - The datasheet requires rst_n low for at least 100 ns, the time that every bench gives it.
      - Rows cal_freq and cal_cycles, with the calibrate bench's 100 ns reset.
    * - 50
-     - A 10 ns supply rise keeps code 32 at ff_hot, outside +-3 %, because VBP follows vdd and the ring starts late.
+     - A 10 ns supply rise calibrates ff_hot outside +-3 % (scratch run, extracted core), because VBP follows vdd and the ring starts late.
      - high
      - The datasheet requires a rise of 1 us or more.
      - Row startup (1 us ramp).
